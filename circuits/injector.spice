@@ -1,0 +1,40 @@
+* ----------------------------------------------------------------------------
+* injector.spice  test-charge capacitor, switch and driver
+* ----------------------------------------------------------------------------
+* The bottom plate rests on test_hi and moves to test_lo while inject is
+* high, which puts C_inj (test_hi - test_lo) of electron polarity on `in`.
+* Inner nets carry 2 fF of estimated wiring.
+
+.subckt injector vdd vss in test_hi test_lo inject
+
+* ------------------------------------------------------------------ C_inj, one Cf unit
+xcinj     in    plate sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+
+* ------------------------------------------------------------------ driver
+xmdn1     injb  inject vss  vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdp1     injb  inject vdd  vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdn2     inj   injb  vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdp2     inj   injb  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------ rest switch to test_hi
+* lvt PMOS halves, because a standard PMOS barely turns on at a 0.9 to 1.2 V level
+xmrn      plate injb  test_hi vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrp      plate inj   test_hi vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------ inject switch to test_lo
+xmin      plate inj   test_lo vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmip      plate injb  test_lo vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------ wire loads
+cwplate   plate vss   2f
+cwinj     inj   vss   2f
+cwinjb    injb  vss   2f
+.ends injector

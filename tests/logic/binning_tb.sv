@@ -1,0 +1,251 @@
+// ----------------------------------------------------------------------------
+// binning_tb.sv  self-checking testbench for luzbin_binning
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module binning_tb;
+
+    // ------------------------------------------------------------------------
+    // Clock, reset and hits
+    // ------------------------------------------------------------------------
+
+    localparam real CLK_PERIOD = 10.0;
+    localparam int  SMALL_BITS = 2;
+    localparam int  SMALL_FULL = (1 << SMALL_BITS) - 1;
+
+    logic                  clk   = 1'b0;
+    logic                  rst_n = 1'b0;
+    logic [4:1]            hit   = 4'b0000;
+    logic [15:0]           count1, count2, count3, count4;
+    logic [SMALL_BITS-1:0] small1, small2, small3, small4;
+
+    always #(CLK_PERIOD / 2) clk = ~clk;
+
+    luzbin_binning dut (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .hit    (hit),
+        .count1 (count1),
+        .count2 (count2),
+        .count3 (count3),
+        .count4 (count4)
+    );
+
+    // narrow copy for saturation
+    luzbin_binning #(.COUNT_BITS(SMALL_BITS)) dut_small (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .hit    (hit),
+        .count1 (small1),
+        .count2 (small2),
+        .count3 (small3),
+        .count4 (small4)
+    );
+
+    // ------------------------------------------------------------------------
+    // Scoreboard
+    // ------------------------------------------------------------------------
+
+    int passed = 0;
+    int failed = 0;
+    int expected [1:4];
+
+    task automatic check(input bit ok, input string what);
+        if (ok) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL at %0.1f ns: %s", $realtime, what);
+        end
+    endtask
+
+    task automatic check_bins(input string what);
+        logic [15:0] count [1:4];
+
+        count[1] = count1;
+        count[2] = count2;
+        count[3] = count3;
+        count[4] = count4;
+        check(!$isunknown({count1, count2, count3, count4}),
+              $sformatf("%s: unknown counter bits", what));
+        for (int k = 1; k <= 4; k++)
+            check(count[k] === expected[k],
+                  $sformatf("%s: bin %0d holds %0d, expected %0d",
+                            what, k, count[k], expected[k]));
+    endtask
+
+    // unknowns after reset
+    // Icarus 13 misreports $isunknown on some mixed-width concatenations, so
+    // the two counter sets are tested apart.
+    bit unknown_seen = 1'b0;
+
+    always @(negedge clk)
+        if ($realtime > 2.0 * CLK_PERIOD &&
+            ($isunknown({count1, count2, count3, count4}) ||
+             $isunknown({small1, small2, small3, small4})))
+            unknown_seen = 1'b1;
+
+    // ------------------------------------------------------------------------
+    // Stimulus helpers
+    // ------------------------------------------------------------------------
+    // A clean pulse raises hit 1 to hit level 1 ns apart and drops them in the
+    // reverse order. Hit 1 is high for width, and every hit above it 2 ns less
+    // than the one below.
+
+    task automatic pulse(input int level, input real width);
+        for (int k = 1; k <= level; k++) begin
+            hit[k] = 1'b1;
+            if (k < level) #1.0;
+        end
+        #(width - 2.0 * (level - 1));
+        for (int k = level; k >= 1; k--) begin
+            hit[k] = 1'b0;
+            if (k > 1) #1.0;
+        end
+    endtask
+
+    task automatic count_event(input int level, input real width);
+        pulse(level, width);
+        expected[level]++;
+    endtask
+
+    task automatic settle();
+        #(5.0 * CLK_PERIOD);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Test sequence
+    // ------------------------------------------------------------------------
+
+    int  level;
+    real width;
+    real gap;
+    int  level_list [10] = '{3, 1, 4, 2, 4, 1, 1, 3, 2, 4};
+
+    initial begin
+        for (int k = 1; k <= 4; k++)
+            expected[k] = 0;
+
+        // hits during reset
+        #23.3;
+        for (int k = 1; k <= 4; k++) begin
+            pulse(k, 40.0);
+            #27.1;
+        end
+        check_bins("hits while in reset");
+
+        // pulse in flight at reset release
+        hit[1] = 1'b1;
+        #2.0;
+        hit[2] = 1'b1;
+        #10.4;
+        rst_n = 1'b1;
+        #60.0;
+        hit[2] = 1'b0;
+        #2.0;
+        hit[1] = 1'b0;
+        settle();
+        check_bins("pulse across reset release");
+
+        // one clean event per level
+        for (int k = 1; k <= 4; k++) begin
+            #13.7;
+            count_event(k, 30.0);
+            settle();
+            check_bins($sformatf("clean level %0d", k));
+        end
+
+        // pile-up on hit 2
+        #7.9;
+        hit[1] = 1'b1;
+        #3.0;
+        hit[2] = 1'b1;
+        #15.0;
+        hit[2] = 1'b0;
+        #12.0;
+        hit[2] = 1'b1;
+        #15.0;
+        hit[2] = 1'b0;
+        #4.0;
+        hit[1] = 1'b0;
+        expected[2]++;
+        settle();
+        check_bins("pile-up on hit 2");
+
+        // short hit 4 inside hit 1, swept over the clock phase
+        for (int phase = 0; phase < 10; phase++) begin
+            #(20.0 + 1.07 * phase);
+            hit[1] = 1'b1;
+            #4.0;
+            hit[4] = 1'b1;
+            #14.0;
+            hit[4] = 1'b0;
+            #6.0;
+            hit[1] = 1'b0;
+            expected[4]++;
+        end
+        settle();
+        check_bins("hit 4 inside hit 1");
+
+        // shortest level 4 and level 1 events, swept over the clock phase
+        for (int phase = 0; phase < 10; phase++) begin
+            #(15.0 + 1.03 * phase);
+            count_event(4, 20.0);
+            #(15.0 + 0.51 * phase);
+            pulse(1, 12.0);
+            expected[1]++;
+        end
+        settle();
+        check_bins("shortest events");
+
+        // back-to-back events 15 ns apart
+        foreach (level_list[index]) begin
+            #15.0;
+            count_event(level_list[index], 25.0);
+        end
+        settle();
+        check_bins("back-to-back events");
+
+        // random event stream
+        for (int index = 0; index < 400; index++) begin
+            level = $urandom_range(4, 1);
+            width = $urandom_range(60, 20) + $urandom_range(99, 0) / 100.0;
+            gap   = $urandom_range(80, 15) + $urandom_range(99, 0) / 100.0;
+            #gap;
+            count_event(level, width);
+        end
+        settle();
+        check_bins("random events");
+
+        // saturation
+        check(small1 === SMALL_FULL, "narrow bin 1 saturated");
+        check(small2 === SMALL_FULL, "narrow bin 2 saturated");
+        check(small3 === SMALL_FULL, "narrow bin 3 saturated");
+        check(small4 === SMALL_FULL, "narrow bin 4 saturated");
+
+        // reset again with hits toggling
+        #3.3;
+        rst_n = 1'b0;
+        #0.1;
+        for (int k = 1; k <= 4; k++)
+            expected[k] = 0;
+        check_bins("reset asserted");
+        for (int k = 4; k >= 1; k--) begin
+            pulse(k, 30.0);
+            #21.0;
+        end
+        #6.6;
+        rst_n = 1'b1;
+        settle();
+        check_bins("second reset released");
+
+        // results
+        check(!unknown_seen, "unknown counter bits after reset");
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed > 0)
+            $fatal(1, "binning checks failed");
+        $finish(0);
+    end
+
+endmodule
