@@ -1,8 +1,11 @@
 * ----------------------------------------------------------------------------
 * fixture.spice  bench sources, detector model and output loads
 * ----------------------------------------------------------------------------
-* Bias currents enter through 10 MOhm, references through 100 Ohm. The detector
-* is 0.5 pF with its leakage drawn out of `in`.
+* Bias currents enter through 10 MOhm (ib_fb through 10 GOhm, because its
+* 10 nA would otherwise flow into the source resistance), references through
+* 100 Ohm. The detector is 0.5 pF with its leakage drawn out of `in`. The
+* leakage's shot noise 2qI comes from a 1 kOhm resistor held at 27 C whose
+* noise current is scaled into `in`, because a current source makes none.
 
 .subckt fixture vdd vss in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi
 + hit1 hit2 hit3 hit4 params: cdet=0.5p ileak=1n
@@ -10,6 +13,9 @@
 * ------------------------------------------------------------------ detector
 cdet      in      vss     {cdet}
 ileak     in      vss     dc {ileak}
+vshot     shot    vss     dc 0
+rshot     shot    vss     1k temp=27
+fshot     in      vss     vshot {sqrt(1.602177e-19 * ileak * 1k / (2 * 1.380649e-23 * 300.15))}
 
 * ------------------------------------------------------------------ bias currents
 ibcsa     vss     ib_csa  dc 10u
@@ -19,7 +25,7 @@ rbsh      ib_sh   vss     10meg
 ibcmp     vss     ib_cmp  dc 5u
 rbcmp     ib_cmp  vss     10meg
 ibfb      vss     ib_fb   dc 10n
-rbfb      ib_fb   vss     10meg
+rbfb      ib_fb   vss     10g
 
 * ------------------------------------------------------------------ references
 vthhi     thhi_s  vss     dc 0.70

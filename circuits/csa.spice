@@ -20,7 +20,7 @@ xmcp      out   vcp   fold  vdd   sky130_fd_pr__pfet_01v8_lvt w=20   l=0.5  nf=2
 + ad=5.8 as=5.8 pd=41.2 ps=41.2                            $ lvt for output headroom, wide for the fold pole
 xmcn      out   vcn   nsnk  vss   sky130_fd_pr__nfet_01v8     w=10   l=0.5  nf=1
 + ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmsnk     nsnk  ib_csa vss  vss   sky130_fd_pr__nfet_01v8     w=10   l=1    nf=1
+xmsnk     nsnk  vsnk  vss   vss   sky130_fd_pr__nfet_01v8     w=10   l=1    nf=1
 + ad=2.9 as=2.9 pd=20.6 ps=20.6                            $ 2.5x mirror, 25 uA
 
 * ------------------------------------------------------------------ feedback
@@ -30,19 +30,26 @@ xmf       in    vgf   out   out   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
 + ad=2.9 as=2.9 pd=20.6 ps=20.6                            $ W/L 20 keeps it weakly inverted
 
 * ------------------------------------------------------------------ compensation
-xccomp    out   vss   sky130_fd_pr__cap_mim_m3_1  w=14 l=14   $ about 0.4 pF
+xccomp    out   vss   sky130_fd_pr__cap_mim_m3_1  w=7  l=7    $ 98 fF, crossover near 200 MHz at 0.2 pF, ff_cold
 
 * ------------------------------------------------------------------ bias
 xmref     ib_csa ib_csa vss vss   sky130_fd_pr__nfet_01v8     w=4    l=1    nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ 10 uA reference
-xmpn      vbp   ib_csa vss  vss   sky130_fd_pr__nfet_01v8     w=2.2  l=1    nf=1
+xmpn      vbpd  ib_csa vss  vss   sky130_fd_pr__nfet_01v8     w=2.2  l=1    nf=1
 + ad=0.64 as=0.64 pd=4.98 ps=4.98                          $ 5.5 uA
-xmpref    vbp   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=2.5  l=0.5  nf=1
+xmpref    vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2.5  l=0.5  nf=1
 + ad=0.73 as=0.73 pd=5.58 ps=5.58
+
+* The 32x source mirror would copy the reference's noise into the fold node,
+* so its gate is filtered near 250 kHz, well under the shaping band.
+xrfilt    vbpd  vbp   vss   sky130_fd_pr__res_high_po   w=1 l=600    $ about 200 kOhm
+xcfilt    vbp   vdd   sky130_fd_pr__cap_mim_m3_1  w=40 l=40        $ 3.2 pF
+xrfsnk    ib_csa vsnk vss   sky130_fd_pr__res_high_po   w=1 l=1200   $ same for the 2.5x sink, about 400 kOhm
+xcfsnk    vsnk  vss   sky130_fd_pr__cap_mim_m3_1  w=20 l=20        $ 0.8 pF
 xmcpn     vcp   ib_csa vss  vss   sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ 2.5 uA
-xmcpd     vcp   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1    l=2    nf=1
-+ ad=0.15 as=0.15 pd=1.58 ps=1.58                          $ long, sets the fold node near vdd - 0.35 V
+xmcpd     vcp   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4    l=0.5  nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ sets the fold node near vdd - 0.38 V
 xmcnp     vcn   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1.1  l=0.5  nf=1
 + ad=0.32 as=0.32 pd=2.78 ps=2.78                          $ 2.5 uA
 xmcnd     vcn   vcn   vss   vss   sky130_fd_pr__nfet_01v8     w=0.5  l=4    nf=1
@@ -70,6 +77,8 @@ cwfold    fold  vss   2f
 cwnsnk    nsnk  vss   2f
 cwvx      vx    vss   2f
 cwvbp     vbp   vss   2f
+cwvbpd    vbpd  vss   2f
+cwvsnk    vsnk  vss   2f
 cwvcp     vcp   vss   2f
 cwvcn     vcn   vss   2f
 .ends csa

@@ -114,6 +114,12 @@ module binning_tb;
         #(5.0 * CLK_PERIOD);
     endtask
 
+    // watchdog
+    initial begin
+        #200_000.0;
+        $fatal(1, "binning testbench did not finish");
+    end
+
     // ------------------------------------------------------------------------
     // Test sequence
     // ------------------------------------------------------------------------
@@ -141,7 +147,11 @@ module binning_tb;
         hit[2] = 1'b1;
         #10.4;
         rst_n = 1'b1;
-        #60.0;
+        #30.0;
+        hit[3] = 1'b1;
+        #20.0;
+        hit[3] = 1'b0;
+        #10.0;
         hit[2] = 1'b0;
         #2.0;
         hit[1] = 1'b0;
@@ -172,6 +182,34 @@ module binning_tb;
         expected[2]++;
         settle();
         check_bins("pile-up on hit 2");
+
+        // rising peak, one hit after another
+        #9.4;
+        hit[1] = 1'b1;
+        #6.0;
+        hit[2] = 1'b1;
+        #20.0;
+        hit[2] = 1'b0;
+        #15.0;
+        hit[2] = 1'b1;
+        #1.0;
+        hit[3] = 1'b1;
+        #20.0;
+        hit[3] = 1'b0;
+        #1.0;
+        hit[2] = 1'b0;
+        #12.0;
+        for (int k = 2; k <= 4; k++) begin
+            hit[k] = 1'b1;
+            #1.0;
+        end
+        #15.0;
+        hit[4:2] = 3'b000;
+        #8.0;
+        hit[1] = 1'b0;
+        expected[4]++;
+        settle();
+        check_bins("rising peak");
 
         // short hit 4 inside hit 1, swept over the clock phase
         for (int phase = 0; phase < 10; phase++) begin
@@ -242,7 +280,7 @@ module binning_tb;
 
         // results
         check(!unknown_seen, "unknown counter bits after reset");
-        $display("%0d passed, %0d failed", passed, failed);
+        $display("binning: %0d checks, %0d failures", passed + failed, failed);
         if (failed > 0)
             $fatal(1, "binning checks failed");
         $finish(0);

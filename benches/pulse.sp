@@ -1,0 +1,33 @@
+* ----------------------------------------------------------------------------
+* pulse.sp  shaper tail after a 16 fC hit
+* ----------------------------------------------------------------------------
+
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/channel.spice
+
+* ------------------------------------------------------------------ channel
+vdd       vdd     0       dc {vdd}
+xfix      vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi
++ hit1 hit2 hit3 hit4 fixture cdet=0.5p ileak=1n
+xch       vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi test_hi 0
++ hit1 hit2 hit3 hit4 channel
+
+* ------------------------------------------------------------------ hit
+* 16 fC as a 5 ns triangle, electrons out of the detector
+isensor   in      0       pwl(0 0 10u 0 10.0025u 6.4u 10.005u 0)
+
+.control
+set num_threads=1
+save v(xch.sh)
+tran 1n 12.2u 9u
+
+* ------------------------------------------------------------------ figures
+meas tran base   avg v(xch.sh) from=9.5u to=10u
+meas tran bottom min v(xch.sh) from=10u to=10.5u
+meas tran high   max v(xch.sh) from=10.3u to=12u
+meas tran low    min v(xch.sh) from=10.3u to=12u
+let peak_mv  = 1000 * (base - bottom)
+let tail_pct = 100 * max(abs(high - base), abs(base - low)) / (base - bottom)
+print peak_mv tail_pct
+.endc
+.end
