@@ -1,0 +1,70 @@
+* ----------------------------------------------------------------------------
+* sort.sp  whole channel and binning logic sorting detector hits
+* ----------------------------------------------------------------------------
+* Two hits of each of 1.0, 3.0, 5.8, 9.7 and 16.0 fC, 300 ns apart in mixed
+* order, after a supply ramp and the counter reset release. Expected counts
+* are two in each bin, with 1.0 fC below the first threshold.
+
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/channel.spice
+.include $ROOT/benches/binning.spice
+
+* ------------------------------------------------------------------ channel
+vdd       vdd     0       pwl(0 0 10u {vdd})
+xfix      vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi
++ hit1 hit2 hit3 hit4 fixture cdet=0.5p ileak=1n
+xch       vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi test_hi 0
++ hit1 hit2 hit3 hit4 channel
+
+* ------------------------------------------------------------------ logic
+vclk      clk     0       pulse(0 {vdd} 0 0.5n 0.5n 4.5n 10n)
+vreset    rst_n   0       pwl(0 0 30u 0 30.01u {vdd})
+xbinning  vdd 0 clk rst_n hit1 hit2 hit3 hit4 cnt1 cnt2 cnt3 cnt4 binning
+
+* ------------------------------------------------------------------ hits
+* 5 ns triangles; the 9.7 fC hit at 32.9 us follows a 16 fC one
+isensor   in      0       pwl(0 0 
++ 32.0u 0 32.0025u 400n 32.005u 0 
++ 32.3u 0 32.3025u 2320n 32.305u 0 
++ 32.6u 0 32.6025u 6400n 32.605u 0 
++ 32.9u 0 32.9025u 3880n 32.905u 0 
++ 33.2u 0 33.2025u 1200n 33.205u 0 
++ 33.5u 0 33.5025u 6400n 33.505u 0 
++ 33.8u 0 33.8025u 400n 33.805u 0 
++ 34.1u 0 34.1025u 3880n 34.105u 0 
++ 34.4u 0 34.4025u 2320n 34.405u 0 
++ 34.7u 0 34.7025u 1200n 34.705u 0)
+
+.control
+set num_threads=1
+save v(xch.sh) v(hit1) v(hit2) v(hit3) v(hit4) v(cnt1) v(cnt2) v(cnt3) v(cnt4)
+tran 1n 36u
+
+* ------------------------------------------------------------------ counts
+meas tran early1 find v(cnt1) at=31.9u
+meas tran early2 find v(cnt2) at=31.9u
+meas tran early3 find v(cnt3) at=31.9u
+meas tran early4 find v(cnt4) at=31.9u
+meas tran final1 find v(cnt1) at=35.99u
+meas tran final2 find v(cnt2) at=35.99u
+meas tran final3 find v(cnt3) at=35.99u
+meas tran final4 find v(cnt4) at=35.99u
+let count1 = floor(1000 * final1 + 0.5)
+let count2 = floor(1000 * final2 + 0.5)
+let count3 = floor(1000 * final3 + 0.5)
+let count4 = floor(1000 * final4 + 0.5)
+let early  = floor(1000 * (early1 + early2 + early3 + early4) + 0.5)
+
+* ------------------------------------------------------------------ misbinned hits
+* A hit in a wrong bin moves two counts and a missed or doubled hit one, so
+* half the sum of both is the number of hits that went wrong.
+let error1 = count1 - 2
+let error2 = count2 - 2
+let error3 = count3 - 2
+let error4 = count4 - 2
+let spread = abs(error1) + abs(error2) + abs(error3) + abs(error4)
+let net    = abs(error1 + error2 + error3 + error4)
+let misbinned = (spread + net) / 2 + early
+print count1 count2 count3 count4 early misbinned
+.endc
+.end
