@@ -10,7 +10,13 @@ LOGIC_DIR      := build/logic
 BINNING_RTL    := rtl/luzbin_binning.sv
 BINNING_TB     := tests/logic/binning_tb.sv
 
-.PHONY: all build logic clean
+SIGNOFF        := signoff
+CONFIG         := signoff/luzbin.toml
+REVIEW_DIR     := build/review
+
+.PHONY: all build logic clean typical check review review-op review-leakage
+.PHONY: review-noise review-logic
+.PHONY: measure
 
 all: build
 
@@ -34,6 +40,77 @@ logic:
 	$(IVERILOG) $(IVERILOG_FLAGS) -s binning_tb \
 	    -o $(LOGIC_DIR)/binning_tb.vvp $(BINNING_TB) $(BINNING_RTL)
 	cd $(LOGIC_DIR) && $(VVP) -n binning_tb.vvp
+
+measure:
+	tests/measure/run
+	python3 -m unittest discover -s tests/tools
+
+# ----------------------------------------------------------------------------
+# Channel at typical
+# ----------------------------------------------------------------------------
+# Sorts the hits of the sort bench at tt and prints the four bin counts.
+
+typical: build
+	$(SIGNOFF) sim $(CONFIG) sort --corner tt --out build/typical \
+	    > build/typical.log || { cat build/typical.log; exit 1; }
+	@cat build/typical.log
+	@counts=$$(grep -o 'count[1-4]=[0-9]*' build/typical.log) && \
+	    echo "bin counts:" $$counts
+
+# ----------------------------------------------------------------------------
+# Review runs
+# ----------------------------------------------------------------------------
+
+review: review-op review-leakage review-noise review-logic
+
+# tail source V_SD, vgf and the bias sink V_DS at ss_cold (R2, R10), and
+# the input device at tt
+review-op:
+	$(SIGNOFF) sim $(CONFIG) review_op --corner tt,ss_cold --out $(REVIEW_DIR)/op
+
+# leakage sweep, and test mode with no leakage at 0.2 pF (R4)
+review-leakage: build
+	$(SIGNOFF) sim $(CONFIG) review_leakage --corner tt \
+	    --out $(REVIEW_DIR)/leakage
+	$(SIGNOFF) sim $(CONFIG) testmode --corner tt,ss_hot --at ileak=0 \
+	    --at cdet=0.2p --out $(REVIEW_DIR)/testmode_no_leakage
+
+# noise with the chosen input device and with L = 0.15 um at the
+# weak-inversion width, 28 um (R9). A missed enc row is a result here, so
+# only a run that printed no figure fails.
+review-noise:
+	mkdir -p $(REVIEW_DIR)
+	sed 's/w=40   l=0.5  nf=4/w=28   l=0.15 nf=4/' circuits/csa.spice \
+	    > $(REVIEW_DIR)/csa_short.spice
+	grep -q 'w=28   l=0.15 nf=4' $(REVIEW_DIR)/csa_short.spice
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt --out $(REVIEW_DIR)/noise \
+	    > $(REVIEW_DIR)/noise.log || true
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt \
+	    -D csa=$(REVIEW_DIR)/csa_short.spice --out $(REVIEW_DIR)/noise_short \
+	    > $(REVIEW_DIR)/noise_short.log || true
+	cat $(REVIEW_DIR)/noise.log $(REVIEW_DIR)/noise_short.log
+	grep -q '^noise tt: .*enc_e=' $(REVIEW_DIR)/noise.log
+	grep -q '^noise tt: .*enc_e=' $(REVIEW_DIR)/noise_short.log
+
+# the R6 pile-up sequence runs inside the logic testbench
+review-logic: logic
+
+# ----------------------------------------------------------------------------
+# Check
+# ----------------------------------------------------------------------------
+# The whole sign-off run and the project's own tests, as CI runs them.
+
+check: build logic measure
+	@start=$$(date +%s); status=0; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    name=$$(basename $$config .toml); \
+	    $(SIGNOFF) run $$config || status=1; \
+	    python3 tools/bench_times.py build/signoff/$$name || status=1; \
+	done; \
+	echo "signoff run: $$(( $$(date +%s) - start )) s"; \
+	echo "---- signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Clean

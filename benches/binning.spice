@@ -6,8 +6,10 @@
 
 * ------------------------------------------------------------------ inputs
 * The threshold is half the supply, taken by a B source so that nothing is
-* drawn from vdd.
-bhalf     half    0       v = 0.5 * (v(vdd) + v(vss))
+* drawn from vdd. It sits 10 mV higher, because before the supply ramp every
+* node is at 0 V and an exact tie makes the bridges alternate until the
+* transient fails to start.
+bhalf     half    0       v = 0.5 * (v(vdd) + v(vss)) + 10m
 ain       [%vd(clk half) %vd(rst_n half) %vd(hit4 half) %vd(hit3 half)
 +          %vd(hit2 half) %vd(hit1 half)]
 +         [dclk drst dhit4 dhit3 dhit2 dhit1] binning_in

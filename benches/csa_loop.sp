@@ -52,33 +52,13 @@ alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 50 1k 10g
 
-* T from the voltage and current return ratios
+* voltage and current return ratios
 let tv    = -ac1.v(in)/ac1.v(gate)
 let iret  = i(vprobe)
 let ti    = iret/(1 - iret)
-let loop  = (tv*ti - 1)/(tv + ti + 2)
-let gain  = db(loop)
-let phase = 180/pi*cph(loop)
 
-* crossover and margin
-* A loop gain that rises through 0 dB again would hide a second crossover, so
-* the margin is taken at the first and the last one and the smaller is kept.
-let fc = -1
-let fc_last = -1
-meas ac fc when gain=0 fall=1
-meas ac fc_last when gain=0 fall=last
-if fc < 0
-  echo "error: no unity-gain crossover of the CSA loop"
-  quit 1
-end
-meas ac phase_first find phase at=$&fc
-meas ac phase_last find phase at=$&fc_last
-let pm = 180 + phase_first
-if phase_last < phase_first
-  let pm = 180 + phase_last
-  let fc = fc_last
-end
-let fc_mhz = fc/1e6
+* loop gain, crossover and margin
+source $ROOT/benches/measure/loop_margin.ctl
 let gain_low = gain[0]
 echo "pm_deg = $&pm"
 echo "fc_mhz = $&fc_mhz"

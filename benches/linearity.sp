@@ -51,8 +51,7 @@ meas tran p8 min v(xch.sh) from=38u to=38.5u
 meas tran b8 avg v(xch.sh) from=37.6u to=38u
 meas tran p9 min v(xch.sh) from=42u to=42.5u
 meas tran b9 avg v(xch.sh) from=41.6u to=42u
-let q    = vector(9)
-compose q values 1 2 4 6 8 10 12 14 16
+compose charge values 1 2 4 6 8 10 12 14 16
 let peak = vector(9)
 let peak[0] = 1000 * (b1 - p1)
 let peak[1] = 1000 * (b2 - p2)
@@ -64,14 +63,6 @@ let peak[6] = 1000 * (b7 - p7)
 let peak[7] = 1000 * (b8 - p8)
 let peak[8] = 1000 * (b9 - p9)
 
-* ------------------------------------------------------------------ best straight line
-let qmean    = mean(q)
-let pmean    = mean(peak)
-let slope    = mean((q - qmean) * (peak - pmean)) / mean((q - qmean) * (q - qmean))
-let residual = peak - (pmean + slope * (q - qmean))
-let inl_pct  = 100 * vecmax(abs(residual)) / peak[8]
-let gain_mv_fc = slope
-
 * ------------------------------------------------------------------ headroom at 16 fC
 let ota_margin = v(xch.sh) - @m.xch.xshaper.xmla.msky130_fd_pr__nfet_01v8[vdsat]
 let copy_vsd   = v(xch.csa) - v(xch.xshaper.x)
@@ -79,6 +70,11 @@ let copy_margin = copy_vsd - abs(@m.xch.xshaper.xmcopy1.msky130_fd_pr__pfet_01v8
 meas tran ota_margin_v  min ota_margin  from=42u to=42.5u
 meas tran copy_vsd_v    min copy_vsd    from=42u to=42.5u
 meas tran copy_margin_v min copy_margin from=42u to=42.5u
+
+* ------------------------------------------------------------------ best straight line
+* Sourced last because source leaves its own file as the current circuit.
+source $ROOT/benches/measure/inl.ctl
+let gain_mv_fc = slope
 print inl_pct gain_mv_fc
 .endc
 .end

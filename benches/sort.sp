@@ -49,22 +49,24 @@ meas tran final1 find v(cnt1) at=35.99u
 meas tran final2 find v(cnt2) at=35.99u
 meas tran final3 find v(cnt3) at=35.99u
 meas tran final4 find v(cnt4) at=35.99u
-let count1 = floor(1000 * final1 + 0.5)
-let count2 = floor(1000 * final2 + 0.5)
-let count3 = floor(1000 * final3 + 0.5)
-let count4 = floor(1000 * final4 + 0.5)
-let early  = floor(1000 * (early1 + early2 + early3 + early4) + 0.5)
+let final_level = vector(4)
+let final_level[0] = final1
+let final_level[1] = final2
+let final_level[2] = final3
+let final_level[3] = final4
+let early_level = vector(4)
+let early_level[0] = early1
+let early_level[1] = early2
+let early_level[2] = early3
+let early_level[3] = early4
 
 * ------------------------------------------------------------------ misbinned hits
-* A hit in a wrong bin moves two counts and a missed or doubled hit one, so
-* half the sum of both is the number of hits that went wrong.
-let error1 = count1 - 2
-let error2 = count2 - 2
-let error3 = count3 - 2
-let error4 = count4 - 2
-let spread = abs(error1) + abs(error2) + abs(error3) + abs(error4)
-let net    = abs(error1 + error2 + error3 + error4)
-let misbinned = (spread + net) / 2 + early
+compose expected values 2 2 2 2
+source $ROOT/benches/measure/misbinned.ctl
+let count1 = count[0]
+let count2 = count[1]
+let count3 = count[2]
+let count4 = count[3]
 print count1 count2 count3 count4 early misbinned
 .endc
 .end

@@ -24,20 +24,16 @@ meas tran csa_v  avg v(xch.csa) from=110u to=120u
 meas tran in_v   avg v(in)      from=110u to=120u
 
 * ------------------------------------------------------------------ last time out of band
-* Settled means sh within 2 mV of its final value and every hit low.
+let output = v(xch.sh)
+let flag1  = v(hit1)
+let flag2  = v(hit2)
+let flag3  = v(hit3)
+let flag4  = v(hit4)
+source $ROOT/benches/measure/settle.ctl
+
+* ------------------------------------------------------------------ hits left high
 let half = rail / 2
-let away = (abs(v(xch.sh) - final) gt 2m) or (v(hit1) gt half) or (v(hit2) gt half) or (v(hit3) gt half) or (v(hit4) gt half)
-let t = time
-let last = 0
-let k = 0
-while k < length(t)
-  if away[k] gt 0
-    let last = t[k]
-  end
-  let k = k + 1
-end
-let settle_us = 1e6 * last
-let n = length(t) - 1
+let n = length(time) - 1
 let hits_at_end = (v(hit1)[n] gt half) + (v(hit2)[n] gt half) + (v(hit3)[n] gt half) + (v(hit4)[n] gt half)
 print settle_us hits_at_end
 .endc

@@ -89,7 +89,6 @@ meas tran tap3 avg v(xch.th3) from=25u to=29u
 meas tran tap4 avg v(xch.th4) from=25u to=29u
 
 * ------------------------------------------------------------------ distance to the thresholds
-* Each peak is referred to the input through its own gain, peak over charge.
 compose charge values 3.2 3.2 3.2 3.2 6.0 6.0 6.0 6.0 10.0 10.0 10.0 10.0 15.0 15.0 15.0 15.0
 let peak = vector(16)
 let peak[0] = base1 - low1
@@ -113,27 +112,11 @@ let depth[0] = base1 - tap1
 let depth[1] = base1 - tap2
 let depth[2] = base1 - tap3
 let depth[3] = base1 - tap4
-let distance = vector(16)
-let k = 0
-while k < 16
-  let gain = peak[k] / charge[k]
-  let near = 1e3
-  let j = 0
-  while j < 4
-    let d = abs(charge[k] - depth[j] / gain)
-    if d lt near
-      let near = d
-    end
-    let j = j + 1
-  end
-  let distance[k] = near
-  let k = k + 1
-end
-let min_distance_fc = vecmin(distance)
+source $ROOT/benches/measure/threshold_distance.ctl
 
 * ------------------------------------------------------------------ counts
 * Four injections belong in each bin, and none may be counted before the
-* first. Half the sum of the spread and the net error counts each wrong hit.
+* first.
 meas tran early1 find v(cnt1) at=29.9u
 meas tran early2 find v(cnt2) at=29.9u
 meas tran early3 find v(cnt3) at=29.9u
@@ -142,14 +125,22 @@ meas tran final1 find v(cnt1) at=221.9u
 meas tran final2 find v(cnt2) at=221.9u
 meas tran final3 find v(cnt3) at=221.9u
 meas tran final4 find v(cnt4) at=221.9u
-let count1 = floor(1000 * final1 + 0.5)
-let count2 = floor(1000 * final2 + 0.5)
-let count3 = floor(1000 * final3 + 0.5)
-let count4 = floor(1000 * final4 + 0.5)
-let early  = floor(1000 * (early1 + early2 + early3 + early4) + 0.5)
-let spread = abs(count1 - 4) + abs(count2 - 4) + abs(count3 - 4) + abs(count4 - 4)
-let net    = abs(count1 + count2 + count3 + count4 - 16)
-let misbinned = (spread + net) / 2 + early
+let final_level = vector(4)
+let final_level[0] = final1
+let final_level[1] = final2
+let final_level[2] = final3
+let final_level[3] = final4
+let early_level = vector(4)
+let early_level[0] = early1
+let early_level[1] = early2
+let early_level[2] = early3
+let early_level[3] = early4
+compose expected values 4 4 4 4
+source $ROOT/benches/measure/misbinned.ctl
+let count1 = count[0]
+let count2 = count[1]
+let count3 = count[2]
+let count4 = count[3]
 let distance1_fc = distance[0]
 let distance2_fc = distance[1]
 let distance3_fc = distance[2]

@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------ input device
 * capacitive matching: W = C_det/(3 C_ox L) = 40 um at L = 0.5 um
 xmin      fold  gate  vss   vss   sky130_fd_pr__nfet_01v8     w=40   l=0.5  nf=4
-+ ad=11.6 as=11.6 pd=82.3 ps=82.3                          $ 150 uA, gm near 3 mS
++ ad=11.6 as=11.6 pd=82.3 ps=82.3                          $ 131 uA at tt, moderate inversion
 
 * ------------------------------------------------------------------ folded cascode
 xmsrc     fold  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=80   l=0.5  nf=32

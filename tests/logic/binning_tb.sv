@@ -127,6 +127,7 @@ module binning_tb;
     int  level;
     real width;
     real gap;
+    integer seed = 20261224;
     int  level_list [10] = '{3, 1, 4, 2, 4, 1, 1, 3, 2, 4};
 
     initial begin
@@ -245,11 +246,11 @@ module binning_tb;
         settle();
         check_bins("back-to-back events");
 
-        // random event stream
+        // random event stream, seeded
         for (int index = 0; index < 400; index++) begin
-            level = $urandom_range(4, 1);
-            width = $urandom_range(60, 20) + $urandom_range(99, 0) / 100.0;
-            gap   = $urandom_range(80, 15) + $urandom_range(99, 0) / 100.0;
+            level = 1 + {$random(seed)} % 4;
+            width = 20 + {$random(seed)} % 41 + ({$random(seed)} % 100) / 100.0;
+            gap   = 15 + {$random(seed)} % 66 + ({$random(seed)} % 100) / 100.0;
             #gap;
             count_event(level, width);
         end

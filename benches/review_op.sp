@@ -1,0 +1,53 @@
+* ----------------------------------------------------------------------------
+* review_op.sp  tail sources and feedback bias at rest
+* ----------------------------------------------------------------------------
+
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/channel.spice
+
+* ------------------------------------------------------------------ channel
+vdd       vdd     0       dc {vdd}
+xfix      vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi
++ hit1 hit2 hit3 hit4 fixture cdet=0.5p ileak=1n
+xch       vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi test_hi 0
++ hit1 hit2 hit3 hit4 channel
+
+.control
+set num_threads=1
+op
+
+* ------------------------------------------------------------------ tail sources
+let csa_source_vsd  = v(vdd) - v(xch.xcsa.fold)
+let csa_sink_vds    = v(xch.xcsa.nsnk)
+let shaper_tail_vsd = v(vdd) - v(xch.xshaper.tail)
+let cmp1_tail_vsd   = v(vdd) - v(xch.xcmp1.tail)
+let cmp2_tail_vsd   = v(vdd) - v(xch.xcmp2.tail)
+let cmp3_tail_vsd   = v(vdd) - v(xch.xcmp3.tail)
+let cmp4_tail_vsd   = v(vdd) - v(xch.xcmp4.tail)
+let cmp4_source_vds = v(xch.xcmp4.source)
+
+* ------------------------------------------------------------------ saturation margins
+let csa_source_margin  = csa_source_vsd - abs(@m.xch.xcsa.xmsrc.msky130_fd_pr__pfet_01v8[vdsat])
+let shaper_tail_margin = shaper_tail_vsd - abs(@m.xch.xshaper.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
+let cmp4_tail_margin   = cmp4_tail_vsd - abs(@m.xch.xcmp4.xmtail1.msky130_fd_pr__pfet_01v8[vdsat])
+
+* ------------------------------------------------------------------ feedback bias
+* The bias sink's drain is vgf itself.
+let vgf_v          = v(xch.vgf)
+let bias_sink_vds  = v(xch.vgf)
+let csa_out_v      = v(xch.csa)
+let x_v            = v(xch.xshaper.x)
+let copy_vsd       = v(xch.csa) - v(xch.xshaper.x)
+
+* ------------------------------------------------------------------ input device
+let input_id_ua = 1e6 * @m.xch.xcsa.xmin.msky130_fd_pr__nfet_01v8[id]
+let input_gm_ms = 1e3 * @m.xch.xcsa.xmin.msky130_fd_pr__nfet_01v8[gm]
+let input_gm_id = 1e-3 * input_gm_ms / (1e-6 * input_id_ua)
+
+print input_id_ua input_gm_ms input_gm_id
+print csa_source_vsd csa_sink_vds shaper_tail_vsd
+print cmp1_tail_vsd cmp2_tail_vsd cmp3_tail_vsd cmp4_tail_vsd cmp4_source_vds
+print csa_source_margin shaper_tail_margin cmp4_tail_margin
+print vgf_v bias_sink_vds csa_out_v x_v copy_vsd
+.endc
+.end

@@ -1,0 +1,108 @@
+* ----------------------------------------------------------------------------
+* comparator.spice  threshold comparator with hysteresis
+* ----------------------------------------------------------------------------
+* `hit` is high while `sh` is below `th`. Every current is mirrored from the
+* channel's nbias diode (w=4 l=2, 5 uA). Two of those fingers in series give
+* the 2.5 uA branches. Inner nets carry 2 fF of estimated wiring.
+
+.subckt comparator vdd vss th sh hit nbias
+
+* ------------------------------------------------------------------ bias
+xmref1    pbias nbias stack_ref vss sky130_fd_pr__nfet_01v8 w=4 l=2   nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ two fingers in series, 2.5 uA
+xmref2    stack_ref nbias vss   vss sky130_fd_pr__nfet_01v8 w=4 l=2   nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpref    pbias pbias vdd   vdd   sky130_fd_pr__pfet_01v8     w=4    l=1    nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtail1   tail  pbias vdd   vdd   sky130_fd_pr__pfet_01v8     w=4    l=1    nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ two reference fingers, 5 uA tail
+xmtail2   tail  pbias vdd   vdd   sky130_fd_pr__pfet_01v8     w=4    l=1    nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ------------------------------------------------------------------ preamplifier
+xmsh      amp_sh sh   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=24   l=1    nf=2
++ ad=6.96 as=6.96 pd=49.2 ps=49.2                          $ 24 um2 for offset, weakly inverted
+xmth      amp_th th   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=24   l=1    nf=2
++ ad=6.96 as=6.96 pd=49.2 ps=49.2                          $ 24 um2 for offset, weakly inverted
+
+* Diode loads with a half-size cross-coupled pair raise the gain and
+* keep the load V_GS low enough for the 0.45 V tap.
+xmdsh1    amp_sh amp_sh vss vss   sky130_fd_pr__nfet_01v8     w=1    l=3    nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ long unit for matching
+xmdsh2    amp_sh amp_sh vss vss   sky130_fd_pr__nfet_01v8     w=1    l=3    nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdth1    amp_th amp_th vss vss   sky130_fd_pr__nfet_01v8     w=1    l=3    nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdth2    amp_th amp_th vss vss   sky130_fd_pr__nfet_01v8     w=1    l=3    nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmxsh     amp_sh amp_th vss vss   sky130_fd_pr__nfet_01v8     w=1    l=3    nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ one unit against two, gain without latching
+xmxth     amp_th amp_sh vss vss   sky130_fd_pr__nfet_01v8     w=1    l=3    nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------ hysteresis stage
+xmlsh     latch_sh amp_sh source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ lvt leaves V_DS for the tail
+xmlth     latch_th amp_th source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlsrc    source nbias vss  vss   sky130_fd_pr__nfet_01v8     w=4    l=2    nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ one finger, 5 uA
+
+* PMOS loads: two diode units and four cross-coupled units a side, a ratio of
+* 2 that sets about 10 mV of hysteresis at the input. Every unit is its own
+* instance, so the ratio stays exact whatever model bin a wider device takes.
+xmpsh1    latch_sh latch_sh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=0.5  nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ lvt halves the swing, for speed
+xmpsh2    latch_sh latch_sh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=0.5  nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpth1    latch_th latch_th vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=0.5  nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpth2    latch_th latch_th vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=0.5  nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqsh1    latch_sh latch_th vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=0.5  nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqsh2    latch_sh latch_th vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=0.5  nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqsh3    latch_sh latch_th vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=0.5  nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqsh4    latch_sh latch_th vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=0.5  nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqth1    latch_th latch_sh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=0.5  nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqth2    latch_th latch_sh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=0.5  nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqth3    latch_th latch_sh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=0.5  nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqth4    latch_th latch_sh vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=0.5  nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------ output
+* Four units against the 2.5 uA sink still win at the trip point, where the
+* latch_th diodes carry only a third of the tail.
+xmup1     drive latch_th vdd  vdd   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmup2     drive latch_th vdd  vdd   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmup3     drive latch_th vdd  vdd   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmup4     drive latch_th vdd  vdd   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5  nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsink1   drive nbias stack_out vss sky130_fd_pr__nfet_01v8   w=4    l=2    nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ two fingers in series, 2.5 uA
+xmsink2   stack_out nbias vss vss sky130_fd_pr__nfet_01v8     w=4    l=2    nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xminvn    hit   drive vss   vss   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1
++ ad=0.15 as=0.15 pd=1.58 ps=1.58                          $ small gate load on drive
+xminvp    hit   drive vdd   vdd   sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ twice the NMOS for a centred trip
+
+* ------------------------------------------------------------------ wire loads
+cwpbias   pbias    vss 2f
+cwtail    tail     vss 2f
+cwampsh   amp_sh   vss 2f
+cwampth   amp_th   vss 2f
+cwsource  source   vss 2f
+cwlatsh   latch_sh vss 2f
+cwlatth   latch_th vss 2f
+cwdrive   drive    vss 2f
+.ends comparator

@@ -1,0 +1,48 @@
+* ----------------------------------------------------------------------------
+* misbinned_mixed_reversed.sp  the same errors in the other order
+* ----------------------------------------------------------------------------
+* expect: pass
+
+vdummy    a       0       dc 0
+
+.control
+set num_threads=1
+op
+compose final_level values 2m 4m 3m 5m
+compose early_level values 0 0 0 0
+compose expected values 4 4 4 4
+source $ROOT/benches/measure/misbinned.ctl
+
+let got = misbinned
+let want = 3.0
+let tolerance = 1e-9
+set check_name = misbinned
+source $ROOT/tests/measure/check.ctl
+let got = early
+let want = 0
+let tolerance = 1e-9
+set check_name = early
+source $ROOT/tests/measure/check.ctl
+let got = count[0]
+let want = 2
+let tolerance = 1e-9
+set check_name = count1
+source $ROOT/tests/measure/check.ctl
+let got = count[1]
+let want = 4
+let tolerance = 1e-9
+set check_name = count2
+source $ROOT/tests/measure/check.ctl
+let got = count[2]
+let want = 3
+let tolerance = 1e-9
+set check_name = count3
+source $ROOT/tests/measure/check.ctl
+let got = count[3]
+let want = 5
+let tolerance = 1e-9
+set check_name = count4
+source $ROOT/tests/measure/check.ctl
+echo "measure case done"
+.endc
+.end

@@ -1,0 +1,31 @@
+* ----------------------------------------------------------------------------
+* settle_below_half.sp  flag held just below half the supply
+* ----------------------------------------------------------------------------
+* expect: pass
+
+voutput   output_node 0 dc 0.7
+vflag1    flag1_node  0 dc 0
+vflag2    flag2_node  0 dc 0
+vflag3    flag3_node  0 pwl(0 0 2u 0 2.01u 0.88 15u 0.88 15.01u 0)
+vflag4    flag4_node  0 dc 0
+
+.control
+set num_threads=1
+tran 10n 20u 0 10n
+let output = v(output_node)
+let flag1 = v(flag1_node)
+let flag2 = v(flag2_node)
+let flag3 = v(flag3_node)
+let flag4 = v(flag4_node)
+let final = 0.7
+let rail = 1.8
+source $ROOT/benches/measure/settle.ctl
+
+let got = settle_us
+let want = 0
+let tolerance = 1e-9
+set check_name = settle_us
+source $ROOT/tests/measure/check.ctl
+echo "measure case done"
+.endc
+.end

@@ -1,0 +1,43 @@
+* ----------------------------------------------------------------------------
+* threshold_distance_reversed.sp  the same peaks in the other order
+* ----------------------------------------------------------------------------
+* expect: pass
+
+vdummy    a       0       dc 0
+
+.control
+set num_threads=1
+op
+compose charge values 14 10.5 6.5 3.5
+compose peak values 0.28 0.21 0.13 0.07
+compose depth values 0.04 0.08 0.16 0.24
+source $ROOT/benches/measure/threshold_distance.ctl
+
+let got = min_distance_fc
+let want = 0.5
+let tolerance = 1e-6
+set check_name = min_distance_fc
+source $ROOT/tests/measure/check.ctl
+let got = distance[0]
+let want = 2
+let tolerance = 1e-6
+set check_name = distance1
+source $ROOT/tests/measure/check.ctl
+let got = distance[1]
+let want = 1.5
+let tolerance = 1e-6
+set check_name = distance2
+source $ROOT/tests/measure/check.ctl
+let got = distance[2]
+let want = 1.5
+let tolerance = 1e-6
+set check_name = distance3
+source $ROOT/tests/measure/check.ctl
+let got = distance[3]
+let want = 0.5
+let tolerance = 1e-6
+set check_name = distance4
+source $ROOT/tests/measure/check.ctl
+echo "measure case done"
+.endc
+.end
