@@ -191,8 +191,10 @@ The testbench made 75 checks with no failure.
 2.5 CI time (R11)
 ^^^^^^^^^^^^^^^^^
 
-.ci/run prints its wall time and the sign-off run's. The figures of the run
-on a clean clone are given in the README's results section.
+.ci/run prints its wall time, the sign-off run's and each bench's. On a clean
+clone at commit 550f342 it took 12.2 min on 8 cores, 730 s of it in the
+sign-off run. The four testmode runs took 660 s at most each, within the
+bench's 25 minute limit. The README's results section lists every bench.
 
 3. Open results
 ---------------

@@ -2,6 +2,8 @@
 # test_bench_times.py  tests of the bench time table
 # ----------------------------------------------------------------------------
 
+import contextlib
+import io
 import os
 import sys
 import tempfile
@@ -74,7 +76,11 @@ class BenchTimes(unittest.TestCase):
             bench_times.run_times(self.spec)
 
     def test_missing_folder_fails_main(self):
-        self.assertEqual(bench_times.main(["bench_times.py", self.folder.name]), 1)
+        message = io.StringIO()
+        with contextlib.redirect_stderr(message):
+            status = bench_times.main(["bench_times.py", self.folder.name])
+        self.assertEqual(status, 1)
+        self.assertIn("no run folders", message.getvalue())
 
 
 if __name__ == "__main__":

@@ -73,6 +73,25 @@ from the sensor in the linearity bench, and the nearest test peak comes
 1.03 fC from a threshold at tt but 0.86 fC at ss_cold, under the 1 fC that
 the test_mode row asks. Both are open in the pending list.
 
+### 2.1 CI time
+
+.ci/run of commit 550f342 on a clean clone with an empty HOME took 12.2 min
+of wall time on 8 cores, 730 s of it in the sign-off run. Its bench times are
+listed below, as `make check` prints them.
+
+| bench | runs | total (s) | longest (s) |
+|---|---|---|---|
+| testmode | 4 | 2574 | 660 |
+| sort | 4 | 382 | 98 |
+| offset | 30 | 268 | 11 |
+| linearity | 4 | 119 | 30 |
+| pulse | 4 | 39 | 10 |
+| startup | 4 | 36 | 10 |
+| noise | 4 | 36 | 9 |
+| csa_loop | 12 | 8 | 1 |
+| shaper_loop | 4 | 3 | 1 |
+| power | 1 | 2 | 2 |
+
 ## 3 Getting started
 
 The tools the project needs are ngspice with XSPICE and d_cosim, Icarus
