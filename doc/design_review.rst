@@ -192,9 +192,9 @@ The testbench made 75 checks with no failure.
 ^^^^^^^^^^^^^^^^^
 
 .ci/run prints its wall time, the sign-off run's and each bench's. On a clean
-clone at commit 550f342 it took 12.2 min on 8 cores, 730 s of it in the
-sign-off run. The four testmode runs took 660 s at most each, within the
-bench's 25 minute limit. The README's results section lists every bench.
+clone at commit 3d1c8cf it took 13.6 min on 8 cores, 817 s of it in the
+sign-off run. The longest testmode run took 747 s, within the bench's
+25 minute limit. The README's results section lists every bench.
 
 3. Open results
 ---------------

@@ -44,8 +44,8 @@ The blocks and their files are listed below.
 
 The table gives every row of the specification that has a bench. Every
 figure is from the schematic and was printed by `signoff run
-signoff/luzbin.toml` in .ci/run (section 3). The corner given is the worst of
-those where the row runs.
+signoff/luzbin.toml` in the .ci/run of section 2.1. The corner given is the
+worst of those where the row runs.
 
 | row | limit | figure | corner | bench |
 |---|---|---|---|---|
@@ -75,21 +75,22 @@ the test_mode row asks. Both are open in the pending list.
 
 ### 2.1 CI time
 
-.ci/run of commit 550f342 on a clean clone with an empty HOME took 12.2 min
-of wall time on 8 cores, 730 s of it in the sign-off run. Its bench times are
-listed below, as `make check` prints them.
+.ci/run of commit 3d1c8cf on a clean clone with an empty HOME took 13.6 min
+of wall time on 8 cores, 817 s of it in the sign-off run, and ended SIGNOFF
+OPEN with every open item in signoff/pending. Its bench times are listed
+below, as `make check` prints them.
 
 | bench | runs | total (s) | longest (s) |
 |---|---|---|---|
-| testmode | 4 | 2574 | 660 |
-| sort | 4 | 382 | 98 |
-| offset | 30 | 268 | 11 |
-| linearity | 4 | 119 | 30 |
-| pulse | 4 | 39 | 10 |
-| startup | 4 | 36 | 10 |
-| noise | 4 | 36 | 9 |
-| csa_loop | 12 | 8 | 1 |
-| shaper_loop | 4 | 3 | 1 |
+| testmode | 4 | 2959 | 747 |
+| sort | 4 | 398 | 104 |
+| offset | 30 | 284 | 11 |
+| linearity | 4 | 139 | 35 |
+| pulse | 4 | 34 | 9 |
+| noise | 4 | 33 | 8 |
+| startup | 4 | 30 | 8 |
+| csa_loop | 12 | 7 | 1 |
+| shaper_loop | 4 | 2 | 1 |
 | power | 1 | 2 | 2 |
 
 ## 3 Getting started
