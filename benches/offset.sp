@@ -44,8 +44,8 @@ cw_th4    th4     0       10f
 cw_ib_cmp ib_cmp  0       10f
 
 * ------------------------------------------------------------------ hit
-* A trapezoid of q with 5 ns edges, 10 us after the start.
-isens     in      0       pwl(0 0 10u 0 10.005u {q/20n} 10.02u {q/20n} 10.025u 0)
+* A 5 ns triangle of q, 10 us after the start, as in the other benches.
+isens     in      0       pwl(0 0 10u 0 10.0025u {q/2.5n} 10.005u 0)
 
 .control
 set num_threads=1

@@ -17,8 +17,10 @@ xch       vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi test_hi 0
 + hit1 hit2 hit3 hit4 channel
 
 * ------------------------------------------------------------------ logic
-vclk      clk     0       pulse(0 {vdd} 0 0.5n 0.5n 4.5n 10n)
-vreset    rst_n   0       pwl(0 0 30u 0 30.01u {vdd})
+vclk      clk_s   0       pulse(0 {vdd} 0 0.5n 0.5n 4.5n 10n)
+rclk      clk_s   clk     100
+vreset    rst_s   0       pwl(0 0 30u 0 30.01u {vdd})
+rreset    rst_s   rst_n   100
 xbinning  vdd 0 clk rst_n hit1 hit2 hit3 hit4 cnt1 cnt2 cnt3 cnt4 binning
 
 * ------------------------------------------------------------------ hits

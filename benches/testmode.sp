@@ -40,8 +40,10 @@ vinject   inject_s 0      pwl(0 0 30u 0 30.002u {vdd} 31.000u {vdd} 31.002u 0
 rinject   inject_s inject 100
 
 * ------------------------------------------------------------------ logic
-vclk      clk     0       pulse(0 {vdd} 0 0.5n 0.5n 4.5n 10n)
-vreset    rst_n   0       pwl(0 0 25u 0 25.01u {vdd})
+vclk      clk_s   0       pulse(0 {vdd} 0 0.5n 0.5n 4.5n 10n)
+rclk      clk_s   clk     100
+vreset    rst_s   0       pwl(0 0 25u 0 25.01u {vdd})
+rreset    rst_s   rst_n   100
 xbinning  vdd 0 clk rst_n hit1 hit2 hit3 hit4 cnt1 cnt2 cnt3 cnt4 binning
 
 .control

@@ -13,7 +13,7 @@ xmref1    pbias nbias stack_ref vss sky130_fd_pr__nfet_01v8 w=4 l=2   nf=1
 xmref2    stack_ref nbias vss   vss sky130_fd_pr__nfet_01v8 w=4 l=2   nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpref    pbias pbias vdd   vdd   sky130_fd_pr__pfet_01v8     w=4    l=1    nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ the finger the tail repeats
 xmtail1   tail  pbias vdd   vdd   sky130_fd_pr__pfet_01v8     w=4    l=1    nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ two reference fingers, 5 uA tail
 xmtail2   tail  pbias vdd   vdd   sky130_fd_pr__pfet_01v8     w=4    l=1    nf=1

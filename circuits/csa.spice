@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * `gate` is the input device alone and is tied to `in` in the channel. The
 * loop bench opens the loop there. `vref` is the shaper baseline, which the
-* CSA output follows at one lvt V_SG above, so the PZ copies keep about
+* CSA output follows at one lvt V_SG above, so the PZ copies keep at least
 * 0.3 V of V_SD at every corner. Inner nets carry 2 fF of estimated wiring.
 
 .subckt csa vdd vss in gate out vgf vref ib_csa ib_fb
@@ -19,7 +19,7 @@ xmsrc     fold  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=80   l=0.5  nf=3
 xmcp      out   vcp   fold  vdd   sky130_fd_pr__pfet_01v8_lvt w=20   l=0.5  nf=2
 + ad=5.8 as=5.8 pd=41.2 ps=41.2                            $ lvt for output headroom, wide for the fold pole
 xmcn      out   vcn   nsnk  vss   sky130_fd_pr__nfet_01v8     w=10   l=0.5  nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6
++ ad=2.9 as=2.9 pd=20.6 ps=20.6                            $ raises the sink's output resistance, low V_DSsat
 xmsnk     nsnk  vsnk  vss   vss   sky130_fd_pr__nfet_01v8     w=10   l=1    nf=1
 + ad=2.9 as=2.9 pd=20.6 ps=20.6                            $ 2.5x mirror, 25 uA
 
@@ -38,7 +38,7 @@ xmref     ib_csa ib_csa vss vss   sky130_fd_pr__nfet_01v8     w=4    l=1    nf=1
 xmpn      vbpd  ib_csa vss  vss   sky130_fd_pr__nfet_01v8     w=2.2  l=1    nf=1
 + ad=0.64 as=0.64 pd=4.98 ps=4.98                          $ 5.5 uA
 xmpref    vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2.5  l=0.5  nf=1
-+ ad=0.73 as=0.73 pd=5.58 ps=5.58
++ ad=0.73 as=0.73 pd=5.58 ps=5.58                          $ the finger that xmsrc repeats 32 times
 
 * The 32x source mirror would copy the reference's noise into the fold node,
 * so its gate is filtered near 250 kHz, well under the shaping band.
@@ -53,7 +53,7 @@ xmcpd     vcp   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4    l=0.5  nf=1
 xmcnp     vcn   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1.1  l=0.5  nf=1
 + ad=0.32 as=0.32 pd=2.78 ps=2.78                          $ 2.5 uA
 xmcnd     vcn   vcn   vss   vss   sky130_fd_pr__nfet_01v8     w=0.5  l=4    nf=1
-+ ad=0.15 as=0.15 pd=1.58 ps=1.58
++ ad=0.15 as=0.15 pd=1.58 ps=1.58                          $ long, so vcn sits high enough for the cascode
 
 * ------------------------------------------------------------------ replica bias of M_f
 xmxs      vx    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.44 l=0.5  nf=1

@@ -12,9 +12,9 @@ xcinj     in    plate sky130_fd_pr__cap_mim_m3_1  w=5 l=5
 
 * ------------------------------------------------------------------ driver
 xmdn1     injb  inject vss  vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ minimum length, edges well under 1 ns
 xmdp1     injb  inject vdd  vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ twice the NMOS for a centred trip
 xmdn2     inj   injb  vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdp2     inj   injb  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1
@@ -23,15 +23,15 @@ xmdp2     inj   injb  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1
 * ------------------------------------------------------------------ rest switch to test_hi
 * lvt PMOS halves, because a standard PMOS barely turns on at a 0.9 to 1.2 V level
 xmrn      plate injb  test_hi vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ small, for little charge on the plate
 xmrp      plate inj   test_hi vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ lvt minimum length is 0.35 um
 
 * ------------------------------------------------------------------ inject switch to test_lo
 xmin      plate inj   test_lo vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ same as the rest switch
 xmip      plate injb  test_lo vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ same as the rest switch
 
 * ------------------------------------------------------------------ wire loads
 cwplate   plate vss   2f

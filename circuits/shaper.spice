@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------ PZ copies of M_f
 * Twelve separate instances so each copy draws its own mismatch.
 xmcopy1   x     vgf   csa   csa   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6
++ ad=2.9 as=2.9 pd=20.6 ps=20.6                            $ same size as M_f, so each copy carries its current
 xmcopy2   x     vgf   csa   csa   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
 + ad=2.9 as=2.9 pd=20.6 ps=20.6
 xmcopy3   x     vgf   csa   csa   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1

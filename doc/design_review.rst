@@ -11,8 +11,8 @@ Design review findings
 The plan review raised eleven findings, R1 to R11, each with a failing case
 and a fix that is now in the plan ("luzbin plan review"). The table below
 gives each finding's severity, the fix as built and the run or test that
-covers it. Runs marked "next issue" belong to the corner work and are not
-recorded here yet, although their rows already run at every corner in CI.
+covers it. Runs marked "with the corner work" are not recorded here yet,
+although their rows already run at every corner in CI.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,8 @@ recorded here yet, although their rows already run at every corner in CI.
      - Cf, C_inj and C_pz from one 5 x 5 um cap_mim_m3_1 unit, taps at 4, 9,
        15 and 25 of 32, sort and test charges of the plan
      - sort bench at every corner (row sort), testmode bench printing each
-       test peak's distance to its nearest threshold; corner review next
-       issue
+       test peak's distance to its nearest threshold; corner review with the
+       corner work
    * - R2
      - standard PMOS input pairs need over 1.9 V at ss, 0 C
      - serious
@@ -42,8 +42,8 @@ recorded here yet, although their rows already run at every corner in CI.
      - return to 2 % misses 300 ns at ss_hot with tau 30 ns
      - serious
      - tau 25 ns, C_pz from the Cf unit
-     - pulse bench at every corner (row tail); run at 1 pF, ss_hot next
-       issue
+     - pulse bench at every corner (row tail); run at 1 pF, ss_hot with
+       the corner work
    * - R4
      - with no sensor leakage M_f turns off and the CSA sits at its rail
      - serious
@@ -66,13 +66,13 @@ recorded here yet, although their rows already run at every corner in CI.
      - moderate
      - 20 mV/fC at typical
      - linearity bench at every corner (row inl) printing the OTA output
-       margin; corner review next issue
+       margin; corner review with the corner work
    * - R8
      - PZ copies leave saturation on a 16 fC hit
      - moderate
      - copy V_SD about 0.3 V, W/L of M_f and the copies 20
      - linearity bench printing one copy's V_SD and V_DSsat; ff_cold review
-       next issue
+       with the corner work
    * - R9
      - noise table about 40 % low at L = 0.15 um
      - moderate
@@ -199,8 +199,8 @@ sign-off run. The longest testmode run took 747 s, within the bench's
 3. Open results
 ---------------
 
-The runs of this issue left the following open. Each is listed in the
-project's pending list with its figure.
+The CI run of section 2.5 left the following open, on the schematic. Each is
+listed in the project's pending list with its figure.
 
 - The sort bench at ss_cold counts one 16 fC hit in bin 3. The CSA output
   piles up under ten hits 300 ns apart from its higher rest level (failure 11

@@ -6,7 +6,8 @@ Design failures
 ===============
 
 Each entry gives the failure as it was seen in simulation, its cause and the
-fix that is now in the circuit or bench.
+fix that is now in the circuit or bench. Every figure is from the schematic,
+at tt unless a corner is named, in the bench that the entry names.
 
 1. CSA output cascode
 ---------------------
@@ -33,20 +34,21 @@ error at the summing node. R_i was lengthened. It was set again after entry 7.
 
 With ib_fb fed through 10 MOhm, the whole 10 nA flowed into the source
 resistance and the M_f replica got none. vgf rose to 0.71 V and the CSA output
-sat at 1.31 V with the cascode in triode, so the loop gain was near 35 dB. The
-fixture feeds ib_fb through 10 GOhm.
+sat at 1.31 V with the cascode in triode, so the loop gain was near 35 dB
+(csa_loop bench). The fixture feeds ib_fb through 10 GOhm.
 
 5. Fold node too low
 --------------------
 
 The cascode gate diode (w=1 l=2) put the fold node at vdd - 0.61 V, so the
 output cascode had 0.15 V across it at rest and went into triode on large
-hits. The diode is w=4 l=0.5, which puts the fold node near vdd - 0.38 V.
+hits (linearity bench). The diode is w=4 l=0.5, which puts the fold node
+near vdd - 0.38 V.
 
 6. Bias noise through the 32x mirror
 ------------------------------------
 
-The first ENC came to about 960 e-. The noise of the CSA's bias reference was
+The first ENC came to about 960 e- (noise bench). The noise of the CSA's bias reference was
 copied 32 times into the fold node by the source mirror, and 2.5 times into
 the output branch by the sink. Both mirror gates are now RC filtered (200 kOhm
 and 3.2 pF, 400 kOhm and 0.8 pF), which brought the ENC to 320 e-.
@@ -56,8 +58,11 @@ and 3.2 pF, 400 kOhm and 0.8 pF), which brought the ENC to 320 e-.
 
 A 25 ns sensor pulse lost about 4% of its peak to ballistic deficit against
 the 25 ns shaping, so the sensor gain and the injection gain differed by that
-much and the test charges came within 0.8 fC of a threshold. The benches use a
-5 ns sensor pulse, and R_i was set for 20 mV/fC with it.
+much and the test charges came within 0.8 fC of a threshold (linearity and
+testmode benches). The benches use a 5 ns sensor pulse, and R_i was set for
+20 mV/fC with it. The offset bench kept a 25 ns trapezoid until a review of
+its deck found it. With the 5 ns triangle its pulse gain rose by about 1.7 %
+and each offset sigma moved by less than 0.01 fC (30 samples).
 
 8. CSA loop over-compensated
 ----------------------------

@@ -120,16 +120,16 @@ and its wall time. It is what CI calls.
 
 ## 4 Input device
 
-The CSA input is one nfet_01v8 of W = 40 um and L = 0.5 um in four fingers,
-at I_d = 131 uA and g_m/I_d = 14.9 /V (review_op bench at tt). Capacitive
-matching at constant current, as set out in "Capacitive matching for MOSFET
-charge-sensitive preamplifiers with constant current", gives two limits at
-this length. The matched width C_det/(3 C_ox L) is 40 um for 0.5 pF and
-C_ox = 8.33 fF/um². The weak-inversion boundary
-W_wi = 2 L I_d/((3kT/q)² mu C_ox) is 82 um at 131 uA. Capacitive matching
-binds, since the matched width is the smaller of the two. At L = 0.15 um the
-boundary would bind at 25 um and the gate would keep a fifth of the matched
-area, which raises the 1/f noise.
+The CSA input is one nfet_01v8 of W = 40 um and L = 0.5 um in four fingers, at
+I_d = 131 uA and g_m/I_d = 14.9 /V (review_op bench at tt, schematic).
+Capacitive matching at constant current, as set out in "Capacitive matching
+for MOSFET charge-sensitive preamplifiers with constant current" (equation 3
+and the weak-inversion bound after it), gives two limits at this length. The
+matched width C_det/(3 C_ox L) is 40 um for 0.5 pF and C_ox = 8.33 fF/um². The
+weak-inversion boundary W_wi = 2 L I_d/((3kT/q)² mu C_ox) is 82 um at 131 uA.
+Capacitive matching binds, since the matched width is the smaller of the two.
+At L = 0.15 um the boundary would bind at 25 um and the gate would keep a
+fifth of the matched area, which raises the 1/f noise.
 
 ## 5 Review runs
 
