@@ -30,11 +30,6 @@ let flag2  = v(hit2)
 let flag3  = v(hit3)
 let flag4  = v(hit4)
 source $ROOT/benches/measure/settle.ctl
-
-* ------------------------------------------------------------------ hits left high
-let half = rail / 2
-let n = length(time) - 1
-let hits_at_end = (v(hit1)[n] gt half) + (v(hit2)[n] gt half) + (v(hit3)[n] gt half) + (v(hit4)[n] gt half)
-print settle_us hits_at_end
+print settle_us
 .endc
 .end
