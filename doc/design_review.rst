@@ -192,8 +192,8 @@ The testbench made 75 checks with no failure.
 ^^^^^^^^^^^^^^^^^
 
 .ci/run prints its wall time, the sign-off run's and each bench's. On a clean
-clone at commit 3d1c8cf it took 13.6 min on 8 cores, 817 s of it in the
-sign-off run. The longest testmode run took 747 s, within the bench's
+clone at commit b09f03a it took 12.6 min on 8 cores, 754 s of it in the
+sign-off run. The longest testmode run took 666 s, within the bench's
 25 minute limit. The README's results section lists every bench.
 
 3. Open results

@@ -75,22 +75,22 @@ the test_mode row asks. Both are open in the pending list.
 
 ### 2.1 CI time
 
-.ci/run of commit 3d1c8cf on a clean clone with an empty HOME took 13.6 min
-of wall time on 8 cores, 817 s of it in the sign-off run, and ended SIGNOFF
+.ci/run of commit b09f03a on a clean clone with an empty HOME took 12.6 min
+of wall time on 8 cores, 754 s of it in the sign-off run, and ended SIGNOFF
 OPEN with every open item in signoff/pending. Its bench times are listed
 below, as `make check` prints them.
 
 | bench | runs | total (s) | longest (s) |
 |---|---|---|---|
-| testmode | 4 | 2959 | 747 |
-| sort | 4 | 398 | 104 |
-| offset | 30 | 284 | 11 |
-| linearity | 4 | 139 | 35 |
-| pulse | 4 | 34 | 9 |
-| noise | 4 | 33 | 8 |
-| startup | 4 | 30 | 8 |
-| csa_loop | 12 | 7 | 1 |
-| shaper_loop | 4 | 2 | 1 |
+| testmode | 4 | 2611 | 666 |
+| sort | 4 | 451 | 115 |
+| offset | 30 | 355 | 14 |
+| linearity | 4 | 170 | 44 |
+| pulse | 4 | 43 | 12 |
+| startup | 4 | 43 | 11 |
+| noise | 4 | 41 | 11 |
+| csa_loop | 12 | 14 | 2 |
+| shaper_loop | 4 | 4 | 1 |
 | power | 1 | 2 | 2 |
 
 ## 3 Getting started
