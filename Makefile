@@ -15,7 +15,7 @@ CONFIG         := signoff/luzbin.toml
 REVIEW_DIR     := build/review
 
 .PHONY: all build logic clean typical check review review-op review-leakage
-.PHONY: review-noise review-logic
+.PHONY: review-noise review-logic noise-budget
 .PHONY: measure
 
 all: build
@@ -91,6 +91,18 @@ review-noise:
 	cat $(REVIEW_DIR)/noise.log $(REVIEW_DIR)/noise_short.log
 	grep -q '^noise tt: .*enc_e=' $(REVIEW_DIR)/noise.log
 	grep -q '^noise tt: .*enc_e=' $(REVIEW_DIR)/noise_short.log
+
+# ENC split by device group at tt and ss_hot, from the schematic, so the
+# device paths are the circuits' own
+noise-budget:
+	$(SIGNOFF) sim $(CONFIG) noise_budget --corner tt,ss_hot --schematic \
+	    --out $(REVIEW_DIR)/noise_budget > $(REVIEW_DIR)/noise_budget.log
+	@for corner in tt ss_hot; do \
+	    echo "---- ENC split at $$corner"; \
+	    python3 tools/noise_budget.py \
+	        $(REVIEW_DIR)/noise_budget/spec/noise_budget/$$corner/device_noise.txt \
+	        || exit 1; \
+	done
 
 # the R6 pile-up sequence runs inside the logic testbench
 review-logic: logic

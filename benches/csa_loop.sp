@@ -18,8 +18,8 @@ vprobe    gate   in      dc 0 ac 1
 iprobe    0      gate    dc 0 ac 0
 
 * ------------------------------------------------------------------ channel with the CSA opened
-xcsa      vdd 0 in gate csa vgf vth_hi ib_csa ib_fb       csa
-xinj      vdd 0 in test_hi test_hi 0                       injector
+xcsa      vdd 0 in gate csa vgf vth_hi ib_csa ib_fb plate  csa
+xinj      vdd 0 plate test_hi test_hi 0                    injector
 xshaper   vdd 0 csa vgf vth_hi sum sum sh ib_sh            shaper
 xstring   vdd 0 vth_hi vth_lo th1 th2 th3 th4              thresholds
 xmbias    ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1

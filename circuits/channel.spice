@@ -8,8 +8,8 @@
 + test_lo inject hit1 hit2 hit3 hit4
 
 * ------------------------------------------------------------------ front end
-xcsa      vdd vss in in csa vgf vth_hi ib_csa ib_fb       csa
-xinj      vdd vss in test_hi test_lo inject               injector
+xcsa      vdd vss in in csa vgf vth_hi ib_csa ib_fb plate csa
+xinj      vdd vss plate test_hi test_lo inject            injector
 xshaper   vdd vss csa vgf vth_hi sum sum sh ib_sh         shaper
 
 * ------------------------------------------------------------------ thresholds

@@ -2,11 +2,12 @@
 * csa.spice  folded-cascode charge-sensitive amplifier
 * ----------------------------------------------------------------------------
 * `gate` is the input device alone and is tied to `in` in the channel. The
-* loop bench opens the loop there. `vref` is the shaper baseline, which the
+* loop bench opens the loop there. `plate` is the bottom plate of C_inj,
+* which the injector drives. `vref` is the shaper baseline, which the
 * CSA output follows at one lvt V_SG above, so the PZ copies keep at least
 * 0.3 V of V_SD at every corner. Inner nets carry 2 fF of estimated wiring.
 
-.subckt csa vdd vss in gate out vgf vref ib_csa ib_fb
+.subckt csa vdd vss in gate out vgf vref ib_csa ib_fb plate
 
 * ------------------------------------------------------------------ input device
 * capacitive matching: W = C_det/(3 C_ox L) = 40 um at L = 0.5 um
@@ -26,6 +27,7 @@ xmsnk     nsnk  vsnk  vss   vss   sky130_fd_pr__nfet_01v8     w=10   l=1    nf=1
 * ------------------------------------------------------------------ feedback
 xcf1      in    out   sky130_fd_pr__cap_mim_m3_1  w=5 l=5     $ Cf, two 50 fF units
 xcf2      in    out   sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcinj     in    plate sky130_fd_pr__cap_mim_m3_1  w=5 l=5     $ C_inj, one unit, so the test charge tracks Cf
 xmf       in    vgf   out   out   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
 + ad=2.9 as=2.9 pd=20.6 ps=20.6                            $ W/L 20 keeps it weakly inverted
 

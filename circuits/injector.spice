@@ -1,14 +1,12 @@
 * ----------------------------------------------------------------------------
-* injector.spice  test-charge capacitor, switch and driver
+* injector.spice  test-charge switches and driver
 * ----------------------------------------------------------------------------
-* The bottom plate rests on test_hi and moves to test_lo while inject is
-* high, which puts C_inj (test_hi - test_lo) of electron polarity on `in`.
+* The C_inj bottom plate, drawn in the CSA, rests on test_hi and moves to
+* test_lo while inject is high, which puts C_inj (test_hi - test_lo) of
+* electron polarity on `in`.
 * Inner nets carry 2 fF of estimated wiring.
 
-.subckt injector vdd vss in test_hi test_lo inject
-
-* ------------------------------------------------------------------ C_inj, one Cf unit
-xcinj     in    plate sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+.subckt injector vdd vss plate test_hi test_lo inject
 
 * ------------------------------------------------------------------ driver
 xmdn1     injb  inject vss  vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1

@@ -1,0 +1,40 @@
+* ----------------------------------------------------------------------------
+* noise_budget.sp  output noise of every device, for the ENC split
+* ----------------------------------------------------------------------------
+
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/channel.spice
+
+* ------------------------------------------------------------------ channel
+vdd       vdd     0       dc {vdd}
+xfix      vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi
++ hit1 hit2 hit3 hit4 fixture cdet=0.5p ileak=1n
+xch       vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi test_hi 0
++ hit1 hit2 hit3 hit4 channel
+
+* ------------------------------------------------------------------ hit
+* 4 fC for the gain, a 5 ns triangle, as in the noise bench
+isensor   in      0       dc 0 ac 1 pwl(0 0 10u 0 10.0025u 1.6u 10.005u 0)
+
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------ noise of every device
+* The points-per-summary argument keeps each device's integrated output noise
+* in noise2. The whole plot goes to a file for tools/noise_budget.py.
+noise v(xch.sh) isensor dec 20 1k 5g 1
+setplot noise2
+print all > device_noise.txt
+let noise_uv = 1e6 * onoise_total
+
+* ------------------------------------------------------------------ gain
+save v(xch.sh)
+tran 1n 11u 9u
+meas tran base   avg v(xch.sh) from=9.5u to=10u
+meas tran bottom min v(xch.sh) from=10u to=10.5u
+let gain_uv_e = 1e6 * (base - bottom) / (4 * 6241.51)
+let enc_e     = noise2.noise_uv / gain_uv_e
+echo "gain_uv_e $&gain_uv_e" >> device_noise.txt
+print gain_uv_e noise2.noise_uv enc_e
+.endc
+.end
