@@ -8,7 +8,7 @@ vdummy    a       0       dc 0
 .control
 set num_threads=1
 op
-compose charge values 3.5 6.5
+let sensor_gain = 0.02
 compose peak values 0.07 0.13
 source $ROOT/benches/measure/threshold_distance.ctl
 echo "measure case done"

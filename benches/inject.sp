@@ -1,0 +1,142 @@
+* ----------------------------------------------------------------------------
+* inject.sp  one injection of each test charge
+* ----------------------------------------------------------------------------
+* A 10 fC sensor hit gives the sensor gain. Then the injector fires once with
+* no level step, for its switch charge alone, and once at each of 3.1, 6.4,
+* 10.4 and 15.0 fC. Each test peak's distance to its nearest threshold is
+* referred to the input through the sensor gain. C_inj is one 53.05 fF MIM
+* unit at tt, so the level steps are 58.44, 120.64, 196.04 and 282.75 mV.
+
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuits/channel.spice
+.param cdet=0.5p ileak=1n
+
+* ------------------------------------------------------------------ timing
+* Each injection waits for the slow return after its release edge, which
+* grows with the charge (see the return figures this bench prints).
+.param tsensor=2u  t0=6u
+.param t1={t0 + 3u}   t2={t1 + 4u}   t3={t2 + 6u}   t4={t3 + 9u}
+.param tend={t4 + 13u}
+.csparam tsensor={tsensor} t0={t0} t1={t1} t2={t2} t3={t3} t4={t4} tend={tend}
+
+* ------------------------------------------------------------------ channel
+vdd       vdd     0       dc {vdd}
+xfix      vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi
++ hit1 hit2 hit3 hit4 fixture cdet={cdet} ileak={ileak}
+xch       vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi test_lo inject
++ hit1 hit2 hit3 hit4 channel
+
+* ------------------------------------------------------------------ sensor hit
+isensor   in      0       pwl(0 0 {tsensor} 0 {tsensor + 2.5n} 4u {tsensor + 5n} 0)
+
+* ------------------------------------------------------------------ test level and strobe
+* test_lo moves 2 us before each injection, while inject is low.
+vtstlo    tstlo_s 0       pwl(0 1.2 {t1 - 2u} 1.2 {t1 - 1.9u} 1.14156
++ {t2 - 2u} 1.14156 {t2 - 1.9u} 1.07936
++ {t3 - 2u} 1.07936 {t3 - 1.9u} 1.00396
++ {t4 - 2u} 1.00396 {t4 - 1.9u} 0.91725)
+rtstlo    tstlo_s test_lo 100
+vinject   inject_s 0      pwl(0 0
++ {t0} 0 {t0 + 2n} {vdd} {t0 + 1u} {vdd} {t0 + 1u + 2n} 0
++ {t1} 0 {t1 + 2n} {vdd} {t1 + 1u} {vdd} {t1 + 1u + 2n} 0
++ {t2} 0 {t2 + 2n} {vdd} {t2 + 1u} {vdd} {t2 + 1u + 2n} 0
++ {t3} 0 {t3 + 2n} {vdd} {t3 + 1u} {vdd} {t3 + 1u + 2n} 0
++ {t4} 0 {t4 + 2n} {vdd} {t4 + 1u} {vdd} {t4 + 1u + 2n} 0)
+rinject   inject_s inject 100
+
+.control
+set num_threads=1
+save v(xch.sh) v(xch.csa) v(xch.th1) v(xch.th2) v(xch.th3) v(xch.th4)
+tran 1n $&tend
+
+* ------------------------------------------------------------------ sensor gain
+let from = tsensor - 0.5u
+let to = tsensor + 0.5u
+meas tran sensor_base avg v(xch.sh) from=$&from to=$&tsensor
+meas tran sensor_low  min v(xch.sh) from=$&tsensor to=$&to
+let sensor_gain = (sensor_base - sensor_low) / 10
+let sensor_gain_mv_fc = 1000 * sensor_gain
+let from = tsensor - 1u
+meas tran tap1 avg v(xch.th1) from=$&from to=$&tsensor
+meas tran tap2 avg v(xch.th2) from=$&from to=$&tsensor
+meas tran tap3 avg v(xch.th3) from=$&from to=$&tsensor
+meas tran tap4 avg v(xch.th4) from=$&from to=$&tsensor
+
+* ------------------------------------------------------------------ injections
+* Index 0 is the injection with no level step. A failed measure keeps its
+* old value, so each starts from a sentinel that stops the run.
+compose start values $&t0 $&t1 $&t2 $&t3 $&t4
+compose next values $&t1 $&t2 $&t3 $&t4 $&tend
+let base = vector(5)
+let low = vector(5)
+let last_away = vector(5)
+let csa_last_away = vector(5)
+let sh = v(xch.sh)
+let csa = v(xch.csa)
+let index = 0
+while index lt 5
+  let at = start[index]
+  let from = at - 0.5u
+  let to = at + 0.5u
+  let release = at + 1u
+  let window_end = next[index]
+  let base_here = 1e9
+  let low_here = 1e9
+  meas tran base_here avg v(xch.sh) from=$&from to=$&at
+  meas tran low_here  min v(xch.sh) from=$&at to=$&to
+  let csa_rest = 1e9
+  meas tran csa_rest avg v(xch.csa) from=$&from to=$&at
+  if (base_here > 1e8) | (low_here > 1e8) | (csa_rest > 1e8)
+    echo "error: the peak measures of injection $&index failed"
+    quit 1
+  end
+  let base[index] = base_here
+  let low[index] = low_here
+
+  * last time the shaper is over 0.5 mV from its baseline, and the CSA
+  * over 2 mV from its rest, after the release edge
+  let away = (abs(sh - base_here) gt 0.5m) * (time gt release) * (time lt window_end)
+  let last_away[index] = vecmax(away * time) - release
+  let away = (abs(csa - csa_rest) gt 2m) * (time gt release) * (time lt window_end)
+  let csa_last_away[index] = vecmax(away * time) - release
+  let index = index + 1
+end
+
+* ------------------------------------------------------------------ switch charge and test gain
+compose charge values 3.1 6.4 10.4 15.0
+let switch_fc = (base[0] - low[0]) / sensor_gain
+let peak = vector(4)
+let peak[0] = base[1] - low[1]
+let peak[1] = base[2] - low[2]
+let peak[2] = base[3] - low[3]
+let peak[3] = base[4] - low[4]
+let test_gain_mv_fc = 1000 * mean(peak / charge)
+let test_to_sensor = mean(peak / charge) / sensor_gain
+
+* ------------------------------------------------------------------ distance to the thresholds
+let depth = vector(4)
+let depth[0] = sensor_base - tap1
+let depth[1] = sensor_base - tap2
+let depth[2] = sensor_base - tap3
+let depth[3] = sensor_base - tap4
+source $ROOT/benches/measure/threshold_distance.ctl
+
+* ------------------------------------------------------------------ figures
+let distance1_fc = distance[0]
+let distance2_fc = distance[1]
+let distance3_fc = distance[2]
+let distance4_fc = distance[3]
+let return1_us = 1e6 * last_away[1]
+let return2_us = 1e6 * last_away[2]
+let return3_us = 1e6 * last_away[3]
+let return4_us = 1e6 * last_away[4]
+let csa_return1_us = 1e6 * csa_last_away[1]
+let csa_return2_us = 1e6 * csa_last_away[2]
+let csa_return3_us = 1e6 * csa_last_away[3]
+let csa_return4_us = 1e6 * csa_last_away[4]
+print sensor_gain_mv_fc test_gain_mv_fc test_to_sensor switch_fc
+print distance1_fc distance2_fc distance3_fc distance4_fc min_distance_fc
+print return1_us return2_us return3_us return4_us
+print csa_return1_us csa_return2_us csa_return3_us csa_return4_us
+.endc
+.end
