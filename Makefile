@@ -15,7 +15,7 @@ CONFIG         := signoff/luzbin.toml
 REVIEW_DIR     := build/review
 
 .PHONY: all build logic clean typical check review review-op review-leakage
-.PHONY: review-noise review-logic noise-budget
+.PHONY: review-noise review-logic noise-budget inject review-corners crossings
 .PHONY: measure
 
 all: build
@@ -103,6 +103,36 @@ noise-budget:
 	        $(REVIEW_DIR)/noise_budget/spec/noise_budget/$$corner/device_noise.txt \
 	        || exit 1; \
 	done
+
+# each test charge once at tt over 30 fixed-seed mismatch samples, with the
+# spread of every distance to a threshold
+inject:
+	mkdir -p $(REVIEW_DIR)
+	$(SIGNOFF) sim $(CONFIG) inject --corner tt --samples 30 \
+	    --out $(REVIEW_DIR)/inject > $(REVIEW_DIR)/inject.log
+	@cat $(REVIEW_DIR)/inject.log
+
+# gains over the corners from the sensor and from the test charge (R1), the
+# tail at 1 pF and ss_hot (R3), and the OTA and PZ-copy margins at the 16 fC
+# peak at ff_cold (R7, R8)
+review-corners:
+	mkdir -p $(REVIEW_DIR)
+	$(SIGNOFF) sim $(CONFIG) inject --corner tt,ss_cold,ss_hot,ff_cold \
+	    --out $(REVIEW_DIR)/inject_corners > $(REVIEW_DIR)/corners.log
+	$(SIGNOFF) sim $(CONFIG) pulse --corner ss_hot --at cdet=1p \
+	    --out $(REVIEW_DIR)/pulse_1p >> $(REVIEW_DIR)/corners.log
+	$(SIGNOFF) sim $(CONFIG) linearity --corner ff_cold \
+	    --out $(REVIEW_DIR)/linearity_ff_cold >> $(REVIEW_DIR)/corners.log
+	@cat $(REVIEW_DIR)/corners.log
+
+# each block's shortest bench at the corner crossings, which CI does not run
+crossings:
+	mkdir -p $(REVIEW_DIR)
+	$(SIGNOFF) sim benches/crossings.toml csa_loop pulse shaper_loop offset \
+	    inject startup noise power --samples 0 \
+	    --corner ss_0c_1v7,ff_70c_1v7,ss_passives_low,ff_passives_high \
+	    --out $(REVIEW_DIR)/crossings > $(REVIEW_DIR)/crossings.log
+	@cat $(REVIEW_DIR)/crossings.log
 
 # the R6 pile-up sequence runs inside the logic testbench
 review-logic: logic

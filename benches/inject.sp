@@ -12,11 +12,11 @@
 .param cdet=0.5p ileak=1n
 
 * ------------------------------------------------------------------ timing
-* Each injection waits for the slow return after its release edge, which
-* grows with the charge (see the return figures this bench prints).
+* Each injection has the window that the testmode bench gives its group, and
+* the run stops if the CSA has not returned to its rest within it.
 .param tsensor=2u  t0=6u
-.param t1={t0 + 3u}   t2={t1 + 4u}   t3={t2 + 6u}   t4={t3 + 9u}
-.param tend={t4 + 13u}
+.param t1={t0 + 3u}   t2={t1 + 6u}   t3={t2 + 7u}   t4={t3 + 8u}
+.param tend={t4 + 9u}
 .csparam tsensor={tsensor} t0={t0} t1={t1} t2={t2} t3={t3} t4={t4} tend={tend}
 
 * ------------------------------------------------------------------ channel
@@ -99,6 +99,10 @@ while index lt 5
   let last_away[index] = vecmax(away * time) - release
   let away = (abs(csa - csa_rest) gt 2m) * (time gt release) * (time lt window_end)
   let csa_last_away[index] = vecmax(away * time) - release
+  if vecmax(away * time) gt window_end - 0.1u
+    echo "error: the CSA has not returned to its rest before injection $&index ends"
+    quit 1
+  end
   let index = index + 1
 end
 

@@ -1,14 +1,29 @@
 * ----------------------------------------------------------------------------
 * testmode.sp  sixteen test injections through the whole channel
 * ----------------------------------------------------------------------------
-* Four injections at each of 3.2, 6.0, 10.0 and 15.0 fC, 12 us apart. test_lo
-* is moved between groups while inject is low, so it injects nothing. C_inj
-* is one 53.05 fF MIM unit.
+* Four injections at each of 3.1, 6.4, 10.4 and 15.0 fC, then a 10 fC sensor
+* hit, after the counts are read, for the sensor gain of this run. C_inj is
+* one 53.05 fF MIM unit at tt.
 
 .include $ROOT/benches/fixture.spice
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/binning.spice
 .param cdet=0.5p ileak=1n
+
+* ------------------------------------------------------------------ timing
+* Each injection waits for the CSA's return to within 2 mV of its rest after
+* the release edge, which the inject bench measures. At ss that takes 4.1,
+* 5.3, 6.0 and 6.7 us for the four charges, so with the 1 us strobe the
+* groups are 6, 7, 8 and 9 us apart.
+.param g1=30u  s1=6u
+.param g2={g1 + 4*s1}  s2=7u
+.param g3={g2 + 4*s2}  s3=8u
+.param g4={g3 + 4*s3}  s4=9u
+.param tread={g4 + 4*s4 - 0.1u}
+.param tsensor={g4 + 4*s4}
+.param tend={tsensor + 1.5u}
+.csparam g1={g1} g2={g2} g3={g3} g4={g4} s1={s1} s2={s2} s3={s3} s4={s4}
+.csparam tread={tread} tsensor={tsensor} tend={tend}
 
 * ------------------------------------------------------------------ channel
 vdd       vdd     0       pwl(0 0 10u {vdd})
@@ -18,26 +33,33 @@ xch       vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi test_lo injec
 + hit1 hit2 hit3 hit4 channel
 
 * ------------------------------------------------------------------ test level and strobe
-vtstlo    tstlo_s 0       pwl(0 1.2 24u 1.2 24.1u 1.1397 72u 1.1397 72.1u 1.0869
-+ 120u 1.0869 120.1u 1.0115 168u 1.0115 168.1u 0.9172)
+* test_lo moves 2 us before each group, while inject is low.
+vtstlo    tstlo_s 0       pwl(0 1.2 {g1 - 2u} 1.2 {g1 - 1.9u} 1.14156
++ {g2 - 2u} 1.14156 {g2 - 1.9u} 1.07936
++ {g3 - 2u} 1.07936 {g3 - 1.9u} 1.00396
++ {g4 - 2u} 1.00396 {g4 - 1.9u} 0.91725)
 rtstlo    tstlo_s test_lo 100
-vinject   inject_s 0      pwl(0 0 30u 0 30.002u {vdd} 31.000u {vdd} 31.002u 0
-+ 42u 0 42.002u {vdd} 43.000u {vdd} 43.002u 0
-+ 54u 0 54.002u {vdd} 55.000u {vdd} 55.002u 0
-+ 66u 0 66.002u {vdd} 67.000u {vdd} 67.002u 0
-+ 78u 0 78.002u {vdd} 79.000u {vdd} 79.002u 0
-+ 90u 0 90.002u {vdd} 91.000u {vdd} 91.002u 0
-+ 102u 0 102.002u {vdd} 103.000u {vdd} 103.002u 0
-+ 114u 0 114.002u {vdd} 115.000u {vdd} 115.002u 0
-+ 126u 0 126.002u {vdd} 127.000u {vdd} 127.002u 0
-+ 138u 0 138.002u {vdd} 139.000u {vdd} 139.002u 0
-+ 150u 0 150.002u {vdd} 151.000u {vdd} 151.002u 0
-+ 162u 0 162.002u {vdd} 163.000u {vdd} 163.002u 0
-+ 174u 0 174.002u {vdd} 175.000u {vdd} 175.002u 0
-+ 186u 0 186.002u {vdd} 187.000u {vdd} 187.002u 0
-+ 198u 0 198.002u {vdd} 199.000u {vdd} 199.002u 0
-+ 210u 0 210.002u {vdd} 211.000u {vdd} 211.002u 0)
+vinject   inject_s 0      pwl(0 0
++ {g1}        0 {g1 + 2n}        {vdd} {g1 + 1u}        {vdd} {g1 + 1u + 2n}        0
++ {g1 + s1}   0 {g1 + s1 + 2n}   {vdd} {g1 + s1 + 1u}   {vdd} {g1 + s1 + 1u + 2n}   0
++ {g1 + 2*s1} 0 {g1 + 2*s1 + 2n} {vdd} {g1 + 2*s1 + 1u} {vdd} {g1 + 2*s1 + 1u + 2n} 0
++ {g1 + 3*s1} 0 {g1 + 3*s1 + 2n} {vdd} {g1 + 3*s1 + 1u} {vdd} {g1 + 3*s1 + 1u + 2n} 0
++ {g2}        0 {g2 + 2n}        {vdd} {g2 + 1u}        {vdd} {g2 + 1u + 2n}        0
++ {g2 + s2}   0 {g2 + s2 + 2n}   {vdd} {g2 + s2 + 1u}   {vdd} {g2 + s2 + 1u + 2n}   0
++ {g2 + 2*s2} 0 {g2 + 2*s2 + 2n} {vdd} {g2 + 2*s2 + 1u} {vdd} {g2 + 2*s2 + 1u + 2n} 0
++ {g2 + 3*s2} 0 {g2 + 3*s2 + 2n} {vdd} {g2 + 3*s2 + 1u} {vdd} {g2 + 3*s2 + 1u + 2n} 0
++ {g3}        0 {g3 + 2n}        {vdd} {g3 + 1u}        {vdd} {g3 + 1u + 2n}        0
++ {g3 + s3}   0 {g3 + s3 + 2n}   {vdd} {g3 + s3 + 1u}   {vdd} {g3 + s3 + 1u + 2n}   0
++ {g3 + 2*s3} 0 {g3 + 2*s3 + 2n} {vdd} {g3 + 2*s3 + 1u} {vdd} {g3 + 2*s3 + 1u + 2n} 0
++ {g3 + 3*s3} 0 {g3 + 3*s3 + 2n} {vdd} {g3 + 3*s3 + 1u} {vdd} {g3 + 3*s3 + 1u + 2n} 0
++ {g4}        0 {g4 + 2n}        {vdd} {g4 + 1u}        {vdd} {g4 + 1u + 2n}        0
++ {g4 + s4}   0 {g4 + s4 + 2n}   {vdd} {g4 + s4 + 1u}   {vdd} {g4 + s4 + 1u + 2n}   0
++ {g4 + 2*s4} 0 {g4 + 2*s4 + 2n} {vdd} {g4 + 2*s4 + 1u} {vdd} {g4 + 2*s4 + 1u + 2n} 0
++ {g4 + 3*s4} 0 {g4 + 3*s4 + 2n} {vdd} {g4 + 3*s4 + 1u} {vdd} {g4 + 3*s4 + 1u + 2n} 0)
 rinject   inject_s inject 100
+
+* ------------------------------------------------------------------ sensor hit
+isensor   in      0       pwl(0 0 {tsensor} 0 {tsensor + 2.5n} 4u {tsensor + 5n} 0)
 
 * ------------------------------------------------------------------ logic
 vclk      clk_s   0       pulse(0 {vdd} 0 0.5n 0.5n 4.5n 10n)
@@ -50,65 +72,47 @@ xbinning  vdd 0 clk rst_n hit1 hit2 hit3 hit4 cnt1 cnt2 cnt3 cnt4 binning
 set num_threads=1
 save v(xch.sh) v(xch.th1) v(xch.th2) v(xch.th3) v(xch.th4) v(hit1) v(hit2) v(hit3) v(hit4)
 + v(cnt1) v(cnt2) v(cnt3) v(cnt4)
-tran 2n 222u
+tran 2n $&tend
+
+* ------------------------------------------------------------------ sensor gain
+let from = tsensor - 0.5u
+let to = tsensor + 0.5u
+meas tran sensor_base avg v(xch.sh) from=$&from to=$&tsensor
+meas tran sensor_low  min v(xch.sh) from=$&tsensor to=$&to
+let sensor_gain = (sensor_base - sensor_low) / 10
+let sensor_gain_mv_fc = 1000 * sensor_gain
 
 * ------------------------------------------------------------------ peaks
-meas tran base1 avg v(xch.sh) from=29.5u to=30u
-meas tran low1  min v(xch.sh) from=30u to=30.5u
-meas tran base2 avg v(xch.sh) from=41.5u to=42u
-meas tran low2  min v(xch.sh) from=42u to=42.5u
-meas tran base3 avg v(xch.sh) from=53.5u to=54u
-meas tran low3  min v(xch.sh) from=54u to=54.5u
-meas tran base4 avg v(xch.sh) from=65.5u to=66u
-meas tran low4  min v(xch.sh) from=66u to=66.5u
-meas tran base5 avg v(xch.sh) from=77.5u to=78u
-meas tran low5  min v(xch.sh) from=78u to=78.5u
-meas tran base6 avg v(xch.sh) from=89.5u to=90u
-meas tran low6  min v(xch.sh) from=90u to=90.5u
-meas tran base7 avg v(xch.sh) from=101.5u to=102u
-meas tran low7  min v(xch.sh) from=102u to=102.5u
-meas tran base8 avg v(xch.sh) from=113.5u to=114u
-meas tran low8  min v(xch.sh) from=114u to=114.5u
-meas tran base9 avg v(xch.sh) from=125.5u to=126u
-meas tran low9  min v(xch.sh) from=126u to=126.5u
-meas tran base10 avg v(xch.sh) from=137.5u to=138u
-meas tran low10  min v(xch.sh) from=138u to=138.5u
-meas tran base11 avg v(xch.sh) from=149.5u to=150u
-meas tran low11  min v(xch.sh) from=150u to=150.5u
-meas tran base12 avg v(xch.sh) from=161.5u to=162u
-meas tran low12  min v(xch.sh) from=162u to=162.5u
-meas tran base13 avg v(xch.sh) from=173.5u to=174u
-meas tran low13  min v(xch.sh) from=174u to=174.5u
-meas tran base14 avg v(xch.sh) from=185.5u to=186u
-meas tran low14  min v(xch.sh) from=186u to=186.5u
-meas tran base15 avg v(xch.sh) from=197.5u to=198u
-meas tran low15  min v(xch.sh) from=198u to=198.5u
-meas tran base16 avg v(xch.sh) from=209.5u to=210u
-meas tran low16  min v(xch.sh) from=210u to=210.5u
-meas tran tap1 avg v(xch.th1) from=25u to=29u
-meas tran tap2 avg v(xch.th2) from=25u to=29u
-meas tran tap3 avg v(xch.th3) from=25u to=29u
-meas tran tap4 avg v(xch.th4) from=25u to=29u
+* A failed measure keeps its old value, so each starts from a sentinel that
+* stops the run.
+compose group_start values $&g1 $&g1 $&g1 $&g1 $&g2 $&g2 $&g2 $&g2 $&g3 $&g3 $&g3 $&g3 $&g4 $&g4 $&g4 $&g4
+compose spacing values $&s1 $&s1 $&s1 $&s1 $&s2 $&s2 $&s2 $&s2 $&s3 $&s3 $&s3 $&s3 $&s4 $&s4 $&s4 $&s4
+compose in_group values 0 1 2 3 0 1 2 3 0 1 2 3 0 1 2 3
+let peak = vector(16)
+let index = 0
+while index lt 16
+  let at = group_start[index] + in_group[index] * spacing[index]
+  let from = at - 0.5u
+  let to = at + 0.5u
+  let base_here = 1e9
+  let low_here = 1e9
+  meas tran base_here avg v(xch.sh) from=$&from to=$&at
+  meas tran low_here  min v(xch.sh) from=$&at to=$&to
+  if (base_here > 1e8) | (low_here > 1e8)
+    echo "error: the peak measures of injection $&index failed"
+    quit 1
+  end
+  let peak[index] = base_here - low_here
+  let index = index + 1
+end
 
 * ------------------------------------------------------------------ distance to the thresholds
-compose charge values 3.2 3.2 3.2 3.2 6.0 6.0 6.0 6.0 10.0 10.0 10.0 10.0 15.0 15.0 15.0 15.0
-let peak = vector(16)
-let peak[0] = base1 - low1
-let peak[1] = base2 - low2
-let peak[2] = base3 - low3
-let peak[3] = base4 - low4
-let peak[4] = base5 - low5
-let peak[5] = base6 - low6
-let peak[6] = base7 - low7
-let peak[7] = base8 - low8
-let peak[8] = base9 - low9
-let peak[9] = base10 - low10
-let peak[10] = base11 - low11
-let peak[11] = base12 - low12
-let peak[12] = base13 - low13
-let peak[13] = base14 - low14
-let peak[14] = base15 - low15
-let peak[15] = base16 - low16
+let from = g1 - 4u
+meas tran base1 avg v(xch.sh) from=$&from to=$&g1
+meas tran tap1 avg v(xch.th1) from=$&from to=$&g1
+meas tran tap2 avg v(xch.th2) from=$&from to=$&g1
+meas tran tap3 avg v(xch.th3) from=$&from to=$&g1
+meas tran tap4 avg v(xch.th4) from=$&from to=$&g1
 let depth = vector(4)
 let depth[0] = base1 - tap1
 let depth[1] = base1 - tap2
@@ -118,15 +122,16 @@ source $ROOT/benches/measure/threshold_distance.ctl
 
 * ------------------------------------------------------------------ counts
 * Four injections belong in each bin, and none may be counted before the
-* first.
-meas tran early1 find v(cnt1) at=29.9u
-meas tran early2 find v(cnt2) at=29.9u
-meas tran early3 find v(cnt3) at=29.9u
-meas tran early4 find v(cnt4) at=29.9u
-meas tran final1 find v(cnt1) at=221.9u
-meas tran final2 find v(cnt2) at=221.9u
-meas tran final3 find v(cnt3) at=221.9u
-meas tran final4 find v(cnt4) at=221.9u
+* first. The sensor hit comes after the counts are read.
+let early_at = g1 - 0.1u
+meas tran early1 find v(cnt1) at=$&early_at
+meas tran early2 find v(cnt2) at=$&early_at
+meas tran early3 find v(cnt3) at=$&early_at
+meas tran early4 find v(cnt4) at=$&early_at
+meas tran final1 find v(cnt1) at=$&tread
+meas tran final2 find v(cnt2) at=$&tread
+meas tran final3 find v(cnt3) at=$&tread
+meas tran final4 find v(cnt4) at=$&tread
 let final_level = vector(4)
 let final_level[0] = final1
 let final_level[1] = final2
@@ -139,6 +144,8 @@ let early_level[2] = early3
 let early_level[3] = early4
 compose expected values 4 4 4 4
 source $ROOT/benches/measure/misbinned.ctl
+
+* ------------------------------------------------------------------ figures
 let count1 = count[0]
 let count2 = count[1]
 let count3 = count[2]
@@ -159,6 +166,7 @@ let distance13_fc = distance[12]
 let distance14_fc = distance[13]
 let distance15_fc = distance[14]
 let distance16_fc = distance[15]
+print sensor_gain_mv_fc
 print distance1_fc distance2_fc distance3_fc distance4_fc distance5_fc distance6_fc distance7_fc distance8_fc
 print distance9_fc distance10_fc distance11_fc distance12_fc distance13_fc distance14_fc distance15_fc distance16_fc min_distance_fc
 print count1 count2 count3 count4 early misbinned
