@@ -136,7 +136,7 @@ crossings:
 	@cat $(REVIEW_DIR)/crossings.log
 	@for bench in csa_loop pulse shaper_loop offset inject startup noise power; do \
 	    for corner in ss_0c_1v7 ff_70c_1v7 ss_passives_low ff_passives_high; do \
-	        grep -q "^$$bench $$corner: .*=" $(REVIEW_DIR)/crossings.log || \
+	        grep -q "^$$bench $$corner[ :].*=" $(REVIEW_DIR)/crossings.log || \
 	            { echo "no figures from $$bench at $$corner"; exit 1; }; \
 	    done; \
 	done
