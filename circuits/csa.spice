@@ -74,13 +74,4 @@ xmrsnk    vgf   ib_fb vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=1    nf=1
 xmkeep    in    ib_fb vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42                          $ 1/20 of the reference
 
-* ------------------------------------------------------------------ wire loads
-cwfold    fold  vss   2f
-cwnsnk    nsnk  vss   2f
-cwvx      vx    vss   2f
-cwvbp     vbp   vss   2f
-cwvbpd    vbpd  vss   2f
-cwvsnk    vsnk  vss   2f
-cwvcp     vcp   vss   2f
-cwvcn     vcn   vss   2f
 .ends csa
