@@ -6,6 +6,8 @@ IVERILOG       := iverilog
 IVERILOG_FLAGS := -g2012 -Wall
 VVP            := vvp
 
+PYTHON_EXE     ?= python3
+
 LOGIC_DIR      := build/logic
 BINNING_RTL    := rtl/luzbin_binning.sv
 BINNING_TB     := tests/logic/binning_tb.sv
@@ -16,7 +18,7 @@ REVIEW_DIR     := build/review
 
 .PHONY: all build logic clean typical check review review-op review-leakage
 .PHONY: review-noise review-logic noise-budget
-.PHONY: measure
+.PHONY: measure layout layout-png
 
 all: build
 
@@ -30,6 +32,17 @@ build:
 	mkdir -p $(LOGIC_DIR)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s luzbin_binning \
 	    -o $(LOGIC_DIR)/luzbin_binning.vvp $(BINNING_RTL)
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# layout-png draws doc/csa_layout.png, which is committed, from the GDS.
+
+layout:
+	$(PYTHON_EXE) layout/csa.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/csa.py --png doc/csa_layout.png
 
 # ----------------------------------------------------------------------------
 # Tests
