@@ -22,6 +22,10 @@ MAGICRC  = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "magic", "sky130A.magi
 
 PORTS = ["vdd", "vss", "in", "gate", "out", "vgf", "vref", "ib_csa", "ib_fb", "plate"]
 
+# Channel tracks from the row up. The input nets take the lowest tracks, and a
+# supply track separates `out` from `in` and from `vgf`.
+TRACK_ORDER = ["in", "gate", "plate", "vss", "out", "vdd", "vgf", "vref", "ib_csa", "ib_fb"]
+
 # Feedback array, left to right. The dummies keep the edge units' surroundings
 # equal to the inner ones, and both their plates go to vss.
 CAP_ROW = ["dummy", "xcf1", "xcinj", "xcf2", "dummy"]
@@ -324,7 +328,7 @@ def main():
 
     # channel
     row_top = max(t[2] for t in drawing.terminals)
-    nets = [n for n in PORTS]
+    nets = list(TRACK_ORDER)
     nets += sorted({t[0] for t in drawing.terminals} - set(PORTS))
     track_y = {}
     for i, net in enumerate(nets):
