@@ -1,13 +1,8 @@
 # ----------------------------------------------------------------------------
-# csa.py  draws the CSA cell from its netlist
+# csa.py  CSA layout drawn from circuits/csa.spice
 # ----------------------------------------------------------------------------
-# Run from the project root with $PYTHON_EXE. The devices come from Magic's
-# sky130 generators. Every device sits in one row under a channel of metal2
-# tracks, one track per net, and each terminal climbs to its track on its own
-# metal3 (or, for a MIM, metal4) column.
 
 import os
-import re
 import subprocess
 import sys
 
@@ -326,7 +321,7 @@ def main():
                 res_terminals(drawing, device, cell, x0, y0)
         x += bound.width() + DEVICE_GAP
 
-    # channel
+    # channel, one metal2 track a net, each terminal on its own column
     row_top = max(t[2] for t in drawing.terminals)
     nets = list(TRACK_ORDER)
     nets += sorted({t[0] for t in drawing.terminals} - set(PORTS))
