@@ -163,7 +163,7 @@ class Drawing:
         x, y = snap(x), snap(y)
         self.box(M1, x - VIA1_PAD[0] / 2, y - VIA1_PAD[1] / 2, x + VIA1_PAD[0] / 2, y + VIA1_PAD[1] / 2)
         self.square(VIA1, x, y, 0.15)
-        self.square(M2, x, y, 0.32)
+        self.box(M2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
     def via2(self, x, y):
         self.square(M2, x, y, VIA2_PAD)
@@ -197,7 +197,6 @@ def mos_terminals(drawing, device, cell, x0, y0):
     guard = max(metal1, key=lambda b: b.top)
     strips = sorted((b for b in metal1 if b.bottom < diff.center().y < b.top and b.height() > 0.3),
                     key=lambda b: b.left)
-    pads = sorted((b for b in metal1 if diff.top < b.bottom < guard.bottom), key=lambda b: b.left)
     bound = cell.dbbox()
     drain, gate, source, bulk = device.nets[:4]
 
@@ -221,12 +220,22 @@ def mos_terminals(drawing, device, cell, x0, y0):
     drawing.jog(source, x0 + sources[0].center().x, x0 + bound.left - COLUMN_NEAR, y0 + y_source)
     drawing.jog(drain, x0 + drains[-1].center().x, x0 + bound.right + COLUMN_NEAR, y0 + y_drain)
 
-    # gate bar over the top contacts, widened for its via
-    bar = db.DBox(pads[0].left, pads[0].bottom, pads[-1].right, pads[0].bottom + 0.32)
-    drawing.box(M1, x0 + bar.left, y0 + bar.bottom, x0 + bar.right, y0 + bar.top)
-    x_gate = x0 + bar.right - 0.145
-    drawing.via1(x_gate, y0 + bar.center().y)
-    drawing.jog(gate, x_gate, x0 + bound.right + COLUMN_FAR, y0 + bar.center().y)
+    # gate bars over the contacts, widened for their vias. Short fingers get
+    # their contacts alternately above and below, so both rows are barred.
+    x_column = x0 + bound.right + COLUMN_FAR
+    top_pads = sorted((b for b in metal1 if diff.top < b.bottom < guard.bottom), key=lambda b: b.left)
+    low_pads = sorted((b for b in metal1 if b.top < diff.bottom and b.height() < 0.3),
+                      key=lambda b: b.left)
+    bars = [db.DBox(top_pads[0].left, top_pads[0].bottom, top_pads[-1].right, top_pads[0].bottom + 0.32)]
+    if low_pads:
+        bars.append(db.DBox(low_pads[0].left, low_pads[0].top - 0.32, low_pads[-1].right, low_pads[0].top))
+    for bar in bars:
+        if bar.width() < 0.3:
+            bar = bar.enlarged(db.DVector((0.3 - bar.width()) / 2, 0))
+        drawing.box(M1, x0 + bar.left, y0 + bar.bottom, x0 + bar.right, y0 + bar.top)
+        x_gate = x0 + bar.right - 0.145
+        drawing.via1(x_gate, y0 + bar.center().y)
+        drawing.jog(gate, x_gate, x_column, y0 + bar.center().y)
 
     # guard ring
     y_bulk = y0 + guard.bottom + 0.16
