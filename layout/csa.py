@@ -252,15 +252,64 @@ def mim_terminals(drawing, nets, cell, x0, y0):
         drawing.terminals.append((net, snap(x), snap(y0 + plate.top - 0.2), M4))
 
 
-def res_terminals(drawing, device, cell, x0, y0):
+def res_terminals(drawing, nets, cell, x0, y0, bridged):
+    """nets and bridged give the low end first; a bridged end joins its neighbour in metal1"""
     ends = sorted(shapes_of(drawing.layout, cell, M1), key=lambda b: b.bottom)
     bound = cell.dbbox()
-    low, high = ends[0], ends[-1]
-    x = x0 + low.center().x
-    drawing.via1(x, y0 + low.center().y)
-    drawing.jog(device.nets[0], x, x0 + bound.left - COLUMN_NEAR, y0 + low.center().y)
-    drawing.via1(x, y0 + high.center().y)
-    drawing.jog(device.nets[1], x, x0 + bound.right + COLUMN_NEAR, y0 + high.center().y)
+    x = x0 + ends[0].center().x
+    pads = []
+    for net, end, side, joined in zip(nets, (ends[0], ends[-1]), (-1, 1), bridged):
+        y = y0 + end.center().y
+        pads.append((x, y))
+        if joined:
+            continue
+        column = x0 + (bound.left - COLUMN_NEAR if side < 0 else bound.right + COLUMN_NEAR)
+        drawing.via1(x, y)
+        drawing.jog(net, x, column, y)
+    return pads
+
+
+def resistor_chains(devices):
+    """series resistor pieces, each chain ordered and turned so that its inner
+    nets alternate between the top and the bottom ends"""
+    uses = {}
+    for device in devices.values():
+        for net in (device.nets[:2] if device.kind == "res" else device.nets):
+            uses[net] = uses.get(net, 0) + 1
+    pieces = [d for d in devices.values() if d.kind == "res"]
+    neighbours = {d.name: {} for d in pieces}
+    for net in {n for d in pieces for n in d.nets[:2]}:
+        sharing = [d for d in pieces if net in d.nets[:2]]
+        if net in PORTS or uses[net] != 2 or len(sharing) != 2:
+            continue
+        first, second = sharing
+        if first.params["l"] == second.params["l"] and first.params["w"] == second.params["w"]:
+            neighbours[first.name][net] = second.name
+            neighbours[second.name][net] = first.name
+
+    chains = []
+    placed = set()
+    starts = [d.name for d in pieces if len(neighbours[d.name]) < 2]
+    for start in starts + [d.name for d in pieces]:
+        if start in placed:
+            continue
+        chain = []
+        name, inner = start, None
+        while name and name not in placed:
+            placed.add(name)
+            nets = devices[name].nets[:2]
+            outer = [n for n in nets if n != inner]
+            onward = next((n for n in neighbours[name] if n != inner and neighbours[name][n] not in placed),
+                          None)
+            far = onward if onward else (outer[0] if outer[0] != inner else outer[-1])
+            near = inner if inner else [n for n in nets if n != far][0]
+            # the piece's first end is low on even positions
+            low, high = (near, far) if len(chain) % 2 == 0 else (far, near)
+            bridged = (low in (inner, onward) and low is not None, high in (inner, onward) and high is not None)
+            chain.append((name, (low, high), bridged))
+            name, inner = (neighbours[name][onward], onward) if onward else (None, None)
+        chains.append(chain)
+    return chains
 
 
 # ---------------------------------------------------------------- picture
@@ -307,8 +356,15 @@ def main():
     touching_in = [d.name for d in devices.values()
                    if d.kind == "mos" and "in" in d.nets and d.name not in row]
     row += touching_in
-    for kind in ("mos", "mim", "res"):
+    for kind in ("mos", "mim"):
         row += [d.name for d in devices.values() if d.kind == kind and d.name not in row]
+    chains = resistor_chains(devices)
+    orientation = {}
+    for chain in chains:
+        for name, nets, bridged in chain:
+            row.append(name)
+            orientation[name] = (nets, bridged)
+    resistor_ends = {}
 
     # placement
     x = 0.0
@@ -327,8 +383,16 @@ def main():
             elif device.kind == "mim":
                 mim_terminals(drawing, device.nets, cell, x0, y0)
             else:
-                res_terminals(drawing, device, cell, x0, y0)
+                nets, bridged = orientation[name]
+                resistor_ends[name] = res_terminals(drawing, nets, cell, x0, y0, bridged)
         x += bound.width() + DEVICE_GAP
+
+    # metal1 bridges along each resistor chain
+    for chain in chains:
+        for k in range(len(chain) - 1):
+            end = 1 if k % 2 == 0 else 0
+            (x1, y1), (x2, y2) = resistor_ends[chain[k][0]][end], resistor_ends[chain[k + 1][0]][end]
+            drawing.box(M1, snap(x1), snap(y1 - 0.25), snap(x2), snap(y2 + 0.25))
 
     # channel, one metal2 track a net, each terminal on its own column
     row_top = max(t[2] for t in drawing.terminals)
