@@ -39,7 +39,10 @@ M2TEXT = (69, 5)
 M2PIN  = (69, 16)
 
 # ---------------------------------------------------------------- pitches (um)
-DEVICE_GAP  = 4.2    # room for two terminal columns on each side
+SIDE_MOS    = 2.1    # two terminal columns
+SIDE_COLUMN = 1.2    # one terminal column
+SIDE_BARE   = 0.6
+MIM_CLEAR   = 1.0    # extra between a MIM and other metal3 (capm.11)
 COLUMN_NEAR = 0.8
 COLUMN_FAR  = 1.7
 COLUMN_W    = 0.4
@@ -366,11 +369,25 @@ def main():
             orientation[name] = (nets, bridged)
     resistor_ends = {}
 
+    def is_mim(name):
+        return name == "dummy" or devices[name].kind == "mim"
+
+    def side_room(name, side):
+        if is_mim(name):
+            return SIDE_BARE
+        if devices[name].kind == "mos":
+            return SIDE_MOS
+        return SIDE_BARE if orientation[name][1][side] else SIDE_COLUMN
+
     # placement
     x = 0.0
-    for name in row:
+    for i, name in enumerate(row):
         cell = drawing.layout.cell("csa_" + name.lower())
         bound = cell.dbbox()
+        if i > 0:
+            x += side_room(row[i - 1], 1) + side_room(name, 0)
+            if is_mim(row[i - 1]) != is_mim(name):
+                x += MIM_CLEAR
         x0 = x - bound.left
         y0 = -bound.top
         drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y0)))
@@ -385,7 +402,7 @@ def main():
             else:
                 nets, bridged = orientation[name]
                 resistor_ends[name] = res_terminals(drawing, nets, cell, x0, y0, bridged)
-        x += bound.width() + DEVICE_GAP
+        x += bound.width()
 
     # metal1 bridges along each resistor chain
     for chain in chains:
