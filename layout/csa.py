@@ -51,6 +51,7 @@ TRACK_PITCH = 0.8
 CHANNEL_GAP = 2.0
 VIA1_PAD    = (0.29, 0.32)
 VIA2_PAD    = 0.4
+SHORT_FINGER = 0.96  # too short for a source and a drain strap side by side
 
 
 # ---------------------------------------------------------------- netlist
@@ -108,7 +109,10 @@ def magic_parameters(device):
     p = device.params
     if device.kind == "mos":
         fingers = int(p.get("nf", 1))
-        return device.model, "w %g l %g nf %d viagt 100" % (p["w"] / fingers, p["l"], fingers)
+        options = "w %g l %g nf %d viagt 100" % (p["w"] / fingers, p["l"], fingers)
+        if fingers > 1 and p["w"] / fingers < SHORT_FINGER:
+            options += " botc 0"
+        return device.model, options
     if device.kind == "mim":
         return device.model, "w %g l %g" % (p["w"], p["l"])
     # Magic's generator only offers the fixed widths; the 0.69 um one accepts any w.
@@ -203,14 +207,20 @@ def mos_terminals(drawing, device, cell, x0, y0):
     bound = cell.dbbox()
     drain, gate, source, bulk = device.nets[:4]
 
-    # source and drain straps
-    if len(strips) > 2:
+    # source and drain straps. Short fingers have no lower gate contacts, and
+    # their source strips reach below the diffusion for the source strap.
+    if len(strips) <= 2:
+        y_source = y_drain = diff.center().y
+    elif diff.height() >= SHORT_FINGER:
         y_source = diff.bottom + 0.25
         y_drain  = diff.top - 0.25
-        if y_drain - y_source < 0.46:
-            sys.exit("csa.py: %s has fingers too short for two straps" % device.name)
     else:
-        y_source = y_drain = diff.center().y
+        if any(b.top < diff.bottom for b in metal1):
+            sys.exit("csa.py: %s has fingers too short and too narrow to strap" % device.name)
+        y_source = diff.bottom - 0.3
+        y_drain  = diff.center().y
+        for strip in strips[::2]:
+            drawing.box(M1, x0 + strip.left, y0 + y_source, x0 + strip.right, y0 + strip.bottom)
     for i, strip in enumerate(strips):
         drawing.via1(x0 + strip.center().x, y0 + (y_source if i % 2 == 0 else y_drain))
     sources = [s for i, s in enumerate(strips) if i % 2 == 0]
