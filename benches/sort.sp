@@ -40,7 +40,23 @@ isensor   in      0       pwl(0 0
 .control
 set num_threads=1
 save v(xch.sh) v(hit1) v(hit2) v(hit3) v(hit4) v(cnt1) v(cnt2) v(cnt3) v(cnt4)
+save v(vdd) v(xch.csa) v(xch.xcsa.fold)
+save @m.xch.xcsa.xmsrc.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xch.xcsa.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 1n 36u
+
+* ------------------------------------------------------------------ CSA headroom at its peak
+* Saturation margins of the fold source and the PMOS cascode, taken when the
+* CSA output is highest, which is the 16 fC hit on the pile-up.
+let source_margin  = v(vdd) - v(xch.xcsa.fold) - abs(@m.xch.xcsa.xmsrc.msky130_fd_pr__pfet_01v8[vdsat])
+let cascode_margin = v(xch.xcsa.fold) - v(xch.csa) - abs(@m.xch.xcsa.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let source_vsd     = v(vdd) - v(xch.xcsa.fold)
+meas tran csa_rest   avg v(xch.csa) from=31u to=32u
+meas tran csa_peak   max v(xch.csa) from=32u to=36u
+meas tran t_peak     max_at v(xch.csa) from=32u to=36u
+meas tran source_vsd_peak     find source_vsd at=t_peak
+meas tran source_margin_peak  find source_margin at=t_peak
+meas tran cascode_margin_peak find cascode_margin at=t_peak
 
 * ------------------------------------------------------------------ counts
 meas tran early1 find v(cnt1) at=31.9u
@@ -70,5 +86,6 @@ let count2 = count[1]
 let count3 = count[2]
 let count4 = count[3]
 print count1 count2 count3 count4 early misbinned
+print csa_rest csa_peak source_vsd_peak source_margin_peak cascode_margin_peak
 .endc
 .end

@@ -3,67 +3,115 @@
 * ----------------------------------------------------------------------------
 * `gate` is the input device alone and is tied to `in` in the channel. The
 * loop bench opens the loop there. `plate` is the bottom plate of C_inj,
-* which the injector drives. `vref` is the shaper baseline, which the
-* CSA output follows at one lvt V_SG above, so the PZ copies keep at least
-* 0.3 V of V_SD at every corner. Inner nets carry 2 fF of estimated wiring.
+* which the injector drives. `vref` is the shaper baseline. Inner nets carry
+* 2 fF of estimated wiring.
 
 .subckt csa vdd vss in gate out vgf vref ib_csa ib_fb plate
 
 * ------------------------------------------------------------------ input device
 * capacitive matching: W = C_det/(3 C_ox L) = 40 um at L = 0.5 um
 xmin      fold  gate  vss   vss   sky130_fd_pr__nfet_01v8     w=40   l=0.5  nf=4
-+ ad=11.6 as=11.6 pd=82.3 ps=82.3                          $ 131 uA at tt, moderate inversion
++ ad=11.6 as=11.6 pd=82.32 ps=82.32                        $ 200 uA, moderate inversion
 
 * ------------------------------------------------------------------ folded cascode
-xmsrc     fold  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=80   l=0.5  nf=32
-+ ad=23.2 as=23.2 pd=164.6 ps=164.6                        $ 32 fingers of the reference, 175 uA
-xmcp      out   vcp   fold  vdd   sky130_fd_pr__pfet_01v8_lvt w=20   l=0.5  nf=2
-+ ad=5.8 as=5.8 pd=41.2 ps=41.2                            $ lvt for output headroom, wide for the fold pole
+xmsrc     fold  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=102.5 l=0.5  nf=41
++ ad=29.72 as=29.72 pd=228.8 ps=228.8                      $ 41 fingers of the reference, 230 uA
+xmcp      out   vcp   fold  vdd   sky130_fd_pr__pfet_01v8_lvt w=80   l=0.5  nf=8
++ ad=23.2 as=23.2 pd=164.6 ps=164.6                        $ lvt and wide, low V_DSsat under the peak
 xmcn      out   vcn   nsnk  vss   sky130_fd_pr__nfet_01v8     w=10   l=0.5  nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6                            $ raises the sink's output resistance, low V_DSsat
-xmsnk     nsnk  vsnk  vss   vss   sky130_fd_pr__nfet_01v8     w=10   l=1    nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6                            $ 2.5x mirror, 25 uA
++ ad=2.9 as=2.9 pd=20.58 ps=20.58                          $ raises the sink's output resistance
+xmsnk     nsnk  vsnk  vss   vss   sky130_fd_pr__nfet_01v8     w=7.5  l=8    nf=1
++ ad=2.175 as=2.175 pd=15.58 ps=15.58                      $ long, low g_m/I_d for low noise, 25 uA
 
 * ------------------------------------------------------------------ feedback
-xcf1      in    out   sky130_fd_pr__cap_mim_m3_1  w=5 l=5     $ Cf, two 50 fF units
-xcf2      in    out   sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcinj     in    plate sky130_fd_pr__cap_mim_m3_1  w=5 l=5     $ C_inj, one unit, so the test charge tracks Cf
+xcf1      in    out   sky130_fd_pr__cap_mim_m3_1  w=5 l=5      $ Cf, two 50 fF units
+xcf2      in    out   sky130_fd_pr__cap_mim_m3_1  w=5 l=5      $ second Cf unit
+xcinj     in    plate sky130_fd_pr__cap_mim_m3_1  w=5 l=5      $ C_inj, one unit, so the test charge tracks Cf
 xmf       in    vgf   out   out   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6                            $ W/L 20 keeps it weakly inverted
++ ad=2.9 as=2.9 pd=20.58 ps=20.58                          $ W/L 20 keeps it weakly inverted
 
 * ------------------------------------------------------------------ compensation
-xccomp    out   vss   sky130_fd_pr__cap_mim_m3_1  w=7  l=7    $ 98 fF, crossover near 200 MHz at 0.2 pF, ff_cold
+xccomp    out   vss   sky130_fd_pr__cap_mim_m3_1  w=7 l=7      $ crossover near 200 MHz at 0.2 pF, ff_cold
 
 * ------------------------------------------------------------------ bias
-xmref     ib_csa ib_csa vss vss   sky130_fd_pr__nfet_01v8     w=4    l=1    nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ 10 uA reference
-xmpn      vbpd  ib_csa vss  vss   sky130_fd_pr__nfet_01v8     w=2.2  l=1    nf=1
-+ ad=0.64 as=0.64 pd=4.98 ps=4.98                          $ 5.5 uA
+xmref     ib_csa ib_csa vss   vss   sky130_fd_pr__nfet_01v8     w=3    l=8    nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58                          $ 10 uA reference, long for low noise
+xmpn      vbpd  ib_csa vss   vss   sky130_fd_pr__nfet_01v8     w=1.95 l=8    nf=1
++ ad=0.5655 as=0.5655 pd=4.48 ps=4.48                      $ 6.5 uA
 xmpref    vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2.5  l=0.5  nf=1
-+ ad=0.73 as=0.73 pd=5.58 ps=5.58                          $ the finger that xmsrc repeats 32 times
-
-* The 32x source mirror would copy the reference's noise into the fold node,
-* so its gate is filtered near 250 kHz, well under the shaping band.
-xrfilt    vbpd  vbp   vss   sky130_fd_pr__res_high_po   w=1 l=600    $ about 200 kOhm
-xcfilt    vbp   vdd   sky130_fd_pr__cap_mim_m3_1  w=40 l=40        $ 3.2 pF
-xrfsnk    ib_csa vsnk vss   sky130_fd_pr__res_high_po   w=1 l=1200   $ same for the 2.5x sink, about 400 kOhm
-xcfsnk    vsnk  vss   sky130_fd_pr__cap_mim_m3_1  w=20 l=20        $ 0.8 pF
-xmcpn     vcp   ib_csa vss  vss   sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ 2.5 uA
-xmcpd     vcp   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=4    l=0.5  nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ sets the fold node near vdd - 0.38 V
++ ad=0.725 as=0.725 pd=5.58 ps=5.58                        $ the finger that xmsrc repeats
+xmcpn     vcpd  ib_csa vss   vss   sky130_fd_pr__nfet_01v8     w=0.75 l=8    nf=1
++ ad=0.2175 as=0.2175 pd=2.08 ps=2.08                      $ 2.5 uA
+xmcpd     vcpd  vcpd  vdd   vdd   sky130_fd_pr__pfet_01v8     w=32   l=0.5  nf=4
++ ad=9.28 as=9.28 pd=66.32 ps=66.32                        $ sets the fold node's V_SD
 xmcnp     vcn   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1.1  l=0.5  nf=1
-+ ad=0.32 as=0.32 pd=2.78 ps=2.78                          $ 2.5 uA
-xmcnd     vcn   vcn   vss   vss   sky130_fd_pr__nfet_01v8     w=0.5  l=4    nf=1
-+ ad=0.15 as=0.15 pd=1.58 ps=1.58                          $ long, so vcn sits high enough for the cascode
++ ad=0.319 as=0.319 pd=2.78 ps=2.78                        $ 2.5 uA
+xmcnd     vcn   vcn   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=8    nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ long, so vcn clears the sink's V_DSsat
+
+* ------------------------------------------------------------------ bias filters
+* The source mirror, the sink and the PMOS cascode would copy their reference
+* noise into the signal path, so each gate is filtered well under the shaping
+* band. The resistors are large so that their own noise current into the
+* filter capacitor stays small. Gate capacitors are MOS for density.
+xrfilt1   vbpd  rfilt1 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ about 100 kOhm a segment
+xrfilt2   rfilt1 rfilt2 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
+xrfilt3   rfilt2 rfilt3 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
+xrfilt4   rfilt3 rfilt4 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
+xrfilt5   rfilt4 vbp   vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
+xcfilt    vdd   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=120  l=10   nf=12
++ ad=34.8 as=34.8 pd=247 ps=247                            $ 10 pF of gate
+xrfsnk1   ib_csa rfsnk1 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ about 100 kOhm a segment
+xrfsnk2   rfsnk1 rfsnk2 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
+xrfsnk3   rfsnk2 rfsnk3 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
+xrfsnk4   rfsnk3 rfsnk4 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
+xrfsnk5   rfsnk4 vsnk  vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
+xcfsnk    vss   vsnk  vss   vss   sky130_fd_pr__nfet_01v8     w=40   l=10   nf=4
++ ad=11.6 as=11.6 pd=82.32 ps=82.32                        $ 3.3 pF of gate
+xrfcp1    vcpd  rfcp1 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ about 100 kOhm a segment
+xrfcp2    rfcp1 vcp   vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
+xcfcp     vdd   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=20   l=10   nf=2
++ ad=5.8 as=5.8 pd=41.16 ps=41.16                          $ 1.7 pF of gate
+
+* ------------------------------------------------------------------ rest level of the output
+* vx = vref (1 + 6/11) from a unit-resistor divider and a small OTA, so the
+* output rests near 1.01 V at every corner and no threshold enters it.
+xmxs      vx    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1.6  l=0.5  nf=1
++ ad=0.464 as=0.464 pd=3.78 ps=3.78                        $ 3.5 uA into vx
+xmxt      xt    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.9  l=0.5  nf=1
++ ad=0.261 as=0.261 pd=2.38 ps=2.38                        $ 2 uA tail
+xmxa      xd    vref  xt    xt    sky130_fd_pr__pfet_01v8_lvt w=8    l=2    nf=2
++ ad=2.32 as=2.32 pd=17.16 ps=17.16                        $ lvt, so the pair works at 0.70 V
+xmxb      xo    xfb   xt    xt    sky130_fd_pr__pfet_01v8_lvt w=8    l=2    nf=2
++ ad=2.32 as=2.32 pd=17.16 ps=17.16                        $ matched to xmxa
+xmxla     xd    xd    vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=4    nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ long mirror for low offset
+xmxlb     xo    xd    vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=4    nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ matched to xmxla
+xmxf      vss   xo    vx    vx    sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ follower, keeps the OTA output low
+xcx       xo    vss   sky130_fd_pr__cap_mim_m3_1  w=15 l=15    $ dominant pole of the vx loop
+xrxt1     vx    rxt1  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
+xrxt2     rxt1  rxt2  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
+xrxt3     rxt2  rxt3  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
+xrxt4     rxt3  rxt4  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
+xrxt5     rxt4  rxt5  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
+xrxt6     rxt5  xfb   vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
+xrxb1     xfb   rxb1  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
+xrxb2     rxb1  rxb2  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
+xrxb3     rxb2  rxb3  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
+xrxb4     rxb3  rxb4  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
+xrxb5     rxb4  rxb5  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
+xrxb6     rxb5  rxb6  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
+xrxb7     rxb6  rxb7  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
+xrxb8     rxb7  rxb8  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
+xrxb9     rxb8  rxb9  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
+xrxb10    rxb9  rxb10 vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
+xrxb11    rxb10 vss   vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
 
 * ------------------------------------------------------------------ replica bias of M_f
-xmxs      vx    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.44 l=0.5  nf=1
-+ ad=0.13 as=0.13 pd=1.46 ps=1.46                          $ 1 uA
-xmxf      vss   vref  vx    vx    sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5  nf=1
-+ ad=2.32 as=2.32 pd=16.6 ps=16.6                          $ lifts vx one V_SG over vref
 xmrep     vgf   vgf   vx    vx    sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6                            $ same as M_f, well on its source
++ ad=2.9 as=2.9 pd=20.58 ps=20.58                          $ same as M_f, well on its source
 xmfb      ib_fb ib_fb vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=1    nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ 10 nA reference
 xmrsnk    vgf   ib_fb vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=1    nf=1
@@ -72,7 +120,7 @@ xmrsnk    vgf   ib_fb vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=1    nf=1
 * ------------------------------------------------------------------ keeper
 * Sinks about 0.5 nA from `in`, so M_f keeps conducting with no sensor leakage.
 xmkeep    in    ib_fb vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42                          $ 1/20 of the reference
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ 1/20 of the reference
 
 * ------------------------------------------------------------------ wire loads
 cwfold    fold  vss   2f
