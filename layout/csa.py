@@ -364,19 +364,20 @@ def main():
         drawing.layout.read(os.path.join(folder, cell + ".gds"))
     drawing.top = drawing.layout.create_cell("csa")
 
-    # row order
-    row = [("dummy" if name == "dummy" else name) for name in CAP_ROW]
-    touching_in = [d.name for d in devices.values()
-                   if d.kind == "mos" and "in" in d.nets and d.name not in row]
-    row += touching_in
-    for kind in ("mos", "mim"):
-        row += [d.name for d in devices.values() if d.kind == kind and d.name not in row]
+    # rows. The MOS capacitors and the resistors hang in a lower row, whose
+    # nets rise over the upper row in metal4.
     chains = resistor_chains(devices)
     orientation = {}
     for chain in chains:
         for name, nets, bridged in chain:
-            row.append(name)
             orientation[name] = (nets, bridged)
+    lower = [d.name for d in devices.values() if d.kind == "mos" and d.nets[0] == d.nets[2]]
+    lower += [name for chain in chains for name, _, _ in chain]
+    upper = [name for name in CAP_ROW]
+    upper += [d.name for d in devices.values()
+              if d.kind == "mos" and "in" in d.nets and d.name not in upper + lower]
+    for kind in ("mos", "mim"):
+        upper += [d.name for d in devices.values() if d.kind == kind and d.name not in upper + lower]
     resistor_ends = {}
 
     def is_mim(name):
@@ -389,30 +390,50 @@ def main():
             return SIDE_MOS
         return SIDE_BARE if orientation[name][1][side] else SIDE_COLUMN
 
-    # placement
-    x = 0.0
-    for i, name in enumerate(row):
-        cell = drawing.layout.cell("csa_" + name.lower())
-        bound = cell.dbbox()
-        if i > 0:
-            x += side_room(row[i - 1], 1) + side_room(name, 0)
-            if is_mim(row[i - 1]) != is_mim(name):
-                x += MIM_CLEAR
-        x0 = x - bound.left
-        y0 = -bound.top
-        drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y0)))
-        if name == "dummy":
-            mim_terminals(drawing, ("vss", "vss"), cell, x0, y0)
-        else:
-            device = devices[name]
-            if device.kind == "mos":
-                mos_terminals(drawing, device, cell, x0, y0)
-            elif device.kind == "mim":
-                mim_terminals(drawing, device.nets, cell, x0, y0)
+    def place(row, y_top):
+        x = 0.0
+        for i, name in enumerate(row):
+            cell = drawing.layout.cell("csa_" + name.lower())
+            bound = cell.dbbox()
+            if i > 0:
+                x += side_room(row[i - 1], 1) + side_room(name, 0)
+                if is_mim(row[i - 1]) != is_mim(name):
+                    x += MIM_CLEAR
+            x0 = snap(x - bound.left)
+            y0 = snap(y_top - bound.top)
+            drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y0)))
+            if name == "dummy":
+                mim_terminals(drawing, ("vss", "vss"), cell, x0, y0)
             else:
-                nets, bridged = orientation[name]
-                resistor_ends[name] = res_terminals(drawing, nets, cell, x0, y0, bridged)
-        x += bound.width()
+                device = devices[name]
+                if device.kind == "mos":
+                    mos_terminals(drawing, device, cell, x0, y0)
+                elif device.kind == "mim":
+                    mim_terminals(drawing, device.nets, cell, x0, y0)
+                else:
+                    nets, bridged = orientation[name]
+                    resistor_ends[name] = res_terminals(drawing, nets, cell, x0, y0, bridged)
+            x += bound.width()
+
+    place(upper, 0.0)
+    upper_terminals = list(drawing.terminals)
+    upper_bottom = drawing.top.dbbox().bottom
+    metal4_blocks = [(i.dbbox().left, i.dbbox().right) for i in drawing.top.each_inst()
+                     if i.cell.name in ["csa_" + n.lower() for n in upper if is_mim(n)]]
+
+    drawing.terminals = []
+    lower_nets = set()
+    for name in lower:
+        if devices[name].kind == "mos":
+            lower_nets |= set(devices[name].nets)
+        else:
+            nets, bridged = orientation[name]
+            lower_nets |= {net for net, joined in zip(nets, bridged) if not joined}
+    lane_y = {}
+    for i, net in enumerate(sorted(lower_nets)):
+        lane_y[net] = snap(upper_bottom - CHANNEL_GAP - i * TRACK_PITCH)
+    place(lower, min(lane_y.values()) - CHANNEL_GAP)
+    lower_terminals = drawing.terminals
 
     # metal1 bridges along each resistor chain
     for chain in chains:
@@ -420,6 +441,29 @@ def main():
             end = 1 if k % 2 == 0 else 0
             (x1, y1), (x2, y2) = resistor_ends[chain[k][0]][end], resistor_ends[chain[k + 1][0]][end]
             drawing.box(M1, snap(x1), snap(y1 - 0.25), snap(x2), snap(y2 + 0.25))
+
+    # lanes of the lower row and their metal4 risers. A riser keeps clear of
+    # the upper row's MIMs and of every metal3 column that it could meet.
+    taken = [t[1] for t in upper_terminals + lower_terminals]
+    drawing.terminals = list(upper_terminals)
+    for net, y in lane_y.items():
+        columns = [t for t in lower_terminals if t[0] == net]
+        for _, column, start, layer in columns:
+            drawing.box(layer, column - COLUMN_W / 2, start - COLUMN_W / 2,
+                        column + COLUMN_W / 2, y + COLUMN_W / 2)
+            drawing.via2(column, y)
+        middle = sum(t[1] for t in columns) / len(columns)
+        for step in range(100000):
+            riser = snap(middle + (step // 2) * 0.1 * (1 if step % 2 == 0 else -1))
+            if all(abs(riser - x) >= 0.9 for x in taken) and \
+               all(not (left - 0.8 < riser < right + 0.8) for left, right in metal4_blocks):
+                break
+        taken.append(riser)
+        xs = [t[1] for t in columns] + [riser]
+        drawing.box(M2, min(xs) - TRACK_W / 2, y - TRACK_W / 2, max(xs) + TRACK_W / 2, y + TRACK_W / 2)
+        drawing.via2(riser, y)
+        drawing.via3(riser, y)
+        drawing.terminals.append((net, riser, y, M4))
 
     # channel, one metal2 track a net, each terminal on its own column
     row_top = max(t[2] for t in drawing.terminals)
