@@ -17,7 +17,7 @@ MAGICRC  = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "magic", "sky130A.magi
 
 PORTS = ["vdd", "vss", "in", "gate", "out", "vgf", "vref", "ib_csa", "ib_fb", "plate"]
 
-# Channel tracks from the row up. The input nets take the lowest tracks, and a
+# Channel tracks from the upper row up. The input nets take the lowest tracks, and a
 # supply track separates `out` from `in` and from `vgf`.
 TRACK_ORDER = ["in", "gate", "plate", "vss", "out", "vdd", "vgf", "vref", "ib_csa", "ib_fb"]
 
@@ -39,19 +39,19 @@ M2TEXT = (69, 5)
 M2PIN  = (69, 16)
 
 # ---------------------------------------------------------------- pitches (um)
-SIDE_MOS    = 2.1    # two terminal columns
-SIDE_COLUMN = 1.2    # one terminal column
-SIDE_BARE   = 0.6
-MIM_CLEAR   = 1.0    # extra between a MIM and other metal3 (capm.11)
-COLUMN_NEAR = 0.8
-COLUMN_FAR  = 1.7
-COLUMN_W    = 0.4
-TRACK_W     = 0.4
-TRACK_PITCH = 0.8
-CHANNEL_GAP = 2.0
-VIA1_PAD    = (0.29, 0.32)
-VIA2_PAD    = 0.4
-SHORT_FINGER = 0.96  # too short for a source and a drain strap side by side
+SIDE_MOS     = 2.1    # two terminal columns
+SIDE_COLUMN  = 1.2    # one terminal column
+SIDE_BARE    = 0.6
+MIM_CLEAR    = 1.0    # extra between a MIM and other metal3 (capm.11)
+COLUMN_NEAR  = 0.8
+COLUMN_FAR   = 1.7
+COLUMN_W     = 0.4
+TRACK_W      = 0.4
+TRACK_PITCH  = 0.8
+CHANNEL_GAP  = 2.0
+VIA1_PAD     = (0.29, 0.32)
+VIA2_PAD     = 0.4
+SHORT_FINGER = 0.96   # too short for a source and a drain strap side by side
 
 
 # ---------------------------------------------------------------- netlist
@@ -311,14 +311,13 @@ def resistor_chains(devices):
         while name and name not in placed:
             placed.add(name)
             nets = devices[name].nets[:2]
-            outer = [n for n in nets if n != inner]
             onward = next((n for n in neighbours[name] if n != inner and neighbours[name][n] not in placed),
                           None)
-            far = onward if onward else (outer[0] if outer[0] != inner else outer[-1])
+            far = onward if onward else [n for n in nets if n != inner][0]
             near = inner if inner else [n for n in nets if n != far][0]
-            # the piece's first end is low on even positions
+            # even pieces keep their near end low
             low, high = (near, far) if len(chain) % 2 == 0 else (far, near)
-            bridged = (low in (inner, onward) and low is not None, high in (inner, onward) and high is not None)
+            bridged = (low in (inner, onward), high in (inner, onward))
             chain.append((name, (low, high), bridged))
             name, inner = (neighbours[name][onward], onward) if onward else (None, None)
         chains.append(chain)
@@ -373,7 +372,7 @@ def main():
             orientation[name] = (nets, bridged)
     lower = [d.name for d in devices.values() if d.kind == "mos" and d.nets[0] == d.nets[2]]
     lower += [name for chain in chains for name, _, _ in chain]
-    upper = [name for name in CAP_ROW]
+    upper = list(CAP_ROW)
     upper += [d.name for d in devices.values()
               if d.kind == "mos" and "in" in d.nets and d.name not in upper + lower]
     for kind in ("mos", "mim"):
