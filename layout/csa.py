@@ -25,6 +25,10 @@ TRACK_ORDER = ["in", "gate", "plate", "vss", "out", "vdd", "vgf", "vref", "ib_cs
 # equal to the inner ones, and both their plates go to vss.
 CAP_ROW = ["dummy", "xcf1", "xcinj", "xcf2", "dummy"]
 
+# M_f and its replica side by side, then the keeper, the input device and the
+# folded cascode. The rest of the upper row follows in netlist order.
+NEAR_ARRAY = ["xmf", "xmrep", "xmkeep", "xmin", "xmsrc", "xmcp", "xmcn", "xmsnk"]
+
 # ---------------------------------------------------------------- layers
 LI     = (67, 20)
 M1     = (68, 20)
@@ -372,9 +376,7 @@ def main():
             orientation[name] = (nets, bridged)
     lower = [d.name for d in devices.values() if d.kind == "mos" and d.nets[0] == d.nets[2]]
     lower += [name for chain in chains for name, _, _ in chain]
-    upper = list(CAP_ROW)
-    upper += [d.name for d in devices.values()
-              if d.kind == "mos" and "in" in d.nets and d.name not in upper + lower]
+    upper = list(CAP_ROW) + [name for name in NEAR_ARRAY if name in devices]
     for kind in ("mos", "mim"):
         upper += [d.name for d in devices.values() if d.kind == kind and d.name not in upper + lower]
     resistor_ends = {}
