@@ -118,7 +118,10 @@ def magic_parameters(device):
             options += " botc 0"
         return device.model, options
     if device.kind == "mim":
-        return device.model, "w %g l %g" % (p["w"], p["l"])
+        # A narrow metal4 strip on the top plate. Magic counts metal4 over the
+        # bottom plate as extra plate-to-plate capacitance, which the MIM model
+        # already holds, so full cover reads 5% high on Cf.
+        return device.model, "w %g l %g ccov 20" % (p["w"], p["l"])
     # Magic's generator only offers the fixed widths; the 0.69 um one accepts any w.
     return "sky130_fd_pr__res_high_po_0p69", "w %g l %g" % (p["w"], p["l"])
 
