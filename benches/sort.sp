@@ -47,15 +47,18 @@ tran 1n 36u
 
 * ------------------------------------------------------------------ CSA headroom at its peak
 * Saturation margins of the fold source and the PMOS cascode, taken when the
-* CSA output is highest, which is the 16 fC hit on the pile-up.
-let source_margin  = v(vdd) - v(xch.xcsa.fold) - abs(@m.xch.xcsa.xmsrc.msky130_fd_pr__pfet_01v8[vdsat])
-let cascode_margin = v(xch.xcsa.fold) - v(xch.csa) - abs(@m.xch.xcsa.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+* CSA output is highest, which is the 16 fC hit on the pile-up. The ceiling
+* is the output level where the PMOS cascode leaves saturation.
 let source_vsd     = v(vdd) - v(xch.xcsa.fold)
+let source_margin  = source_vsd - abs(@m.xch.xcsa.xmsrc.msky130_fd_pr__pfet_01v8[vdsat])
+let ceiling        = v(xch.xcsa.fold) - abs(@m.xch.xcsa.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let cascode_margin = ceiling - v(xch.csa)
 meas tran csa_rest   avg v(xch.csa) from=31u to=32u
 meas tran csa_peak   max v(xch.csa) from=32u to=36u
 meas tran t_peak     max_at v(xch.csa) from=32u to=36u
 meas tran source_vsd_peak     find source_vsd at=t_peak
 meas tran source_margin_peak  find source_margin at=t_peak
+meas tran ceiling_peak        find ceiling at=t_peak
 meas tran cascode_margin_peak find cascode_margin at=t_peak
 
 * ------------------------------------------------------------------ counts
@@ -86,6 +89,7 @@ let count2 = count[1]
 let count3 = count[2]
 let count4 = count[3]
 print count1 count2 count3 count4 early misbinned
-print csa_rest csa_peak source_vsd_peak source_margin_peak cascode_margin_peak
+print csa_rest csa_peak ceiling_peak cascode_margin_peak
+print source_vsd_peak source_margin_peak
 .endc
 .end

@@ -16,8 +16,8 @@ xmin      fold  gate  vss   vss   sky130_fd_pr__nfet_01v8     w=40   l=0.5  nf=4
 * ------------------------------------------------------------------ folded cascode
 xmsrc     fold  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=102.5 l=0.5  nf=41
 + ad=29.72 as=29.72 pd=228.8 ps=228.8                      $ 41 fingers of the reference, 230 uA
-xmcp      out   vcp   fold  vdd   sky130_fd_pr__pfet_01v8_lvt w=80   l=0.5  nf=8
-+ ad=23.2 as=23.2 pd=164.6 ps=164.6                        $ lvt and wide, low V_DSsat under the peak
+xmcp      out   vcp   fold  vdd   sky130_fd_pr__pfet_01v8_lvt w=120  l=0.5  nf=12
++ ad=34.8 as=34.8 pd=247 ps=247                            $ lvt and wide, low V_DSsat under the peak
 xmcn      out   vcn   nsnk  vss   sky130_fd_pr__nfet_01v8     w=10   l=0.5  nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58                          $ raises the sink's output resistance
 xmsnk     nsnk  vsnk  vss   vss   sky130_fd_pr__nfet_01v8     w=7.5  l=8    nf=1
@@ -42,8 +42,8 @@ xmpref    vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8     w=2.5  l=0.5  nf=1
 + ad=0.725 as=0.725 pd=5.58 ps=5.58                        $ the finger that xmsrc repeats
 xmcpn     vcpd  ib_csa vss   vss   sky130_fd_pr__nfet_01v8     w=0.75 l=8    nf=1
 + ad=0.2175 as=0.2175 pd=2.08 ps=2.08                      $ 2.5 uA
-xmcpd     vcpd  vcpd  vdd   vdd   sky130_fd_pr__pfet_01v8     w=32   l=0.5  nf=4
-+ ad=9.28 as=9.28 pd=66.32 ps=66.32                        $ sets the fold node's V_SD
+xmcpd     vcpd  vcpd  vdd   vdd   sky130_fd_pr__pfet_01v8     w=56   l=0.5  nf=8
++ ad=16.24 as=16.24 pd=116.6 ps=116.6                      $ sets the fold node's V_SD
 xmcnp     vcn   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1.1  l=0.5  nf=1
 + ad=0.319 as=0.319 pd=2.78 ps=2.78                        $ 2.5 uA
 xmcnd     vcn   vcn   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=8    nf=1
@@ -59,8 +59,8 @@ xrfilt2   rfilt1 rfilt2 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series 
 xrfilt3   rfilt2 rfilt3 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
 xrfilt4   rfilt3 rfilt4 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
 xrfilt5   rfilt4 vbp   vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
-xcfilt    vdd   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=120  l=10   nf=12
-+ ad=34.8 as=34.8 pd=247 ps=247                            $ 10 pF of gate
+xcfilt    vdd   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=180  l=10   nf=18
++ ad=52.2 as=52.2 pd=370.4 ps=370.4                        $ 15 pF of gate, corner near 30 kHz
 xrfsnk1   ib_csa rfsnk1 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ about 100 kOhm a segment
 xrfsnk2   rfsnk1 rfsnk2 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
 xrfsnk3   rfsnk2 rfsnk3 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
@@ -70,8 +70,8 @@ xcfsnk    vss   vsnk  vss   vss   sky130_fd_pr__nfet_01v8     w=40   l=10   nf=4
 + ad=11.6 as=11.6 pd=82.32 ps=82.32                        $ 3.3 pF of gate
 xrfcp1    vcpd  rfcp1 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ about 100 kOhm a segment
 xrfcp2    rfcp1 vcp   vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
-xcfcp     vdd   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=20   l=10   nf=2
-+ ad=5.8 as=5.8 pd=41.16 ps=41.16                          $ 1.7 pF of gate
+xcfcp     vdd   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=60   l=10   nf=6
++ ad=17.4 as=17.4 pd=123.5 ps=123.5                        $ 5.0 pF of gate
 
 * ------------------------------------------------------------------ rest level of the output
 * vx = vref (1 + 6/11) from a unit-resistor divider and a small OTA, so the
@@ -91,12 +91,12 @@ xmxlb     xo    xd    vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=4    nf=1
 xmxf      vss   xo    vx    vx    sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ follower, keeps the OTA output low
 xcx       xo    vss   sky130_fd_pr__cap_mim_m3_1  w=15 l=15    $ dominant pole of the vx loop
-xrxt1     vx    rxt1  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
-xrxt2     rxt1  rxt2  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
-xrxt3     rxt2  rxt3  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
-xrxt4     rxt3  rxt4  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
-xrxt5     rxt4  rxt5  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
-xrxt6     rxt5  xfb   vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
+xrxt1     vx    rxt1  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ unit resistor
+xrxt2     rxt1  rxt2  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ unit resistor
+xrxt3     rxt2  rxt3  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ unit resistor
+xrxt4     rxt3  rxt4  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ unit resistor
+xrxt5     rxt4  rxt5  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ unit resistor
+xrxt6     rxt5  xfb   vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ unit resistor
 xrxb1     xfb   rxb1  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
 xrxb2     rxb1  rxb2  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
 xrxb3     rxb2  rxb3  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor

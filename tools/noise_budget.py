@@ -21,6 +21,7 @@ GROUPS = [
     ("R_i",                      r"xshaper\.xri\."),
     ("PZ copies",                r"xshaper\.xmcopy\d+\."),
     ("M_f, keeper and leakage shot", r"xcsa\.xm(f|keep)\.|xfix\.rshot$"),
+    ("CSA bias lines",           r"xcsa\."),
     ("bias lines",               r"xcsa\.|xshaper\.|xfix\.r"),
     ("comparators, injector, rest", r""),
 ]
