@@ -41,7 +41,7 @@ let copy_vsd       = v(xch.csa) - v(xch.xshaper.x)
 
 * ------------------------------------------------------------------ CSA rest level and fold
 let vx_v            = v(xch.xcsa.vx)
-let vx_error_mv     = 1e3 * (v(xch.xcsa.vx) - 17 / 11 * v(vth_hi))
+let vx_loop_mv      = 1e3 * (v(xch.xcsa.xfb) - v(vth_hi))
 let fold_v          = v(xch.xcsa.fold)
 let csa_sink_margin = v(xch.xcsa.nsnk) - @m.xch.xcsa.xmsnk.msky130_fd_pr__nfet_01v8[vdsat]
 let pcasc_margin    = v(xch.xcsa.fold) - v(xch.csa) - abs(@m.xch.xcsa.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -62,7 +62,7 @@ print csa_source_vsd csa_sink_vds shaper_tail_vsd
 print cmp1_tail_vsd cmp2_tail_vsd cmp3_tail_vsd cmp4_tail_vsd cmp4_source_vds
 print csa_source_margin shaper_tail_margin cmp4_tail_margin
 print vgf_v bias_sink_vds csa_out_v x_v copy_vsd
-print vx_v vx_error_mv fold_v csa_ceiling csa_sink_margin pcasc_margin ncasc_margin
+print vx_v vx_loop_mv fold_v csa_ceiling csa_sink_margin pcasc_margin ncasc_margin
 print source_id_ua sink_id_ua source_gm_id sink_gm_id
 .endc
 .end

@@ -31,7 +31,7 @@ xmf       in    vgf   out   out   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58                          $ W/L 20 keeps it weakly inverted
 
 * ------------------------------------------------------------------ compensation
-xccomp    out   vss   sky130_fd_pr__cap_mim_m3_1  w=7 l=7      $ crossover near 200 MHz at 0.2 pF, ff_cold
+xccomp    out   vss   sky130_fd_pr__cap_mim_m3_1  w=7 l=7      $ crossover near 250 MHz at 0.2 pF, ff_cold
 
 * ------------------------------------------------------------------ bias
 xmref     ib_csa ib_csa vss   vss   sky130_fd_pr__nfet_01v8     w=3    l=8    nf=1
@@ -45,7 +45,7 @@ xmcpn     vcpd  ib_csa vss   vss   sky130_fd_pr__nfet_01v8     w=0.75 l=8    nf=
 xmcpd     vcpd  vcpd  vdd   vdd   sky130_fd_pr__pfet_01v8     w=56   l=0.5  nf=8
 + ad=16.24 as=16.24 pd=116.6 ps=116.6                      $ sets the fold node's V_SD
 xmcnp     vcn   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1.1  l=0.5  nf=1
-+ ad=0.319 as=0.319 pd=2.78 ps=2.78                        $ 2.5 uA
++ ad=0.319 as=0.319 pd=2.78 ps=2.78                        $ about 3 uA
 xmcnd     vcn   vcn   vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=8    nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ long, so vcn clears the sink's V_DSsat
 
@@ -60,26 +60,28 @@ xrfilt3   rfilt2 rfilt3 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series 
 xrfilt4   rfilt3 rfilt4 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
 xrfilt5   rfilt4 vbp   vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
 xcfilt    vdd   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=180  l=10   nf=18
-+ ad=52.2 as=52.2 pd=370.4 ps=370.4                        $ 15 pF of gate, corner near 30 kHz
++ ad=52.2 as=52.2 pd=370.4 ps=370.4                        $ 15 pF of gate, corner near 20 kHz
 xrfsnk1   ib_csa rfsnk1 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ about 100 kOhm a segment
 xrfsnk2   rfsnk1 rfsnk2 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
 xrfsnk3   rfsnk2 rfsnk3 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
 xrfsnk4   rfsnk3 rfsnk4 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
 xrfsnk5   rfsnk4 vsnk  vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
 xcfsnk    vss   vsnk  vss   vss   sky130_fd_pr__nfet_01v8     w=40   l=10   nf=4
-+ ad=11.6 as=11.6 pd=82.32 ps=82.32                        $ 3.3 pF of gate
++ ad=11.6 as=11.6 pd=82.32 ps=82.32                        $ 3.3 pF of gate, corner near 100 kHz
 xrfcp1    vcpd  rfcp1 vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ about 100 kOhm a segment
 xrfcp2    rfcp1 vcp   vss   sky130_fd_pr__res_high_po   w=0.35 l=100 $ series segment
 xcfcp     vdd   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=60   l=10   nf=6
-+ ad=17.4 as=17.4 pd=123.5 ps=123.5                        $ 5.0 pF of gate
++ ad=17.4 as=17.4 pd=123.5 ps=123.5                        $ 5.0 pF of gate, corner near 160 kHz
 
 * ------------------------------------------------------------------ rest level of the output
-* vx = vref (1 + 6/11) from a unit-resistor divider and a small OTA, so the
-* output rests near 1.01 V at every corner and no threshold enters it.
+* A small OTA holds vx at vref (1 + 6/11) through a unit-resistor divider, so
+* the output rests near 1.02 V at every corner and no threshold enters it.
+* The six upper units are 97.5 um long, which sets the rest 9 mV lower for
+* headroom while the PZ copies keep 0.31 V at ss_hot.
 xmxs      vx    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1.6  l=0.5  nf=1
-+ ad=0.464 as=0.464 pd=3.78 ps=3.78                        $ 3.5 uA into vx
++ ad=0.464 as=0.464 pd=3.78 ps=3.78                        $ about 4 uA into vx
 xmxt      xt    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.9  l=0.5  nf=1
-+ ad=0.261 as=0.261 pd=2.38 ps=2.38                        $ 2 uA tail
++ ad=0.261 as=0.261 pd=2.38 ps=2.38                        $ about 2 uA tail
 xmxa      xd    vref  xt    xt    sky130_fd_pr__pfet_01v8_lvt w=8    l=2    nf=2
 + ad=2.32 as=2.32 pd=17.16 ps=17.16                        $ lvt, so the pair works at 0.70 V
 xmxb      xo    xfb   xt    xt    sky130_fd_pr__pfet_01v8_lvt w=8    l=2    nf=2
@@ -91,12 +93,12 @@ xmxlb     xo    xd    vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=4    nf=1
 xmxf      vss   xo    vx    vx    sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ follower, keeps the OTA output low
 xcx       xo    vss   sky130_fd_pr__cap_mim_m3_1  w=15 l=15    $ dominant pole of the vx loop
-xrxt1     vx    rxt1  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ unit resistor
-xrxt2     rxt1  rxt2  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ unit resistor
-xrxt3     rxt2  rxt3  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ unit resistor
-xrxt4     rxt3  rxt4  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ unit resistor
-xrxt5     rxt4  rxt5  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ unit resistor
-xrxt6     rxt5  xfb   vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ unit resistor
+xrxt1     vx    rxt1  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ trimmed unit
+xrxt2     rxt1  rxt2  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ trimmed unit
+xrxt3     rxt2  rxt3  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ trimmed unit
+xrxt4     rxt3  rxt4  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ trimmed unit
+xrxt5     rxt4  rxt5  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ trimmed unit
+xrxt6     rxt5  xfb   vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ trimmed unit
 xrxb1     xfb   rxb1  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
 xrxb2     rxb1  rxb2  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
 xrxb3     rxb2  rxb3  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
