@@ -18,6 +18,7 @@ REVIEW_DIR     := build/review
 
 .PHONY: all build logic clean typical check review review-op review-leakage
 .PHONY: review-noise review-logic noise-budget inject review-corners crossings
+.PHONY: review-headroom
 .PHONY: measure layout layout-png
 
 all: build
@@ -116,6 +117,12 @@ noise-budget:
 	        $(REVIEW_DIR)/noise_budget/spec/noise_budget/$$corner/device_noise.txt \
 	        || exit 1; \
 	done
+
+# CSA output peak on the sort sequence, with the fold source's and the PMOS
+# cascode's V_DS minus V_DSsat at that peak (R14, R18)
+review-headroom: build
+	$(SIGNOFF) sim $(CONFIG) sort --schematic --corner ss_cold,ss_hot \
+	    --at probe_devices=1 --out $(REVIEW_DIR)/headroom
 
 # each test charge once at tt over 30 fixed-seed mismatch samples, with the
 # spread of every distance to a threshold

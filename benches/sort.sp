@@ -9,6 +9,10 @@
 .include $ROOT/circuits/channel.spice
 .include $ROOT/benches/binning.spice
 
+* Device probes of the CSA, on the schematic only (`make review-headroom`)
+.param probe_devices=0
+.csparam probe_devices={probe_devices}
+
 * ------------------------------------------------------------------ channel
 vdd       vdd     0       pwl(0 0 10u {vdd})
 xfix      vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi
@@ -41,25 +45,29 @@ isensor   in      0       pwl(0 0
 set num_threads=1
 save v(xch.sh) v(hit1) v(hit2) v(hit3) v(hit4) v(cnt1) v(cnt2) v(cnt3) v(cnt4)
 save v(vdd) v(xch.csa) v(xch.xcsa.fold)
-save @m.xch.xcsa.xmsrc.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xch.xcsa.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+if probe_devices > 0
+  save @m.xch.xcsa.xmsrc.msky130_fd_pr__pfet_01v8[vdsat]
+  save @m.xch.xcsa.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+end
 tran 1n 36u
 
 * ------------------------------------------------------------------ CSA headroom at its peak
-* Saturation margins of the fold source and the PMOS cascode, taken when the
-* CSA output is highest, which is the 16 fC hit on the pile-up. The ceiling
-* is the output level where the PMOS cascode leaves saturation.
-let source_vsd     = v(vdd) - v(xch.xcsa.fold)
-let source_margin  = source_vsd - abs(@m.xch.xcsa.xmsrc.msky130_fd_pr__pfet_01v8[vdsat])
-let ceiling        = v(xch.xcsa.fold) - abs(@m.xch.xcsa.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let cascode_margin = ceiling - v(xch.csa)
+* Taken when the CSA output is highest, which is the 16 fC hit on the
+* pile-up. The saturation margins need the devices by name, which only the
+* schematic has, so they are printed with probe_devices=1 alone.
+let source_vsd  = v(vdd) - v(xch.xcsa.fold)
+let cascode_vsd = v(xch.xcsa.fold) - v(xch.csa)
 meas tran csa_rest   avg v(xch.csa) from=31u to=32u
 meas tran csa_peak   max v(xch.csa) from=32u to=36u
 meas tran t_peak     max_at v(xch.csa) from=32u to=36u
-meas tran source_vsd_peak     find source_vsd at=t_peak
-meas tran source_margin_peak  find source_margin at=t_peak
-meas tran ceiling_peak        find ceiling at=t_peak
-meas tran cascode_margin_peak find cascode_margin at=t_peak
+meas tran source_vsd_peak  find source_vsd at=t_peak
+meas tran cascode_vsd_peak find cascode_vsd at=t_peak
+if probe_devices > 0
+  let source_margin  = source_vsd - abs(@m.xch.xcsa.xmsrc.msky130_fd_pr__pfet_01v8[vdsat])
+  let cascode_margin = cascode_vsd - abs(@m.xch.xcsa.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  meas tran source_margin_peak  find source_margin at=t_peak
+  meas tran cascode_margin_peak find cascode_margin at=t_peak
+end
 
 * ------------------------------------------------------------------ counts
 meas tran early1 find v(cnt1) at=31.9u
@@ -89,7 +97,9 @@ let count2 = count[1]
 let count3 = count[2]
 let count4 = count[3]
 print count1 count2 count3 count4 early misbinned
-print csa_rest csa_peak ceiling_peak cascode_margin_peak
-print source_vsd_peak source_margin_peak
+print csa_rest csa_peak source_vsd_peak cascode_vsd_peak
+if probe_devices > 0
+  print source_margin_peak cascode_margin_peak
+end
 .endc
 .end

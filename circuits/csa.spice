@@ -3,8 +3,7 @@
 * ----------------------------------------------------------------------------
 * `gate` is the input device alone and is tied to `in` in the channel. The
 * loop bench opens the loop there. `plate` is the bottom plate of C_inj,
-* which the injector drives. `vref` is the shaper baseline. Inner nets carry
-* 2 fF of estimated wiring.
+* which the injector drives. `vref` is the shaper baseline.
 
 .subckt csa vdd vss in gate out vgf vref ib_csa ib_fb plate
 
