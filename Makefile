@@ -80,7 +80,8 @@ review: review-op review-leakage review-noise review-logic
 # tail source V_SD, vgf and the bias sink V_DS at ss_cold (R2, R10), and
 # the input device at tt
 review-op:
-	$(SIGNOFF) sim $(CONFIG) review_op --corner tt,ss_cold --out $(REVIEW_DIR)/op
+	$(SIGNOFF) sim $(CONFIG) review_op --schematic --corner tt,ss_cold,ff_cold \
+	    --out $(REVIEW_DIR)/op
 
 # leakage sweep, and test mode with no leakage at 0.2 pF (R4)
 review-leakage: build
@@ -97,9 +98,9 @@ review-noise:
 	sed 's/w=40   l=0.5  nf=4/w=28   l=0.15 nf=4/' circuits/csa.spice \
 	    > $(REVIEW_DIR)/csa_short.spice
 	grep -q 'w=28   l=0.15 nf=4' $(REVIEW_DIR)/csa_short.spice
-	$(SIGNOFF) sim $(CONFIG) noise --corner tt --out $(REVIEW_DIR)/noise \
+	$(SIGNOFF) sim $(CONFIG) noise --schematic --corner tt --out $(REVIEW_DIR)/noise \
 	    > $(REVIEW_DIR)/noise.log || true
-	$(SIGNOFF) sim $(CONFIG) noise --corner tt \
+	$(SIGNOFF) sim $(CONFIG) noise --schematic --corner tt \
 	    -D csa=$(REVIEW_DIR)/csa_short.spice --out $(REVIEW_DIR)/noise_short \
 	    > $(REVIEW_DIR)/noise_short.log || true
 	cat $(REVIEW_DIR)/noise.log $(REVIEW_DIR)/noise_short.log
