@@ -98,11 +98,72 @@ corner.
 11. CSA pile-up at ss_cold
 --------------------------
 
-The sort bench at ss_cold counts one of its two 16 fC hits in bin 3. The CSA
-output rests at 1.17 V there against 1.04 V at tt, because its level follows
-the V_SG of the lvt follower that sets V_x. The sort sequence sends ten hits
-300 ns apart, and M_f does not discharge Cf between them, so the output had
-climbed to 1.35 V before the second 16 fC hit and stopped at 1.44 V, short of
-the step, and the shaper peak fell below threshold 4. This stays open for the
-corner work, where the CSA rest level has to be held near 1.0 V at every
-corner.
+The sort bench at ss_cold counted one of its two 16 fC hits in bin 3, and two
+once the CSA was at 200 uA. The CSA output rested at 1.17 V there against
+1.04 V at tt, because its level followed the V_SG of the lvt follower that
+set V_x. The sort sequence sends ten hits 300 ns apart, and M_f does not
+discharge Cf between them, so the 16 fC hit on the pile-up reached 1.44 V
+with the PMOS cascode 0.18 V into triode. A resistor offset fed by a fixed
+current was rejected, because the resistor corner alone would move the rest
+by 55 mV the wrong way at ss and ff. A small OTA now holds V_x at vref times
+17/11 through a divider of unit res_high_po resistors, so the output rests at
+1.01 to 1.03 V at every corner, and the sort bench bins every hit at every
+corner (section 3 of the design review).
+
+12. Fold source short of its current
+------------------------------------
+
+The first 41-finger fold source gave 195 uA instead of 225 uA. Its
+reference diode sat at about 0.8 V of V_SD against 0.3 to 0.45 V at the
+source, and at L = 0.5 um channel-length modulation took the difference. The
+reference current was raised to 6.5 uA.
+
+13. Output ceiling set by the cascode's V_DSsat
+-----------------------------------------------
+
+With the w=20 lvt PMOS cascode at 26 uA its V_DSsat was 0.135 V, which put
+the output ceiling at 1.25 V at ss_cold, under the 1.31 V pile-up peak. The
+cascode is w=120 in 12 fingers, and its bias diode was widened with it. An
+lvt bias diode was tried as well and dropped, because the fold V_SD then
+rose from cold to hot and the ss_hot ceiling fell to 1.26 V.
+
+14. Test-charge distance read through the nominal charge
+--------------------------------------------------------
+
+The testmode bench referred the gap between a test peak and a threshold to
+the input through the nominal test charge. That mixed the test gain with the
+sensor gain, which differ by the MIM corner (C_inj moves with Cf, but the
+sensor charge does not), and it reported 0.86 fC at ss. The gap in volts is
+now divided by the sensor gain of a 10 fC hit in the same run.
+
+15. Layout rules met while drawing the CSA
+------------------------------------------
+
+The first drawn CSA failed DRC and LVS in several small ways, each mended in
+the layout script:
+
+- Vias placed on the device generators' pad centres fell on a 2.5 nm grid.
+  Every centre is snapped to 5 nm.
+- The metal3 landing under each via3 was 0.16 um2, under the 0.24 um2
+  minimum area. It is 0.4 x 0.62 um.
+- Short multi-finger devices get their gate contacts alternately above and
+  below, which left half the gates open in LVS. Both rows are barred.
+- A MIM beside a MOS terminal column broke the MIM-to-metal3 spacing. The
+  columns keep 1 um more clearance.
+- With every device bottom-aligned, each stub climbed past the 1200 um filter
+  resistor and the wiring came to 6842 fF, 240 fF of it on `in`. The devices
+  now hang from the channel and the resistors sit in a lower row, which gives
+  about 1050 fF in all and 5.6 fF from `in` to ground.
+- Magic read about 2.6 fF more per Cf unit than the MIM model, from metal4
+  over the bottom plate, which the model already includes. A narrow metal4
+  strip over each top plate brings the excess to about 1 fF a unit.
+
+16. Device probes on the extracted CSA
+--------------------------------------
+
+Once the CSA was drawn, the sort bench stopped with "no such vector as
+source_margin". The extracted CSA is flat, with each finger a numbered
+device, so the bench's probes of the fold source's and cascode's V_DSsat
+found nothing. The sort bench now prints node voltages on every run, and
+the saturation margins only when it runs on the schematic with
+probe_devices=1 (`make review-headroom`).
