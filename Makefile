@@ -110,6 +110,7 @@ review-noise:
 # ENC split by device group at tt and ss_hot, from the schematic, so the
 # device paths are the circuits' own
 noise-budget:
+	mkdir -p $(REVIEW_DIR)
 	$(SIGNOFF) sim $(CONFIG) noise_budget --corner tt,ss_hot --schematic \
 	    --out $(REVIEW_DIR)/noise_budget > $(REVIEW_DIR)/noise_budget.log
 	@for corner in tt ss_hot; do \
@@ -122,6 +123,7 @@ noise-budget:
 # CSA output peak on the sort sequence, with the fold source's and the PMOS
 # cascode's V_DS minus V_DSsat at that peak (R14, R18)
 review-headroom: build
+	mkdir -p $(REVIEW_DIR)
 	$(SIGNOFF) sim $(CONFIG) sort --schematic --corner ss_cold,ss_hot \
 	    --at probe_devices=1 --out $(REVIEW_DIR)/headroom
 
