@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * testmode.sp  sixteen test injections through the whole channel
 * ----------------------------------------------------------------------------
-* Four injections at each of 3.1, 6.4, 10.4 and 15.0 fC, then a 10 fC sensor
+* Four injections at each of 3.0, 6.2, 10.1 and 15.0 fC, then a 10 fC sensor
 * hit, after the counts are read, for the sensor gain of this run. C_inj is
 * one 53.05 fF MIM unit at tt.
 
@@ -12,9 +12,9 @@
 
 * ------------------------------------------------------------------ timing
 * Each injection waits for the CSA's return to within 2 mV of its rest after
-* the release edge, which the inject bench measures. At ss that takes 4.1,
-* 5.3, 6.0 and 6.7 us for the four charges, so with the 1 us strobe the
-* groups are 6, 7, 8 and 9 us apart.
+* the release edge, which the inject bench measures. At ss_cold, the slowest
+* corner, that takes 4.2, 5.1, 6.1 and 7.2 us for the four charges, so with
+* the 1 us strobe the groups are 6, 7, 8 and 9 us apart.
 .param g1=30u  s1=6u
 .param g2={g1 + 4*s1}  s2=7u
 .param g3={g2 + 4*s2}  s3=8u
@@ -34,10 +34,10 @@ xch       vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi test_lo injec
 
 * ------------------------------------------------------------------ test level and strobe
 * test_lo moves 2 us before each group, while inject is low.
-vtstlo    tstlo_s 0       pwl(0 1.2 {g1 - 2u} 1.2 {g1 - 1.9u} 1.14156
-+ {g2 - 2u} 1.14156 {g2 - 1.9u} 1.07936
-+ {g3 - 2u} 1.07936 {g3 - 1.9u} 1.00396
-+ {g4 - 2u} 1.00396 {g4 - 1.9u} 0.91725)
+vtstlo    tstlo_s 0       pwl(0 1.2 {g1 - 2u} 1.2 {g1 - 1.9u} 1.14345
++ {g2 - 2u} 1.14345 {g2 - 1.9u} 1.08313
++ {g3 - 2u} 1.08313 {g3 - 1.9u} 1.00961
++ {g4 - 2u} 1.00961 {g4 - 1.9u} 0.91725)
 rtstlo    tstlo_s test_lo 100
 vinject   inject_s 0      pwl(0 0
 + {g1}        0 {g1 + 2n}        {vdd} {g1 + 1u}        {vdd} {g1 + 1u + 2n}        0
