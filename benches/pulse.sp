@@ -5,10 +5,12 @@
 .include $ROOT/benches/fixture.spice
 .include $ROOT/circuits/channel.spice
 
+.param cdet=0.5p
+
 * ------------------------------------------------------------------ channel
 vdd       vdd     0       dc {vdd}
 xfix      vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi
-+ hit1 hit2 hit3 hit4 fixture cdet=0.5p ileak=1n
++ hit1 hit2 hit3 hit4 fixture cdet={cdet} ileak=1n
 xch       vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi test_hi 0
 + hit1 hit2 hit3 hit4 channel
 

@@ -67,28 +67,39 @@ xci       sh    sum   sky130_fd_pr__cap_mim_m3_1  w=9 l=9            $ R_i C_i =
 
 * ------------------------------------------------------------------ OTA
 * lvt pair: at 0.70 V in and 1.7 V supply a standard pair leaves no tail headroom
-xmpa      sh     gate  tail  tail  sky130_fd_pr__pfet_01v8_lvt w=40   l=1    nf=4
-+ ad=11.6 as=11.6 pd=82.3 ps=82.3                          $ gm holds the summing node
-xmpb      diod  vref  tail  tail  sky130_fd_pr__pfet_01v8_lvt w=40   l=1    nf=4
-+ ad=11.6 as=11.6 pd=82.3 ps=82.3                          $ 40 um2 for 3 mV offset
-xmla      sh     diod  vss   vss   sky130_fd_pr__nfet_01v8     w=16   l=2    nf=2
-+ ad=4.64 as=4.64 pd=33.2 ps=33.2                          $ low V_DSsat for the 0.31 V swing
-xmlb      diod  diod  vss   vss   sky130_fd_pr__nfet_01v8     w=16   l=2    nf=2
-+ ad=4.64 as=4.64 pd=33.2 ps=33.2
-xmtail    tail  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=32   l=1    nf=16
-+ ad=9.28 as=9.28 pd=66.3 ps=66.3                          $ 16 fingers of the reference, 80 uA
+xmpa      sh    gate  tail  tail  sky130_fd_pr__pfet_01v8_lvt w=200  l=1    nf=20
++ ad=58.0 as=58.0 pd=411.6 ps=411.6                        $ moderate inversion, gm/Id near 13
+xmpb      diod  vref  tail  tail  sky130_fd_pr__pfet_01v8_lvt w=200  l=1    nf=20
++ ad=58.0 as=58.0 pd=411.6 ps=411.6                        $ 200 um2 for offset
+xmla      sh    diod  vss   vss   sky130_fd_pr__nfet_01v8     w=25   l=5    nf=2
++ ad=7.25 as=7.25 pd=51.2 ps=51.2                          $ low gm/Id, V_DSsat under the 0.31 V floor
+xmlb      diod  diod  vss   vss   sky130_fd_pr__nfet_01v8     w=25   l=5    nf=2
++ ad=7.25 as=7.25 pd=51.2 ps=51.2                          $ long for its 1/f noise
+xmtail    tail  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=120  l=1    nf=30
++ ad=34.8 as=34.8 pd=257.4 ps=257.4                        $ 30 fingers of the reference, 130 uA
+
+* The load capacitor holds the OTA loop near 12 MHz, so the OTA's noise above
+* the shaping band does not reach `sh`. A slower OTA lets C_pz ring against
+* the summing node, which shows as overshoot in the tail.
+xcload    sh    vss   sky130_fd_pr__cap_mim_m3_1  w=29 l=29           $ 1.7 pF
 
 * ------------------------------------------------------------------ bias
 xmref     ib_sh ib_sh vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=1    nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ 5 uA reference
-xmpn      vbp   ib_sh vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=1    nf=1
+xmpn      vbpd  ib_sh vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=1    nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpd      vbp   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=2    l=1    nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpd      vbpd  vbpd  vdd   vdd   sky130_fd_pr__pfet_01v8     w=4    l=1    nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ the finger that xmtail repeats
+
+* The tail gate is filtered near 130 kHz, so the reference's noise stays out
+* of the OTA's output current.
+xrfilt    vbpd  vbp   vss   sky130_fd_pr__res_high_po   w=1 l=1200   $ about 400 kOhm
+xcfilt    vbp   vdd   sky130_fd_pr__cap_mim_m3_1  w=40 l=40        $ 3.2 pF
 
 * ------------------------------------------------------------------ wire loads
 cwx       x     vss   2f
 cwtail    tail  vss   2f
 cwdiod    diod  vss   2f
 cwvbp     vbp   vss   2f
+cwvbpd    vbpd  vss   2f
 .ends shaper
