@@ -75,8 +75,8 @@ xmla      sh    diod  vss   vss   sky130_fd_pr__nfet_01v8     w=25   l=5    nf=2
 + ad=7.25 as=7.25 pd=51.2 ps=51.2                          $ low gm/Id, V_DSsat under the 0.31 V floor
 xmlb      diod  diod  vss   vss   sky130_fd_pr__nfet_01v8     w=25   l=5    nf=2
 + ad=7.25 as=7.25 pd=51.2 ps=51.2                          $ long for its 1/f noise
-xmtail    tail  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=120  l=1    nf=30
-+ ad=34.8 as=34.8 pd=257.4 ps=257.4                        $ 30 fingers of the reference, 130 uA
+xmtail    tail  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=112  l=1    nf=28
++ ad=32.5 as=32.5 pd=240.2 ps=240.2                        $ 28 fingers of the reference, 125 uA
 
 * The load capacitor holds the OTA loop near 12 MHz, so the OTA's noise above
 * the shaping band does not reach `sh`. A slower OTA lets C_pz ring against
