@@ -31,5 +31,12 @@ meas tran low    min v(xch.sh) from=10.3u to=12u
 let peak_mv  = 1000 * (base - bottom)
 let tail_pct = 100 * max(abs(high - base), abs(base - low)) / (base - bottom)
 print peak_mv tail_pct
+
+* ------------------------------------------------------------------ main pulse late in its return
+meas tran at250  find v(xch.sh) at=10.25u
+meas tran at300  find v(xch.sh) at=10.3u
+let below250_mv = 1000 * (base - at250)
+let below300_mv = 1000 * (base - at300)
+print below250_mv below300_mv
 .endc
 .end
