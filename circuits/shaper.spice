@@ -62,7 +62,7 @@ xcpz24    csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
 
 * ------------------------------------------------------------------ CR and RC
 xrs       x     sum   vss   sky130_fd_pr__res_high_po   w=1 l=54     $ R_s C_pz near 25 ns
-xri       sh    sum   vss   sky130_fd_pr__res_high_po   w=1 l=480    $ R_i/R_s sets 20 mV/fC
+xri       sh    sum   vss   sky130_fd_pr__res_high_po   w=1 l=490    $ R_i/R_s sets 20 mV/fC
 xci       sh    sum   sky130_fd_pr__cap_mim_m3_1  w=9 l=9            $ R_i C_i = 25 ns
 
 * ------------------------------------------------------------------ OTA
