@@ -71,8 +71,11 @@ xmpa      sh    gate  tail  tail  sky130_fd_pr__pfet_01v8_lvt w=200  l=1    nf=2
 + ad=58.0 as=58.0 pd=411.6 ps=411.6                        $ moderate inversion, gm/Id near 13
 xmpb      diod  vref  tail  tail  sky130_fd_pr__pfet_01v8_lvt w=200  l=1    nf=20
 + ad=58.0 as=58.0 pd=411.6 ps=411.6                        $ 200 um2 for offset
-xmla      sh    diod  vss   vss   sky130_fd_pr__nfet_01v8     w=25   l=5    nf=2
-+ ad=7.25 as=7.25 pd=51.2 ps=51.2                          $ low gm/Id, V_DSsat under the 0.31 V floor
+* xmla is 3% wider than xmlb. It sits 0.12 V lower in V_DS than the diode,
+* and the ratio cancels the 2.5 mV of systematic offset that would otherwise
+* lift the baseline towards the thresholds.
+xmla      sh    diod  vss   vss   sky130_fd_pr__nfet_01v8     w=25.8 l=5    nf=2
++ ad=7.48 as=7.48 pd=52.8 ps=52.8                          $ low gm/Id, V_DSsat under the 0.31 V floor
 xmlb      diod  diod  vss   vss   sky130_fd_pr__nfet_01v8     w=25   l=5    nf=2
 + ad=7.25 as=7.25 pd=51.2 ps=51.2                          $ long for its 1/f noise
 xmtail    tail  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=112  l=1    nf=28
