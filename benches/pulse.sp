@@ -5,10 +5,12 @@
 .include $ROOT/benches/fixture.spice
 .include $ROOT/circuits/channel.spice
 
+.param cdet=0.5p
+
 * ------------------------------------------------------------------ channel
 vdd       vdd     0       dc {vdd}
 xfix      vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi
-+ hit1 hit2 hit3 hit4 fixture cdet=0.5p ileak=1n
++ hit1 hit2 hit3 hit4 fixture cdet={cdet} ileak=1n
 xch       vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi test_hi 0
 + hit1 hit2 hit3 hit4 channel
 
@@ -29,5 +31,12 @@ meas tran low    min v(xch.sh) from=10.3u to=12u
 let peak_mv  = 1000 * (base - bottom)
 let tail_pct = 100 * max(abs(high - base), abs(base - low)) / (base - bottom)
 print peak_mv tail_pct
+
+* ------------------------------------------------------------------ main pulse late in its return
+meas tran at250  find v(xch.sh) at=10.25u
+meas tran at300  find v(xch.sh) at=10.3u
+let below250_mv = 1000 * (base - at250)
+let below300_mv = 1000 * (base - at300)
+print below250_mv below300_mv
 .endc
 .end
