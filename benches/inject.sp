@@ -2,10 +2,10 @@
 * inject.sp  one injection of each test charge
 * ----------------------------------------------------------------------------
 * A 10 fC sensor hit gives the sensor gain. Then the injector fires once with
-* no level step, for its switch charge alone, and once at each of 3.0, 6.2,
-* 10.1 and 15.0 fC. Each test peak's distance to its nearest threshold is
+* no level step, for its switch charge alone, and once at each of 2.9, 6.0,
+* 10.0 and 15.0 fC. Each test peak's distance to its nearest threshold is
 * referred to the input through the sensor gain. C_inj is one 53.05 fF MIM
-* unit at tt, so the level steps are 56.55, 116.87, 190.39 and 282.75 mV.
+* unit at tt, so the level steps are 54.67, 113.10, 188.50 and 282.75 mV.
 
 .include $ROOT/benches/fixture.spice
 .include $ROOT/circuits/channel.spice
@@ -32,10 +32,10 @@ isensor   in      0       pwl(0 0 {tsensor} 0 {tsensor + 2.5n} 4u {tsensor + 5n}
 
 * ------------------------------------------------------------------ test level and strobe
 * test_lo moves 2 us before each injection, while inject is low.
-vtstlo    tstlo_s 0       pwl(0 1.2 {t1 - 2u} 1.2 {t1 - 1.9u} 1.14345
-+ {t2 - 2u} 1.14345 {t2 - 1.9u} 1.08313
-+ {t3 - 2u} 1.08313 {t3 - 1.9u} 1.00961
-+ {t4 - 2u} 1.00961 {t4 - 1.9u} 0.91725)
+vtstlo    tstlo_s 0       pwl(0 1.2 {t1 - 2u} 1.2 {t1 - 1.9u} 1.14533
++ {t2 - 2u} 1.14533 {t2 - 1.9u} 1.08690
++ {t3 - 2u} 1.08690 {t3 - 1.9u} 1.01150
++ {t4 - 2u} 1.01150 {t4 - 1.9u} 0.91725)
 rtstlo    tstlo_s test_lo 100
 vinject   inject_s 0      pwl(0 0
 + {t0} 0 {t0 + 2n} {vdd} {t0 + 1u} {vdd} {t0 + 1u + 2n} 0
@@ -108,7 +108,7 @@ while index lt 5
 end
 
 * ------------------------------------------------------------------ switch charge and test gain
-compose charge values 3.0 6.2 10.1 15.0
+compose charge values 2.9 6.0 10.0 15.0
 let switch_fc = (base[0] - low[0]) / sensor_gain
 let peak = vector(4)
 let peak[0] = base[1] - low[1]

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * testmode.sp  sixteen test injections through the whole channel
 * ----------------------------------------------------------------------------
-* Four injections at each of 3.0, 6.2, 10.1 and 15.0 fC, then a 10 fC sensor
+* Four injections at each of 2.9, 6.0, 10.0 and 15.0 fC, then a 10 fC sensor
 * hit, after the counts are read, for the sensor gain of this run. C_inj is
 * one 53.05 fF MIM unit at tt.
 
@@ -11,11 +11,13 @@
 .param cdet=0.5p ileak=1n
 
 * ------------------------------------------------------------------ timing
-* Each injection waits for the CSA's return to within 2 mV of its rest after
-* the release edge, which the inject bench measures. At ss_cold, the slowest
-* corner, that takes 4.2, 5.1, 6.1 and 7.2 us for the four charges, so with
-* the 1 us strobe the groups are 6, 7, 8 and 9 us apart.
-.param g1=30u  s1=6u
+* The counters leave reset and the first group starts once the channel has
+* settled from the supply ramp, which takes up to 28 us. Each injection waits
+* for the CSA's return to within 2 mV of its rest after the release edge,
+* which the inject bench measures. At ss_cold, the slowest corner, that takes
+* 4.1, 5.0, 6.0 and 7.2 us for the four charges, so with the 1 us strobe the
+* groups are 6, 7, 8 and 9 us apart.
+.param g1=45u  s1=6u
 .param g2={g1 + 4*s1}  s2=7u
 .param g3={g2 + 4*s2}  s3=8u
 .param g4={g3 + 4*s3}  s4=9u
@@ -34,10 +36,10 @@ xch       vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi test_lo injec
 
 * ------------------------------------------------------------------ test level and strobe
 * test_lo moves 2 us before each group, while inject is low.
-vtstlo    tstlo_s 0       pwl(0 1.2 {g1 - 2u} 1.2 {g1 - 1.9u} 1.14345
-+ {g2 - 2u} 1.14345 {g2 - 1.9u} 1.08313
-+ {g3 - 2u} 1.08313 {g3 - 1.9u} 1.00961
-+ {g4 - 2u} 1.00961 {g4 - 1.9u} 0.91725)
+vtstlo    tstlo_s 0       pwl(0 1.2 {g1 - 2u} 1.2 {g1 - 1.9u} 1.14533
++ {g2 - 2u} 1.14533 {g2 - 1.9u} 1.08690
++ {g3 - 2u} 1.08690 {g3 - 1.9u} 1.01150
++ {g4 - 2u} 1.01150 {g4 - 1.9u} 0.91725)
 rtstlo    tstlo_s test_lo 100
 vinject   inject_s 0      pwl(0 0
 + {g1}        0 {g1 + 2n}        {vdd} {g1 + 1u}        {vdd} {g1 + 1u + 2n}        0
@@ -64,7 +66,7 @@ isensor   in      0       pwl(0 0 {tsensor} 0 {tsensor + 2.5n} 4u {tsensor + 5n}
 * ------------------------------------------------------------------ logic
 vclk      clk_s   0       pulse(0 {vdd} 0 0.5n 0.5n 4.5n 10n)
 rclk      clk_s   clk     100
-vreset    rst_s   0       pwl(0 0 25u 0 25.01u {vdd})
+vreset    rst_s   0       pwl(0 0 40u 0 40.01u {vdd})
 rreset    rst_s   rst_n   100
 xbinning  vdd 0 clk rst_n hit1 hit2 hit3 hit4 cnt1 cnt2 cnt3 cnt4 binning
 
@@ -81,10 +83,17 @@ meas tran sensor_base avg v(xch.sh) from=$&from to=$&tsensor
 meas tran sensor_low  min v(xch.sh) from=$&tsensor to=$&to
 let sensor_gain = (sensor_base - sensor_low) / 10
 let sensor_gain_mv_fc = 1000 * sensor_gain
+let from = tsensor - 1u
+meas tran tap1 avg v(xch.th1) from=$&from to=$&tsensor
+meas tran tap2 avg v(xch.th2) from=$&from to=$&tsensor
+meas tran tap3 avg v(xch.th3) from=$&from to=$&tsensor
+meas tran tap4 avg v(xch.th4) from=$&from to=$&tsensor
 
 * ------------------------------------------------------------------ peaks
-* A failed measure keeps its old value, so each starts from a sentinel that
-* stops the run.
+* Each peak is taken from the settled baseline before the sensor hit, so
+* its distance is the gap between the shaper's lowest point and a tap, as
+* the comparator sees it. A failed measure keeps its old value, so each
+* starts from a sentinel that stops the run.
 compose group_start values $&g1 $&g1 $&g1 $&g1 $&g2 $&g2 $&g2 $&g2 $&g3 $&g3 $&g3 $&g3 $&g4 $&g4 $&g4 $&g4
 compose spacing values $&s1 $&s1 $&s1 $&s1 $&s2 $&s2 $&s2 $&s2 $&s3 $&s3 $&s3 $&s3 $&s4 $&s4 $&s4 $&s4
 compose in_group values 0 1 2 3 0 1 2 3 0 1 2 3 0 1 2 3
@@ -92,32 +101,23 @@ let peak = vector(16)
 let index = 0
 while index lt 16
   let at = group_start[index] + in_group[index] * spacing[index]
-  let from = at - 0.5u
   let to = at + 0.5u
-  let base_here = 1e9
   let low_here = 1e9
-  meas tran base_here avg v(xch.sh) from=$&from to=$&at
-  meas tran low_here  min v(xch.sh) from=$&at to=$&to
-  if (base_here > 1e8) | (low_here > 1e8)
-    echo "error: the peak measures of injection $&index failed"
+  meas tran low_here min v(xch.sh) from=$&at to=$&to
+  if low_here > 1e8
+    echo "error: the peak measure of injection $&index failed"
     quit 1
   end
-  let peak[index] = base_here - low_here
+  let peak[index] = sensor_base - low_here
   let index = index + 1
 end
 
 * ------------------------------------------------------------------ distance to the thresholds
-let from = g1 - 4u
-meas tran base1 avg v(xch.sh) from=$&from to=$&g1
-meas tran tap1 avg v(xch.th1) from=$&from to=$&g1
-meas tran tap2 avg v(xch.th2) from=$&from to=$&g1
-meas tran tap3 avg v(xch.th3) from=$&from to=$&g1
-meas tran tap4 avg v(xch.th4) from=$&from to=$&g1
 let depth = vector(4)
-let depth[0] = base1 - tap1
-let depth[1] = base1 - tap2
-let depth[2] = base1 - tap3
-let depth[3] = base1 - tap4
+let depth[0] = sensor_base - tap1
+let depth[1] = sensor_base - tap2
+let depth[2] = sensor_base - tap3
+let depth[3] = sensor_base - tap4
 source $ROOT/benches/measure/threshold_distance.ctl
 
 * ------------------------------------------------------------------ counts
