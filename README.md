@@ -10,8 +10,9 @@ gain and thresholds.
 
 Every block is a transistor-level SPICE subcircuit on the SKY130 kit, and the
 logic runs inside the transistor benches through ngspice's d_cosim bridge with
-Icarus Verilog. No block is drawn yet, so every figure below is from the
-schematic.
+Icarus Verilog. The CSA is drawn (layout/csa.py), and every channel bench
+simulates its extracted netlist together with the schematics of the other
+blocks, which carry estimated wire loads.
 
 ## 1 Block diagram
 
@@ -32,11 +33,11 @@ The blocks and their files are listed below.
 
 | block | file | contents |
 |---|---|---|
-| CSA | circuits/csa.spice | NMOS input, folded cascode, Cf, M_f and its replica bias, keeper, compensation |
-| shaper | circuits/shaper.spice | 12 M_f copies, C_pz, R_s, lvt OTA, R_i, C_i |
-| thresholds | circuits/thresholds.spice | 32 res_high_po units, taps at 4, 9, 15 and 25 |
+| CSA | circuits/csa.spice, layout/csa.py | NMOS input, folded cascode, Cf, C_inj, M_f and its replica bias, rest-level OTA, keeper, compensation, filtered bias |
+| shaper | circuits/shaper.spice | 12 M_f copies, C_pz, R_s, lvt OTA, R_i, C_i, filtered bias |
+| thresholds | circuits/thresholds.spice | 32 res_high_po units, taps at 3, 9, 16 and 25 |
 | comparator | circuits/comparator.spice | lvt preamplifier, hysteresis stage, output inverter |
-| injector | circuits/injector.spice | C_inj, its switches and driver |
+| injector | circuits/injector.spice | switches and driver of the C_inj plate |
 | channel | circuits/channel.spice | the blocks above, four comparators |
 | binning | rtl/luzbin_binning.sv | per-event bin counters, held in reset until released |
 
