@@ -95,7 +95,7 @@ review-leakage: build
 # only a run that printed no figure fails.
 review-noise:
 	mkdir -p $(REVIEW_DIR)
-	sed 's/w=40   l=0.5  nf=4/w=28   l=0.15 nf=4/' circuits/csa.spice \
+	sed 's/w=80   l=0.5  nf=8/w=28   l=0.15 nf=4/' circuits/csa.spice \
 	    > $(REVIEW_DIR)/csa_short.spice
 	grep -q 'w=28   l=0.15 nf=4' $(REVIEW_DIR)/csa_short.spice
 	$(SIGNOFF) sim $(CONFIG) noise --schematic --corner tt --out $(REVIEW_DIR)/noise \

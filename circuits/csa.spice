@@ -8,9 +8,11 @@
 .subckt csa vdd vss in gate out vgf vref ib_csa ib_fb plate
 
 * ------------------------------------------------------------------ input device
-* capacitive matching: W = C_det/(3 C_ox L) = 40 um at L = 0.5 um
-xmin      fold  gate  vss   vss   sky130_fd_pr__nfet_01v8     w=40   l=0.5  nf=4
-+ ad=11.6 as=11.6 pd=82.32 ps=82.32                        $ 200 uA, moderate inversion
+* White noise is matched at C_det/(3 C_ox L) = 40 um and 1/f noise at three
+* times that. The 1/f line is the larger at this length, so the width sits
+* between the two.
+xmin      fold  gate  vss   vss   sky130_fd_pr__nfet_01v8     w=80   l=0.5  nf=8
++ ad=23.2 as=23.2 pd=164.6 ps=164.6                        $ 200 uA, moderate inversion
 
 * ------------------------------------------------------------------ folded cascode
 xmsrc     fold  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=102.5 l=0.5  nf=41

@@ -157,7 +157,8 @@ The sensor is 0.5 pF with 1 nA of leakage unless stated. Runs marked
 schematic use the CSA's schematic, because they probe its devices by name,
 which the flat extracted netlist does not keep. All other runs simulate the
 extracted CSA. Every run below was made on the circuits of commit 2b44af3,
-which are those of this release.
+which are those of this release, and on the benches of commit 8f11221. The
+first-cut figures quoted for comparison are from commit b09f03a.
 
 2.1 Operating point (R2, R10, R14, R16)
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -218,7 +219,38 @@ over its V_DSsat at ss_cold, against 3 mV on the first cut.
 
 ``make review-leakage`` sweeps a DC leakage from 0 to 10 nA at tt and runs
 the testmode bench with no leakage and C_det 0.2 pF at tt and ss_hot.
-@@LEAKAGE@@
+The sweep gives the levels below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - leakage
+     - CSA output
+     - in
+     - shaper baseline
+   * - 0
+     - 1.001 V
+     - 0.743 V
+     - 0.698 V
+   * - 1 nA
+     - 1.020 V
+     - 0.743 V
+     - 0.696 V
+   * - 5 nA
+     - 1.058 V
+     - 0.743 V
+     - 0.688 V
+   * - 10 nA
+     - 1.082 V
+     - 0.742 V
+     - 0.679 V
+
+With no leakage the CSA holds its operating point, and all sixteen test
+injections are counted in their bins at tt and at ss_hot (0 misbinned). The
+nearest test peak is 1.33 fC from a threshold at tt and 1.41 fC at ss_hot.
+The shaper baseline falls 1.9 mV per nA of leakage, because the twelve PZ
+copies pass twelve times the leakage through R_i. At 10 nA the thresholds
+move by about 0.9 fC.
 
 2.3 Noise (R9, R12, R19)
 ^^^^^^^^^^^^^^^^^^^^^^^^
@@ -307,8 +339,8 @@ schematic. The split before the rework is the first cut's (commit b09f03a).
 
 The input device is now 57% of the noise power at tt, against 32% on the
 first cut. With the CSA extracted, the noise bench gives @@ENC@@ (CI run of
-section 2.11). The extracted CSA adds about 6 e-, mostly through the 5 fF
-of wiring at ``in`` and the 3% lower gain.
+section 2.11). The extracted CSA adds about 6 e-, through the wiring at
+``in`` and the feedback capacitance that the layout adds to Cf.
 
 The stretch figure of 180 e- at tt was tried four times, each recorded here.
 
@@ -339,10 +371,12 @@ The stretch figure of 180 e- at tt was tried four times, each recorded here.
      - not kept: the tail at ss_hot and 1 pF rose to 1.47 %, start-up to
        29 us, and the CR pole came to depend on C_det
 
-The input device's 1/f line alone is 116 e- at tt, so about 140 e- is left
+The input device's 1/f line alone is 116 e- at tt, so about 130 e- is left
 for everything else. Doubling the input device's width was tried on the
-CSA's schematic with the first-cut shaper and gained 12 e- at ss_hot, which
-is not enough either. The stretch row stays in the pending list with its
+reworked CSA's schematic with the first-cut shaper and gained 12 e- at
+ss_hot, mostly on the 1/f line, which would still leave the extracted
+figure at tt near 180 e-; it was not taken, as it doubles the gate area on
+`in`. The stretch row stays in the pending list with its
 best figure.
 
 ``make review-noise`` runs the noise bench at tt on the schematic with the
@@ -420,7 +454,48 @@ distances below (CI run of section 2.11).
 ``make inject`` fires each charge once at tt over 30 fixed-seed mismatch
 samples.
 
-@@INJECT@@
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - lowest
+     - highest
+     - sigma
+   * - sensor gain
+     - 19.64 mV/fC
+     - 20.09 mV/fC
+     - 0.11 mV/fC
+   * - test gain
+     - 20.20 mV/fC
+     - 20.64 mV/fC
+     - 0.11 mV/fC
+   * - distance of 2.9 fC to its nearest threshold
+     - 1.18 fC
+     - 1.48 fC
+     - 0.068 fC
+   * - distance of 6.0 fC
+     - 1.51 fC
+     - 1.76 fC
+     - 0.070 fC
+   * - distance of 10.0 fC
+     - 1.88 fC
+     - 2.25 fC
+     - 0.097 fC
+   * - distance of 15.0 fC
+     - 2.86 fC
+     - 3.20 fC
+     - 0.089 fC
+   * - injector switch charge
+     - 0.003 fC
+     - 0.006 fC
+     - 0.001 fC
+   * - CSA return after 15.0 fC
+     - 5.37 us
+     - 6.89 us
+     - 0.34 us
+
+The distances are to the taps. The comparators' own offsets are the
+offset_th rows, whose sigma is about 0.2 fC (30 samples in CI).
 
 The injections are spaced by the CSA's return to within 2 mV of its rest
 after each release edge, which the inject bench measures as csa_return.
@@ -464,9 +539,75 @@ The testbench made 75 checks with no failure.
 locked ones do not cover, from a configuration outside signoff/ so that CI
 does not run it.
 
-@@CROSSINGS@@
+The four corners are ss at 0 C and 1.7 V, ff at 70 C and 1.7 V, ss at 70 C
+and 1.7 V with res and cap low, and ff at 0 C and 1.9 V with res and cap
+high. The results are listed below, from one run of the target on the
+extracted CSA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 0 C, 1.7 V
+     - ff, 70 C, 1.7 V
+     - ss, passives low
+     - ff, passives high
+   * - enc (noise)
+     - 179.2 e-
+     - 194.6 e-
+     - 195.0 e-
+     - 183.7 e-
+   * - tail (pulse)
+     - 0.37 %
+     - 0.46 %
+     - 0.40 %
+     - 0.39 %
+   * - CSA phase margin, lowest of 0.2 to 1 pF (csa_loop)
+     - 78.0 deg
+     - 75.6 deg
+     - 80.4 deg
+     - 75.1 deg
+   * - shaper phase margin (shaper_loop)
+     - 103.2 deg
+     - 101.2 deg
+     - 92.5 deg
+     - 107.4 deg
+   * - start-up (startup)
+     - 24.9 us
+     - 25.1 us
+     - 21.9 us
+     - 27.6 us
+   * - power (power)
+     - 0.778 mW
+     - 0.812 mW
+     - 0.791 mW
+     - 0.905 mW
+   * - comparator trips 1 to 4 below the baseline (offset)
+     - 32.6, 92.4, 162.0, 252.0 mV
+     - 29.2, 89.1, 159.2, 250.2 mV
+     - 33.2, 92.9, 163.1, 252.8 mV
+     - 29.9, 89.8, 159.4, 249.6 mV
+   * - sensor gain, test gain (inject)
+     - 19.98, 20.55 mV/fC
+     - 19.29, 19.78 mV/fC
+     - 21.45, 18.98 mV/fC
+     - 18.13, 21.44 mV/fC
+   * - nearest test charge to a threshold (inject)
+     - 1.34 fC
+     - 1.49 fC
+     - 1.28 fC
+     - 1.24 fC
+
+Every block works at every crossing, and every row that these benches read
+is met. The enc_stretch figure is missed there as at the locked corners.
+Power at ff with passives high and 1.9 V is 0.905 mW, the highest seen,
+against the power row's 1 mW at tt.
 
 3. Open results
 ---------------
 
-@@OPEN@@
+Every transistor row of the specification is met at every corner with the
+CSA extracted, in the CI run of section 2.11. The enc_stretch figure of
+180 e- is missed, with the attempts of section 2.3, and stays in the pending
+list with its best figure. The model, the self-test logic, the flow and the
+tester procedure are not built yet and are listed there too.
