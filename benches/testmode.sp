@@ -15,7 +15,7 @@
 * settled from the supply ramp, which takes up to 28 us. Each injection waits
 * for the CSA's return to within 2 mV of its rest after the release edge,
 * which the inject bench measures. At ss_cold, the slowest corner, that takes
-* 4.1, 5.0, 6.0 and 7.2 us for the four charges, so with the 1 us strobe the
+* 4.0, 5.0, 6.0 and 7.2 us for the four charges, so with the 1 us strobe the
 * groups are 6, 7, 8 and 9 us apart.
 .param g1=45u  s1=6u
 .param g2={g1 + 4*s1}  s2=7u

@@ -73,7 +73,7 @@ and the run that covers it. The runs themselves are recorded in section 2.
    * - R9
      - noise table about 40 % low at L = 0.15 um
      - moderate
-     - input device L = 0.5 um, W = 40 um
+     - input device L = 0.5 um, now W = 80 um (section 2.3)
      - ``make review-noise`` (section 2.3), noise bench at every corner
        (row enc)
    * - R10
@@ -92,12 +92,12 @@ and the run that covers it. The runs themselves are recorded in section 2.
      - serious
      - shaper OTA pair 200/1 at gm/Id near 13, load mirror 25/5, OTA loop
        near 12 MHz with a 1.7 pF load, every bias gate RC filtered with
-       long mirrors, CSA sink 7.5/8, input device at 205 uA
+       long mirrors, CSA sink 7.5/8, input device at 205 uA and 80 um
      - ``make noise-budget`` (section 2.3), noise bench at every corner
    * - R13
      - the main pulse is 5.7 mV from baseline 300 ns after 16 fC at ss_hot
      - serious
-     - faster OTA (above), tail 0.55 % at ss_hot and 1 pF
+     - faster OTA (above), tail 0.40 % at ss_hot and 1 pF
      - pulse bench printing the output 250 and 300 ns after the hit
        (section 2.4)
    * - R14
@@ -174,9 +174,9 @@ first-cut figures quoted for comparison are from commit b09f03a.
      - ss_cold
      - ff_cold
    * - input device I_d, g_m/I_d
-     - 208 uA, 12.8 /V
-     - 203 uA, 13.5 /V
-     - 208 uA, 13.7 /V
+     - 208 uA, 15.9 /V
+     - 203 uA, 16.8 /V
+     - 208 uA, 16.9 /V
    * - CSA source mirror V_SD, margin over V_DSsat
      - 0.369 V, 0.186 V
      - 0.304 V, 0.127 V
@@ -200,11 +200,11 @@ first-cut figures quoted for comparison are from commit b09f03a.
    * - CSA output at rest
      - 1.020 V
      - 1.021 V
-     - 1.026 V
+     - 1.025 V
    * - PZ copy V_SD at rest
+     - 0.319 V
      - 0.320 V
-     - 0.320 V
-     - 0.325 V
+     - 0.324 V
    * - V_x against vref times 17/11
      - 0.9 mV
      - 2.6 mV
@@ -269,53 +269,53 @@ schematic. The split before the rework is the first cut's (commit b09f03a).
    * - input device, 1/f
      - 115
      - 117
-     - 116.0
-     - 118.1
+     - 91.4
+     - 92.6
    * - input device, white
      - 104
      - 109
      - 77.9
-     - 82.5
+     - 82.1
    * - R_s
      - 65
      - 76
-     - 54.8
-     - 64.9
+     - 55.0
+     - 65.0
    * - CSA fold source
      - 68
      - 70
-     - 51.9
-     - 53.1
+     - 47.9
+     - 48.7
    * - M_f, keeper and leakage shot
      - 45
      - 51
-     - 47.1
-     - 53.3
+     - 46.9
+     - 53.2
    * - R_i
      - 42
      - 48
-     - 38.0
+     - 38.1
      - 43.5
    * - shaper OTA load mirror
      - 128
      - 146
-     - 37.7
+     - 37.8
      - 41.9
    * - shaper OTA pair
      - 71
      - 81
-     - 34.2
+     - 34.3
      - 38.4
    * - CSA output sink and cascodes
      - 62
      - 67
      - 18.7
-     - 20.2
+     - 19.9
    * - CSA bias lines
      - (in bias lines)
      - (in bias lines)
-     - 16.8
-     - 19.5
+     - 16.3
+     - 18.8
    * - comparators, injector, rest
      - 41
      - 46
@@ -329,20 +329,21 @@ schematic. The split before the rework is the first cut's (commit b09f03a).
    * - PZ copies
      - 8
      - 10
-     - 8.8
-     - 10.3
+     - 8.7
+     - 10.2
    * - total
      - 274.5
      - 297.8
-     - 180.3
-     - 192.4
+     - 164.3
+     - 176.4
 
-The input device is now 57% of the noise power at tt, against 32% on the
+The input device is now 53% of the noise power at tt, against 32% on the
 first cut. With the CSA extracted, the noise bench gives @@ENC@@ (CI run of
 section 2.11). The extracted CSA adds about 6 e-, through the wiring at
 ``in`` and the feedback capacitance that the layout adds to Cf.
 
-The stretch figure of 180 e- at tt was tried four times, each recorded here.
+The stretch figure of 180 e- at tt was tried five times, each recorded
+here. The stretch row is judged at tt.
 
 .. list-table::
    :header-rows: 1
@@ -360,36 +361,41 @@ The stretch figure of 180 e- at tt was tried four times, each recorded here.
      - 259.9 e-
      - 284.6 e-
      - missed, not kept
-   * - reworked channel, extracted CSA (CI run of section 2.11)
-     - @@ENCTT@@
-     - @@ENCSH@@
-     - missed by @@MISS@@ at tt
+   * - reworked channel, input device W = 40 um, extracted CSA (CI run of
+       commit 8f11221)
+     - 185.8 e-
+     - 198.2 e-
+     - missed
    * - N = 22 PZ copies, 44 C_pz units, R_i and C_i rescaled, on the
        reworked shaper and the first-cut CSA (noise bench)
      - 4 e- lower
      - 6 e- lower
-     - not kept: the tail at ss_hot and 1 pF rose to 1.47 %, start-up to
-       29 us, and the CR pole came to depend on C_det
+     - not kept, because the tail at ss_hot and 1 pF rose to 1.47 %,
+       start-up to 29 us, and the CR pole came to depend on C_det
+   * - input device W = 80 um in eight fingers, extracted CSA (CI run of
+       section 2.11)
+     - @@ENCTT@@
+     - @@ENCSH@@
+     - met at tt, kept
 
-The input device's 1/f line alone is 116 e- at tt, so about 130 e- is left
-for everything else. Doubling the input device's width was tried on the
-reworked CSA's schematic with the first-cut shaper and gained 12 e- at
-ss_hot, mostly on the 1/f line, which would still leave the extracted
-figure at tt near 180 e-; it was not taken, as it doubles the gate area on
-`in`. The stretch row stays in the pending list with its
-best figure.
+The input device was first sized for white noise alone (C_gs = C_det/3,
+40 um). Its 1/f line, matched at three times that width, is the larger of
+its two lines at L = 0.5 um, so the width that minimises their sum lies
+between the two. On the schematic 80 um gave 164.3 e- at tt and 120 um
+162.4 e- (noise bench with a copy of the CSA), so 80 um was taken for half
+the gate area. The CSA phase margin stays above 71 degrees at every corner.
+At ss_hot the ENC is still over the stretch figure.
 
 ``make review-noise`` runs the noise bench at tt on the schematic with the
 chosen input device and with a copy whose input device is W = 28 um,
-L = 0.15 um. On the first cut these gave 274 e- and 302 e-. It was not rerun
-on this revision.
+L = 0.15 um, the weak-inversion width of the plan (R9). They give 164.3 e- and 234.6 e-, so the longer device stays.
 
 2.4 Tail (R3, R13)
 ^^^^^^^^^^^^^^^^^^
 
 The pulse bench prints the tail and the shaper output 250 and 300 ns after a
 16 fC hit. At ss_hot with C_det 1 pF (``make review-corners``) the tail is
-0.55 % and the output is 1.5 mV from its baseline 300 ns after the hit,
+0.40 % and the output is 1.1 mV from its baseline 300 ns after the hit,
 against 5.7 mV at 0.5 pF on the first cut. The tail at every corner is in
 the results table of the README.
 
@@ -407,17 +413,17 @@ figures are listed below.
      - ss_cold
      - ss_hot
    * - CSA output at rest
-     - 1.029 V
-     - 1.021 V
+     - 1.028 V
+     - 1.020 V
    * - CSA output peak
      - 1.313 V
-     - 1.311 V
+     - 1.310 V
    * - fold source V_SD at the peak, margin over V_DSsat
-     - 0.278 V, 103 mV
+     - 0.278 V, 104 mV
      - 0.267 V, 70 mV
    * - PMOS cascode V_SD at the peak, margin over V_DSsat
-     - 0.109 V, 28 mV
-     - 0.123 V, 24 mV
+     - 0.109 V, 29 mV
+     - 0.123 V, 25 mV
    * - hits misbinned
      - 0
      - 0
@@ -431,7 +437,42 @@ section 2.11), lower because the extracted gain is 3% lower.
 ``make review-corners`` runs the inject bench at the four corners and the
 linearity bench at ff_cold. The gains are listed below.
 
-@@CORNERS@@
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - sensor gain
+     - 19.82 mV/fC
+     - 18.02 mV/fC
+     - 17.67 mV/fC
+     - 22.04 mV/fC
+   * - test gain
+     - 20.37 mV/fC
+     - 21.33 mV/fC
+     - 20.89 mV/fC
+     - 19.51 mV/fC
+   * - test gain over sensor gain
+     - 1.028
+     - 1.183
+     - 1.182
+     - 0.885
+   * - nearest test charge to a threshold
+     - 1.35 fC
+     - 1.34 fC
+     - 1.41 fC
+     - 1.34 fC
+   * - CSA return after 2.9, 6.0, 10.0, 15.0 fC
+     - 3.6, 4.5, 5.3, 6.3 us
+     - 4.0, 5.0, 6.0, 7.2 us
+     - 4.1, 5.0, 6.0, 7.2 us
+     - 3.1, 3.8, 4.3, 4.9 us
+
+Over the corners the sensor gain runs from 10.9% under to 11.2% over its
+typical value and the test gain from 4.2% under to 4.7% over.
 
 The sensor gain moves with the MIM corner of Cf, while a test peak in volts
 does not, because C_inj and Cf are the same unit. A test charge is therefore
@@ -439,7 +480,7 @@ worth about 18% more sensor charge at ss and 11% less at ff_cold, and each
 distance is referred to the input through the sensor gain of the same run.
 
 At ff_cold the linearity bench gives, at the 16 fC peak, an OTA output
-margin of 91 mV and a PZ copy V_SD of 0.321 V, 0.281 V over its V_DSsat.
+margin of 93 mV and a PZ copy V_SD of 0.320 V, 0.281 V over its V_DSsat.
 
 2.7 Test charges (R15, R20)
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -508,7 +549,7 @@ places and wires them in KLayout. Cf and C_inj are one row of unit MIMs,
 dummy, Cf, C_inj, Cf, dummy. ``signoff run signoff/csa.toml`` passes drc in
 KLayout and Magic, lvs (61 devices and 10 ports) and pex, and holds the
 extracted CSA to csa_phase_margin with the channel's shaper as its load.
-The cell is 62,627 um2. @@CSAPM@@
+The cell is 62,627 um2. The phase margins are in the README's results.
 
 2.9 Planted faults (R21)
 ^^^^^^^^^^^^^^^^^^^^^^^^
@@ -607,7 +648,7 @@ against the power row's 1 mW at tt.
 ---------------
 
 Every transistor row of the specification is met at every corner with the
-CSA extracted, in the CI run of section 2.11. The enc_stretch figure of
-180 e- is missed, with the attempts of section 2.3, and stays in the pending
-list with its best figure. The model, the self-test logic, the flow and the
-tester procedure are not built yet and are listed there too.
+CSA extracted, in the CI run of section 2.11, and so is the enc_stretch row
+at tt. At ss_hot the ENC stays over the 180 e- stretch figure (section 2.3),
+where no row judges it. The model, the self-test logic, the flow and
+the tester procedure are not built yet and are listed there.

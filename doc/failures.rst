@@ -167,3 +167,56 @@ device, so the bench's probes of the fold source's and cascode's V_DSsat
 found nothing. The sort bench now prints node voltages on every run, and
 the saturation margins only when it runs on the schematic with
 probe_devices=1 (`make review-headroom`).
+
+17. Shaper OTA pair too short
+-----------------------------
+
+With the wider lvt pair at L = 0.5 um the OTA had too little DC gain, so the
+summing node was no longer a virtual ground. The gain fell 8% and the tail
+rose to 3.5% at ss_hot (pulse bench). The pair is L = 1 um.
+
+18. OTA and bias noise above the shaping band
+---------------------------------------------
+
+At tt the first reworked OTA loop crossed over at 105 MHz, and 36.6 of the
+39 e- of the shaper's bias mirror came from above 20 MHz (noise split). A
+1.7 pF load at the OTA output holds the loop near 12 MHz, and the tail
+mirror's gate is RC filtered near 130 kHz.
+
+19. Tail ringing with a slow OTA
+--------------------------------
+
+With 1.8 pF at 0.69 mS the OTA loop was at 8.6 MHz, and C_pz rang against
+the summing node's rising input impedance. The output overshot by 4.8 mV at
+250 ns and the tail reached 1.77% at ss_hot once tau was raised by 15%. The
+load is scaled with the pair's g_m, so the loop stays near 11 MHz or more.
+
+20. Baseline lifted by the mirror's V_DS mismatch
+-------------------------------------------------
+
+On the first shaper rework the sort bench counted the 9.7 fC hit after a
+16 fC hit in bin 2 at ss_hot. The OTA load's output device sat 0.12 V lower
+in V_DS than its diode, which lifted the baseline by 2.5 mV, and with the
+residue of the 16 fC hit the 9.7 fC peak passed threshold 3 by only 12.6 mV.
+The output device is 3% wider, which cancels the offset, and R_i was
+lengthened to 490 squares to restore the gain.
+
+21. Scratch runs without the kit's compatibility mode
+-----------------------------------------------------
+
+Decks run by hand with plain `ngspice -b` lacked the `ngbehavior=hsa`
+setting that signoff gives every run, and their currents came out about 5%
+off, with one false sort result. Every recorded figure is from `signoff sim`
+or `signoff run`.
+
+22. Test injections on an unsettled channel
+-------------------------------------------
+
+With the bias filters of the rework the channel takes up to 28 us to settle
+from the supply ramp, and the testmode bench's first group at 30 us saw a
+baseline still 2 mV low at ss_cold. The first test peak came 1.10 fC from
+threshold 2, and the distance read from the baseline before the group hid
+part of that. The counters now leave reset at 40 us and the first group
+starts at 45 us, and every peak is read from the settled baseline before
+the closing sensor hit, which gives the gap to each tap as the comparator
+sees it.

@@ -43,62 +43,40 @@ The blocks and their files are listed below.
 
 ## 2 Results
 
-The table gives every row of the specification that has a bench. Every
-figure is from the schematic and was printed by `signoff run
-signoff/luzbin.toml` in the .ci/run of section 2.1. The corner given is the
-worst of those where the row runs.
+The table gives every row of the specification that has a bench, from the
+.ci/run of section 2.1, which printed them in `signoff run
+signoff/luzbin.toml` and `signoff run signoff/csa.toml`. Every figure is
+taken with the CSA extracted from its layout and the other blocks from their
+schematics. The figure is the worst over the corners where the row runs, and
+the margin is its distance to the limit as a share of the limit.
 
-| row | limit | figure | corner | bench |
-|---|---|---|---|---|
-| enc | at most 300 e- | 298 e- | ss_hot | noise |
-| enc_stretch | at most 180 e- | 274 e-, missed | tt | noise |
-| tail | at most 2 % | 1.96 % | ss_hot | pulse |
-| inl | at most 2 % | 0.22 % | ff_cold | linearity |
-| offset_th1 to offset_th4 | sigma at most 0.4 fC | 0.19, 0.22, 0.21, 0.23 fC | tt, 30 samples | offset |
-| csa_phase_margin | at least 55 deg | 72 deg at 0.2 pF | ss_hot | csa_loop |
-| shaper_phase_margin | at least 55 deg | 97 deg | ss_cold | shaper_loop |
-| startup | at most 50 us | 18.5 us | ss_cold | startup |
-| sort_typical | 0 hits | 0 hits | tt | sort |
-| sort | 0 hits | 1 hit, missed | ss_cold | sort |
-| test_mode | 0 injections | 0 injections | every corner | testmode |
-| power | at most 1 mW | 0.59 mW | tt | power |
+@@TABLE@@
 
-The model, count-rate, self-test and flow rows have no bench yet. They and
-every row still missed are listed, with their best figure and reason, in
-signoff/pending, which .ci/run prints.
+Over the four corners the gain from a sensor hit runs from 17.67 mV/fC
+(ss_hot) to 22.04 mV/fC (ff_cold) around 19.82 mV/fC at tt, and the gain from
+a test charge from 19.51 mV/fC (ff_cold) to 21.33 mV/fC (ss_cold) around
+20.37 mV/fC (`make review-corners`). The test gain moves less, because C_inj
+is a unit of the same array as Cf. Each test charge is referred to the input
+through the sensor gain of its own run, and the nearest of 2.9, 6.0, 10.0 and
+15.0 fC stays 1.34 fC from every threshold at every corner.
 
-The sort bench at tt counts two hits in each bin (`make typical`). At ss_cold
-it counts one 16 fC hit in bin 3, because the CSA output piles up from a
-higher rest level. The test peaks give 20.4 mV/fC at tt against 19.7 mV/fC
-from the sensor in the linearity bench, and the nearest test peak comes
-1.03 fC from a threshold at tt but 0.86 fC at ss_cold, under the 1 fC that
-the test_mode row asks. Both are open in the pending list.
+The stretch row enc_stretch is met at tt. At ss_hot the ENC is 176 e- on
+the schematic and @@ENCSH@@ extracted. The ENC split by device group
+(`make noise-budget`), the runs of every review finding and the corner
+crossings are recorded in *Design review findings*. The model, count-rate,
+self-test and flow rows have no bench yet. They are listed with their reasons
+in signoff/pending, which .ci/run prints.
 
 ### 2.1 CI time
 
-.ci/run of commit b09f03a on a clean clone with an empty HOME took 12.6 min
-of wall time on 8 cores, 754 s of it in the sign-off run, and ended SIGNOFF
-OPEN with every open item in signoff/pending. Its bench times are listed
-below, as `make check` prints them.
-
-| bench | runs | total (s) | longest (s) |
-|---|---|---|---|
-| testmode | 4 | 2611 | 666 |
-| sort | 4 | 451 | 115 |
-| offset | 30 | 355 | 14 |
-| linearity | 4 | 170 | 44 |
-| pulse | 4 | 43 | 12 |
-| startup | 4 | 43 | 11 |
-| noise | 4 | 41 | 11 |
-| csa_loop | 12 | 14 | 2 |
-| shaper_loop | 4 | 4 | 1 |
-| power | 1 | 2 | 2 |
+@@CITIME@@
 
 ## 3 Getting started
 
 The tools the project needs are ngspice with XSPICE and d_cosim, Icarus
-Verilog, GNU make, Python 3 and `signoff`, the sign-off tool installed beside
-the kit. Only a run that ends SIGNOFF PASS is signed off. PDK_ROOT must point at
+Verilog, Magic, Netgen, KLayout with its Python module (named by
+PYTHON_EXE), GNU make, Python 3 and `signoff`, the sign-off tool installed
+beside the kit. Only a run that ends SIGNOFF PASS is signed off. PDK_ROOT must point at
 the kit.
 
 Two commands serve a new user on a fresh machine. The first compiles the logic
@@ -109,9 +87,9 @@ four bin counts.
 make typical
 ```
 
-The second installs what is missing, runs `signoff run` on every
-configuration in signoff/ and the project's own tests, prints the pending list
-and its wall time. It is what CI calls.
+The second installs what is missing, draws the CSA, runs the project's own
+tests and `signoff run` on every configuration in signoff/, and prints the
+pending list, its wall time and its CPU time. It is what CI calls.
 
 ```
 .ci/run
@@ -121,31 +99,44 @@ and its wall time. It is what CI calls.
 
 ## 4 Input device
 
-The CSA input is one nfet_01v8 of W = 40 um and L = 0.5 um in four fingers, at
-I_d = 131 uA and g_m/I_d = 14.9 /V (review_op bench at tt, schematic).
+The CSA input is one nfet_01v8 of W = 80 um and L = 0.5 um in eight fingers,
+at I_d = 208 uA and g_m/I_d = 15.9 /V (`make review-op` at tt, schematic).
 Capacitive matching at constant current, as set out in "Capacitive matching
 for MOSFET charge-sensitive preamplifiers with constant current" (equation 3
-and the weak-inversion bound after it), gives two limits at this length. The
-matched width C_det/(3 C_ox L) is 40 um for 0.5 pF and C_ox = 8.33 fF/um². The
-weak-inversion boundary W_wi = 2 L I_d/((3kT/q)² mu C_ox) is 82 um at 131 uA.
-Capacitive matching binds, since the matched width is the smaller of the two.
-At L = 0.15 um the boundary would bind at 25 um and the gate would keep a
-fifth of the matched area, which raises the 1/f noise.
+and the weak-inversion bound after it), gives the white-noise width
+C_det/(3 C_ox L) = 40 um for 0.5 pF and C_ox = 8.33 fF/um². The 1/f noise is
+matched at three times that width, and at this length the 1/f line is the
+larger of the two (91 and 78 e- at tt in the noise split), so the width lies
+between them. The weak-inversion boundary W_wi = 2 L I_d/((3kT/q)² mu C_ox)
+is 130 um at 208 uA, so the device stays in moderate inversion. At
+L = 0.15 um the boundary would bind at 39 um and the gate would keep under a
+fifth of the area, which raises the 1/f noise (`make review-noise`).
 
 ## 5 Review runs
 
-The runs asked for by the plan review are make targets, and their results
-are recorded in doc/design_review.rst.
+The runs asked for by the reviews are make targets, and their results are
+recorded in *Design review findings* (doc/). CI runs none of them.
 
 | target | run |
 |---|---|
-| review-op | operating point at tt and ss_cold, tail sources, vgf and the bias sink |
+| review-op | operating point at tt, ss_cold and ff_cold, tail sources, vgf, the CSA rest level (schematic) |
 | review-leakage | leakage sweep 0 to 10 nA, test mode with no leakage at 0.2 pF |
-| review-noise | noise bench at L = 0.5 um and at L = 0.15 um |
+| review-noise | noise bench at L = 0.5 um and at L = 0.15 um (schematic) |
 | review-logic | the logic testbench, with the pile-up sequence |
+| review-headroom | the sort sequence at ss_cold and ss_hot with the CSA's saturation margins at its peak (schematic) |
+| review-corners | the inject bench at every corner, the tail at 1 pF and ss_hot, the OTA and PZ-copy margins at ff_cold |
+| noise-budget | the ENC split by device group at tt and ss_hot (schematic) |
+| inject | each test charge once at tt over 30 mismatch samples |
+| crossings | each block's shortest bench at four crossing corners, from benches/crossings.toml |
+| layout, layout-png | the CSA's GDS under build/layout, and the picture below |
 
 Design failures met so far, with their causes and fixes, are kept in
-doc/failures.rst.
+*Design failures* (doc/).
+
+The drawn CSA is shown below (`make layout-png`, from the GDS of
+`make layout`).
+
+![CSA layout](doc/csa_layout.png)
 
 ## 6 Tests
 
