@@ -156,8 +156,8 @@ and the run that covers it. The runs themselves are recorded in section 2.
 The sensor is 0.5 pF with 1 nA of leakage unless stated. Runs marked
 schematic use the CSA's schematic, because they probe its devices by name,
 which the flat extracted netlist does not keep. All other runs simulate the
-extracted CSA. Every run below was made on the circuits of commit 2b44af3,
-which are those of this release, and on the benches of commit 8f11221. The
+extracted CSA. Every run below was made on commit c0f1016, whose circuits and
+benches are those of this release, unless it names another commit. The
 first-cut figures quoted for comparison are from commit b09f03a.
 
 2.1 Operating point (R2, R10, R14, R16)
@@ -229,25 +229,25 @@ The sweep gives the levels below.
      - in
      - shaper baseline
    * - 0
-     - 1.001 V
-     - 0.743 V
+     - 1.000 V
+     - 0.694 V
      - 0.698 V
    * - 1 nA
      - 1.020 V
-     - 0.743 V
+     - 0.694 V
      - 0.696 V
    * - 5 nA
      - 1.058 V
-     - 0.743 V
+     - 0.694 V
      - 0.688 V
    * - 10 nA
-     - 1.082 V
-     - 0.742 V
+     - 1.081 V
+     - 0.694 V
      - 0.679 V
 
 With no leakage the CSA holds its operating point, and all sixteen test
 injections are counted in their bins at tt and at ss_hot (0 misbinned). The
-nearest test peak is 1.33 fC from a threshold at tt and 1.41 fC at ss_hot.
+nearest test peak is 1.36 fC from a threshold at tt and 1.44 fC at ss_hot.
 The shaper baseline falls 1.9 mV per nA of leakage, because the twelve PZ
 copies pass twelve times the leakage through R_i. At 10 nA the thresholds
 move by about 0.9 fC.
@@ -338,9 +338,10 @@ schematic. The split before the rework is the first cut's (commit b09f03a).
      - 176.4
 
 The input device is now 53% of the noise power at tt, against 32% on the
-first cut. With the CSA extracted, the noise bench gives @@ENC@@ (CI run of
-section 2.11). The extracted CSA adds about 6 e-, through the wiring at
-``in`` and the feedback capacitance that the layout adds to Cf.
+first cut. With the CSA extracted, the noise bench gives 162.9 to 182.1 e-
+over the corners, 169.7 e- at tt and 182.1 e- at ss_hot (CI run of section
+2.11). The extracted CSA adds about 6 e-, through the wiring at ``in`` and
+the feedback capacitance that the layout adds to Cf.
 
 The stretch figure of 180 e- at tt was tried five times, each recorded
 here. The stretch row is judged at tt.
@@ -361,8 +362,8 @@ here. The stretch row is judged at tt.
      - 259.9 e-
      - 284.6 e-
      - missed, not kept
-   * - reworked channel, input device W = 40 um, extracted CSA (CI run of
-       commit 8f11221)
+   * - reworked channel, input device W = 40 um, extracted CSA (``make
+       check`` of commit 2b44af3)
      - 185.8 e-
      - 198.2 e-
      - missed
@@ -374,8 +375,8 @@ here. The stretch row is judged at tt.
        start-up to 29 us, and the CR pole came to depend on C_det
    * - input device W = 80 um in eight fingers, extracted CSA (CI run of
        section 2.11)
-     - @@ENCTT@@
-     - @@ENCSH@@
+     - 169.7 e-
+     - 182.1 e-
      - met at tt, kept
 
 The input device was first sized for white noise alone (C_gs = C_det/3,
@@ -388,7 +389,8 @@ At ss_hot the ENC is still over the stretch figure.
 
 ``make review-noise`` runs the noise bench at tt on the schematic with the
 chosen input device and with a copy whose input device is W = 28 um,
-L = 0.15 um, the weak-inversion width of the plan (R9). They give 164.3 e- and 234.6 e-, so the longer device stays.
+L = 0.15 um, the weak-inversion width of the plan (R9). They give 164.3 e-
+and 234.6 e-, so the longer device stays.
 
 2.4 Tail (R3, R13)
 ^^^^^^^^^^^^^^^^^^
@@ -428,8 +430,10 @@ figures are listed below.
      - 0
      - 0
 
-On the extracted CSA the sort bench prints a peak of @@SORTPEAK@@ (CI run of
-section 2.11), lower because the extracted gain is 3% lower.
+On the extracted CSA the sort bench prints peaks of 1.271 to 1.294 V over the
+corners, with at least 0.272 V across the fold source and 0.144 V across the
+cascode at the peak (CI run of section 2.11). The peaks are lower than on the
+schematic because the layout adds to the feedback capacitance.
 
 2.6 Corners (R1, R7, R8, R20)
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -490,7 +494,44 @@ The taps are 3, 9, 16 and 25 of 32. The test charges 2.9, 6.0, 10.0 and
 farthest from every threshold over all four. The testmode bench gives the
 distances below (CI run of section 2.11).
 
-@@TESTMODE@@
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sensor gain
+     - nearest 2.9 fC peak
+     - nearest 6.0 fC peak
+     - nearest 10.0 fC peak
+     - nearest 15.0 fC peak
+     - misbinned
+   * - tt
+     - 19.81 mV/fC
+     - 1.35 fC
+     - 1.70 fC
+     - 2.10 fC
+     - 3.01 fC
+     - 0
+   * - ss_cold
+     - 18.01 mV/fC
+     - 1.34 fC
+     - 1.55 fC
+     - 1.79 fC
+     - 4.10 fC
+     - 0
+   * - ss_hot
+     - 17.65 mV/fC
+     - 1.41 fC
+     - 1.71 fC
+     - 2.05 fC
+     - 3.74 fC
+     - 0
+   * - ff_cold
+     - 22.02 mV/fC
+     - 1.34 fC
+     - 1.41 fC
+     - 1.80 fC
+     - 2.15 fC
+     - 0
 
 ``make inject`` fires each charge once at tt over 30 fixed-seed mismatch
 samples.
@@ -503,37 +544,37 @@ samples.
      - highest
      - sigma
    * - sensor gain
-     - 19.64 mV/fC
-     - 20.09 mV/fC
-     - 0.11 mV/fC
+     - 19.57 mV/fC
+     - 20.06 mV/fC
+     - 0.12 mV/fC
    * - test gain
-     - 20.20 mV/fC
-     - 20.64 mV/fC
-     - 0.11 mV/fC
+     - 20.09 mV/fC
+     - 20.63 mV/fC
+     - 0.12 mV/fC
    * - distance of 2.9 fC to its nearest threshold
-     - 1.18 fC
+     - 1.25 fC
      - 1.48 fC
-     - 0.068 fC
+     - 0.051 fC
    * - distance of 6.0 fC
-     - 1.51 fC
-     - 1.76 fC
-     - 0.070 fC
+     - 1.56 fC
+     - 1.74 fC
+     - 0.052 fC
    * - distance of 10.0 fC
-     - 1.88 fC
-     - 2.25 fC
-     - 0.097 fC
+     - 1.91 fC
+     - 2.26 fC
+     - 0.085 fC
    * - distance of 15.0 fC
-     - 2.86 fC
-     - 3.20 fC
-     - 0.089 fC
+     - 2.78 fC
+     - 3.14 fC
+     - 0.080 fC
    * - injector switch charge
      - 0.003 fC
      - 0.006 fC
      - 0.001 fC
    * - CSA return after 15.0 fC
-     - 5.37 us
-     - 6.89 us
-     - 0.34 us
+     - 5.77 us
+     - 6.75 us
+     - 0.25 us
 
 The distances are to the taps. The comparators' own offsets are the
 offset_th rows, whose sigma is about 0.2 fC (30 samples in CI).
@@ -555,9 +596,9 @@ The cell is 62,627 um2. The phase margins are in the README's results.
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
 fault_pz_copies gives C_pz 12 units instead of 24, so the zero sits at twice
-the M_f pole. The tail row catches it at every corner: 2.9 to 3.9 % on the
-first cut's schematic (pulse bench). fault_cap_array lists C_inj in the slot
-of the second Cf unit, and lvs refuses the drawn CSA ("xcinj is
+the M_f pole. The tail row catches it at every corner, with 3.1 to 3.6 % in
+the CI run of section 2.11. fault_cap_array lists C_inj in the slot of the
+second Cf unit, and lvs refuses the drawn CSA ("xcinj is
 cap_mim_m3_1 area=25 in the schematic and area=50 in the layout"). Both are
 caught in the CI run of section 2.11.
 
@@ -571,7 +612,13 @@ The testbench made 75 checks with no failure.
 2.11 CI time (R11)
 ^^^^^^^^^^^^^^^^^^
 
-@@CI@@
+.ci/run of commit 56a5e32 on a clean clone with an empty HOME took 23.3 min
+of wall time on 8 cores and 113 min of CPU time, and prints each bench's
+time (README, section 2.1). The testmode bench took 4346 s of CPU over its
+four corners and 1116 s at its longest. It simulates 166.5 us where the
+first cut's took 222 us, but the extracted CSA makes each time step dearer,
+so its share of CI grew. Both configurations ended as they should: the drawn
+CSA's SIGNOFF PASS and the channel's SIGNOFF OPEN on its pending list alone.
 
 2.12 Crossings
 ^^^^^^^^^^^^^^
@@ -594,55 +641,56 @@ extracted CSA.
      - ss, passives low
      - ff, passives high
    * - enc (noise)
-     - 179.2 e-
-     - 194.6 e-
-     - 195.0 e-
-     - 183.7 e-
+     - 163.0 e-
+     - 179.7 e-
+     - 180.2 e-
+     - 167.0 e-
    * - tail (pulse)
-     - 0.37 %
+     - 0.36 %
      - 0.46 %
-     - 0.40 %
      - 0.39 %
+     - 0.37 %
    * - CSA phase margin, lowest of 0.2 to 1 pF (csa_loop)
-     - 78.0 deg
-     - 75.6 deg
-     - 80.4 deg
-     - 75.1 deg
+     - 79.2 deg
+     - 77.8 deg
+     - 82.4 deg
+     - 76.6 deg
    * - shaper phase margin (shaper_loop)
      - 103.2 deg
      - 101.2 deg
      - 92.5 deg
      - 107.4 deg
    * - start-up (startup)
-     - 24.9 us
-     - 25.1 us
-     - 21.9 us
-     - 27.6 us
+     - 24.4 us
+     - 24.7 us
+     - 21.5 us
+     - 27.1 us
    * - power (power)
      - 0.778 mW
      - 0.812 mW
      - 0.791 mW
      - 0.905 mW
    * - comparator trips 1 to 4 below the baseline (offset)
-     - 32.6, 92.4, 162.0, 252.0 mV
-     - 29.2, 89.1, 159.2, 250.2 mV
-     - 33.2, 92.9, 163.1, 252.8 mV
-     - 29.9, 89.8, 159.4, 249.6 mV
+     - 32.8, 92.5, 162.3, 252.1 mV
+     - 29.2, 89.0, 159.1, 250.3 mV
+     - 33.1, 93.3, 163.1, 252.8 mV
+     - 30.0, 89.7, 159.3, 249.8 mV
    * - sensor gain, test gain (inject)
-     - 19.98, 20.55 mV/fC
-     - 19.29, 19.78 mV/fC
-     - 21.45, 18.98 mV/fC
-     - 18.13, 21.44 mV/fC
+     - 19.93, 20.49 mV/fC
+     - 19.18, 19.67 mV/fC
+     - 21.39, 18.93 mV/fC
+     - 18.07, 21.37 mV/fC
    * - nearest test charge to a threshold (inject)
-     - 1.34 fC
-     - 1.49 fC
-     - 1.28 fC
-     - 1.24 fC
+     - 1.36 fC
+     - 1.51 fC
+     - 1.26 fC
+     - 1.26 fC
 
 Every block works at every crossing, and every row that these benches read
-is met. The enc_stretch figure is missed there as at the locked corners.
-Power at ff with passives high and 1.9 V is 0.905 mW, the highest seen,
-against the power row's 1 mW at tt.
+is met. The enc_stretch figure, which CI judges at tt alone, is met at three
+crossings and missed by 0.2 e- with ss and the passives low. Power at ff
+with the passives high and 1.9 V is 0.905 mW, the highest seen, against the
+power row's 1 mW at tt.
 
 3. Open results
 ---------------

@@ -44,13 +44,30 @@ The blocks and their files are listed below.
 ## 2 Results
 
 The table gives every row of the specification that has a bench, from the
-.ci/run of section 2.1, which printed them in `signoff run
+.ci/run of commit 56a5e32 (section 2.1), which printed them in `signoff run
 signoff/luzbin.toml` and `signoff run signoff/csa.toml`. Every figure is
 taken with the CSA extracted from its layout and the other blocks from their
 schematics. The figure is the worst over the corners where the row runs, and
 the margin is its distance to the limit as a share of the limit.
 
-@@TABLE@@
+| row | limit | worst figure | corner | margin | run |
+|---|---|---|---|---|---|
+| enc | at most 300 e- | 182.1 e- | ss_hot | 39 % | noise |
+| enc_stretch (stretch) | at most 180 e- | 169.7 e- | tt | 6 % | noise |
+| tail | at most 2 % | 0.42 % | ff_cold | 79 % | pulse |
+| inl | at most 2 % | 0.20 % | ff_cold | 90 % | linearity |
+| offset_th1 to offset_th4 | sigma at most 0.4 fC | 0.21, 0.22, 0.19, 0.22 fC | tt, 30 samples | 45 % | offset |
+| csa_phase_margin | at least 55 deg | 76.8 deg at 0.2 pF | ss_hot | 40 % | csa_loop, in both configurations |
+| shaper_phase_margin | at least 55 deg | 96.0 deg | ff_cold | 75 % | shaper_loop |
+| startup | at most 50 us | 27.2 us | ss_cold | 46 % | startup |
+| sort_typical | 0 hits | 0 hits | tt | | sort |
+| sort | 0 hits | 0 hits | every corner | | sort |
+| test_mode | 0 injections | 0 injections, nearest charge 1.34 fC from a threshold | every corner | | testmode |
+| power | at most 1 mW | 0.848 mW | tt | 15 % | power |
+| drc, lvs, pex of the CSA | no error | no violation in either deck, 61 devices and 10 ports matched, 1394 fF of wiring | | | signoff/csa.toml |
+
+Both planted faults are caught in the same run: fault_pz_copies by the
+tail row (3.6 % at ss_cold) and fault_cap_array by lvs of the drawn CSA.
 
 Over the four corners the gain from a sensor hit runs from 17.67 mV/fC
 (ss_hot) to 22.04 mV/fC (ff_cold) around 19.82 mV/fC at tt, and the gain from
@@ -61,7 +78,7 @@ through the sensor gain of its own run, and the nearest of 2.9, 6.0, 10.0 and
 15.0 fC stays 1.34 fC from every threshold at every corner.
 
 The stretch row enc_stretch is met at tt. At ss_hot the ENC is 176 e- on
-the schematic and @@ENCSH@@ extracted. The ENC split by device group
+the schematic and 182.1 e- extracted. The ENC split by device group
 (`make noise-budget`), the runs of every review finding and the corner
 crossings are recorded in *Design review findings*. The model, count-rate,
 self-test and flow rows have no bench yet. They are listed with their reasons
@@ -69,7 +86,31 @@ in signoff/pending, which .ci/run prints.
 
 ### 2.1 CI time
 
-@@CITIME@@
+.ci/run of commit 56a5e32 on a clean clone with an empty HOME took 23.3 min
+of wall time on 8 cores and 113 min of CPU time, 1397 s of the wall time in
+the two sign-off runs. The drawn CSA's run ended SIGNOFF PASS and the
+channel's SIGNOFF OPEN, with every open item in signoff/pending. Its bench
+times are listed below, as `make check` prints them.
+
+| bench | runs | total (s) | longest (s) |
+|---|---|---|---|
+| testmode | 4 | 4346 | 1116 |
+| sort | 4 | 1104 | 280 |
+| offset | 30 | 915 | 43 |
+| linearity | 4 | 429 | 120 |
+| noise | 4 | 125 | 40 |
+| startup | 4 | 121 | 33 |
+| pulse | 4 | 111 | 29 |
+| csa_loop (channel) | 12 | 30 | 4 |
+| csa_loop (drawn CSA) | 12 | 37 | 5 |
+| shaper_loop | 4 | 9 | 3 |
+| power | 1 | 4 | 4 |
+
+The testmode bench simulates 166.5 us, against 222 us before its injections
+were spaced by the CSA's measured return, but each time step costs more with
+the extracted CSA, whose 155 devices (one for each finger) and 232 wiring
+capacitors replace the schematic's 61 devices. The testmode runs remain the
+longest part of CI.
 
 ## 3 Getting started
 
