@@ -108,7 +108,7 @@ current was rejected, because the resistor corner alone would move the rest
 by 55 mV the wrong way at ss and ff. A small OTA now holds V_x at vref times
 17/11 through a divider of unit res_high_po resistors, so the output rests at
 1.01 to 1.03 V at every corner, and the sort bench bins every hit at every
-corner (section 3 of the design review).
+corner.
 
 12. Fold source short of its current
 ------------------------------------
