@@ -1,0 +1,64 @@
+* ----------------------------------------------------------------------------
+* csa_loop.spice  CSA loop opened at its input gate, and its analysis
+* ----------------------------------------------------------------------------
+* The loop is opened between `in` and the input gate with a 0 V source and a
+* current source at the gate, so the operating point stays closed. The loop
+* gain comes from two AC runs (Middlebrook's double injection). The deck that
+* includes this file supplies the fixture, the blocks and cdet.
+
+* ------------------------------------------------------------------ supply and fixture
+vdd       vdd    0       dc {vdd}
+xfix      vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi hit1 hit2 hit3 hit4
++ fixture cdet={cdet} ileak=1n
+
+* ------------------------------------------------------------------ loop break
+vprobe    gate   in      dc 0 ac 1
+iprobe    0      gate    dc 0 ac 0
+
+* ------------------------------------------------------------------ channel with the CSA opened
+xcsa      vdd 0 in gate csa vgf vth_hi ib_csa ib_fb plate  csa
+xinj      vdd 0 plate test_hi test_hi 0                    injector
+xshaper   vdd 0 csa vgf vth_hi sum sum sh ib_sh            shaper
+xstring   vdd 0 vth_hi vth_lo th1 th2 th3 th4              thresholds
+xmbias    ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ as in the channel
+xcmp1     vdd 0 th1 sh hit1 ib_cmp                         comparator
+xcmp2     vdd 0 th2 sh hit2 ib_cmp                         comparator
+xcmp3     vdd 0 th3 sh hit3 ib_cmp                         comparator
+xcmp4     vdd 0 th4 sh hit4 ib_cmp                         comparator
+
+* ------------------------------------------------------------------ wire loads
+cw_in     in     0       10f
+cw_csa    csa    0       10f
+cw_vgf    vgf    0       10f
+cw_sh     sh     0       10f
+cw_sum    sum    0       2f
+cw_th1    th1    0       10f
+cw_th2    th2    0       10f
+cw_th3    th3    0       10f
+cw_th4    th4    0       10f
+cw_ib_cmp ib_cmp 0       10f
+
+* ------------------------------------------------------------------ analysis
+.control
+set num_threads=1
+save v(gate) v(in) v(csa) i(vprobe)
+
+* voltage injection, then current injection
+ac dec 50 1k 10g
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 50 1k 10g
+
+* voltage and current return ratios
+let tv    = -ac1.v(in)/ac1.v(gate)
+let iret  = i(vprobe)
+let ti    = iret/(1 - iret)
+
+* loop gain, crossover and margin
+source $ROOT/benches/measure/loop_margin.ctl
+let gain_low = gain[0]
+echo "pm_deg = $&pm"
+echo "fc_mhz = $&fc_mhz"
+echo "loop gain at 1 kHz (dB): $&gain_low"
+.endc
