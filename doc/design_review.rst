@@ -612,10 +612,10 @@ The testbench made 75 checks with no failure.
 2.11 CI time (R11)
 ^^^^^^^^^^^^^^^^^^
 
-.ci/run of commit 56a5e32 on a clean clone with an empty HOME took 23.3 min
-of wall time on 8 cores and 113 min of CPU time, and prints each bench's
-time (README, section 2.1). The testmode bench took 4346 s of CPU over its
-four corners and 1116 s at its longest. It simulates 166.5 us where the
+.ci/run of commit 3ceff53 on a clean clone with an empty HOME took 19.8 min
+of wall time on 8 cores and 104 min of CPU time, and prints each bench's
+time (README, section 2.1). The testmode bench took 3845 s of CPU over its
+four corners and 974 s at its longest. It simulates 166.5 us where the
 first cut's took 222 us, but the extracted CSA makes each time step dearer,
 so its share of CI grew. Both configurations ended as they should: the drawn
 CSA's SIGNOFF PASS and the channel's SIGNOFF OPEN on its pending list alone.

@@ -44,7 +44,7 @@ The blocks and their files are listed below.
 ## 2 Results
 
 The table gives every row of the specification that has a bench, from the
-.ci/run of commit 56a5e32 (section 2.1), which printed them in `signoff run
+.ci/run of commit 3ceff53 (section 2.1), which printed them in `signoff run
 signoff/luzbin.toml` and `signoff run signoff/csa.toml`. Every figure is
 taken with the CSA extracted from its layout and the other blocks from their
 schematics. The figure is the worst over the corners where the row runs, and
@@ -86,24 +86,24 @@ in signoff/pending, which .ci/run prints.
 
 ### 2.1 CI time
 
-.ci/run of commit 56a5e32 on a clean clone with an empty HOME took 23.3 min
-of wall time on 8 cores and 113 min of CPU time, 1397 s of the wall time in
+.ci/run of commit 3ceff53 on a clean clone with an empty HOME took 19.8 min
+of wall time on 8 cores and 104 min of CPU time, 1185 s of the wall time in
 the two sign-off runs. The drawn CSA's run ended SIGNOFF PASS and the
 channel's SIGNOFF OPEN, with every open item in signoff/pending. Its bench
 times are listed below, as `make check` prints them.
 
 | bench | runs | total (s) | longest (s) |
 |---|---|---|---|
-| testmode | 4 | 4346 | 1116 |
-| sort | 4 | 1104 | 280 |
-| offset | 30 | 915 | 43 |
-| linearity | 4 | 429 | 120 |
-| noise | 4 | 125 | 40 |
-| startup | 4 | 121 | 33 |
-| pulse | 4 | 111 | 29 |
-| csa_loop (channel) | 12 | 30 | 4 |
-| csa_loop (drawn CSA) | 12 | 37 | 5 |
-| shaper_loop | 4 | 9 | 3 |
+| testmode | 4 | 3845 | 974 |
+| sort | 4 | 973 | 251 |
+| offset | 30 | 680 | 28 |
+| linearity | 4 | 321 | 83 |
+| startup | 4 | 88 | 24 |
+| pulse | 4 | 86 | 23 |
+| noise | 4 | 81 | 22 |
+| csa_loop (drawn CSA) | 12 | 20 | 3 |
+| csa_loop (channel) | 12 | 18 | 2 |
+| shaper_loop | 4 | 7 | 2 |
 | power | 1 | 4 | 4 |
 
 The testmode bench simulates 166.5 us, against 222 us before its injections
