@@ -94,13 +94,13 @@ meas tran tap4 avg v(xch.th4) from=$&from to=$&tsensor
 * its distance is the gap between the shaper's lowest point and a tap, as
 * the comparator sees it. A failed measure keeps its old value, so each
 * starts from a sentinel that stops the run.
-compose group_start values $&g1 $&g1 $&g1 $&g1 $&g2 $&g2 $&g2 $&g2 $&g3 $&g3 $&g3 $&g3 $&g4 $&g4 $&g4 $&g4
-compose spacing values $&s1 $&s1 $&s1 $&s1 $&s2 $&s2 $&s2 $&s2 $&s3 $&s3 $&s3 $&s3 $&s4 $&s4 $&s4 $&s4
-compose in_group values 0 1 2 3 0 1 2 3 0 1 2 3 0 1 2 3
+compose group_start values $&g1 $&g2 $&g3 $&g4
+compose spacing values $&s1 $&s2 $&s3 $&s4
 let peak = vector(16)
 let index = 0
 while index lt 16
-  let at = group_start[index] + in_group[index] * spacing[index]
+  let group = floor(index / 4)
+  let at = group_start[group] + (index - 4 * group) * spacing[group]
   let to = at + 0.5u
   let low_here = 1e9
   meas tran low_here min v(xch.sh) from=$&at to=$&to
