@@ -353,12 +353,12 @@ here. The stretch row is judged at tt.
      - enc at tt
      - enc at ss_hot
      - result
-   * - first cut (noise bench, commit b09f03a)
+   * - first cut (noise bench, commit b09f03a, schematic)
      - 274.5 e-
      - 297.8 e-
      - missed
    * - input device W = 57 um, L = 0.35 um on the first cut (noise bench
-       with a copy of the CSA)
+       with a copy of the CSA, schematic)
      - 259.9 e-
      - 284.6 e-
      - missed, not kept
@@ -368,7 +368,8 @@ here. The stretch row is judged at tt.
      - 198.2 e-
      - missed
    * - N = 22 PZ copies, 44 C_pz units, R_i and C_i rescaled, on the
-       reworked shaper and the first-cut CSA (noise bench)
+       reworked shaper and the first-cut CSA (noise bench on the shaper's
+       work branch, schematic)
      - 4 e- lower
      - 6 e- lower
      - not kept, because the tail at ss_hot and 1 pF rose to 1.47 %,
@@ -383,8 +384,9 @@ The input device was first sized for white noise alone (C_gs = C_det/3,
 40 um). Its 1/f line, matched at three times that width, is the larger of
 its two lines at L = 0.5 um, so the width that minimises their sum lies
 between the two. On the schematic 80 um gave 164.3 e- at tt and 120 um
-162.4 e- (noise bench with a copy of the CSA), so 80 um was taken for half
-the gate area. The CSA phase margin stays above 71 degrees at every corner.
+162.4 e- (noise bench with copies of the CSA of commit 2b44af3), so 80 um
+was taken for half the gate area. With it the CSA phase margin is at least
+76.8 degrees at every corner on the extracted CSA (CI run of section 2.11).
 At ss_hot the ENC is still over the stretch figure.
 
 ``make review-noise`` runs the noise bench at tt on the schematic with the
@@ -590,7 +592,8 @@ places and wires them in KLayout. Cf and C_inj are one row of unit MIMs,
 dummy, Cf, C_inj, Cf, dummy. ``signoff run signoff/csa.toml`` passes drc in
 KLayout and Magic, lvs (61 devices and 10 ports) and pex, and holds the
 extracted CSA to csa_phase_margin with the channel's shaper as its load.
-The cell is 62,627 um2. The phase margins are in the README's results.
+The cell is 62,627 um2 (CI run of section 2.11). The phase margins are in
+the README's results.
 
 2.9 Planted faults (R21)
 ^^^^^^^^^^^^^^^^^^^^^^^^

@@ -6,8 +6,12 @@ Design failures
 ===============
 
 Each entry gives the failure as it was seen in simulation, its cause and the
-fix that is now in the circuit or bench. Every figure is from the schematic,
-at tt unless a corner is named, in the bench that the entry names.
+fix that is now in the circuit or bench. Every figure is at tt unless a
+corner is named, in the bench that the entry names. Entries 1 to 14 and 17 to
+21 are from the schematic, the layout figures of entry 15 from the extraction
+of `signoff run signoff/csa.toml` on the layout of that time, and entries 16
+and 22 from the channel with the CSA extracted (``make check`` of commit
+2b44af3 for entry 22).
 
 1. CSA output cascode
 ---------------------

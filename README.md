@@ -48,7 +48,10 @@ The table gives every row of the specification that has a bench, from the
 signoff/luzbin.toml` and `signoff run signoff/csa.toml`. Every figure is
 taken with the CSA extracted from its layout and the other blocks from their
 schematics. The figure is the worst over the corners where the row runs, and
-the margin is its distance to the limit as a share of the limit.
+the margin is its distance to the limit as a share of the limit. No margin
+is under 5 %. The count rows have no margin of their own, and the test_mode
+row's is given on the 1 fC distance that the specification asks of each test
+charge.
 
 | row | limit | worst figure | corner | margin | run |
 |---|---|---|---|---|---|
@@ -60,9 +63,9 @@ the margin is its distance to the limit as a share of the limit.
 | csa_phase_margin | at least 55 deg | 76.8 deg at 0.2 pF | ss_hot | 40 % | csa_loop, in both configurations |
 | shaper_phase_margin | at least 55 deg | 96.0 deg | ff_cold | 75 % | shaper_loop |
 | startup | at most 50 us | 27.2 us | ss_cold | 46 % | startup |
-| sort_typical | 0 hits | 0 hits | tt | | sort |
-| sort | 0 hits | 0 hits | every corner | | sort |
-| test_mode | 0 injections | 0 injections, nearest charge 1.34 fC from a threshold | every corner | | testmode |
+| sort_typical | 0 hits | 0 hits | tt | count row | sort |
+| sort | 0 hits | 0 hits | every corner | count row | sort |
+| test_mode | 0 injections | 0 injections, nearest charge 1.34 fC from a threshold | ss_cold, ff_cold | 34 % on the 1 fC distance | testmode |
 | power | at most 1 mW | 0.848 mW | tt | 15 % | power |
 | drc, lvs, pex of the CSA | no error | no violation in either deck, 61 devices and 10 ports matched, 1394 fF of wiring | | | signoff/csa.toml |
 
@@ -72,13 +75,14 @@ tail row (3.6 % at ss_cold) and fault_cap_array by lvs of the drawn CSA.
 Over the four corners the gain from a sensor hit runs from 17.67 mV/fC
 (ss_hot) to 22.04 mV/fC (ff_cold) around 19.82 mV/fC at tt, and the gain from
 a test charge from 19.51 mV/fC (ff_cold) to 21.33 mV/fC (ss_cold) around
-20.37 mV/fC (`make review-corners`). The test gain moves less, because C_inj
+20.37 mV/fC (`make review-corners` at commit c0f1016, CSA extracted). The test gain moves less, because C_inj
 is a unit of the same array as Cf. Each test charge is referred to the input
 through the sensor gain of its own run, and the nearest of 2.9, 6.0, 10.0 and
 15.0 fC stays 1.34 fC from every threshold at every corner.
 
-The stretch row enc_stretch is met at tt. At ss_hot the ENC is 176 e- on
-the schematic and 182.1 e- extracted. The ENC split by device group
+The stretch row enc_stretch is met at tt. At ss_hot the ENC is 176.4 e- on
+the schematic (`make noise-budget` at commit c0f1016) and 182.1 e-
+extracted, over the 180 e- stretch figure, which no row judges there. The ENC split by device group
 (`make noise-budget`), the runs of every review finding and the corner
 crossings are recorded in *Design review findings*. The model, count-rate,
 self-test and flow rows have no bench yet. They are listed with their reasons
