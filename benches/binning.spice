@@ -5,14 +5,15 @@
 .subckt binning vdd vss clk rst_n hit1 hit2 hit3 hit4 cnt1 cnt2 cnt3 cnt4
 
 * ------------------------------------------------------------------ inputs
+* The counter clear is tied to vss, since the benches clear by reset alone.
 * The threshold is half the supply, taken by a B source so that nothing is
 * drawn from vdd. It sits 10 mV higher, because before the supply ramp every
 * node is at 0 V and an exact tie makes the bridges alternate until the
 * transient fails to start.
 bhalf     half    0       v = 0.5 * (v(vdd) + v(vss)) + 10m
-ain       [%vd(clk half) %vd(rst_n half) %vd(hit4 half) %vd(hit3 half)
-+          %vd(hit2 half) %vd(hit1 half)]
-+         [dclk drst dhit4 dhit3 dhit2 dhit1] binning_in
+ain       [%vd(clk half) %vd(rst_n half) %vd(vss half) %vd(hit4 half)
++          %vd(hit3 half) %vd(hit2 half) %vd(hit1 half)]
++         [dclk drst dclear dhit4 dhit3 dhit2 dhit1] binning_in
 .model binning_in adc_bridge in_low=0 in_high=0
 
 * ------------------------------------------------------------------ logic
@@ -22,7 +23,7 @@ ain       [%vd(clk half) %vd(rst_n half) %vd(hit4 half) %vd(hit3 half)
 * the case of sim_args and hangs when vvp finds no file, so a run by hand needs
 * ROOT exported and a link named $root to the project root in its folder.
 * Run `make build` first.
-alogic    [dclk drst dhit4 dhit3 dhit2 dhit1]
+alogic    [dclk drst dclear dhit4 dhit3 dhit2 dhit1]
 +         [c1_15 c1_14 c1_13 c1_12 c1_11 c1_10 c1_9 c1_8
 +          c1_7  c1_6  c1_5  c1_4  c1_3  c1_2  c1_1 c1_0
 +          c2_15 c2_14 c2_13 c2_12 c2_11 c2_10 c2_9 c2_8

@@ -9,6 +9,7 @@ module luzbin_binning #(
 ) (
     input  logic                  clk,
     input  logic                  rst_n,
+    input  logic                  clear,
     input  logic [4:1]            hit,
     output logic [COUNT_BITS-1:0] count1,
     output logic [COUNT_BITS-1:0] count2,
@@ -84,12 +85,15 @@ module luzbin_binning #(
     // Bin counters
     // ------------------------------------------------------------------------
     // The counters saturate at all ones, so an overflowed bin reads full scale
-    // instead of wrapping to a small count.
+    // instead of wrapping to a small count. clear wins over an event ending
+    // in the same cycle.
 
     logic [4:1][COUNT_BITS-1:0] count;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)
+            count <= '0;
+        else if (clear)
             count <= '0;
         else
             for (int k = 1; k <= 4; k++)

@@ -16,6 +16,7 @@ module binning_tb;
 
     logic                  clk   = 1'b0;
     logic                  rst_n = 1'b0;
+    logic                  clear = 1'b0;
     logic [4:1]            hit   = 4'b0000;
     logic [15:0]           count1, count2, count3, count4;
     logic [SMALL_BITS-1:0] small1, small2, small3, small4;
@@ -25,6 +26,7 @@ module binning_tb;
     luzbin_binning dut (
         .clk    (clk),
         .rst_n  (rst_n),
+        .clear  (clear),
         .hit    (hit),
         .count1 (count1),
         .count2 (count2),
@@ -36,6 +38,7 @@ module binning_tb;
     luzbin_binning #(.COUNT_BITS(SMALL_BITS)) dut_small (
         .clk    (clk),
         .rst_n  (rst_n),
+        .clear  (clear),
         .hit    (hit),
         .count1 (small1),
         .count2 (small2),
@@ -262,6 +265,20 @@ module binning_tb;
         check(small2 === SMALL_FULL, "narrow bin 2 saturated");
         check(small3 === SMALL_FULL, "narrow bin 3 saturated");
         check(small4 === SMALL_FULL, "narrow bin 4 saturated");
+
+        // synchronous clear
+        @(negedge clk);
+        clear = 1'b1;
+        @(negedge clk);
+        clear = 1'b0;
+        for (int k = 1; k <= 4; k++)
+            expected[k] = 0;
+        check_bins("clear");
+        check(small1 === 0 && small4 === 0, "narrow bins cleared");
+        #17.0;
+        count_event(2, 30.0);
+        settle();
+        check_bins("event after clear");
 
         // reset again with hits toggling
         #3.3;
