@@ -1,0 +1,163 @@
+// ----------------------------------------------------------------------------
+// luzbin_selftest.sv  charge-injection self-test sequencer
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module luzbin_selftest #(
+    parameter int COUNT_BITS   = 16,
+    parameter int PULSE_BITS   = 8,
+    parameter int SPACING_BITS = 16
+) (
+    input  logic                    clk,
+    input  logic                    rst_n,
+    input  logic                    start,
+    input  logic [PULSE_BITS-1:0]   pulses,
+    input  logic [SPACING_BITS-1:0] spacing,
+    input  logic [SPACING_BITS-1:0] width,
+    input  logic [4:1]              hit,
+    output logic                    inject,
+    output logic                    busy,
+    output logic                    done,
+    output logic [COUNT_BITS-1:0]   count1,
+    output logic [COUNT_BITS-1:0]   count2,
+    output logic [COUNT_BITS-1:0]   count3,
+    output logic [COUNT_BITS-1:0]   count4
+);
+
+    // ------------------------------------------------------------------------
+    // Reset synchroniser
+    // ------------------------------------------------------------------------
+    // Same depth as the one in luzbin_binning, so both leave reset on the
+    // same clk edge.
+
+    logic [1:0] reset_pipe;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_pipe <= 2'b00;
+        else        reset_pipe <= {reset_pipe[0], 1'b1};
+
+    assign reset_n = reset_pipe[1];
+
+    // ------------------------------------------------------------------------
+    // Start synchroniser and edge
+    // ------------------------------------------------------------------------
+    // All three stages are set in reset, so a start held high through reset
+    // is not taken as a command. start must be seen low, then high.
+
+    logic start_meta;
+    logic start_sync;
+    logic start_last;
+    logic start_edge;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            start_meta <= 1'b1;
+            start_sync <= 1'b1;
+            start_last <= 1'b1;
+        end else begin
+            start_meta <= start;
+            start_sync <= start_meta;
+            start_last <= start_sync;
+        end
+
+    assign start_edge = start_sync && !start_last;
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+    // A sequence is pulses + 1 periods of spacing cycles. Each of the first
+    // pulses periods opens with a strobe, and the last one is left empty so
+    // that the event of the last strobe is binned before done.
+
+    logic                    launch;
+    logic                    period_end;
+    logic [SPACING_BITS-1:0] tick;
+    logic [PULSE_BITS-1:0]   remaining;
+    logic [SPACING_BITS-1:0] spacing_held;
+    logic [SPACING_BITS-1:0] width_held;
+
+    logic                    busy_next;
+    logic                    done_next;
+    logic [SPACING_BITS-1:0] tick_next;
+    logic [PULSE_BITS-1:0]   remaining_next;
+    logic [SPACING_BITS-1:0] spacing_next;
+    logic [SPACING_BITS-1:0] width_next;
+    logic                    inject_next;
+
+    assign launch     = start_edge && !busy;
+    assign period_end = {1'b0, tick} + 1'b1 >= {1'b0, spacing_held};
+
+    always_comb begin
+        busy_next      = busy;
+        done_next      = done;
+        tick_next      = tick;
+        remaining_next = remaining;
+        spacing_next   = spacing_held;
+        width_next     = width_held;
+
+        if (launch) begin
+            busy_next      = pulses != '0;
+            done_next      = pulses == '0;
+            tick_next      = '0;
+            remaining_next = pulses;
+            spacing_next   = spacing;
+            width_next     = width;
+        end else if (busy) begin
+            if (!period_end) begin
+                tick_next = tick + 1'b1;
+            end else if (remaining != '0) begin
+                tick_next      = '0;
+                remaining_next = remaining - 1'b1;
+            end else begin
+                busy_next = 1'b0;
+                done_next = 1'b1;
+            end
+        end
+    end
+
+    // strobe in every period but the last, never in a period's last cycle
+    assign inject_next = busy_next && remaining_next != '0 &&
+                         tick_next < width_next &&
+                         {1'b0, tick_next} + 1'b1 < {1'b0, spacing_next};
+
+    // inject comes straight from a flop, because a glitch on it would
+    // inject charge
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            busy         <= 1'b0;
+            done         <= 1'b0;
+            inject       <= 1'b0;
+            tick         <= '0;
+            remaining    <= '0;
+            spacing_held <= '0;
+            width_held   <= '0;
+        end else begin
+            busy         <= busy_next;
+            done         <= done_next;
+            inject       <= inject_next;
+            tick         <= tick_next;
+            remaining    <= remaining_next;
+            spacing_held <= spacing_next;
+            width_held   <= width_next;
+        end
+
+    // ------------------------------------------------------------------------
+    // Binning
+    // ------------------------------------------------------------------------
+
+    luzbin_binning #(
+        .COUNT_BITS (COUNT_BITS)
+    ) binning (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .clear  (launch),
+        .hit    (hit),
+        .count1 (count1),
+        .count2 (count2),
+        .count3 (count3),
+        .count4 (count4)
+    );
+
+endmodule
