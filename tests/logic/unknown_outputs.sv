@@ -1,0 +1,45 @@
+// ----------------------------------------------------------------------------
+// unknown_outputs.sv  stand-in sequencer with 17 unknown output bits
+// ----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module luzbin_selftest #(
+    parameter int COUNT_BITS   = 16,
+    parameter int PULSE_BITS   = 8,
+    parameter int SPACING_BITS = 16
+) (
+    input  logic                    clk,
+    input  logic                    rst_n,
+    input  logic                    start,
+    input  logic [PULSE_BITS-1:0]   pulses,
+    input  logic [SPACING_BITS-1:0] spacing,
+    input  logic [SPACING_BITS-1:0] width,
+    input  logic [4:1]              hit,
+    output logic                    inject,
+    output logic                    busy,
+    output logic                    done,
+    output logic [COUNT_BITS-1:0]   count1,
+    output logic [COUNT_BITS-1:0]   count2,
+    output wire  [COUNT_BITS-1:0]   count3,
+    output logic [COUNT_BITS-1:0]   count4
+);
+
+    // count3 is left undriven
+    assign count1 = '0;
+    assign count2 = 16'd1;
+    assign count4 = '0;
+
+    // inject turns x once reset is released. busy and done rise on the first
+    // command and hold, as the reset test expects of a sequence.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            inject <= 1'b0;
+            busy   <= 1'b0;
+            done   <= 1'b0;
+        end else begin
+            inject <= 1'bx;
+            busy   <= busy | start;
+            done   <= busy | start;
+        end
+
+endmodule
