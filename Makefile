@@ -49,11 +49,20 @@ layout-png: layout
 # Tests
 # ----------------------------------------------------------------------------
 
+# The self-test and reset benches print their figures, so their failures are
+# read from the log.
 logic:
 	mkdir -p $(LOGIC_DIR)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s binning_tb \
 	    -o $(LOGIC_DIR)/binning_tb.vvp $(BINNING_TB) $(BINNING_RTL)
 	cd $(LOGIC_DIR) && $(VVP) -n binning_tb.vvp
+	SIGNOFF_DIR=$(LOGIC_DIR) python3 tools/logic_bench.py \
+	    > $(LOGIC_DIR)/logic_bench.log || { cat $(LOGIC_DIR)/logic_bench.log; exit 1; }
+	@cat $(LOGIC_DIR)/logic_bench.log
+	@grep -qx 'failures = 0' $(LOGIC_DIR)/logic_bench.log || \
+	    { echo "self-test bench failed"; exit 1; }
+	@grep -qx 'reset_unknowns = 0' $(LOGIC_DIR)/logic_bench.log || \
+	    { echo "reset test found unknown outputs"; exit 1; }
 
 measure:
 	tests/measure/run
