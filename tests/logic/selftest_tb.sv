@@ -211,27 +211,28 @@ module selftest_tb;
 
     task automatic check_timing(input string what, input int count,
                                 input int period, input int high);
-        int  cycles  = period > 1 ? period : 1;
-        int  strobes = high > 0 && period > 1 ? count : 0;
-        int  length  = high < period - 1 ? high : period - 1;
-        real done_ns = launch_ns + (count > 0 ? (count + 1) * cycles : 0) *
-                       CLK_PERIOD;
-        int  late    = 0;
-        int  wrong   = 0;
+        int  cycles    = period > 1 ? period : 1;
+        int  strobes   = high > 0 && period > 1 ? count : 0;
+        int  length    = high < period - 1 ? high : period - 1;
+        real done_ns   = launch_ns + (count > 0 ? (count + 1) * cycles : 0) *
+                         CLK_PERIOD;
+        int  misplaced = 0;
+        int  misshaped = 0;
 
         check(rise_ns.size() == strobes && fall_ns.size() == strobes,
               $sformatf("%s: %0d strobes rose and %0d fell, expected %0d",
                         what, rise_ns.size(), fall_ns.size(), strobes));
         foreach (rise_ns[index])
             if (!near(rise_ns[index], launch_ns + index * period * CLK_PERIOD, 0.01))
-                late++;
-        check(late == 0, $sformatf("%s: %0d strobes off their spacing", what, late));
+                misplaced++;
+        check(misplaced == 0,
+              $sformatf("%s: %0d strobes off their spacing", what, misplaced));
         foreach (fall_ns[index])
             if (index >= rise_ns.size() ||
                 !near(fall_ns[index] - rise_ns[index], length * CLK_PERIOD, 0.01))
-                wrong++;
-        check(wrong == 0, $sformatf("%s: %0d strobes not %0d cycles wide",
-                                    what, wrong, length));
+                misshaped++;
+        check(misshaped == 0,
+              $sformatf("%s: %0d strobes not %0d cycles wide", what, misshaped, length));
 
         if (count > 0) begin
             check(busy_rise_ns.size() == 1 && busy_fall_ns.size() == 1 &&

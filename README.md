@@ -39,7 +39,8 @@ The blocks and their files are listed below.
 | comparator | circuits/comparator.spice | lvt preamplifier, hysteresis stage, output inverter |
 | injector | circuits/injector.spice | switches and driver of the C_inj plate |
 | channel | circuits/channel.spice | the blocks above, four comparators |
-| binning | rtl/luzbin_binning.sv | per-event bin counters, held in reset until released |
+| binning | rtl/luzbin_binning.sv | per-event bin counters, held in reset until released, with a synchronous clear |
+| self-test | rtl/luzbin_selftest.sv | start synchroniser, strobe sequencer for the injector, the binning logic |
 
 ## 2 Results
 
@@ -84,9 +85,10 @@ The stretch row enc_stretch is met at tt. At ss_hot the ENC is 176.4 e- on
 the schematic (`make noise-budget` at commit c0f1016) and 182.1 e-
 extracted, over the 180 e- stretch figure, which no row judges there. The ENC split by device group
 (`make noise-budget`), the runs of every review finding and the corner
-crossings are recorded in *Design review findings*. The model, count-rate,
-self-test and flow rows have no bench yet. They are listed with their reasons
-in signoff/pending, which .ci/run prints.
+crossings are recorded in *Design review findings*. The logic rows
+(logic_bench, logic_checks, logic_reset) have their bench in section 5 but no
+CI run yet. The model, count-rate and flow rows have no bench yet. They are
+listed with their reasons in signoff/pending, which .ci/run prints.
 
 ### 2.1 CI time
 
@@ -157,7 +159,99 @@ is 130 um at 208 uA, so the device stays in moderate inversion. At
 L = 0.15 um the boundary would bind at 39 um and the gate would keep under a
 fifth of the area, which raises the 1/f noise (`make review-noise`).
 
-## 5 Review runs
+## 5 Self-test sequencer
+
+The sequencer drives the injector for a production test of the channel. On a
+start command it clears the four bin counters and fires N injection strobes,
+one every `spacing` cycles of clk, each high for `width` cycles. It leaves one
+more period empty, so that the event of the last strobe is binned, and then
+raises done. done and the counts are held until the next command. The binning
+logic counts at all times, so sensor hits are counted outside a sequence, and
+any that arrive during a sequence add to its counts.
+
+The ports are listed below. Every output comes from a flop, and inject in
+particular, because a glitch on it would inject charge.
+
+| port | direction | bits | function |
+|---|---|---|---|
+| clk | in | 1 | 100 MHz clock |
+| rst_n | in | 1 | reset, asserted low at once and released on clk |
+| start | in | 1 | command, taken on its rising edge |
+| pulses | in | 8 | strobes in a sequence (N, up to 255) |
+| spacing | in | 16 | clk cycles from one strobe's rise to the next (S) |
+| width | in | 16 | clk cycles that a strobe is high (W) |
+| hit | in | 4 | comparator outputs hit[4:1] |
+| inject | out | 1 | injector strobe |
+| busy | out | 1 | high during a sequence |
+| done | out | 1 | high from the end of a sequence until the next command |
+| count1 to count4 | out | 16 each | hits counted in each bin, saturating |
+
+start passes a two-stage synchroniser and an edge detector, so it must be low
+for two clk periods and then high for two. The sequence starts on edge L, the
+third rising clk edge after start rises, or the fourth when start rises too
+close to the first for its setup time. pulses, spacing and width are taken
+on that edge and may change during the sequence. The timing of a sequence is
+given below in rising clk edges.
+
+| event | edge |
+|---|---|
+| counters cleared, busy rises, done falls, first strobe rises | L |
+| strobe k rises, for k = 1 to N | L + (k - 1) S |
+| strobe falls | its rise + the lesser of W and S - 1 |
+| busy falls, done rises | L + (N + 1) S |
+
+S must let the channel return to its baseline after each strobe, or the
+events pile up. On the transistor channel the testmode bench holds each strobe
+for 1 us and spaces the strobes 6 to 9 us apart (W = 100, S = 600 to 900),
+because the CSA must also return after the release edge.
+
+The settings outside normal use behave as follows.
+
+| setting | behaviour |
+|---|---|
+| N = 0 | the counters are cleared and done rises on edge L, with no strobe, and busy stays low |
+| W at or above S | the strobe is held for S - 1 cycles, so that it falls before the next one rises |
+| W = 0 | no strobe is fired, and the sequence still takes (N + 1) S cycles, in which the sensor alone is counted |
+| S = 0 or 1 | no strobe is fired, and S = 0 counts as 1 |
+| start while busy | ignored |
+| start high through reset | not a command, since start must be seen low first |
+| rst_n low | inject, busy and done drop at once and the counts go to zero, and the sequencer is idle after release |
+
+The logic bench (`signoff sim signoff/luzbin.toml logic`, tools/logic_bench.py)
+compiles the logic with two testbenches in Icarus. The self-checking bench
+(tests/logic/selftest_tb.sv) drives a behavioural chain model
+(tests/logic/chain_model.sv), in which each strobe's rising edge puts a test
+charge on a CR-RC pulse, pulses pile up by summing, and each comparator has
+hysteresis and a delay. Its figures are the typical ones of the transistor
+channel, listed below. The release edge's charge, which has the other
+polarity, is not modelled.
+
+| parameter | value |
+|---|---|
+| gain from a test charge | 20.37 mV/fC |
+| gain from a sensor hit | 19.82 mV/fC |
+| shaping time of v(t) = G Q (t/tau) exp(1 - t/tau) | 32 ns |
+| threshold depths below the baseline | 30, 90, 160, 250 mV |
+| hysteresis | 10 mV |
+| comparator delay | 15 ns |
+
+The bench checks the model's pulse against its equation, then runs 16 strobes
+of each test charge (2.9, 6.0, 10.0 and 15.0 fC), 1 and 255 strobes, two
+strobes 50 ns apart and a strobe with a sensor hit 20 ns later (each one
+event), start while busy, every setting of the table above, and reset during
+a strobe and while done. The counts are compared with the bins that the
+charges give and with a scoreboard of the model's hits. The reset test
+(tests/logic/reset_tb.sv) counts the output bits that are ever x or z during
+and after three resets, the last with start, hit and the settings unknown.
+At commit 96d8c14 the bench printed failures = 0 and checks = 281, and the
+reset test reset_unknowns = 0, in 5 s of wall time.
+
+The planted fault fault_binning (tests/faults/binning.patch) drops !seen[4]
+from the bin 3 select. Applied to a copy of commit 96d8c14, it gave
+failures = 6, since every 15.0 fC event was counted in bin 3 as well. The
+faults check of `signoff run`, which plants every fault, was not run.
+
+## 6 Review runs
 
 The runs asked for by the reviews are make targets, and their results are
 recorded in *Design review findings* (doc/). CI runs none of them.
@@ -183,12 +277,12 @@ The drawn CSA is shown below (`make layout-png`, from the GDS of
 
 ![CSA layout](doc/csa_layout.png)
 
-## 6 Tests
+## 7 Tests
 
 `make check` runs the tests below before the sign-off run. Each fails on a
 wrong answer and on a missing or garbled input.
 
 | target | tests |
 |---|---|
-| logic | the binning logic's self-checking testbench in Icarus (tests/logic) |
-| measure | the benches' measurement scripts (benches/measure) on decks with known answers (tests/cases/measure), and the bench time table (tests/tools) |
+| logic | the binning logic's self-checking testbench, and the self-test bench and reset test of tools/logic_bench.py, in Icarus (tests/logic) |
+| measure | the benches' measurement scripts (benches/measure) on decks with known answers (tests/cases/measure), the bench time table and the logic bench script, with a stand-in sequencer of known unknown outputs (tests/tools) |
