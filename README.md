@@ -169,6 +169,11 @@ raises done. done and the counts are held until the next command. The binning
 logic counts at all times, so sensor hits are counted outside a sequence, and
 any that arrive during a sequence add to its counts.
 
+The sequencer clears the counters through the synchronous clear input of the
+binning logic, which the transistor benches tie low (benches/binning.spice).
+With that input, `make typical` at commit b334693 still counted two hits in
+each bin of the sort bench, with none misbinned.
+
 The ports are listed below. Every output comes from a flop, and inject in
 particular, because a glitch on it would inject charge.
 
@@ -243,11 +248,11 @@ a strobe and while done. The counts are compared with the bins that the
 charges give and with a scoreboard of the model's hits. The reset test
 (tests/logic/reset_tb.sv) counts the output bits that are ever x or z during
 and after three resets, the last with start, hit and the settings unknown.
-At commit 96d8c14 the bench printed failures = 0 and checks = 281, and the
+At commit 22ebb4b the bench printed failures = 0 and checks = 281, and the
 reset test reset_unknowns = 0, in 5 s of wall time.
 
 The planted fault fault_binning (tests/faults/binning.patch) drops !seen[4]
-from the bin 3 select. Applied to a copy of commit 96d8c14, it gave
+from the bin 3 select. Applied to a copy of commit 22ebb4b, it gave
 failures = 6, since every 15.0 fC event was counted in bin 3 as well. The
 faults check of `signoff run`, which plants every fault, was not run.
 
