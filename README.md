@@ -191,4 +191,58 @@ wrong answer and on a missing or garbled input.
 | target | tests |
 |---|---|
 | logic | the binning logic's self-checking testbench in Icarus (tests/logic) |
-| measure | the benches' measurement scripts (benches/measure) on decks with known answers (tests/cases/measure), and the bench time table (tests/tools) |
+| measure | the benches' measurement scripts (benches/measure) on decks with known answers (tests/cases/measure), the bench time table and the production test procedure (tests/tools, with S-curves from tests/cases/tester) |
+
+## 7 Production test
+
+The production tester measures the four thresholds, their noise and the gain
+of each channel through the charge injector, with tools/tester.py. Each step
+of the test sets test_lo to test_hi - Q/C_inj (test_hi = 1.2 V,
+C_inj = 53.05 fF) and fires N injections, and the tester reads the four bin
+counts. The fraction of injections at or above threshold k,
+(count_k + ... + count_4)/N, is fitted by binomial maximum likelihood to
+Phi((Q - mu)/sigma). The 50 % point mu is the threshold in fC, and sigma,
+converted to electrons, is its noise. The gain and offset are the straight
+line depth = gain x threshold + offset through the four thresholds, where
+the depths are (vth_hi - vth_lo) x tap / 32, that is 30, 90, 160 and 250 mV.
+
+The procedure has been run on generated S-curves only (tests/cases/tester).
+No bench of the channel produces an S-curve yet.
+
+### 7.1 Commands
+
+The three commands of tools/tester.py are listed below. Every command exits
+with status 1 and a message on an input it cannot use, for example a
+missing file, a wrong header, a non-numeric field or a count above N.
+
+| command | reads | writes |
+|---|---|---|
+| `plan [--gain 20.37] [--injections 100] [--step 0.01] [--span 1.5] [--output FILE]` | the taps and references (`--taps`, `--vth-hi`, `--vth-lo`) or the depths (`--depths`) | the steps as CSV, `charge_fc,test_lo_v,injections` |
+| `analyse SCURVE` | CSV with the header `charge_fc,injections,count1,count2,count3,count4`, where lines starting with # are comments | `name = number` lines for th1_fc, noise1_e to th4_fc, noise4_e, noise_worst_e, gain_mv_fc and offset_mv |
+| `compare RESULTS [--expected FILE] [--expect NAME=VALUE]` | the output of analyse, and expected values by result name from a JSON object or the command line | each difference, with exit status 1 when one is outside its tolerance |
+
+The plan spans 1.5 fC either side of each expected threshold, which holds
+threshold 4 over the corner spread of the test gain (19.5 to 21.3 mV/fC) with
+four sigma of an untrimmed threshold offset. Its step must not exceed the
+width of the quietest channel (170 e-, 0.027 fC). The analysis refuses a
+curve that never crosses 50 %, a curve with fewer than two charges strictly
+between 0 and 100 % (a step too coarse to resolve the width) and a curve that
+falls with charge.
+
+### 7.2 Tolerances
+
+The default tolerances of compare are given below. At the plan's defaults
+one S-curve gives its threshold to 0.0013 fC and its noise to 4 % (one
+standard error).
+
+| quantity | default tolerance | option |
+|---|---|---|
+| each threshold | 0.05 fC | `--threshold-tolerance` |
+| gain | 2 % | `--gain-tolerance` |
+| each noise | 20 % | `--noise-tolerance` |
+
+The noise tolerance is five standard errors of one fit and about three times
+the ENC's spread over the corners (170 to 182 e-). The threshold and gain tolerances are tighter
+than an untrimmed threshold offset (0.2 fC sigma) and the corner spread of
+the test gain (-4 to +5 %), so they hold against values expected of the same
+channel and corner, not against nominal values.
