@@ -19,7 +19,7 @@ REVIEW_DIR     := build/review
 .PHONY: all build logic clean typical check review review-op review-leakage
 .PHONY: review-noise review-logic noise-budget inject review-corners crossings
 .PHONY: review-headroom
-.PHONY: measure layout layout-png
+.PHONY: measure layout layout-png flow
 
 all: build
 
@@ -44,6 +44,16 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/csa.py --png doc/csa_layout.png
+
+# ----------------------------------------------------------------------------
+# Flow
+# ----------------------------------------------------------------------------
+# The logic from RTL to GDS on sky130hd under build/flow, with its routed slack
+# at the slow and fast corners. The top and its sources are set in
+# flow/config.mk.
+
+flow:
+	python3 tools/flow.py
 
 # ----------------------------------------------------------------------------
 # Tests
