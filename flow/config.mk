@@ -4,7 +4,7 @@
 
 # ------------------------------------------------------------------ design
 # The top module comes first, then the modules below it, each in rtl/NAME.sv.
-LOGIC_MODULES = luzbin_binning
+LOGIC_MODULES = luzbin_selftest luzbin_binning
 
 LUZBIN_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 

@@ -292,7 +292,7 @@ wrong answer and on a missing or garbled input.
 | logic | the binning logic's self-checking testbench, and the self-test bench and reset test of tools/logic_bench.py, in Icarus (tests/logic) |
 | measure | the benches' measurement scripts (benches/measure) on decks with known answers (tests/cases/measure), the bench time table, the logic bench script with a stand-in sequencer of known unknown outputs, and the production test procedure with S-curves from tests/cases/tester (tests/tools) |
 
-## 7 Production test
+## 8 Production test
 
 The production tester measures the four thresholds, their noise and the gain
 of each channel through the charge injector, with tools/tester.py. Each step
@@ -308,7 +308,7 @@ the depths are (vth_hi - vth_lo) x tap / 32, that is 30, 90, 160 and 250 mV.
 The procedure has been run on generated S-curves only (tests/cases/tester).
 No bench of the channel produces an S-curve yet.
 
-### 7.1 Commands
+### 8.1 Commands
 
 The three commands of tools/tester.py are listed below. Every command exits
 with status 1 and a message on an input it cannot use, for example a
@@ -328,7 +328,7 @@ curve that never crosses 50 %, a curve with fewer than two charges strictly
 between 0 and 100 % (a step too coarse to resolve the width) and a curve that
 falls with charge.
 
-### 7.2 Tolerances
+### 8.2 Tolerances
 
 The default tolerances of compare are given below. At the plan's defaults
 one S-curve gives its threshold to 0.0013 fC and its noise to 4 % (one
