@@ -1,0 +1,32 @@
+* ----------------------------------------------------------------------------
+* hits.sp  shaper peaks of the transistor channel for the model
+* ----------------------------------------------------------------------------
+* Four sensor hits, then one test injection of 10 fC nominal. The chain
+* model runs the same sources and is held to these peaks.
+
+.include ${header}
+.include ${cells}
+.include ${stdcells}
+.include ${root}/benches/fixture.spice
+.include ${root}/circuits/channel.spice
+
+* ------------------------------------------------------------------ channel
+vdd       vdd     0       dc {vdd}
+xfix      vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi
++ hit1 hit2 hit3 hit4 fixture cdet=0.5p ileak=1n
+xch       vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi test_lo inject
++ hit1 hit2 hit3 hit4 channel
+
+* ------------------------------------------------------------------ sources
+${sources}
+
+.control
+set num_threads=1
+save v(xch.sh) v(xch.csa)
+
+* A 1 ns step misses the 5 ns input triangles' charge by up to 5%, while
+* 0.2 ns agrees with 0.05 ns and with reltol=1e-4 to 0.01%.
+tran 0.2n ${tend} ${tstart} 0.2n
+${measures}
+.endc
+.end

@@ -1,0 +1,105 @@
+// ----------------------------------------------------------------------------
+// luzbin_chain.va  continuous-time model of the luzbin channel
+// ----------------------------------------------------------------------------
+// OpenVAF compiles cross, timer, transition and absdelay but simulates them
+// wrongly, so every block here is a linear state equation and the
+// comparators are tanh stages with a first-order lag.
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module luzbin_chain(in, plate_hi, plate_lo, inject, noise, csa, sh,
+                    hit1, hit2, hit3, hit4);
+    inout in;
+    input plate_hi, plate_lo, inject, noise;
+    output csa, sh, hit1, hit2, hit3, hit4;
+    electrical in, plate_hi, plate_lo, inject, noise, csa, sh;
+    electrical hit1, hit2, hit3, hit4;
+    electrical front, rise, pz, integ, ota, noise_band;
+    electrical state1, state2, state3, state4;
+
+    // ------------------------------------------------------------ CSA
+    parameter real feedback_resistance = 20e6     from (0:inf);   // R_f, Ohm
+    parameter real feedback_tau        = 2e-6     from (0:inf);   // R_f C_f, s
+    parameter real rise_tau            = 1e-9     from (0:inf);   // closed loop, s
+    parameter real csa_rest            = 1.0;                     // V
+
+    // ------------------------------------------------------------ injector
+    parameter real injection_cap       = 53e-15   from [0:inf);   // F, sensor-referred
+    parameter real strobe_width        = 0.05     from (0:inf);   // V, tanh scale
+
+    // ------------------------------------------------------------ shaper
+    parameter real shaper_dc_gain      = 0.12     from (0:inf);   // R_i / (R_pz + R_s)
+    parameter real zero_tau            = 2e-6     from (0:inf);   // R_pz C_pz, s
+    parameter real differentiator_tau  = 25e-9    from (0:inf);   // R_s C_pz, s
+    parameter real integrator_tau      = 25e-9    from (0:inf);   // R_i C_i, s
+    parameter real ota_tau             = 10e-9    from (0:inf);   // closed loop, s
+    parameter real baseline            = 0.70;                    // V
+    parameter real noise_tau           = 40e-9    from (0:inf);   // s
+
+    // ------------------------------------------------------------ comparators
+    parameter real threshold1          = 0.67;                    // V, trip centre
+    parameter real threshold2          = 0.61;
+    parameter real threshold3          = 0.54;
+    parameter real threshold4          = 0.45;
+    parameter real hysteresis1         = 0.01     from [0:inf);   // V
+    parameter real hysteresis2         = 0.01     from [0:inf);
+    parameter real hysteresis3         = 0.01     from [0:inf);
+    parameter real hysteresis4         = 0.01     from [0:inf);
+    parameter real comparator_tau      = 20e-9    from (0:inf);   // delay / ln 2, s
+    parameter real comparator_width    = 1e-3     from (0:inf);   // V, tanh scale
+    parameter real supply              = 1.8      from (0:inf);   // V
+
+    // ------------------------------------------------------------ input
+    // `in` is a virtual ground through 1 Ohm, so the current that the bench
+    // draws out of it is the signal current.
+    parameter real input_resistance    = 1.0      from (0:inf);
+
+    real signal_current, plate, pulse;
+
+    analog begin
+        // input and test charge
+        plate = V(plate_hi) - (V(plate_hi) - V(plate_lo))
+              * 0.5 * (1 + tanh((V(inject) - 0.5 * supply) / strobe_width));
+        I(in) <+ V(in) / input_resistance;
+        signal_current = -V(in) / input_resistance
+                       - injection_cap * ddt(plate);
+
+        // CSA: R_f C_f return, then the closed-loop rise
+        I(front) <+ V(front) + ddt(feedback_tau * V(front))
+                  - feedback_resistance * signal_current;
+        I(rise) <+ V(rise) + ddt(rise_tau * V(rise)) - V(front);
+        V(csa) <+ csa_rest + V(rise);
+
+        // pole-zero network into the differentiator
+        I(pz) <+ V(pz) + ddt(differentiator_tau * V(pz))
+               - shaper_dc_gain * (V(rise) + ddt(zero_tau * V(rise)));
+
+        // integrator and OTA
+        I(integ) <+ V(integ) + ddt(integrator_tau * V(integ)) - V(pz);
+        I(ota) <+ V(ota) + ddt(ota_tau * V(ota)) - V(integ);
+        // The bench's noise is white sample-and-hold, so it is band-limited
+        // here to the shaper's own correlation time before it reaches sh.
+        I(noise_band) <+ V(noise_band) + ddt(noise_tau * V(noise_band)) - V(noise);
+        pulse = V(ota);
+        V(sh) <+ baseline - pulse + V(noise_band);
+
+        // comparators: hit high while sh is below the trip centre
+        I(state1) <+ V(state1) - 0.5 * (1 + tanh((threshold1 - V(sh)
+                    + hysteresis1 * (V(state1) - 0.5)) / comparator_width))
+                    + ddt(comparator_tau * V(state1));
+        I(state2) <+ V(state2) - 0.5 * (1 + tanh((threshold2 - V(sh)
+                    + hysteresis2 * (V(state2) - 0.5)) / comparator_width))
+                    + ddt(comparator_tau * V(state2));
+        I(state3) <+ V(state3) - 0.5 * (1 + tanh((threshold3 - V(sh)
+                    + hysteresis3 * (V(state3) - 0.5)) / comparator_width))
+                    + ddt(comparator_tau * V(state3));
+        I(state4) <+ V(state4) - 0.5 * (1 + tanh((threshold4 - V(sh)
+                    + hysteresis4 * (V(state4) - 0.5)) / comparator_width))
+                    + ddt(comparator_tau * V(state4));
+        V(hit1) <+ supply * V(state1);
+        V(hit2) <+ supply * V(state2);
+        V(hit3) <+ supply * V(state3);
+        V(hit4) <+ supply * V(state4);
+    end
+endmodule

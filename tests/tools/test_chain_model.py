@@ -1,0 +1,178 @@
+# ----------------------------------------------------------------------------
+# test_chain_model.py  tests of the chain model's measurements
+# ----------------------------------------------------------------------------
+
+import math
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
+
+import chain_model as model  # noqa: E402
+
+CSA = {"feedback_resistance": 18e6, "feedback_tau": 2.5e-6, "rise_tau": 1.5e-9}
+SHAPER = {"shaper_dc_gain": 0.12, "zero_tau": 2.45e-6, "differentiator_tau": 30e-9,
+          "integrator_tau": 45e-9, "ota_tau": 12e-9}
+
+
+def pwl_points(text):
+    values = [float(word.rstrip("n")) * (1e-9 if word.endswith("n") else 1)
+              for word in text.split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+class PulseTrain(unittest.TestCase):
+
+    def test_charge_of_each_triangle(self):
+        times, current = pwl_points(model.pulse_train([1e-6, 2e-6], [2.0, 16.0]))
+        first = times < 1.5e-6
+        self.assertAlmostEqual(np.trapezoid(current[first], times[first]) / 1e-15, 2.0, 6)
+        self.assertAlmostEqual(np.trapezoid(current[~first], times[~first]) / 1e-15, 16.0, 6)
+
+    def test_overlapping_triangles_add(self):
+        times, current = pwl_points(model.pulse_train([1e-6, 1.000002e-6], [4.0, 4.0]))
+        self.assertAlmostEqual(np.trapezoid(current, times) / 1e-15, 8.0, 6)
+        self.assertTrue(np.all(np.diff(times) > 0))
+
+    def test_bad_trains_fail(self):
+        with self.assertRaises(model.ModelError):
+            model.pulse_train([2e-6, 1e-6], [1.0, 1.0])
+        with self.assertRaises(model.ModelError):
+            model.pulse_train([1e-6], [1.0, 2.0])
+        with self.assertRaises(model.ModelError):
+            model.pulse_train([], [])
+
+
+class TransferFits(unittest.TestCase):
+
+    def setUp(self):
+        self.f = np.logspace(3, 9, 241)
+        params = dict(CSA, **SHAPER)
+        self.csa = model.csa_transfer(self.f, params)
+        self.chain = self.csa * model.shaper_transfer(self.f, params)
+
+    def test_csa_known_answer(self):
+        fitted = model.fit_csa(self.f, self.csa)
+        self.assertAlmostEqual(fitted["feedback_resistance"] / 18e6, 1, 3)
+        self.assertAlmostEqual(fitted["feedback_tau"] / 2.5e-6, 1, 2)
+        self.assertAlmostEqual(fitted["rise_tau"] / 1.5e-9, 1, 1)
+
+    def test_shaper_known_answer(self):
+        fitted = model.fit_shaper(self.f, self.chain, dict(CSA))
+        self.assertAlmostEqual(fitted["shaper_dc_gain"] / 0.12, 1, 2)
+        self.assertAlmostEqual(fitted["zero_tau"] / 2.45e-6, 1, 2)
+        poles = sorted([fitted["differentiator_tau"], fitted["integrator_tau"]])
+        self.assertAlmostEqual(poles[0] / 30e-9, 1, 1)
+        self.assertAlmostEqual(poles[1] / 45e-9, 1, 1)
+
+    def test_sign_of_the_shaper(self):
+        low = model.shaper_transfer(np.array([1.0]), SHAPER)[0]
+        self.assertLess(low.real, 0)
+
+    def test_short_sweep_fails(self):
+        band = self.f >= 1e5
+        with self.assertRaises(model.ModelError):
+            model.fit_csa(self.f[band], self.csa[band])
+
+
+class Edges(unittest.TestCase):
+
+    def test_rising_crossings_only(self):
+        time = np.array([0, 1, 2, 3, 4, 5], dtype=float)
+        level = np.array([0, 1, 1, 0, 0, 2], dtype=float)
+        rises = model.rising_edges(time, level, 0.5)
+        np.testing.assert_allclose(rises, [0.5, 4.25])
+
+    def test_garbled_waveform_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.rising_edges([0.0], [1.0], 0.5)
+        with self.assertRaises(model.ModelError):
+            model.rising_edges([0.0, 1.0], [1.0], 0.5)
+
+
+class DoubleCounts(unittest.TestCase):
+
+    def test_each_event_has_its_arrival(self):
+        self.assertEqual(model.double_counts([1.0, 2.0, 3.0], [1.1, 2.1, 3.1]), 0)
+
+    def test_event_without_arrival(self):
+        self.assertEqual(model.double_counts([1.0, 3.0], [1.1, 1.6, 3.1]), 1)
+
+    def test_order_of_inputs(self):
+        self.assertEqual(model.double_counts([3.0, 1.0], [3.1, 1.6, 1.1]), 1)
+
+    def test_merged_arrivals_are_no_double(self):
+        self.assertEqual(model.double_counts([1.0, 1.05, 2.0], [1.1, 2.1]), 0)
+
+
+class Binning(unittest.TestCase):
+
+    def hits(self, windows):
+        time = np.arange(0, 2e-6, 1e-9)
+        levels = np.zeros((4, time.size))
+        for threshold, start, stop in windows:
+            levels[threshold - 1, (time >= start) & (time < stop)] = 1.8
+        return time, levels
+
+    def test_highest_threshold_wins(self):
+        time, levels = self.hits([(1, 100e-9, 400e-9), (2, 120e-9, 380e-9),
+                                  (3, 150e-9, 300e-9),
+                                  (1, 1e-6, 1.2e-6)])
+        starts, bins = model.bin_events(time, levels, 0.9)
+        self.assertEqual(bins, [3, 1])
+        np.testing.assert_allclose(starts, [100e-9, 1e-6], atol=10e-9)
+
+    def test_event_open_at_the_end_is_not_counted(self):
+        time, levels = self.hits([(1, 1.9e-6, 2.1e-6)])
+        starts, bins = model.bin_events(time, levels, 0.9)
+        self.assertEqual((list(starts), bins), ([], []))
+
+
+class DeadTime(unittest.TestCase):
+
+    rates = np.array([0.5e6, 1e6, 2e6, 5e6, 10e6])
+
+    def test_paralysable_known_answer(self):
+        counted = self.rates * np.exp(-self.rates * 200e-9)
+        tau, spread = model.dead_time_fit(self.rates, counted, True)
+        self.assertAlmostEqual(tau / 200e-9, 1, 4)
+        self.assertLess(spread, 1e-6)
+
+    def test_non_paralysable_known_answer(self):
+        counted = self.rates / (1 + self.rates * 100e-9)
+        tau, _ = model.dead_time_fit(self.rates, counted, False)
+        self.assertAlmostEqual(tau / 100e-9, 1, 4)
+
+    def test_bad_rates_fail(self):
+        with self.assertRaises(model.ModelError):
+            model.dead_time_fit([1e6], [1e6], True)
+        with self.assertRaises(model.ModelError):
+            model.dead_time_fit([1e6, 2e6], [1e6, 0.0], True)
+
+
+class Logs(unittest.TestCase):
+
+    def test_last_printed_value(self):
+        log = "peak1 = 1.0\npeak1 = 2.5e-02\nother = 3\n"
+        self.assertEqual(model.printed(log, ["peak1"]), {"peak1": 0.025})
+
+    def test_missing_value_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.printed("peak1 = 1.0\n", ["peak2"])
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(ValueError):
+            model.printed("peak1 = nan-ish\n", ["peak1"])
+
+    def test_noise_source_keeps_the_rms(self):
+        params = {"noise_tau": 40e-9, "noise_rms": 1e-3}
+        sigma = float(model.noise_source(params, 1).split()[-2])
+        hold = math.exp(-model.NOISE_SAMPLE_NS / 40)
+        self.assertAlmostEqual(sigma * math.sqrt((1 - hold) / (1 + hold)), 1e-3, 6)
+
+
+if __name__ == "__main__":
+    unittest.main()
