@@ -70,77 +70,101 @@ module luzbin_selftest #(
     // A sequence is pulses + 1 periods of spacing cycles. Each of the first
     // pulses periods opens with a strobe, and the last one is left empty so
     // that the event of the last strobe is binned before done.
+    //
+    // The period and the strobe count down from spacing and width, so every
+    // decision compares a count with a small constant. A 16-bit comparison
+    // of the count with both settings missed setup at the slow corner.
 
     logic                    launch;
     logic                    period_end;
-    logic [SPACING_BITS-1:0] tick;
+    logic [SPACING_BITS-1:0] period_left;
+    logic [SPACING_BITS-1:0] strobe_left;
     logic [PULSE_BITS-1:0]   remaining;
     logic [SPACING_BITS-1:0] spacing_held;
     logic [SPACING_BITS-1:0] width_held;
+    logic                    strobe_enable;
 
     logic                    busy_next;
     logic                    done_next;
-    logic [SPACING_BITS-1:0] tick_next;
+    logic                    inject_next;
+    logic [SPACING_BITS-1:0] period_left_next;
+    logic [SPACING_BITS-1:0] strobe_left_next;
     logic [PULSE_BITS-1:0]   remaining_next;
     logic [SPACING_BITS-1:0] spacing_next;
     logic [SPACING_BITS-1:0] width_next;
-    logic                    inject_next;
+    logic                    strobe_enable_next;
 
+    // spacing 0 ends every cycle, as spacing 1 does
     assign launch     = start_edge && !busy;
-    assign period_end = {1'b0, tick} + 1'b1 >= {1'b0, spacing_held};
+    assign period_end = period_left <= 1;
 
     always_comb begin
-        busy_next      = busy;
-        done_next      = done;
-        tick_next      = tick;
-        remaining_next = remaining;
-        spacing_next   = spacing_held;
-        width_next     = width_held;
+        busy_next          = busy;
+        done_next          = done;
+        inject_next        = 1'b0;
+        period_left_next   = period_left;
+        strobe_left_next   = strobe_left;
+        remaining_next     = remaining;
+        spacing_next       = spacing_held;
+        width_next         = width_held;
+        strobe_enable_next = strobe_enable;
 
+        // new sequence
         if (launch) begin
-            busy_next      = pulses != '0;
-            done_next      = pulses == '0;
-            tick_next      = '0;
-            remaining_next = pulses;
-            spacing_next   = spacing;
-            width_next     = width;
+            busy_next          = pulses != '0;
+            done_next          = pulses == '0;
+            inject_next        = pulses != '0 && width != '0 && spacing > 1;
+            period_left_next   = spacing;
+            strobe_left_next   = width;
+            remaining_next     = pulses;
+            spacing_next       = spacing;
+            width_next         = width;
+            strobe_enable_next = width != '0 && spacing > 1;
+
+        // within a period, where a strobe can only fall
+        end else if (busy && !period_end) begin
+            inject_next      = inject && strobe_left > 1 && period_left > 2;
+            period_left_next = period_left - 1'b1;
+            if (inject)
+                strobe_left_next = strobe_left - 1'b1;
+
+        // next period, with a strobe unless it is the last
+        end else if (busy && remaining != '0) begin
+            inject_next      = strobe_enable && remaining != 1;
+            period_left_next = spacing_held;
+            strobe_left_next = width_held;
+            remaining_next   = remaining - 1'b1;
+
+        // end of the sequence
         end else if (busy) begin
-            if (!period_end) begin
-                tick_next = tick + 1'b1;
-            end else if (remaining != '0) begin
-                tick_next      = '0;
-                remaining_next = remaining - 1'b1;
-            end else begin
-                busy_next = 1'b0;
-                done_next = 1'b1;
-            end
+            busy_next = 1'b0;
+            done_next = 1'b1;
         end
     end
-
-    // strobe in every period but the last, never in a period's last cycle
-    assign inject_next = busy_next && remaining_next != '0 &&
-                         tick_next < width_next &&
-                         {1'b0, tick_next} + 1'b1 < {1'b0, spacing_next};
 
     // inject comes straight from a flop, because a glitch on it would
     // inject charge
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            busy         <= 1'b0;
-            done         <= 1'b0;
-            inject       <= 1'b0;
-            tick         <= '0;
-            remaining    <= '0;
-            spacing_held <= '0;
-            width_held   <= '0;
+            busy          <= 1'b0;
+            done          <= 1'b0;
+            inject        <= 1'b0;
+            period_left   <= '0;
+            strobe_left   <= '0;
+            remaining     <= '0;
+            spacing_held  <= '0;
+            width_held    <= '0;
+            strobe_enable <= 1'b0;
         end else begin
-            busy         <= busy_next;
-            done         <= done_next;
-            inject       <= inject_next;
-            tick         <= tick_next;
-            remaining    <= remaining_next;
-            spacing_held <= spacing_next;
-            width_held   <= width_next;
+            busy          <= busy_next;
+            done          <= done_next;
+            inject        <= inject_next;
+            period_left   <= period_left_next;
+            strobe_left   <= strobe_left_next;
+            remaining     <= remaining_next;
+            spacing_held  <= spacing_next;
+            width_held    <= width_next;
+            strobe_enable <= strobe_enable_next;
         end
 
     // ------------------------------------------------------------------------
