@@ -18,7 +18,7 @@ REVIEW_DIR     := build/review
 
 .PHONY: all build logic clean typical check review review-op review-leakage
 .PHONY: review-noise review-logic noise-budget inject review-corners crossings
-.PHONY: review-headroom
+.PHONY: review-headroom scurves rate-curves
 .PHONY: measure layout layout-png flow
 
 all: build
@@ -182,6 +182,22 @@ crossings:
 	            { echo "no figures from $$bench at $$corner"; exit 1; }; \
 	    done; \
 	done
+
+# threshold S-curves on the chain model through the self-test sequencer, and
+# the tester procedure on them, at every corner
+scurves:
+	mkdir -p $(REVIEW_DIR)
+	$(SIGNOFF) sim $(CONFIG) scurves --corner tt,ss_cold,ss_hot,ff_cold \
+	    --out $(REVIEW_DIR)/scurves > $(REVIEW_DIR)/scurves.log
+	@cat $(REVIEW_DIR)/scurves.log
+
+# counts per bin against the input rate on the chain model at tt, with the
+# dead-time fits
+rate-curves:
+	mkdir -p $(REVIEW_DIR)
+	$(SIGNOFF) sim $(CONFIG) rate_curves --corner tt \
+	    --out $(REVIEW_DIR)/rate_curves > $(REVIEW_DIR)/rate_curves.log
+	@cat $(REVIEW_DIR)/rate_curves.log
 
 # the R6 pile-up sequence runs inside the logic testbench
 review-logic: logic

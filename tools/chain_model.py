@@ -399,11 +399,12 @@ def compile_model(env):
 
 
 def run_model(env, name, sources, measures, tend, params, tstart="0", step="0.5n",
-              noise="vnoise    noise   0       dc 0"):
+              noise="vnoise    noise   0       dc 0",
+              save="v(sh) v(csa) v(hit1) v(hit2) v(hit3) v(hit4)"):
     osdi = compile_model(env)
     return run_deck("chain.sp", name, env, osdi=str(osdi), model=model_instance(params),
                     sources=sources, noise=noise, measures=measures, tend=tend,
-                    tstart=tstart, step=step)
+                    tstart=tstart, step=step, save=save)
 
 
 def model_peaks(env, params):
@@ -538,6 +539,115 @@ def dead_time_fit(input_rates, output_rates, paralysable):
 
 
 # ----------------------------------------------------------------------------
+# S-curves through the self-test sequencer
+# ----------------------------------------------------------------------------
+# The model's CSA is linear, so an injection and its release edge have both
+# returned within 1 us. The sequencer runs at that spacing here, where the
+# transistor channel needs 6 to 9 us.
+
+CLOCK_NS = 10
+SCURVE_PULSES = 25
+SCURVE_SPACING = 100
+SCURVE_WIDTH = 30
+SCURVE_FIRST = 100
+SCURVE_PERIOD = (SCURVE_PULSES + 1) * SCURVE_SPACING + 100
+SCURVE_STEP_FC = 0.01
+SCURVE_SPAN_FC = 0.12
+SCURVE_SEED = 20261226
+
+# The static trip point leaves out the comparator's lag at the pulse peak,
+# about 1 mV, so the tester is held to 0.1 fC of it.
+SCURVE_THRESHOLD_TOLERANCE_FC = 0.1
+SCURVE_RESET_US = 0.5
+HARNESS = ROOT / "benches" / "model" / "scurve_harness.sv"
+LOGIC = [ROOT / "rtl" / "luzbin_binning.sv", ROOT / "rtl" / "luzbin_selftest.sv"]
+
+
+def compile_harness(env, steps):
+    image = Path(env["data"]) / "harness.vvp"
+    command = ["iverilog", "-g2012", "-s", "scurve_harness", "-o", str(image)]
+    for name, value in (("STEPS", steps), ("PULSES", SCURVE_PULSES),
+                        ("SPACING", SCURVE_SPACING), ("WIDTH", SCURVE_WIDTH),
+                        ("FIRST", SCURVE_FIRST), ("PERIOD", SCURVE_PERIOD)):
+        command.append(f"-Pscurve_harness.{name}={value}")
+    result = subprocess.run(command + [str(path) for path in LOGIC + [HARNESS]],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not image.is_file():
+        raise ModelError("iverilog failed: " + (result.stdout + result.stderr)[-400:])
+
+
+def step_start_us(index):
+    return SCURVE_RESET_US + CLOCK_NS * 1e-3 * (SCURVE_FIRST + index * SCURVE_PERIOD)
+
+
+def scurve_sources(vdd, levels):
+    # test_lo moves halfway through the idle time ahead of each sequence
+    idle = (SCURVE_PERIOD - (SCURVE_PULSES + 1) * SCURVE_SPACING) * CLOCK_NS * 1e-3
+    points = [f"0 {TEST_HI}"]
+    for index, level in enumerate(levels):
+        at = step_start_us(index) - idle / 2
+        points.append(f"{at:.4f}u {points[-1].split()[-1]} {at + 0.01:.4f}u {level:.6f}")
+    return "\n".join([
+        f"vdd       vdd     0       dc {vdd}",
+        f"vtstlo    tstlo_s 0       pwl({' '.join(points)})",
+        "rtstlo    tstlo_s test_lo 100",
+        f"vclk      clk_s   0       pulse(0 {vdd} 0 0.5n 0.5n 4.5n 10n)",
+        "rclk      clk_s   clk     100",
+        f"vreset    rst_s   0       pwl(0 0 {SCURVE_RESET_US}u 0 {SCURVE_RESET_US + 0.01}u {vdd})",
+        "rreset    rst_s   rst_n   100",
+        "bhalf     half    0       v = 0.5 * v(vdd) + 10m",
+        "ain       [%vd(clk half) %vd(rst_n half) %vd(hit4 half) %vd(hit3 half)",
+        "+          %vd(hit2 half) %vd(hit1 half)] [dclk drst dhit4 dhit3 dhit2 dhit1] bridge_in",
+        ".model bridge_in adc_bridge in_low=0 in_high=0",
+        "alogic    [dclk drst dhit4 dhit3 dhit2 dhit1] [dinject] harness",
+        '.model harness d_cosim simulation="ivlng" sim_args=["harness.vvp"]',
+        "aout      [dinject] [inject_d] bridge_out",
+        f".model bridge_out dac_bridge out_low=0 out_high={vdd}",
+        "rinject   inject_d inject  100",
+    ])
+
+
+def expected_thresholds(params):
+    """Static rising trip points of the model, in fC of test charge."""
+    gain = test_gain(params)
+    return [(params["baseline"] - params[f"threshold{k}"]
+             + 0.5 * params[f"hysteresis{k}"]) / gain for k in range(1, 5)]
+
+
+def test_gain(params):
+    """Peak volts per fC of test charge, from the model's own unit pulse."""
+    grid = np.fft.rfftfreq(PULSE_POINTS, PULSE_STEP)
+    pulse = unit_pulse(csa_transfer(grid, params) * shaper_transfer(grid, params))
+    return float(np.abs(pulse).max()) * params["injection_cap"] / INJECTION_CAP
+
+
+def scurve_run(env, params):
+    sys.path.insert(0, str(ROOT / "tools"))
+    import tester
+
+    depths = [1e3 * (params["baseline"] - params[f"threshold{k}"]
+                     + 0.5 * params[f"hysteresis{k}"]) for k in range(1, 5)]
+    gain = 1e3 * test_gain(params)
+    noise = 6241.5 * 1e3 * params["noise_rms"] / gain
+    rows = tester.plan(depths, gain=gain, injections=SCURVE_PULSES, step=SCURVE_STEP_FC,
+                       span=SCURVE_SPAN_FC, noise_e=max(noise, SCURVE_STEP_FC * 6241.5))
+    compile_harness(env, len(rows))
+    end = step_start_us(len(rows)) + 1
+    log = run_model(env, "scurves", scurve_sources(env["vdd"], [row[1] for row in rows]),
+                    "", f"{end:.4f}u", params, noise=noise_source(params, SCURVE_SEED),
+                    save="v(test_lo)")
+    steps = re.findall(r"^scurve_step (\d+) (\d+) (\d+) (\d+) (\d+)\s*$", log, re.M)
+    if [int(step[0]) for step in steps] != list(range(len(rows))):
+        raise ModelError(f"the sequencer reported {len(steps)} of {len(rows)} steps")
+    table = Path(env["data"]) / "scurves.csv"
+    lines = ["charge_fc,injections,count1,count2,count3,count4"]
+    for row, step in zip(rows, steps):
+        lines.append(f"{row[0]:.4f},{row[2]}," + ",".join(step[1:]))
+    table.write_text("\n".join(lines) + "\n")
+    return table, gain, noise
+
+
+# ----------------------------------------------------------------------------
 # Commands
 # ----------------------------------------------------------------------------
 
@@ -609,16 +719,42 @@ def command_rate_curves(args):
     print(f"double_counts = {sum(result['double_counts'] for result in results)}")
 
 
+def command_scurves(args):
+    sys.path.insert(0, str(ROOT / "tools"))
+    import tester
+
+    env = environment()
+    params = extract(env)
+    transistors = hits_run(env)
+    params["injection_cap"] = (INJECTION_CAP * transistors[-1]
+                               / transistors[HIT_CHARGES_FC.index(10.0)])
+    table, gain, noise = scurve_run(env, params)
+    print(table.read_text(), end="")
+
+    # the tester knows only the string's nominal depths
+    results = tester.analyse(table, tester.depths_mv())
+    print(tester.results_text(results), end="")
+    expected = {f"th{k + 1}_fc": value
+                for k, value in enumerate(expected_thresholds(params))}
+    expected.update(gain_mv_fc=gain, noise_worst_e=noise)
+    rows = tester.compare(results, expected, threshold_fc=SCURVE_THRESHOLD_TOLERANCE_FC)
+    print(tester.compare_text(rows), end="")
+    misses = sum(1 for row in rows if not row[-1])
+    print(f"tester_misses = {misses}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="luzbin chain model")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("model", help="extract and compare peaks at this corner")
     commands.add_parser("rate", help="double counts at 5 Mcps on the model")
     commands.add_parser("rate-curves", help="counts per bin against the input rate")
+    commands.add_parser("scurves", help="threshold S-curves through the sequencer")
     args = parser.parse_args(argv)
     try:
         {"model": command_model, "rate": command_rate,
-         "rate-curves": command_rate_curves}[args.command](args)
+         "rate-curves": command_rate_curves,
+         "scurves": command_scurves}[args.command](args)
     except ModelError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -18,7 +18,7 @@ ${sources}
 
 .control
 set num_threads=1
-save v(sh) v(csa) v(hit1) v(hit2) v(hit3) v(hit4)
+save ${save}
 tran ${step} ${tend} ${tstart} ${step}
 ${measures}
 .endc
