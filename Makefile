@@ -18,7 +18,7 @@ REVIEW_DIR     := build/review
 
 .PHONY: all build logic clean typical check review review-op review-leakage
 .PHONY: review-noise review-logic noise-budget inject review-corners crossings
-.PHONY: review-headroom scurves rate-curves
+.PHONY: review-headroom scurves rate-curves model-corners plots
 .PHONY: measure layout layout-png flow
 
 all: build
@@ -198,6 +198,25 @@ rate-curves:
 	$(SIGNOFF) sim $(CONFIG) rate_curves --corner tt \
 	    --out $(REVIEW_DIR)/rate_curves > $(REVIEW_DIR)/rate_curves.log
 	@cat $(REVIEW_DIR)/rate_curves.log
+
+# the chain model against the transistors at every corner, with the pulse
+# waveforms that the datasheet plots
+model-corners:
+	mkdir -p $(REVIEW_DIR)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold \
+	    --out $(REVIEW_DIR)/model > $(REVIEW_DIR)/model.log
+	@cat $(REVIEW_DIR)/model.log
+
+# the datasheet's plots, from the runs of model-corners, scurves, rate-curves
+# and noise-budget, drawn by a Python with matplotlib in build/plots
+PLOT_PYTHON := build/plots/venv/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv build/plots/venv
+	$(PLOT_PYTHON) -m pip install -q matplotlib numpy
+
+plots: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) tools/plots.py
 
 # the R6 pile-up sequence runs inside the logic testbench
 review-logic: logic

@@ -408,8 +408,10 @@ def run_model(env, name, sources, measures, tend, params, tstart="0", step="0.5n
 
 
 def model_peaks(env, params):
+    measures = (f"wrdata {Path(env['data']) / 'hits_model.txt'} v(sh)\n"
+                + peak_measures("v(sh)"))
     log = run_model(env, "hits_model", hit_sources(env["vdd"]),
-                    peak_measures("v(sh)"), f"{test_time() + 0.8}u", params,
+                    measures, f"{test_time() + 0.8}u", params,
                     tstart=f"{HIT_START_US - 1}u")
     return peaks(log)
 
@@ -552,12 +554,9 @@ SCURVE_WIDTH = 30
 SCURVE_FIRST = 100
 SCURVE_PERIOD = (SCURVE_PULSES + 1) * SCURVE_SPACING + 100
 SCURVE_STEP_FC = 0.01
-SCURVE_SPAN_FC = 0.12
+SCURVE_SPAN_FC = 0.1
 SCURVE_SEED = 20261226
 
-# The static trip point leaves out the comparator's lag at the pulse peak,
-# about 1 mV, so the tester is held to 0.1 fC of it.
-SCURVE_THRESHOLD_TOLERANCE_FC = 0.1
 SCURVE_RESET_US = 0.5
 HARNESS = ROOT / "benches" / "model" / "scurve_harness.sv"
 LOGIC = [ROOT / "rtl" / "luzbin_binning.sv", ROOT / "rtl" / "luzbin_selftest.sv"]
@@ -607,8 +606,8 @@ def scurve_sources(vdd, levels):
     ])
 
 
-def expected_thresholds(params):
-    """Static rising trip points of the model, in fC of test charge."""
+def static_thresholds(params):
+    """Rising trip points of the model, in fC of test charge, at DC."""
     gain = test_gain(params)
     return [(params["baseline"] - params[f"threshold{k}"]
              + 0.5 * params[f"hysteresis{k}"]) / gain for k in range(1, 5)]
@@ -621,15 +620,58 @@ def test_gain(params):
     return float(np.abs(pulse).max()) * params["injection_cap"] / INJECTION_CAP
 
 
+NOISELESS_STEP_FC = 0.01
+NOISELESS_RANGE_FC = (-0.1, 0.5)
+
+
+def noiseless_thresholds(env, params):
+    """Smallest test charge that trips each comparator with the noise off.
+
+    A pulse must stay past the trip point for about one comparator time
+    constant, so each threshold lies above its DC trip point.
+    """
+    offsets = np.arange(*NOISELESS_RANGE_FC, NOISELESS_STEP_FC)
+    charges = [(k, start + offset) for k, start in enumerate(static_thresholds(params), 1)
+               for offset in offsets]
+    levels, strobes, measures = [f"0 {TEST_HI}"], ["0 0"], []
+    for index, (k, charge) in enumerate(charges):
+        at = 2 + index
+        level = TEST_HI - charge * 1e-15 / INJECTION_CAP
+        levels.append(f"{at - 0.5:.3f}u {levels[-1].split()[-1]} {at - 0.49:.3f}u {level:.7f}")
+        strobes.append(f"{at}u 0 {at + 0.001:.3f}u {env['vdd']} {at + 0.3:.3f}u "
+                       f"{env['vdd']} {at + 0.301:.3f}u 0")
+        measures += [f"meas tran top{index} max v(hit{k}) from={at}u to={at + 0.3:.3f}u",
+                     f"print top{index}"]
+    sources = "\n".join([
+        f"vtstlo    tstlo_s 0       pwl({' '.join(levels)})",
+        "rtstlo    tstlo_s test_lo 100",
+        f"vinject   inject_s 0      pwl({' '.join(strobes)})",
+        "rinject   inject_s inject  100",
+        "isensor   in      0       dc 0",
+    ])
+    log = run_model(env, "noiseless", sources, "\n".join(measures),
+                    f"{2 + len(charges)}u", params, save="v(hit1) v(hit2) v(hit3) v(hit4)")
+    tops = printed(log, [f"top{index}" for index in range(len(charges))])
+    thresholds = []
+    for k in range(1, 5):
+        tripped = [(charge, tops[f"top{index}"] > 0.5 * env["vdd"])
+                   for index, (bin_, charge) in enumerate(charges) if bin_ == k]
+        if tripped[0][1] or not tripped[-1][1]:
+            raise ModelError(f"comparator {k} does not trip inside its search range")
+        first = next(index for index, (_, hit) in enumerate(tripped) if hit)
+        thresholds.append(0.5 * (tripped[first - 1][0] + tripped[first][0]))
+    return thresholds
+
+
 def scurve_run(env, params):
     sys.path.insert(0, str(ROOT / "tools"))
     import tester
 
-    depths = [1e3 * (params["baseline"] - params[f"threshold{k}"]
-                     + 0.5 * params[f"hysteresis{k}"]) for k in range(1, 5)]
+    thresholds = noiseless_thresholds(env, params)
     gain = 1e3 * test_gain(params)
     noise = 6241.5 * 1e3 * params["noise_rms"] / gain
-    rows = tester.plan(depths, gain=gain, injections=SCURVE_PULSES, step=SCURVE_STEP_FC,
+    rows = tester.plan([gain * value for value in thresholds], gain=gain,
+                       injections=SCURVE_PULSES, step=SCURVE_STEP_FC,
                        span=SCURVE_SPAN_FC, noise_e=max(noise, SCURVE_STEP_FC * 6241.5))
     compile_harness(env, len(rows))
     end = step_start_us(len(rows)) + 1
@@ -644,7 +686,7 @@ def scurve_run(env, params):
     for row, step in zip(rows, steps):
         lines.append(f"{row[0]:.4f},{row[2]}," + ",".join(step[1:]))
     table.write_text("\n".join(lines) + "\n")
-    return table, gain, noise
+    return table, thresholds, gain, noise
 
 
 # ----------------------------------------------------------------------------
@@ -728,19 +770,22 @@ def command_scurves(args):
     transistors = hits_run(env)
     params["injection_cap"] = (INJECTION_CAP * transistors[-1]
                                / transistors[HIT_CHARGES_FC.index(10.0)])
-    table, gain, noise = scurve_run(env, params)
+    table, thresholds, gain, noise = scurve_run(env, params)
     print(table.read_text(), end="")
 
-    # the tester knows only the string's nominal depths
-    results = tester.analyse(table, tester.depths_mv())
+    # The tester knows only the string's nominal depths, so its gain is the
+    # slope of those depths against the thresholds it finds. The model's own
+    # figure for that gain is the same slope through its noiseless thresholds.
+    depths = tester.depths_mv()
+    results = tester.analyse(table, depths)
     print(tester.results_text(results), end="")
-    expected = {f"th{k + 1}_fc": value
-                for k, value in enumerate(expected_thresholds(params))}
-    expected.update(gain_mv_fc=gain, noise_worst_e=noise)
-    rows = tester.compare(results, expected, threshold_fc=SCURVE_THRESHOLD_TOLERANCE_FC)
+    slope, _ = tester.line_fit(thresholds, depths)
+    expected = {f"th{k + 1}_fc": value for k, value in enumerate(thresholds)}
+    expected.update(gain_mv_fc=slope, noise_worst_e=noise)
+    rows = tester.compare(results, expected)
     print(tester.compare_text(rows), end="")
-    misses = sum(1 for row in rows if not row[-1])
-    print(f"tester_misses = {misses}")
+    print(f"model_peak_gain_mv_fc = {gain:.5g}")
+    print(f"tester_misses = {sum(1 for row in rows if not row[-1])}")
 
 
 def main(argv=None):
@@ -755,7 +800,7 @@ def main(argv=None):
         {"model": command_model, "rate": command_rate,
          "rate-curves": command_rate_curves,
          "scurves": command_scurves}[args.command](args)
-    except ModelError as error:
+    except (ModelError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -27,6 +27,7 @@ save v(xch.sh) v(xch.csa)
 * A 1 ns step misses the 5 ns input triangles' charge by up to 5%, while
 * 0.2 ns agrees with 0.05 ns and with reltol=1e-4 to 0.01%.
 tran 0.2n ${tend} ${tstart} 0.2n
+wrdata ${data}/hits_transistors.txt v(xch.sh)
 ${measures}
 .endc
 .end
