@@ -224,3 +224,69 @@ part of that. The counters now leave reset at 40 us and the first group
 starts at 45 us, and every peak is read from the settled baseline before
 the closing sensor hit, which gives the gap to each tap as the comparator
 sees it.
+
+23. Shaper peaks with a 1 ns time step
+--------------------------------------
+
+The chain model's first transistor run of four sensor hits 1.5 us apart,
+with a 1 ns maximum step, gave 19.73 to 20.61 mV/fC from hit to hit, and
+reltol=1e-4 or the gear method at the same step did not settle the spread.
+At 0.2 ns the four hits gave 19.59 to 19.69 mV/fC, and 0.05 ns and reltol=1e-4
+at 0.1 ns agreed with 0.2 ns to 0.01%. The model bench's transistor run now
+uses a 0.2 ns step. The noise and pulse benches, whose single hit comes at
+10 us, were run once at tt with a 0.2 ns step and gave the CI figures to
+0.1% (enc 169.73 e-, tail 0.369%). The multi-hit benches (linearity, sort,
+testmode, inject) were not rerun at 0.2 ns.
+
+24. Chain model fitted in the frequency domain
+----------------------------------------------
+
+The first chain model fitted the shaper's poles to the measured transfer
+from the sensor to the shaper output in magnitude and phase. Its unit pulse
+came out 2.8% above the pulse of the measured transfer at every corner,
+because two equal shaper poles and one OTA pole cannot follow the measured
+peak, which is narrower. The shaper's time constants are now fitted to the
+measured unit pulse over 3 us, and its gain is then set so that the model's
+peak equals the measured pulse's peak. The model then agrees with the
+transistors to 0.3 to 0.8% (row model_peak).
+
+25. Stiff terms in the Verilog-A model
+--------------------------------------
+
+With a second-order OTA term the fit returned a damping of 30, which puts one
+pole near 3 ps. ngspice's trapezoidal rule at a 1 ns step then gave peaks 3%
+off. The CSA rise and the OTA are first-order terms now, and the model runs
+at a 0.5 ns step, which agrees with 0.1 ns to under 0.1%.
+
+26. S-curves centred on the DC trip points
+------------------------------------------
+
+The first S-curve runs placed each threshold's steps within 0.12 fC of the
+model's DC trip point, and thresholds 3 and 4 never crossed 50% there at tt,
+ss_cold and ff_cold. A pulse must stay past the trip point for about one
+comparator time constant (21 ns), which only its peak does, so the charge
+that trips a comparator lies up to 0.17 fC above the DC figure, more for the
+larger thresholds. Each run now first finds the smallest test charge that
+trips each comparator with the noise off, in 0.01 fC steps, and centres that
+threshold's steps on it.
+
+27. Strobe decision of the sequencer at the slow corner
+-------------------------------------------------------
+
+The first sequencer compared its 16-bit period count with the width and the
+spacing in the cycle that decides the strobe, and the stock flow missed
+setup by 1.15 ns at ss, -40 C, 1.60 V with the 5% derate. The period and the
+strobe now count down and each decision compares a count with a constant,
+which gave +1.295 ns at the slow corner with the same behaviour cycle for
+cycle.
+
+28. Count-rate runs with the logic in the loop
+----------------------------------------------
+
+The first count-rate run took the binning logic through d_cosim, and 200 us
+of input took 180 s, most of it in the 100 MHz clock and the 64 count bits.
+The rate runs now sample the model's four comparator outputs on the clock's
+10 ns grid and form events and bins by the binning logic's rule (an event is
+a run of samples with hit 1 high, its bin the highest comparator seen high in
+it), which takes 9 s for the same input. The logic itself is checked by the
+logic bench and runs in the S-curves.

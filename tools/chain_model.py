@@ -196,9 +196,11 @@ def levenberg_marquardt(residual, start, iterations=300):
         scaling = np.diag(np.diag(normal) + 1e-12 * np.trace(normal))
         while True:
             change = np.linalg.solve(normal + damping * scaling, -gradient)
-            trial = residual(point + change)
-            trial_cost = trial @ trial
-            if trial_cost < cost:
+            # a long step can overflow the transfer; it is then refused
+            with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
+                trial = residual(point + change)
+                trial_cost = trial @ trial
+            if np.isfinite(trial_cost) and trial_cost < cost:
                 break
             damping *= 4
             if damping > 1e10:
