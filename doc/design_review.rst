@@ -599,29 +599,33 @@ the README's results.
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
 fault_pz_copies gives C_pz 12 units instead of 24, so the zero sits at twice
-the M_f pole. The tail row catches it at every corner, with 3.1 to 3.6 % in
-the CI run of section 2.11. fault_cap_array lists C_inj in the slot of the
-second Cf unit, and lvs refuses the drawn CSA ("xcinj is
-cap_mim_m3_1 area=25 in the schematic and area=50 in the layout"). Both are
-caught in the CI run of section 2.11.
+the M_f pole, and the tail row catches it at every corner with 3.1 to 3.6 %.
+fault_ci_area draws C_i 18 um square instead of 9, which moves the chain
+model's gain figure from 19.71 to 9.53 mV/fC at tt, and the tail row catches
+it at every corner with 7.2 to 30.9 %. fault_binning drops !seen[4] from the
+bin 3 select, and logic_bench counts 6 failed checks. fault_cap_array lists
+C_inj in the slot of the second Cf unit, and lvs refuses the drawn CSA
+("xcinj is cap_mim_m3_1 area=25 in the schematic and area=50 in the
+layout"). All four are caught in the CI run of section 2.11.
 
 2.10 Pile-up in the logic (R6)
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``make review-logic`` runs the logic testbench in Icarus. Its sequence hit1
-up, hit2 up, hit2 down, hit2 up, hit2 down, hit1 down counts one hit in bin 2.
-The testbench made 75 checks with no failure.
+``make review-logic`` runs the binning logic's testbench in Icarus. Its
+sequence hit1 up, hit2 up, hit2 down, hit2 up, hit2 down, hit1 down counts one
+hit in bin 2, and the testbench makes 86 checks with no failure in CI. The
+self-test bench adds two strobes 50 ns apart and a strobe with a sensor hit
+20 ns later, each counted as one event (281 checks, no failure).
 
 2.11 CI time (R11)
 ^^^^^^^^^^^^^^^^^^
 
-.ci/run of commit 3ceff53 on a clean clone with an empty HOME took 19.8 min
-of wall time on 8 cores and 104 min of CPU time, and prints each bench's
-time (README, section 2.1). The testmode bench took 3845 s of CPU over its
-four corners and 974 s at its longest. It simulates 166.5 us where the
-first cut's took 222 us, but the extracted CSA makes each time step dearer,
-so its share of CI grew. Both configurations ended as they should: the drawn
-CSA's SIGNOFF PASS and the channel's SIGNOFF OPEN on its pending list alone.
+.ci/run of commit 099675c on a clean clone with an empty HOME took 17.4 min
+of wall time on 8 cores and 100 min of CPU time, and prints each deck bench's
+time (README, section 2.1). The testmode bench took 3292 s of CPU over its
+four corners and 842 s at its longest. The chain model adds 2 to 3 min a
+corner and the flow 2.6 min on 2 cores, both beside the testmode runs. Both
+configurations ended SIGNOFF PASS.
 
 2.12 Crossings
 ^^^^^^^^^^^^^^
@@ -698,8 +702,23 @@ power row's 1 mW at tt.
 3. Open results
 ---------------
 
-Every transistor row of the specification is met at every corner with the
-CSA extracted, in the CI run of section 2.11, and so is the enc_stretch row
-at tt. At ss_hot the ENC stays over the 180 e- stretch figure (section 2.3),
-where no row judges it. The model, the self-test logic, the flow and
-the tester procedure are not built yet and are listed there.
+Every row of the specification is met at every corner in the CI run of
+section 2.11, with the CSA extracted, and so are both stretch rows at tt. At
+ss_hot the ENC stays over the 180 e- stretch figure (section 2.3), where no
+row judges it.
+
+The tester procedure, run on the chain model's S-curves at every corner
+(``make scurves``), recovered 22 of the 24 thresholds within its default
+0.05 fC. Threshold 4 came 0.067 fC above the model's noiseless threshold at
+ss_cold and 0.058 fC above it at ff_cold. These stay as listed misses in the
+datasheet (section 9.5). The cause suggested there, noise acting on a trip
+that needs the pulse to stay past it, was not confirmed by a separate run.
+
+The multi-hit transient benches (linearity, sort, testmode, inject) run
+with a 1 or 2 ns step. The model bench found peaks off by up to 5% at 1 ns
+in a run of four hits (*Design failures*, note 23). Rerun once with a 0.2 ns
+step, the inject bench at tt gave a sensor gain of 19.82 mV/fC, a test gain
+of 20.37 mV/fC and the nearest test charge 1.35 fC from a threshold, as at
+1 ns, and the linearity bench at ff_cold gave an INL of 0.29% against 0.20%
+at 1 ns. The single-hit noise and pulse benches agreed with a 0.2 ns step to
+0.1%. The sort and testmode benches have not been rerun at 0.2 ns.

@@ -235,8 +235,10 @@ At 0.2 ns the four hits gave 19.59 to 19.69 mV/fC, and 0.05 ns and reltol=1e-4
 at 0.1 ns agreed with 0.2 ns to 0.01%. The model bench's transistor run now
 uses a 0.2 ns step. The noise and pulse benches, whose single hit comes at
 10 us, were run once at tt with a 0.2 ns step and gave the CI figures to
-0.1% (enc 169.73 e-, tail 0.369%). The multi-hit benches (linearity, sort,
-testmode, inject) were not rerun at 0.2 ns.
+0.1% (enc 169.73 e-, tail 0.369%). Of the multi-hit benches, inject at tt
+gave the same gains and nearest test charge at 0.2 ns as at 1 ns, and
+linearity at ff_cold an INL of 0.29% against 0.20%. Sort and testmode were
+not rerun at 0.2 ns.
 
 24. Chain model fitted in the frequency domain
 ----------------------------------------------

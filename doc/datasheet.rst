@@ -1,0 +1,1087 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  luzbin photon-counting channel datasheet
+.. ---------------------------------------------------------------------------
+
+luzbin photon-counting channel
+==============================
+
+1. Design
+---------
+
+luzbin is one readout channel of a photon-counting CT detector pixel in
+SKY130. The detector, 0.5 pF with 1 nA of leakage, feeds a charge-sensitive
+amplifier (CSA) whose feedback transistor M_f resets it continuously and
+sinks the leakage. A CR-RC shaper built on one OTA cancels the CSA's tail
+with twelve copies of M_f and a C_pz of 24 capacitor units. Four comparators
+with hysteresis compare the shaper output against the taps of a res_high_po
+string, and the binning logic counts each hit once, in the bin of the highest
+threshold that it crossed. A charge injector and a self-test sequencer let a
+production tester measure every channel's gain, thresholds and noise.
+
+Hits are electrons, so the CSA output steps up and the shaper output pulses
+down from its baseline near 0.70 V. Comparator k's output hit[k] is high
+while the shaper output is below tap k.
+
+The blocks are listed below. Every analog block is a transistor-level SPICE
+subcircuit. The CSA is drawn, and every channel bench simulates its extracted
+netlist with the schematics of the other blocks, which carry estimated wire
+loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 54
+
+   * - block
+     - source
+     - contents
+   * - CSA
+     - circuits/csa.spice, layout/csa.py
+     - NMOS input, folded cascode, Cf (two units), C_inj (one unit), M_f and
+       its replica bias, rest-level OTA, keeper, compensation, filtered bias
+   * - shaper
+     - circuits/shaper.spice
+     - 12 M_f copies, C_pz, R_s, lvt OTA, R_i, C_i, filtered bias
+   * - thresholds
+     - circuits/thresholds.spice
+     - 32 res_high_po units, taps 3, 9, 16 and 25
+   * - comparator
+     - circuits/comparator.spice
+     - lvt preamplifier, hysteresis stage, output inverter
+   * - injector
+     - circuits/injector.spice
+     - switches and driver of the C_inj plate
+   * - binning
+     - rtl/luzbin_binning.sv
+     - per-event bin counters with a synchronous clear
+   * - self-test
+     - rtl/luzbin_selftest.sv
+     - injection sequencer around the binning logic
+   * - chain model
+     - models/luzbin_chain.va
+     - CSA, pole-zero network, shaper and comparators as continuous-time
+       equations
+
+1.1 Input device
+^^^^^^^^^^^^^^^^
+
+The CSA input is one nfet_01v8 of W = 80 um and L = 0.5 um in eight fingers
+at I_d = 208 uA (g_m/I_d = 15.9 /V at tt). Capacitive matching at constant
+current ("Capacitive matching for MOSFET charge-sensitive preamplifiers with
+constant current", equation 3 and the weak-inversion bound after it) gives
+the two limits below, with C_ox = 8.33 fF/um².
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - limit
+     - expression
+     - value
+   * - capacitive matching
+     - W = C_det / (3 C_ox L)
+     - 40 um
+   * - weak-inversion boundary
+     - W_wi = 2 L I_d / ((3kT/q)² mu C_ox)
+     - 130 um at 208 uA
+
+At this current the capacitive-matching width binds, since it is the smaller
+of the two. The device is drawn twice as wide, because at L = 0.5 um its 1/f
+noise is the larger term (91 against 78 e- at tt) and is matched at three
+times the white-noise width. It stays below W_wi, in moderate inversion.
+
+2. Ports
+--------
+
+The channel's ports are listed below. Bias currents and references come from
+the bench through a real source impedance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 20 48
+
+   * - port
+     - direction
+     - nominal
+     - function
+   * - vdd, vss
+     - supply
+     - 1.8 V, 0 V
+     - supply, 1.7 to 1.9 V
+   * - in
+     - input
+     - about 0.6 V
+     - detector, electrons in
+   * - ib_csa
+     - bias
+     - 10 uA
+     - CSA input branch reference
+   * - ib_sh, ib_cmp
+     - bias
+     - 5 uA each
+     - shaper OTA and comparator references
+   * - ib_fb
+     - bias
+     - 10 nA
+     - M_f replica and keeper
+   * - vth_hi, vth_lo
+     - reference
+     - 0.70 V, 0.38 V
+     - baseline and the ends of the threshold string
+   * - test_hi, test_lo
+     - reference
+     - 1.2 V, programmed
+     - injection levels, Q = C_inj (test_hi - test_lo)
+   * - inject
+     - digital in
+     - 0 or vdd
+     - injection strobe, from the self-test sequencer
+   * - hit[4:1]
+     - digital out
+     - 0 or vdd
+     - high while the shaper output is below tap k
+
+3. Operating conditions
+-----------------------
+
+Every row of section 4 is judged at the four corners below, which span the
+supply and temperature range with the process and the passives at their
+ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - corner
+     - process
+     - supply
+     - temperature
+     - resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.7 V
+     - 0 C
+     - high
+   * - ss_hot
+     - ss
+     - 1.7 V
+     - 70 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.9 V
+     - 0 C
+     - low
+
+The detector is 0.5 pF with 1 nA of leakage. The logic runs from a 100 MHz
+clock. Each block's shortest bench was also run at four crossings of these
+ranges (slow and cold at 1.7 V, fast and hot at 1.7 V, passives against
+transistors, ``make crossings``), as recorded in *Design review findings*.
+
+4. Results
+----------
+
+Every row of the specification is listed below with its worst figure over the
+corners where it runs, from the .ci/run of commit 099675c on a clean clone
+with an empty HOME, which ended SIGNOFF PASS for both configurations
+(``signoff run signoff/luzbin.toml`` and ``signoff run signoff/csa.toml``).
+The margin is the distance to the limit as a share of the limit. The
+transistor rows simulate the extracted CSA with the schematics of the other
+blocks. Stretch rows are printed and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 22 10 14 12 12
+
+   * - row
+     - limit
+     - worst figure
+     - margin
+     - corner
+     - view
+     - bench
+   * - enc
+     - at most 300 e-
+     - 182.1 e-
+     - 39 %
+     - ss_hot
+     - extracted CSA
+     - noise
+   * - enc_stretch (stretch)
+     - at most 180 e-
+     - 169.7 e-
+     - 6 %
+     - tt
+     - extracted CSA
+     - noise
+   * - tail
+     - at most 2 %
+     - 0.42 %
+     - 79 %
+     - ff_cold
+     - extracted CSA
+     - pulse
+   * - inl
+     - at most 2 %
+     - 0.20 %
+     - 90 %
+     - ff_cold
+     - extracted CSA
+     - linearity
+   * - offset_th1 to offset_th4
+     - sigma at most 0.4 fC
+     - 0.21, 0.22, 0.19, 0.22 fC
+     - 45 %
+     - tt, 30 samples
+     - extracted CSA
+     - offset
+   * - csa_phase_margin
+     - at least 55 deg
+     - 76.8 deg at 0.2 pF
+     - 40 %
+     - ss_hot
+     - extracted CSA
+     - csa_loop, in both configurations
+   * - shaper_phase_margin
+     - at least 55 deg
+     - 96.0 deg
+     - 75 %
+     - ff_cold
+     - extracted CSA
+     - shaper_loop
+   * - startup
+     - at most 50 us
+     - 27.2 us
+     - 46 %
+     - ss_cold
+     - extracted CSA
+     - startup
+   * - sort_typical
+     - 0 hits
+     - 0 hits
+     - count row
+     - tt
+     - extracted CSA
+     - sort
+   * - sort
+     - 0 hits
+     - 0 hits
+     - count row
+     - every corner
+     - extracted CSA
+     - sort
+   * - test_mode
+     - 0 injections
+     - 0 injections, nearest charge 1.34 fC from a threshold
+     - 34 % on the 1 fC distance
+     - ss_cold, ff_cold
+     - extracted CSA
+     - testmode
+   * - power
+     - at most 1 mW
+     - 0.848 mW
+     - 15 %
+     - tt
+     - extracted CSA
+     - power
+   * - model_peak
+     - at most 3 %
+     - 0.78 %
+     - 74 %
+     - ff_cold
+     - model against the extracted CSA
+     - model
+   * - rate_stretch (stretch)
+     - 0 double counts at 5 Mcps
+     - 0 of 1000 arrivals (429 counted)
+     - count row
+     - tt
+     - model
+     - rate
+   * - logic_bench
+     - 0 failures
+     - 0
+     - count row
+     - no corner
+     - RTL in Icarus
+     - logic
+   * - logic_checks
+     - at least 16 checks
+     - 281
+     - count row
+     - no corner
+     - RTL in Icarus
+     - logic
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     - count row
+     - no corner
+     - RTL in Icarus
+     - logic
+   * - flow_violations
+     - 0 violations
+     - 0 (routing DRC and antenna)
+     - count row
+     - no corner
+     - routed logic
+     - flow
+   * - flow_setup
+     - at least 0 ns
+     - +1.295 ns
+     - 
+     - ss, -40 C, 1.60 V, 5 % derate
+     - routed logic
+     - flow
+   * - flow_hold
+     - at least 0 ns
+     - +0.141 ns
+     - 
+     - ff, -40 C, 1.95 V, 5 % derate
+     - routed logic
+     - flow
+   * - csa drc, lvs, pex
+     - no error
+     - no violation in KLayout or Magic, 61 devices and 10 ports matched, 1394 fF of wiring
+     - 
+     - 
+     - drawn CSA
+     - signoff/csa.toml
+
+The three planted faults are caught in the same run. fault_pz_copies (C_pz
+of 12 units) and fault_ci_area (C_i drawn 18 um square) fail the tail row at
+every corner, with 3.1 to 3.6 % and 7.2 to 30.9 % of the peak, and
+fault_binning fails logic_bench with 6 failed checks. The layout fault
+fault_cap_array is refused by lvs of the drawn CSA. fault_ci_area moves the
+model's gain figure from 19.71 to 9.53 mV/fC at tt (section 7).
+
+The CI run took 17.4 min of wall time on 8 cores and 100 min of CPU time.
+The testmode bench remains the longest, 3292 s of CPU over four corners and
+842 s at its longest.
+
+
+5. Noise
+--------
+
+The ENC is estimated from ngspice's .noise at the shaper output, referred to
+the input through the gain of a 4 fC hit in the same run. It includes the
+leakage's shot noise. Its split by device group is given below from
+``make noise-budget`` at commit 1679446, run on the schematic CSA so that the
+device paths are the circuits' own. The extracted CSA adds 5 to 6 e- (row enc
+in section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - device group
+     - tt (e- rms)
+     - ss_hot (e- rms)
+   * - input device, 1/f
+     - 91.4
+     - 92.6
+   * - input device, white
+     - 77.9
+     - 82.1
+   * - R_s
+     - 55.0
+     - 65.0
+   * - CSA fold source
+     - 47.9
+     - 48.7
+   * - M_f, keeper and leakage shot
+     - 46.9
+     - 53.2
+   * - R_i
+     - 38.1
+     - 43.5
+   * - shaper OTA load mirror
+     - 37.8
+     - 41.9
+   * - shaper OTA pair
+     - 34.3
+     - 38.4
+   * - CSA output sink and cascodes
+     - 18.7
+     - 19.9
+   * - CSA bias lines
+     - 16.3
+     - 18.8
+   * - comparators, injector, rest
+     - 12.6
+     - 14.9
+   * - bias lines
+     - 11.9
+     - 12.9
+   * - PZ copies
+     - 8.7
+     - 10.2
+   * - total
+     - 164.3
+     - 176.4
+
+.. image:: noise_split.png
+   :alt: ENC split by device group at tt and ss_hot
+
+The R_s line is (e²/8) 4kT C_f / (N (1 + k)) referred to the input and does
+not depend on R_s or the shaping time, so only more PZ copies would lower it.
+
+6. Gain over the corners
+------------------------
+
+The gains below come from the chain model bench (``make model-corners`` at
+commit f19e277, CSA extracted). The sensor gain is the transistor channel's
+peak for a 10 fC hit. The test gain is the peak of a 10 fC test charge, that
+is C_inj (test_hi - test_lo) with C_inj at its nominal 53.05 fF, per fC. The
+test gain spreads less over the corners because C_inj is a unit of the same
+MIM array as Cf, so the test charge tracks the feedback capacitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - sensor gain (mV/fC)
+     - 19.82
+     - 18.02
+     - 17.66
+     - 22.04
+   * - test gain (mV/fC)
+     - 20.37
+     - 21.32
+     - 20.89
+     - 19.51
+   * - effective C_inj (fF)
+     - 54.53
+     - 62.78
+     - 62.73
+     - 46.97
+   * - model gain (mV/fC)
+     - 19.71
+     - 17.97
+     - 17.62
+     - 21.87
+
+The sensor gain spans 0.89 to 1.11 of typical and the test gain 0.96 to
+1.05. Each test charge is judged by its peak's distance to the taps divided
+by the sensor gain of the same run, and each stays at least 1.34 fC from
+every threshold at every corner (row test_mode).
+
+7. Pulse shape and chain model
+------------------------------
+
+The chain model (models/luzbin_chain.va) describes the CSA as its feedback
+resistance and time constant with a first-order rise, the pole-zero network
+as a zero and a pole, the shaper as an integrator and an OTA pole, and each
+comparator as a tanh stage with hysteresis feedback and a first-order lag.
+It has no events, because OpenVAF compiles cross, timer, transition and
+absdelay but simulates them wrongly. The bench ``model``
+(tools/chain_model.py) simulates the blocks through the sign-off netlists at
+the run's corner and fits the parameters from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - parameters
+     - block run
+   * - feedback_resistance, feedback_tau, rise_tau
+     - .ac from the sensor to the CSA output: the flat low end, C_f from the
+       band 1 to 10 MHz, the rise above
+   * - shaper_dc_gain, zero_tau, differentiator_tau, integrator_tau, ota_tau
+     - .ac from the sensor to the shaper output, turned into the unit pulse,
+       to which the time constants are fitted over 3 us. The gain then gives
+       the measured pulse's peak
+   * - baseline, csa_rest
+     - operating point
+   * - threshold1 to threshold4, hysteresis1 to hysteresis4
+     - a 10 mV/us triangle on the comparators' input: the centre and width of
+       each trip pair
+   * - comparator_tau
+     - steps from 20 mV before to 20 mV past each trip point: the delay over
+       ln 2
+   * - injection_cap
+     - a 10 fC test charge against a 10 fC sensor hit on the transistors
+   * - noise_rms, noise_tau
+     - .noise at the shaper output, and the integrator's time constant
+
+The fitted parameters are listed below (``make model-corners`` at commit
+f19e277). The two shaper poles come out equal, as in a CR-RC with equal time
+constants.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - feedback_resistance (MOhm)
+     - 15.44
+     - 16.86
+     - 17.82
+     - 13.47
+   * - feedback_tau (us)
+     - 1.93
+     - 2.41
+     - 2.58
+     - 1.45
+   * - rise_tau (ns)
+     - 1.29
+     - 1.19
+     - 1.39
+     - 1.29
+   * - zero_tau (us)
+     - 1.91
+     - 2.39
+     - 2.57
+     - 1.42
+   * - shaper_dc_gain
+     - 0.1141
+     - 0.1172
+     - 0.1139
+     - 0.1111
+   * - differentiator_tau, integrator_tau (ns)
+     - 29.6
+     - 38.3
+     - 39.8
+     - 20.2
+   * - ota_tau (ns)
+     - 12.2
+     - 10.4
+     - 12.6
+     - 13.9
+   * - baseline (V)
+     - 0.6957
+     - 0.6959
+     - 0.6956
+     - 0.6957
+   * - hysteresis, comparators 1 and 4 (mV)
+     - 12.5, 12.7
+     - 12.4, 12.5
+     - 13.2, 13.9
+     - 10.9, 11.6
+   * - comparator_tau (ns)
+     - 21.2
+     - 21.5
+     - 21.7
+     - 20.0
+   * - noise_rms (mV)
+     - 0.538
+     - 0.476
+     - 0.515
+     - 0.574
+
+The model is then run on the same four sensor hits as the transistors, 2, 6,
+10 and 16 fC, 1.5 us apart, each a 5 ns triangle. The peaks below are from the
+same run. The transistor run uses a 0.2 ns step and the model a 0.5 ns step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - hit
+     - tt (mV)
+     - ss_cold (mV)
+     - ss_hot (mV)
+     - ff_cold (mV)
+   * - 2 fC
+     - 39.47 / 39.43
+     - 35.96 / 35.94
+     - 35.25 / 35.23
+     - 43.82 / 43.73
+   * - 6 fC
+     - 118.69 / 118.28
+     - 107.94 / 107.81
+     - 105.85 / 105.69
+     - 132.06 / 131.19
+   * - 10 fC
+     - 198.17 / 197.12
+     - 180.17 / 179.69
+     - 176.63 / 176.15
+     - 220.37 / 218.65
+   * - 16 fC
+     - 315.82 / 315.40
+     - 287.89 / 287.49
+     - 281.22 / 281.84
+     - 350.45 / 349.83
+
+Each cell gives the transistors and then the model. The pulses of the 16 fC
+hit are drawn below.
+
+.. image:: pulse_corners.png
+   :alt: shaper pulses after a 16 fC hit at the four corners, transistors and model
+
+8. Count rate
+-------------
+
+The count-rate curves run the chain model at tt with Poisson arrivals
+(seed 20261225), 1000 a rate, each one of the four sort charges (3.0, 5.8,
+9.7 and 16.0 fC) drawn with equal weight, and the noise of .noise as a
+seeded sample-and-hold source band-limited by the model. Events and bins are
+formed from the comparator outputs sampled on the 10 ns clock grid by the
+binning logic's rule. A double count is an event with no new arrival since
+the event before it. The table below is from ``make rate-curves`` at commit
+1679446.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 13 13 13 13
+
+   * - input (Mcps)
+     - counted (Mcps)
+     - double counts
+     - bin 1
+     - bin 2
+     - bin 3
+     - bin 4
+   * - 0.50
+     - 0.463
+     - 0
+     - 210
+     - 256
+     - 229
+     - 238
+   * - 0.99
+     - 0.859
+     - 0
+     - 180
+     - 238
+     - 213
+     - 235
+   * - 1.98
+     - 1.446
+     - 0
+     - 134
+     - 190
+     - 173
+     - 233
+   * - 2.97
+     - 1.808
+     - 0
+     - 99
+     - 150
+     - 140
+     - 220
+   * - 4.94
+     - 2.119
+     - 0
+     - 56
+     - 92
+     - 85
+     - 196
+   * - 6.90
+     - 2.098
+     - 0
+     - 34
+     - 43
+     - 54
+     - 173
+   * - 9.83
+     - 1.759
+     - 0
+     - 18
+     - 23
+     - 21
+     - 117
+
+The channel is paralysable. m = n exp(-n tau) fits with a dead time of 173 ns
+and 1.9% rms, where the non-paralysable m = n / (1 + n tau) needs 344 ns and
+misses by 16.5% rms. The counted rate peaks near 2.1 Mcps at 5 to 7 Mcps
+input. Piled-up events are counted once, in the bin of their summed peak, so
+the counts move towards bin 4 as the rate rises. No arrival is ever counted
+twice at these rates, because at tt the 12.5 mV of comparator hysteresis is 23
+times the noise at the shaper output.
+
+.. image:: count_rate.png
+   :alt: counted rate and counts per bin against the input rate
+
+9. Test mode
+------------
+
+The test mode puts a known charge on the CSA input through C_inj, one unit
+of the same MIM array as Cf, so that a production tester can measure each
+channel's gain, thresholds and noise. The test charges of the testmode bench
+are 2.9, 6.0, 10.0 and 15.0 fC, one in each bin, and each stays at least
+1.34 fC from every threshold at every corner (row test_mode).
+
+9.1 Self-test sequencer
+^^^^^^^^^^^^^^^^^^^^^^^
+
+The sequencer drives the injector for a production test of the channel. On a
+start command it clears the four bin counters and fires N injection strobes,
+one every ``spacing`` cycles of clk, each high for ``width`` cycles. It leaves
+one more period empty, so that the event of the last strobe is binned, and
+then raises done. done and the counts are held until the next command. The
+binning logic counts at all times, so sensor hits are counted outside a
+sequence, and any that arrive during a sequence add to its counts.
+
+The sequencer clears the counters through the synchronous clear input of the
+binning logic, which the transistor benches tie low (benches/binning.spice).
+With that input, ``make typical`` at commit b334693 still counted two hits in
+each bin of the sort bench, with none misbinned.
+
+The ports are listed below. Every output comes from a flop, and inject in
+particular, because a glitch on it would inject charge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - bits
+     - function
+   * - clk
+     - in
+     - 1
+     - 100 MHz clock
+   * - rst_n
+     - in
+     - 1
+     - reset, asserted low at once and released on clk
+   * - start
+     - in
+     - 1
+     - command, taken on its rising edge
+   * - pulses
+     - in
+     - 8
+     - strobes in a sequence (N, up to 255)
+   * - spacing
+     - in
+     - 16
+     - clk cycles from one strobe's rise to the next (S)
+   * - width
+     - in
+     - 16
+     - clk cycles that a strobe is high (W)
+   * - hit
+     - in
+     - 4
+     - comparator outputs hit[4:1]
+   * - inject
+     - out
+     - 1
+     - injector strobe
+   * - busy
+     - out
+     - 1
+     - high during a sequence
+   * - done
+     - out
+     - 1
+     - high from the end of a sequence until the next command
+   * - count1 to count4
+     - out
+     - 16 each
+     - hits counted in each bin, saturating
+
+start passes a two-stage synchroniser and an edge detector, so it must be low
+for two clk periods and then high for two. The sequence starts on edge L, the
+third rising clk edge after start rises, or the fourth when start rises too
+close to the first for its setup time. pulses, spacing and width are taken
+on that edge and may change during the sequence. The timing of a sequence is
+given below in rising clk edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - edge
+   * - counters cleared, busy rises, done falls, first strobe rises
+     - L
+   * - strobe k rises, for k = 1 to N
+     - L + (k - 1) S
+   * - strobe falls
+     - its rise + the lesser of W and S - 1
+   * - busy falls, done rises
+     - L + (N + 1) S
+
+S must let the channel return to its baseline after each strobe, or the
+events pile up. On the transistor channel the testmode bench holds each strobe
+for 1 us and spaces the strobes 6 to 9 us apart (W = 100, S = 600 to 900),
+because the CSA must also return after the release edge.
+
+The settings outside normal use behave as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - behaviour
+   * - N = 0
+     - the counters are cleared and done rises on edge L, with no strobe, and busy stays low
+   * - W at or above S
+     - the strobe is held for S - 1 cycles, so that it falls before the next one rises
+   * - W = 0
+     - no strobe is fired, and the sequence still takes (N + 1) S cycles, in which the sensor alone is counted
+   * - S = 0 or 1
+     - no strobe is fired, and S = 0 counts as 1
+   * - start while busy
+     - ignored
+   * - start high through reset
+     - not a command, since start must be seen low first
+   * - rst_n low
+     - inject, busy and done drop at once and the counts go to zero, and the sequencer is idle after release
+
+9.2 Tester procedure
+^^^^^^^^^^^^^^^^^^^^
+
+The production tester measures the four thresholds, their noise and the gain
+of each channel through the charge injector, with tools/tester.py. Each step
+of the test sets test_lo to test_hi - Q/C_inj (test_hi = 1.2 V,
+C_inj = 53.05 fF) and fires N injections, and the tester reads the four bin
+counts. The fraction of injections at or above threshold k,
+(count_k + ... + count_4)/N, is fitted by binomial maximum likelihood to
+Phi((Q - mu)/sigma). The 50 % point mu is the threshold in fC, and sigma,
+converted to electrons, is its noise. The gain and offset are the straight
+line depth = gain x threshold + offset through the four thresholds, where
+the depths are (vth_hi - vth_lo) x tap / 32, that is 30, 90, 160 and 250 mV.
+
+
+9.3 Tester commands
+^^^^^^^^^^^^^^^^^^^
+
+The three commands of tools/tester.py are listed below. Every command exits
+with status 1 and a message on an input it cannot use, for example a
+missing file, a wrong header, a non-numeric field or a count above N.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - reads
+     - writes
+   * - ``plan [--gain 20.37] [--injections 100] [--step 0.01] [--span 1.5] [--output FILE]``
+     - the taps and references (``--taps``, ``--vth-hi``, ``--vth-lo``) or the depths (``--depths``)
+     - the steps as CSV, ``charge_fc,test_lo_v,injections``
+   * - ``analyse SCURVE``
+     - CSV with the header ``charge_fc,injections,count1,count2,count3,count4``, where lines starting with # are comments
+     - ``name = number`` lines for th1_fc, noise1_e to th4_fc, noise4_e, noise_worst_e, gain_mv_fc and offset_mv
+   * - ``compare RESULTS [--expected FILE] [--expect NAME=VALUE]``
+     - the output of analyse, and expected values by result name from a JSON object or the command line
+     - each difference, with exit status 1 when one is outside its tolerance
+
+The plan spans 1.5 fC either side of each expected threshold, which holds
+threshold 4 over the corner spread of the test gain (19.5 to 21.3 mV/fC) with
+four sigma of an untrimmed threshold offset. Its step must not exceed the
+width of the quietest channel (170 e-, 0.027 fC). The analysis refuses a
+curve that never crosses 50 %, a curve with fewer than two charges strictly
+between 0 and 100 % (a step too coarse to resolve the width) and a curve that
+falls with charge.
+
+9.4 Tester tolerances
+^^^^^^^^^^^^^^^^^^^^^
+
+The default tolerances of compare are given below. At the plan's defaults
+one S-curve gives its threshold to 0.0013 fC and its noise to 4 % (one
+standard error).
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - default tolerance
+     - option
+   * - each threshold
+     - 0.05 fC
+     - ``--threshold-tolerance``
+   * - gain
+     - 2 %
+     - ``--gain-tolerance``
+   * - each noise
+     - 20 %
+     - ``--noise-tolerance``
+
+The noise tolerance is five standard errors of one fit and about three times
+the ENC's spread over the corners (170 to 182 e-). The threshold and gain
+tolerances are tighter than an untrimmed threshold offset (0.2 fC sigma) and
+the corner spread of the test gain (-4 to +5 %), so they hold against values
+expected of the same channel and corner, not against nominal values.
+
+9.5 S-curves on the chain model
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``make scurves`` runs the tester procedure on the chain model at each corner
+through the self-test sequencer, which runs in Icarus inside ngspice through
+d_cosim (benches/model/scurve_harness.sv). The steps are 0.01 fC apart and
+span 0.1 fC either side of each threshold, with N = 25 injections a step,
+S = 1 us and W = 300 ns. The model's CSA is linear and returns within 1 us
+of an injection and of its release edge, where the transistor channel needs
+the 6 to 9 us of the testmode bench. Before the S-curves, each run finds the
+smallest test charge that trips each comparator with the noise off, in
+0.01 fC steps, and the tester's results are compared with those thresholds,
+with the slope of the nominal depths through them, and with the noise of
+.noise referred through the test gain. The table gives the tester's results
+from ``make scurves`` at commit f19e277, with the model's figure after each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - result
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - threshold 1 (fC)
+     - 1.539 / 1.536
+     - 1.475 / 1.470
+     - 1.500 / 1.502
+     - 1.602 / 1.599
+   * - threshold 2 (fC)
+     - 4.543 / 4.534
+     - 4.316 / 4.320
+     - 4.400 / 4.400
+     - 4.768 / 4.766
+   * - threshold 3 (fC)
+     - 8.060 / 8.056
+     - 7.657 / 7.634
+     - 7.823 / 7.788
+     - 8.520 / 8.509
+   * - threshold 4 (fC)
+     - 12.635 / 12.595
+     - 11.991 / 11.923
+     - 12.171 / 12.157
+     - 13.373 / 13.315
+   * - worst noise (e- rms)
+     - 148.9 / 165.8
+     - 134.5 / 139.7
+     - 157.3 / 154.3
+     - 183.2 / 185.2
+   * - gain (mV/fC)
+     - 19.83 / 19.89
+     - 20.92 / 21.05
+     - 20.60 / 20.65
+     - 18.68 / 18.77
+
+With the default tolerances of section 9.4 the tester recovered 22 of the 24
+thresholds, every gain (within 0.65%) and every worst noise (within 10.2%).
+Threshold 4 came 0.067 fC above the model's at ss_cold and 0.058 fC above it
+at ff_cold, outside the 0.05 fC tolerance. These two are listed misses. The
+fit itself is unbiased on curves with a known answer (tests/tools), and
+threshold 4 has the largest excess over its DC trip point (
+*Design failures*, note 26), so the likely cause is the noise acting on a
+trip that needs the pulse to stay past it for about 21 ns. That was not
+confirmed by a separate run.
+
+The tester's gain is the slope of the nominal depths (30, 90, 160 and
+250 mV) through the thresholds it finds, and it is 1 to 3.5% below the
+model's peak gain (20.26, 21.26, 20.83 and 19.36 mV/fC), because the
+comparator's lag raises the larger thresholds by more. The offset term of
+the same line is under 1 mV at every corner.
+
+.. image:: scurves.png
+   :alt: S-curves of the four thresholds at the four corners, with their fits
+
+10. Logic implementation
+------------------------
+
+The self-test sequencer with the binning logic inside it is implemented on
+sky130_fd_sc_hd by the stock OpenROAD flow, which tools/flow.py runs with
+flow/config.mk and flow/constraint.sdc. The flow repairs timing at two
+corners, ss at -40 C and 1.60 V and ff at -40 C and 1.95 V. The kit has no
+views at 1.7 V or 0 and 70 C, and at 1.60 V the cold view is the slower one.
+The routed design is then timed at each corner alone with its parasitics and
+a 5% derate (early 0.95, late 1.05). The clock is 100 MHz. The comparator
+outputs and rst_n are asynchronous, so they are held to 2 ns into their
+first flop and have no hold check. The flow's ``make lvs`` fails as
+installed on this platform and is not run, and KLayout's DRC of the logic's
+GDS was not run either.
+
+The figures of the flow bench in the same CI run are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure
+     - slow corner
+     - fast corner
+   * - worst setup slack
+     - +1.295 ns
+     - +1.817 ns
+   * - worst hold slack
+     - +0.351 ns
+     - +0.141 ns
+   * - routing DRC and antenna violations
+     - 0
+     - 0
+   * - cells, without fill and taps
+     - 951
+     -
+   * - area and utilization
+     - 9,897 um², 46 %
+     -
+
+The worst setup path at the slow corner is the 2 ns bound on an
+asynchronous comparator input into its first flop. The worst clocked path
+has 3.2 ns of slack there.
+
+The logic bench (``signoff sim signoff/luzbin.toml logic``,
+tools/logic_bench.py) compiles the logic with two testbenches in Icarus. The
+self-checking bench (tests/logic/selftest_tb.sv) drives a behavioural chain
+model (tests/logic/chain_model.sv), in which each strobe's rising edge puts a
+test charge on a CR-RC pulse, pulses pile up by summing, and each comparator
+has hysteresis and a delay. Its figures are the typical ones of the transistor
+channel, listed below. The release edge's charge, which has the other
+polarity, is not modelled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - gain from a test charge
+     - 20.37 mV/fC
+   * - gain from a sensor hit
+     - 19.82 mV/fC
+   * - shaping time of v(t) = G Q (t/tau) exp(1 - t/tau)
+     - 32 ns
+   * - threshold depths below the baseline
+     - 30, 90, 160, 250 mV
+   * - hysteresis
+     - 10 mV
+   * - comparator delay
+     - 15 ns
+
+The bench checks the model's pulse against its equation, then runs 16 strobes
+of each test charge (2.9, 6.0, 10.0 and 15.0 fC), 1 and 255 strobes, two
+strobes 50 ns apart and a strobe with a sensor hit 20 ns later (each one
+event), start while busy, every setting of the table above, and reset during
+a strobe and while done. The counts are compared with the bins that the
+charges give and with a scoreboard of the model's hits. The reset test
+(tests/logic/reset_tb.sv) counts the output bits that are ever x or z during
+and after three resets, the last with start, hit and the settings unknown.
+In CI the bench printed failures = 0 and checks = 281, and the reset test
+reset_unknowns = 0 (section 4).
+
+The planted fault fault_binning (tests/faults/binning.patch) drops !seen[4]
+from the bin 3 select, so every 15.0 fC event is counted in bin 3 as well.
+Applied to a copy of commit 22ebb4b it gave failures = 6, and the faults
+check of CI catches it through row logic_bench (section 4).
+
+11. Layout
+----------
+
+The CSA is drawn by layout/csa.py with the kit's device generators in Magic,
+placed and wired in KLayout, with Cf and C_inj in one row of unit MIMs (dummy,
+Cf, C_inj, Cf, dummy) so that the test charge tracks the gain. The cell
+measures 412.2 um by 151.9 um (62,627 um²). In the CI run of commit 099675c it
+has no DRC violation in KLayout or Magic, matches its schematic in LVS (61
+devices and 10 ports), and its extraction adds 1394 fF of wiring capacitance.
+The other analog blocks are schematics with estimated wire loads. The logic's
+routed area is given in section 10.
+
+.. image:: csa_layout.png
+   :alt: layout of the CSA
