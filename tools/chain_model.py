@@ -15,15 +15,16 @@ from string import Template
 
 import numpy as np
 
+import tester
+
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 SOURCE = ROOT / "models" / "luzbin_chain.va"
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-ELECTRON = 1.602177e-19
+ELECTRONS_PER_FC = 1e-15 / 1.602177e-19
 TEST_HI = 1.2
 INJECTION_CAP = 53.05e-15       # one MIM unit at tt
-STROBE_NS = 1000
 
 # sensor hits of the peak comparison (fC), then one test injection
 HIT_START_US = 10.0
@@ -438,28 +439,17 @@ def noise_source(params, seed):
             f"vnoise    noise   0       dc 0 trrandom(2 {NOISE_SAMPLE_NS}n 0 {sigma:.6g} 0)")
 
 
-def rising_edges(time, level, threshold):
-    time = np.asarray(time, dtype=float)
-    level = np.asarray(level, dtype=float)
-    if time.size < 2 or time.size != level.size:
-        raise ModelError("a waveform needs at least two matching samples")
-    above = level >= threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    share = (threshold - level[index]) / (level[index + 1] - level[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
-def double_counts(arrivals, rises):
+def double_counts(arrivals, starts):
     """Events with no new arrival since the event before them."""
     arrivals = np.sort(np.asarray(arrivals, dtype=float))
     doubles = 0
     previous = -math.inf
-    for rise in np.sort(np.asarray(rises, dtype=float)):
-        fresh = np.searchsorted(arrivals, rise, "right") - np.searchsorted(
+    for start in np.sort(np.asarray(starts, dtype=float)):
+        fresh = np.searchsorted(arrivals, start, "right") - np.searchsorted(
             arrivals, previous, "right")
         if fresh == 0:
             doubles += 1
-        previous = rise
+        previous = start
     return doubles
 
 
@@ -666,15 +656,12 @@ def noiseless_thresholds(env, params):
 
 
 def scurve_run(env, params):
-    sys.path.insert(0, str(ROOT / "tools"))
-    import tester
-
     thresholds = noiseless_thresholds(env, params)
     gain = 1e3 * test_gain(params)
-    noise = 6241.5 * 1e3 * params["noise_rms"] / gain
+    noise = ELECTRONS_PER_FC * 1e3 * params["noise_rms"] / gain
     rows = tester.plan([gain * value for value in thresholds], gain=gain,
                        injections=SCURVE_PULSES, step=SCURVE_STEP_FC,
-                       span=SCURVE_SPAN_FC, noise_e=max(noise, SCURVE_STEP_FC * 6241.5))
+                       span=SCURVE_SPAN_FC, noise_e=noise)
     compile_harness(env, len(rows))
     end = step_start_us(len(rows)) + 1
     log = run_model(env, "scurves", scurve_sources(env["vdd"], [row[1] for row in rows]),
@@ -764,9 +751,6 @@ def command_rate_curves(args):
 
 
 def command_scurves(args):
-    sys.path.insert(0, str(ROOT / "tools"))
-    import tester
-
     env = environment()
     params = extract(env)
     transistors = hits_run(env)

@@ -78,21 +78,6 @@ class TransferFits(unittest.TestCase):
             model.fit_csa(self.f[band], self.csa[band])
 
 
-class Edges(unittest.TestCase):
-
-    def test_rising_crossings_only(self):
-        time = np.array([0, 1, 2, 3, 4, 5], dtype=float)
-        level = np.array([0, 1, 1, 0, 0, 2], dtype=float)
-        rises = model.rising_edges(time, level, 0.5)
-        np.testing.assert_allclose(rises, [0.5, 4.25])
-
-    def test_garbled_waveform_fails(self):
-        with self.assertRaises(model.ModelError):
-            model.rising_edges([0.0], [1.0], 0.5)
-        with self.assertRaises(model.ModelError):
-            model.rising_edges([0.0, 1.0], [1.0], 0.5)
-
-
 class DoubleCounts(unittest.TestCase):
 
     def test_each_event_has_its_arrival(self):
