@@ -186,7 +186,7 @@ transistors, ``make crossings``), as recorded in *Design review findings*.
 ----------
 
 Every row of the specification is listed below with its worst figure over the
-corners where it runs, from the .ci/run of commit 099675c on a clean clone
+corners where it runs, from the .ci/run of commit 5459392 on a clean clone
 with an empty HOME, which ended SIGNOFF PASS for both configurations
 (``signoff run signoff/luzbin.toml`` and ``signoff run signoff/csa.toml``).
 The margin is the distance to the limit as a share of the limit. The
@@ -359,9 +359,9 @@ fault_binning fails logic_bench with 6 failed checks. The layout fault
 fault_cap_array is refused by lvs of the drawn CSA. fault_ci_area moves the
 model's gain figure from 19.71 to 9.53 mV/fC at tt (section 7).
 
-The CI run took 17.4 min of wall time on 8 cores and 100 min of CPU time.
-The testmode bench remains the longest, 3292 s of CPU over four corners and
-842 s at its longest.
+The CI run took 20.5 min of wall time on 8 cores and 118 min of CPU time.
+The testmode bench remains the longest, 3782 s of CPU over four corners and
+972 s at its longest. The run of commit 099675c gave the same figures.
 
 
 5. Noise
@@ -1077,7 +1077,7 @@ check of CI catches it through row logic_bench (section 4).
 The CSA is drawn by layout/csa.py with the kit's device generators in Magic,
 placed and wired in KLayout, with Cf and C_inj in one row of unit MIMs (dummy,
 Cf, C_inj, Cf, dummy) so that the test charge tracks the gain. The cell
-measures 412.2 um by 151.9 um (62,627 um²). In the CI run of commit 099675c it
+measures 412.2 um by 151.9 um (62,627 um²). In the CI run of commit 5459392 it
 has no DRC violation in KLayout or Magic, matches its schematic in LVS (61
 devices and 10 ports), and its extraction adds 1394 fF of wiring capacitance.
 The other analog blocks are schematics with estimated wire loads. The logic's

@@ -620,10 +620,11 @@ self-test bench adds two strobes 50 ns apart and a strobe with a sensor hit
 2.11 CI time (R11)
 ^^^^^^^^^^^^^^^^^^
 
-.ci/run of commit 099675c on a clean clone with an empty HOME took 17.4 min
-of wall time on 8 cores and 100 min of CPU time, and prints each deck bench's
-time (README, section 2.1). The testmode bench took 3292 s of CPU over its
-four corners and 842 s at its longest. The chain model adds 2 to 3 min a
+.ci/run of commit 5459392 on a clean clone with an empty HOME took 20.5 min
+of wall time on 8 cores and 118 min of CPU time, and prints each deck bench's
+time (README, section 2.1). The testmode bench took 3782 s of CPU over its
+four corners and 972 s at its longest. The run of commit 099675c, with the
+same figures, took 17.4 min. The chain model adds 2 to 3 min a
 corner and the flow 2.6 min on 2 cores, both beside the testmode runs. Both
 configurations ended SIGNOFF PASS.
 

@@ -45,14 +45,14 @@ The blocks and their files are listed below.
 ## 2 Results
 
 The table gives every row of the specification, from the .ci/run of commit
-099675c on a clean clone with an empty HOME, in which `signoff run
+5459392 on a clean clone with an empty HOME, in which `signoff run
 signoff/luzbin.toml` and `signoff run signoff/csa.toml` both ended SIGNOFF
-PASS. The transistor rows simulate the CSA extracted from its layout and the
-other blocks from their schematics. The figure is the worst over the corners
-where the row runs, and the margin is its distance to the limit as a share of
-the limit. No margin is under 5 %. The count rows have no margin of their
-own, and the test_mode row's is given on the 1 fC distance that the
-specification asks of each test charge.
+PASS. The run of commit 099675c gave the same figures. The transistor rows
+simulate the CSA extracted from its layout and the other blocks from their
+schematics. The figure is the worst over the corners where the row runs, and
+the margin is its distance to the limit as a share of the limit. No margin is
+under 5 %. The count rows have no margin of their own, and the test_mode row's
+is given on the 1 fC distance that the specification asks of each test charge.
 
 | row | limit | worst figure | corner | margin | view | bench |
 |---|---|---|---|---|---|---|
@@ -89,25 +89,27 @@ results on them and the gain over the corners are in the datasheet
 
 ### 2.1 CI time
 
-.ci/run of commit 099675c took 17.4 min of wall time on 8 cores and 100 min
-of CPU time, 1035 s of it in the two sign-off runs. The deck benches' times
-are listed below, as `make check` prints them. The command benches (model,
-rate, logic and flow) keep no run deck, so the table leaves them out. The
-flow bench took 2.6 min on 2 cores and each model run 2 to 3 min.
+.ci/run of commit 5459392 took 20.5 min of wall time on 8 cores and 118 min
+of CPU time, 1214 s of it in the two sign-off runs. The run of commit 099675c
+took 17.4 min and 100 min of CPU on the same machine. The deck benches' times
+of the later run are listed below, as `make check` prints them. The command
+benches (model, rate, logic and flow) keep no run deck, so the table leaves
+them out. The flow bench took 2.6 min on 2 cores and each model run 2 to
+3 min.
 
 | bench | runs | total (s) | longest (s) |
 |---|---|---|---|
-| testmode | 4 | 3292 | 842 |
-| sort | 4 | 786 | 201 |
-| offset | 30 | 528 | 18 |
-| linearity | 4 | 256 | 65 |
-| pulse | 4 | 72 | 18 |
-| startup | 4 | 72 | 18 |
-| noise | 4 | 67 | 17 |
-| csa_loop (drawn CSA) | 12 | 20 | 3 |
-| csa_loop (channel) | 12 | 15 | 1 |
-| shaper_loop | 4 | 5 | 1 |
-| power | 1 | 3 | 3 |
+| testmode | 4 | 3782 | 972 |
+| sort | 4 | 959 | 246 |
+| offset | 30 | 646 | 27 |
+| linearity | 4 | 313 | 79 |
+| noise | 4 | 88 | 26 |
+| pulse | 4 | 88 | 24 |
+| startup | 4 | 86 | 22 |
+| csa_loop (drawn CSA) | 12 | 26 | 4 |
+| csa_loop (channel) | 12 | 19 | 2 |
+| shaper_loop | 4 | 6 | 2 |
+| power | 1 | 4 | 4 |
 
 ## 3 Datasheet
 
