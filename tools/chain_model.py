@@ -126,6 +126,15 @@ def pulse_train(times_s, charges_fc, width_s=5e-9):
     return " ".join(points)
 
 
+def level_steps(times_us, levels, start=TEST_HI):
+    """PWL points that hold each level until the next, with 10 ns moves."""
+    points, held = [f"0 {start}"], start
+    for at, level in zip(times_us, levels):
+        points.append(f"{at:.4f}u {held:.7f} {at + 0.01:.4f}u {level:.7f}")
+        held = level
+    return " ".join(points)
+
+
 def hit_sources(vdd):
     points = pulse_train([1e-6 * t for t in hit_times()], HIT_CHARGES_FC)
     test_lo = TEST_HI - TEST_CHARGE_FC * 1e-15 / INJECTION_CAP
@@ -142,8 +151,7 @@ def hit_sources(vdd):
 
 def peak_measures(node):
     lines = []
-    events = list(zip(hit_times(), HIT_CHARGES_FC)) + [(test_time(), TEST_CHARGE_FC)]
-    for index, (start, _) in enumerate(events, 1):
+    for index, start in enumerate(hit_times() + [test_time()], 1):
         lines += [
             f"meas tran base{index} avg {node} from={start - 0.4}u to={start}u",
             f"meas tran low{index} min {node} from={start}u to={start + 0.5}u",
@@ -352,15 +360,26 @@ def hits_run(env):
     return peaks(log)
 
 
+def sensor_peak(peaks_v):
+    """The sensor hit of the test charge's size, among the hits' peaks."""
+    return peaks_v[HIT_CHARGES_FC.index(TEST_CHARGE_FC)]
+
+
+def measured_injection_cap(transistors):
+    """C_inj as the channel sees it: the test peak against the sensor's."""
+    return INJECTION_CAP * transistors[-1] / sensor_peak(transistors)
+
+
 def extract(env):
     levels, f, csa, chain = transfer_run(env)
     params = fit_csa(f, csa)
     params.update(fit_shaper(f, chain, params))
     taps = [levels[f"tap{k}"] for k in range(1, 5)]
     trips, delays = comparator_run(env, levels["sh_rest"], taps)
+    # nominal C_inj until a test-charge run measures it
     params.update(csa_rest=levels["csa_rest"], baseline=levels["sh_rest"],
                   supply=env["vdd"], noise_rms=levels["noise_rms"],
-                  noise_tau=params["integrator_tau"])
+                  noise_tau=params["integrator_tau"], injection_cap=INJECTION_CAP)
     for k in range(1, 5):
         params[f"threshold{k}"] = 0.5 * (trips[f"rise{k}"] + trips[f"fall{k}"])
         params[f"hysteresis{k}"] = trips[f"fall{k}"] - trips[f"rise{k}"]
@@ -483,7 +502,7 @@ def rate_run(env, params, rate_mcps, seed=RATE_SEED):
     waveform = Path(env["data"]) / f"{name}_hits.txt"
     sources = "\n".join([
         f"isensor   in      0       pwl({pulse_train(times, charges)})",
-        "vtstlo    test_lo 0       dc 1.2",
+        f"vtstlo    test_lo 0       dc {TEST_HI}",
         "vinject   inject  0       dc 0",
     ])
     run_model(env, name, sources, f"wrdata {waveform} v(hit1) v(hit2) v(hit3) v(hit4)",
@@ -574,13 +593,10 @@ def step_start_us(index):
 def scurve_sources(vdd, levels):
     # test_lo moves halfway through the idle time ahead of each sequence
     idle = (SCURVE_PERIOD - (SCURVE_PULSES + 1) * SCURVE_SPACING) * CLOCK_NS * 1e-3
-    points = [f"0 {TEST_HI}"]
-    for index, level in enumerate(levels):
-        at = step_start_us(index) - idle / 2
-        points.append(f"{at:.4f}u {points[-1].split()[-1]} {at + 0.01:.4f}u {level:.6f}")
+    times = [step_start_us(index) - idle / 2 for index in range(len(levels))]
     return "\n".join([
         f"vdd       vdd     0       dc {vdd}",
-        f"vtstlo    tstlo_s 0       pwl({' '.join(points)})",
+        f"vtstlo    tstlo_s 0       pwl({level_steps(times, levels)})",
         "rtstlo    tstlo_s test_lo 100",
         f"vclk      clk_s   0       pulse(0 {vdd} 0 0.5n 0.5n 4.5n 10n)",
         "rclk      clk_s   clk     100",
@@ -625,17 +641,17 @@ def noiseless_thresholds(env, params):
     offsets = np.arange(*NOISELESS_RANGE_FC, NOISELESS_STEP_FC)
     charges = [(k, start + offset) for k, start in enumerate(static_thresholds(params), 1)
                for offset in offsets]
-    levels, strobes, measures = [f"0 {TEST_HI}"], ["0 0"], []
+    strobes, measures = ["0 0"], []
     for index, (k, charge) in enumerate(charges):
         at = 2 + index
-        level = TEST_HI - charge * 1e-15 / INJECTION_CAP
-        levels.append(f"{at - 0.5:.3f}u {levels[-1].split()[-1]} {at - 0.49:.3f}u {level:.7f}")
         strobes.append(f"{at}u 0 {at + 0.001:.3f}u {env['vdd']} {at + 0.3:.3f}u "
                        f"{env['vdd']} {at + 0.301:.3f}u 0")
         measures += [f"meas tran top{index} max v(hit{k}) from={at}u to={at + 0.3:.3f}u",
                      f"print top{index}"]
+    levels = level_steps([1.5 + index for index in range(len(charges))],
+                         [TEST_HI - charge * 1e-15 / INJECTION_CAP for _, charge in charges])
     sources = "\n".join([
-        f"vtstlo    tstlo_s 0       pwl({' '.join(levels)})",
+        f"vtstlo    tstlo_s 0       pwl({levels})",
         "rtstlo    tstlo_s test_lo 100",
         f"vinject   inject_s 0      pwl({' '.join(strobes)})",
         "rinject   inject_s inject  100",
@@ -686,21 +702,17 @@ def command_model(args):
     env = environment()
     params = extract(env)
     transistors = hits_run(env)
-
-    # the test charge's own gain, referred to the sensor's at 10 fC
-    sensor_10 = transistors[HIT_CHARGES_FC.index(10.0)]
-    params["injection_cap"] = INJECTION_CAP * transistors[-1] / sensor_10
+    params["injection_cap"] = measured_injection_cap(transistors)
     model = model_peaks(env, params)
 
     errors = [100 * abs(m - t) / t for m, t in zip(model, transistors)]
     (Path(env["data"]) / "chain_parameters.json").write_text(
         json.dumps(params, indent=2, sort_keys=True) + "\n")
-    gain = 1e3 * transistors[HIT_CHARGES_FC.index(10.0)] / 10.0
     figures = {
         "peak_error_pct": max(errors[:len(HIT_CHARGES_FC)]),
         "test_peak_error_pct": errors[-1],
-        "gain_mv_fc": gain,
-        "model_gain_mv_fc": 1e3 * model[HIT_CHARGES_FC.index(10.0)] / 10.0,
+        "gain_mv_fc": 1e3 * sensor_peak(transistors) / TEST_CHARGE_FC,
+        "model_gain_mv_fc": 1e3 * sensor_peak(model) / TEST_CHARGE_FC,
         "shaper_dc_gain": params["shaper_dc_gain"],
         "pz_residue_pct": 100 * (params["zero_tau"] / params["feedback_tau"] - 1),
         "noise_mv": 1e3 * params["noise_rms"],
@@ -717,7 +729,6 @@ def command_model(args):
 def command_rate(args):
     env = environment()
     params = extract(env)
-    params["injection_cap"] = INJECTION_CAP
     result = rate_run(env, params, RATE_STRETCH_MCPS)
     print(f"counts per bin at {RATE_STRETCH_MCPS:g} Mcps: "
           + " ".join(str(count) for count in result["counts"]))
@@ -729,7 +740,6 @@ def command_rate(args):
 def command_rate_curves(args):
     env = environment()
     params = extract(env)
-    params["injection_cap"] = INJECTION_CAP
     results = [rate_run(env, params, rate) for rate in RATE_CURVE_MCPS]
     table = Path(env["data"]) / "rate_curves.csv"
     lines = ["rate_mcps,arrivals,input_mcps,output_mcps,count1,count2,count3,count4,"
@@ -753,9 +763,7 @@ def command_rate_curves(args):
 def command_scurves(args):
     env = environment()
     params = extract(env)
-    transistors = hits_run(env)
-    params["injection_cap"] = (INJECTION_CAP * transistors[-1]
-                               / transistors[HIT_CHARGES_FC.index(10.0)])
+    params["injection_cap"] = measured_injection_cap(hits_run(env))
     table, thresholds, gain, noise = scurve_run(env, params)
     print(table.read_text(), end="")
 

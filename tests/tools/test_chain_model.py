@@ -46,6 +46,15 @@ class PulseTrain(unittest.TestCase):
             model.pulse_train([], [])
 
 
+class LevelSteps(unittest.TestCase):
+
+    def test_each_level_held_until_the_next(self):
+        text = model.level_steps([1.0, 3.0], [1.1, 1.0], start=1.2)
+        self.assertEqual(text.split(), ["0", "1.2",
+                                        "1.0000u", "1.2000000", "1.0100u", "1.1000000",
+                                        "3.0000u", "1.1000000", "3.0100u", "1.0000000"])
+
+
 class TransferFits(unittest.TestCase):
 
     def setUp(self):
