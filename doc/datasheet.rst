@@ -65,7 +65,7 @@ loads.
 ^^^^^^^^^^^^^^^^
 
 The CSA input is one nfet_01v8 of W = 80 um and L = 0.5 um in eight fingers
-at I_d = 208 uA (g_m/I_d = 15.9 /V at tt). Capacitive matching at constant
+at I_d = 208 uA (g_m/I_d = 15.9 /V at tt, ``make review-op``, schematic). Capacitive matching at constant
 current ("Capacitive matching for MOSFET charge-sensitive preamplifiers with
 constant current", equation 3 and the weak-inversion bound after it) gives
 the two limits below, with C_ox = 8.33 fF/um².
@@ -86,7 +86,7 @@ the two limits below, with C_ox = 8.33 fF/um².
 
 At this current the capacitive-matching width binds, since it is the smaller
 of the two. The device is drawn twice as wide, because at L = 0.5 um its 1/f
-noise is the larger term (91 against 78 e- at tt) and is matched at three
+noise is the larger term (91 against 78 e- at tt, section 5) and is matched at three
 times the white-noise width. It stays below W_wi, in moderate inversion.
 
 2. Ports
@@ -333,24 +333,29 @@ blocks. Stretch rows are printed and gate nothing.
    * - flow_setup
      - at least 0 ns
      - +1.295 ns
-     - 
+     - 13 % of the 10 ns period
      - ss, -40 C, 1.60 V, 5 % derate
      - routed logic
      - flow
    * - flow_hold
      - at least 0 ns
      - +0.141 ns
-     - 
+     - 1.4 % of the period, see below
      - ff, -40 C, 1.95 V, 5 % derate
      - routed logic
      - flow
    * - csa drc, lvs, pex
      - no error
      - no violation in KLayout or Magic, 61 devices and 10 ports matched, 1394 fF of wiring
-     - 
+     - pass or fail
      - 
      - drawn CSA
      - signoff/csa.toml
+
+The hold margin is the one under 5 %. The flow repairs hold only until every
+path has its 0.1 ns HOLD_SLACK_MARGIN at the fast corner, and the worst path
+is left 0.141 ns clear, on top of the 0.05 ns hold uncertainty in the
+constraints. The transistor rows keep at least 6 %.
 
 The three planted faults are caught in the same run. fault_pz_copies (C_pz
 of 12 units) and fault_ci_area (C_i drawn 18 um square) fail the tail row at
@@ -616,7 +621,7 @@ same run. The transistor run uses a 0.2 ns step and the model a 0.5 ns step.
      - 281.22 / 281.84
      - 350.45 / 349.83
 
-Each cell gives the transistors and then the model. The pulses of the 16 fC
+Each cell gives the transistors (extracted CSA) and then the model. The pulses of the 16 fC
 hit are drawn below.
 
 .. image:: pulse_corners.png
@@ -873,7 +878,8 @@ missing file, a wrong header, a non-numeric field or a count above N.
      - each difference, with exit status 1 when one is outside its tolerance
 
 The plan spans 1.5 fC either side of each expected threshold, which holds
-threshold 4 over the corner spread of the test gain (19.5 to 21.3 mV/fC) with
+threshold 4 over the corner spread of the test gain (19.5 to 21.3 mV/fC,
+section 6) with
 four sigma of an untrimmed threshold offset. Its step must not exceed the
 width of the quietest channel (170 e-, 0.027 fC). The analysis refuses a
 curve that never crosses 50 %, a curve with fewer than two charges strictly
@@ -885,7 +891,8 @@ falls with charge.
 
 The default tolerances of compare are given below. At the plan's defaults
 one S-curve gives its threshold to 0.0013 fC and its noise to 4 % (one
-standard error).
+standard error, computed from the fit's Fisher information, not from a run
+of the channel).
 
 .. list-table::
    :header-rows: 1
@@ -904,7 +911,7 @@ standard error).
      - ``--noise-tolerance``
 
 The noise tolerance is five standard errors of one fit and about three times
-the ENC's spread over the corners (170 to 182 e-). The threshold and gain
+the ENC's spread over the corners (163 to 182 e-, CI, extracted CSA). The threshold and gain
 tolerances are tighter than an untrimmed threshold offset (0.2 fC sigma) and
 the corner spread of the test gain (-4 to +5 %), so they hold against values
 expected of the same channel and corner, not against nominal values.

@@ -718,7 +718,8 @@ that needs the pulse to stay past it, was not confirmed by a separate run.
 The multi-hit transient benches (linearity, sort, testmode, inject) run
 with a 1 or 2 ns step. The model bench found peaks off by up to 5% at 1 ns
 in a run of four hits (*Design failures*, note 23). Rerun once with a 0.2 ns
-step, the inject bench at tt gave a sensor gain of 19.82 mV/fC, a test gain
+step (``signoff sim`` on copies of the decks, tree of commit 099675c,
+extracted CSA), the inject bench at tt gave a sensor gain of 19.82 mV/fC, a test gain
 of 20.37 mV/fC and the nearest test charge 1.35 fC from a threshold, as at
 1 ns, and the linearity bench at ff_cold gave an INL of 0.29% against 0.20%
 at 1 ns. The single-hit noise and pulse benches agreed with a 0.2 ns step to

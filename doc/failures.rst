@@ -229,12 +229,14 @@ sees it.
 --------------------------------------
 
 The chain model's first transistor run of four sensor hits 1.5 us apart,
-with a 1 ns maximum step, gave 19.73 to 20.61 mV/fC from hit to hit, and
+with a 1 ns maximum step (the model bench's hits deck at tt, extracted CSA,
+run outside signoff from its run folder), gave 19.73 to 20.61 mV/fC from hit to hit, and
 reltol=1e-4 or the gear method at the same step did not settle the spread.
 At 0.2 ns the four hits gave 19.59 to 19.69 mV/fC, and 0.05 ns and reltol=1e-4
 at 0.1 ns agreed with 0.2 ns to 0.01%. The model bench's transistor run now
 uses a 0.2 ns step. The noise and pulse benches, whose single hit comes at
-10 us, were run once at tt with a 0.2 ns step and gave the CI figures to
+10 us, were run once at tt with a 0.2 ns step (``signoff sim`` on copies of
+their decks, tree of commit 099675c, extracted CSA) and gave the CI figures to
 0.1% (enc 169.73 e-, tail 0.369%). Of the multi-hit benches, inject at tt
 gave the same gains and nearest test charge at 0.2 ns as at 1 ns, and
 linearity at ff_cold an INL of 0.29% against 0.20%. Sort and testmode were
@@ -245,7 +247,8 @@ not rerun at 0.2 ns.
 
 The first chain model fitted the shaper's poles to the measured transfer
 from the sensor to the shaper output in magnitude and phase. Its unit pulse
-came out 2.8% above the pulse of the measured transfer at every corner,
+came out 2.8% above the pulse of the measured transfer at tt and ss_hot
+(the transfer runs of the model bench, extracted CSA, fitted outside the bench),
 because two equal shaper poles and one OTA pole cannot follow the measured
 peak, which is narrower. The shaper's time constants are now fitted to the
 measured unit pulse over 3 us, and its gain is then set so that the model's
@@ -256,15 +259,15 @@ transistors to 0.3 to 0.8% (row model_peak).
 --------------------------------------
 
 With a second-order OTA term the fit returned a damping of 30, which puts one
-pole near 3 ps. ngspice's trapezoidal rule at a 1 ns step then gave peaks 3%
-off. The CSA rise and the OTA are first-order terms now, and the model runs
+pole near 3 ps. ngspice's trapezoidal rule at a 1 ns step then gave model
+peaks up to 3% off (the model's hits deck at ss_hot, run outside signoff). The CSA rise and the OTA are first-order terms now, and the model runs
 at a 0.5 ns step, which agrees with 0.1 ns to under 0.1%.
 
 26. S-curves centred on the DC trip points
 ------------------------------------------
 
-The first S-curve runs placed each threshold's steps within 0.12 fC of the
-model's DC trip point, and thresholds 3 and 4 never crossed 50% there at tt,
+The first S-curve runs (``make scurves`` at commit 1679446, model) placed
+each threshold's steps within 0.12 fC of the model's DC trip point, and thresholds 3 and 4 never crossed 50% there at tt,
 ss_cold and ff_cold. A pulse must stay past the trip point for about one
 comparator time constant (21 ns), which only its peak does, so the charge
 that trips a comparator lies up to 0.17 fC above the DC figure, more for the
@@ -277,7 +280,8 @@ threshold's steps on it.
 
 The first sequencer compared its 16-bit period count with the width and the
 spacing in the cycle that decides the strobe, and the stock flow missed
-setup by 1.15 ns at ss, -40 C, 1.60 V with the 5% derate. The period and the
+setup by 1.15 ns at ss, -40 C, 1.60 V with the 5% derate (flow bench at
+commit dcfad4b, routed logic). The period and the
 strobe now count down and each decision compares a count with a constant,
 which gave +1.295 ns at the slow corner with the same behaviour cycle for
 cycle.
@@ -286,9 +290,31 @@ cycle.
 ----------------------------------------------
 
 The first count-rate run took the binning logic through d_cosim, and 200 us
-of input took 180 s, most of it in the 100 MHz clock and the 64 count bits.
+of input took 180 s (the model at ss_hot, run outside signoff), most of it in the 100 MHz clock and the 64 count bits.
 The rate runs now sample the model's four comparator outputs on the clock's
 10 ns grid and form events and bins by the binning logic's rule (an event is
 a run of samples with hit 1 high, its bin the highest comparator seen high in
 it), which takes 9 s for the same input. The logic itself is checked by the
 logic bench and runs in the S-curves.
+
+29. A slip in R_i that the tail row missed at ff_cold
+-----------------------------------------------------
+
+The first candidate for the shaper's planted fault drew R_i with 980
+squares instead of 490. It doubled the model's shaper gain parameter and
+failed the tail row at tt, ss_cold and ss_hot, but at ff_cold the tail was
+0.58% and the row passed (``signoff sim`` of pulse and model on a patched
+copy of commit 2307da7, extracted CSA). The planted fault became C_i drawn
+18 um square, which fails the tail row at every corner.
+
+30. Slow-corner setup of the counters and unconstrained comparator inputs
+-------------------------------------------------------------------------
+
+The first flow run on the binning logic missed setup by 0.193 ns at the slow
+corner, because the platform's adder map built each 16-bit counter
+increment as a chain of half adders. The flow now leaves ADDER_MAP_FILE
+empty, so synthesis builds a faster increment. The same run reported hit
+and rst_n as unconstrained, because a set_max_delay from a port with no
+input delay does not constrain it. Those ports now get an input delay of 0
+under their 2 ns bound (flow bench on luzbin_binning, routed logic).
+

@@ -50,7 +50,7 @@ signoff/luzbin.toml` and `signoff run signoff/csa.toml` both ended SIGNOFF
 PASS. The run of commit 099675c gave the same figures. The transistor rows
 simulate the CSA extracted from its layout and the other blocks from their
 schematics. The figure is the worst over the corners where the row runs, and
-the margin is its distance to the limit as a share of the limit. No margin is
+the margin is its distance to the limit as a share of the limit. No margin of a transistor or model row is
 under 5 %. The count rows have no margin of their own, and the test_mode row's
 is given on the 1 fC distance that the specification asks of each test charge.
 
@@ -74,9 +74,14 @@ is given on the 1 fC distance that the specification asks of each test charge.
 | logic_checks | at least 16 checks | 281 | no corner | count row | RTL in Icarus | logic |
 | logic_reset | 0 unknown outputs | 0 | no corner | count row | RTL in Icarus | logic |
 | flow_violations | 0 | 0 | slow and fast | count row | routed logic | flow |
-| flow_setup | at least 0 ns | +1.295 ns | ss, -40 C, 1.60 V, 5 % derate | | routed logic | flow |
-| flow_hold | at least 0 ns | +0.141 ns | ff, -40 C, 1.95 V, 5 % derate | | routed logic | flow |
-| drc, lvs, pex of the CSA | no error | no violation, 61 devices and 10 ports matched, 1394 fF of wiring | | | drawn CSA | signoff/csa.toml |
+| flow_setup | at least 0 ns | +1.295 ns | ss, -40 C, 1.60 V, 5 % derate | 13 % of the 10 ns period | routed logic | flow |
+| flow_hold | at least 0 ns | +0.141 ns | ff, -40 C, 1.95 V, 5 % derate | 1.4 % of the period | routed logic | flow |
+| drc, lvs, pex of the CSA | no error | no violation, 61 devices and 10 ports matched, 1394 fF of wiring | | pass or fail | drawn CSA | signoff/csa.toml |
+
+The one margin under 5 % is hold. The flow repairs hold only until every
+path has its 0.1 ns HOLD_SLACK_MARGIN at the fast corner, and the worst path
+is left 0.141 ns clear, on top of the 0.05 ns hold uncertainty in the
+constraints.
 
 The planted faults are caught in the same run: fault_pz_copies and
 fault_ci_area by the tail row at every corner (3.1 to 3.6 % and 7.2 to
@@ -94,8 +99,8 @@ of CPU time, 1214 s of it in the two sign-off runs. The run of commit 099675c
 took 17.4 min and 100 min of CPU on the same machine. The deck benches' times
 of the later run are listed below, as `make check` prints them. The command
 benches (model, rate, logic and flow) keep no run deck, so the table leaves
-them out. The flow bench took 2.6 min on 2 cores and each model run 2 to
-3 min.
+them out. In the run of 099675c the flow bench took 2.6 min on 2 cores and each model
+run 2 to 3 min, by their logs' times.
 
 | bench | runs | total (s) | longest (s) |
 |---|---|---|---|
