@@ -975,7 +975,8 @@ from ``make scurves`` at commit f19e277, with the model's figure after each.
 With the default tolerances of section 9.4 the tester recovered 22 of the 24
 thresholds, every gain (within 0.65%) and every worst noise (within 10.2%).
 Threshold 4 came 0.067 fC above the model's at ss_cold and 0.058 fC above it
-at ff_cold, outside the 0.05 fC tolerance. These two are listed misses. The
+at ff_cold, outside the 0.05 fC tolerance. These two are listed misses, and
+stand in signoff/pending. The
 fit itself is unbiased on curves with a known answer (tests/tools), and
 threshold 4 has the largest excess over its DC trip point (
 *Design failures*, note 26), so the likely cause is the noise acting on a

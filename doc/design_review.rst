@@ -712,7 +712,7 @@ The tester procedure, run on the chain model's S-curves at every corner
 (``make scurves``), recovered 22 of the 24 thresholds within its default
 0.05 fC. Threshold 4 came 0.067 fC above the model's noiseless threshold at
 ss_cold and 0.058 fC above it at ff_cold. These stay as listed misses in the
-datasheet (section 9.5). The cause suggested there, noise acting on a trip
+datasheet (section 9.5) and in signoff/pending. The cause suggested there, noise acting on a trip
 that needs the pulse to stay past it, was not confirmed by a separate run.
 
 The multi-hit transient benches (linearity, sort, testmode, inject) run

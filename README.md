@@ -90,7 +90,7 @@ fault_cap_array by lvs of the drawn CSA.
 
 The chain model, its S-curves and count-rate curves, the tester procedure's
 results on them and the gain over the corners are in the datasheet
-(section 3). signoff/pending, which .ci/run prints, holds no row.
+(section 3). signoff/pending, which .ci/run prints, holds one row: the tester's two threshold-4 misses on the model (datasheet, section 9.5), which gate no specification row.
 
 ### 2.1 CI time
 
