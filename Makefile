@@ -163,7 +163,7 @@ review-corners:
 	    --out $(REVIEW_DIR)/inject_corners > $(REVIEW_DIR)/corners.log
 	$(SIGNOFF) sim $(CONFIG) pulse --corner ss_hot --at cdet=1p \
 	    --out $(REVIEW_DIR)/pulse_1p >> $(REVIEW_DIR)/corners.log
-	$(SIGNOFF) sim $(CONFIG) linearity --corner ff_cold \
+	$(SIGNOFF) sim $(CONFIG) linearity --corner ff_cold --schematic --at probe_devices=1 \
 	    --out $(REVIEW_DIR)/linearity_ff_cold >> $(REVIEW_DIR)/corners.log
 	@cat $(REVIEW_DIR)/corners.log
 

@@ -5,6 +5,10 @@
 .include $ROOT/benches/fixture.spice
 .include $ROOT/circuits/channel.spice
 
+* Device probes of the CSA, on the schematic only (`make review-corners`)
+.param probe_devices=0
+.csparam probe_devices={probe_devices}
+
 * ------------------------------------------------------------------ channel
 vdd       vdd     0       dc {vdd}
 xfix      vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi
@@ -27,9 +31,11 @@ isensor   in      0       pwl(0 0
 
 .control
 set num_threads=1
-save v(xch.sh) v(xch.csa) v(xch.xshaper.x)
+save v(xch.sh) v(xch.csa) v(xch.x)
 + @m.xch.xshaper.xmla.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xch.xshaper.xmcopy1.msky130_fd_pr__pfet_01v8[vdsat]
+if probe_devices > 0
+  save @m.xch.xcsa.xmcopy1.msky130_fd_pr__pfet_01v8[vdsat]
+end
 tran 1n 46u 9u
 
 * ------------------------------------------------------------------ peaks
@@ -65,11 +71,13 @@ let peak[8] = 1000 * (b9 - p9)
 
 * ------------------------------------------------------------------ headroom at 16 fC
 let ota_margin = v(xch.sh) - @m.xch.xshaper.xmla.msky130_fd_pr__nfet_01v8[vdsat]
-let copy_vsd   = v(xch.csa) - v(xch.xshaper.x)
-let copy_margin = copy_vsd - abs(@m.xch.xshaper.xmcopy1.msky130_fd_pr__pfet_01v8[vdsat])
+let copy_vsd   = v(xch.csa) - v(xch.x)
 meas tran ota_margin_v  min ota_margin  from=42u to=42.5u
 meas tran copy_vsd_v    min copy_vsd    from=42u to=42.5u
-meas tran copy_margin_v min copy_margin from=42u to=42.5u
+if probe_devices > 0
+  let copy_margin = copy_vsd - abs(@m.xch.xcsa.xmcopy1.msky130_fd_pr__pfet_01v8[vdsat])
+  meas tran copy_margin_v min copy_margin from=42u to=42.5u
+end
 
 * ------------------------------------------------------------------ best straight line
 * Sourced last because source leaves its own file as the current circuit.

@@ -33,11 +33,11 @@ let cmp4_tail_margin   = cmp4_tail_vsd - abs(@m.xch.xcmp4.xmtail1.msky130_fd_pr_
 
 * ------------------------------------------------------------------ feedback bias
 * The bias sink's drain is vgf itself.
-let vgf_v          = v(xch.vgf)
-let bias_sink_vds  = v(xch.vgf)
+let vgf_v          = v(xch.xcsa.vgf)
+let bias_sink_vds  = v(xch.xcsa.vgf)
 let csa_out_v      = v(xch.csa)
-let x_v            = v(xch.xshaper.x)
-let copy_vsd       = v(xch.csa) - v(xch.xshaper.x)
+let x_v            = v(xch.x)
+let copy_vsd       = v(xch.csa) - v(xch.x)
 
 * ------------------------------------------------------------------ CSA rest level and fold
 let vx_v            = v(xch.xcsa.vx)

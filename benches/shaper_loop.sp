@@ -17,9 +17,9 @@ vprobe    gate   sum     dc 0 ac 1
 iprobe    0      gate    dc 0 ac 0
 
 * ------------------------------------------------------------------ channel with the shaper opened
-xcsa      vdd 0 in in csa vgf vth_hi ib_csa ib_fb plate   csa
+xcsa      vdd 0 in in csa vth_hi ib_csa ib_fb plate x      csa
 xinj      vdd 0 plate test_hi test_hi 0                    injector
-xshaper   vdd 0 csa vgf vth_hi sum gate sh ib_sh           shaper
+xshaper   vdd 0 x vth_hi sum gate sh ib_sh                 shaper
 xstring   vdd 0 vth_hi vth_lo th1 th2 th3 th4              thresholds
 xmbias    ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ as in the channel
@@ -31,7 +31,7 @@ xcmp4     vdd 0 th4 sh hit4 ib_cmp                         comparator
 * ------------------------------------------------------------------ wire loads
 cw_in     in     0       10f
 cw_csa    csa    0       10f
-cw_vgf    vgf    0       10f
+cw_x      x      0       10f
 cw_sh     sh     0       10f
 cw_sum    sum    0       2f
 cw_th1    th1    0       10f

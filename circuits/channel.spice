@@ -8,9 +8,9 @@
 + test_lo inject hit1 hit2 hit3 hit4
 
 * ------------------------------------------------------------------ front end
-xcsa      vdd vss in in csa vgf vth_hi ib_csa ib_fb plate csa
+xcsa      vdd vss in in csa vth_hi ib_csa ib_fb plate x   csa
 xinj      vdd vss plate test_hi test_lo inject            injector
-xshaper   vdd vss csa vgf vth_hi sum sum sh ib_sh         shaper
+xshaper   vdd vss x vth_hi sum sum sh ib_sh               shaper
 
 * ------------------------------------------------------------------ thresholds
 xstring   vdd vss vth_hi vth_lo th1 th2 th3 th4           thresholds
@@ -28,7 +28,7 @@ xcmp4     vdd vss th4 sh hit4 ib_cmp                       comparator
 * ------------------------------------------------------------------ wire loads
 cw_in     in     vss 10f
 cw_csa    csa    vss 10f
-cw_vgf    vgf    vss 10f
+cw_x      x      vss 10f
 cw_sh     sh     vss 10f
 cw_sum    sum    vss 2f
 cw_th1    th1    vss 10f

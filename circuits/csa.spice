@@ -3,9 +3,10 @@
 * ----------------------------------------------------------------------------
 * `gate` is the input device alone and is tied to `in` in the channel. The
 * loop bench opens the loop there. `plate` is the bottom plate of C_inj,
-* which the injector drives. `vref` is the shaper baseline.
+* which the injector drives. `vref` is the shaper baseline. `x` is the
+* pole-zero output, which feeds the shaper's R_s.
 
-.subckt csa vdd vss in gate out vgf vref ib_csa ib_fb plate
+.subckt csa vdd vss in gate out vref ib_csa ib_fb plate x
 
 * ------------------------------------------------------------------ input device
 * White noise is matched at C_det/(3 C_ox L) = 40 um and 1/f noise at three
@@ -30,6 +31,60 @@ xcf2      in    out   sky130_fd_pr__cap_mim_m3_1  w=5 l=5      $ second Cf unit
 xcinj     in    plate sky130_fd_pr__cap_mim_m3_1  w=5 l=5      $ C_inj, one unit, so the test charge tracks Cf
 xmf       in    vgf   out   out   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58                          $ W/L 20 keeps it weakly inverted
+
+* ------------------------------------------------------------------ pole-zero network
+* Twelve copies of M_f share its gate and source, so x sinks twelve times the
+* current of M_f. Each is its own instance and draws its own mismatch.
+xmcopy1   x     vgf   out   out   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58  $ same as M_f, so each copy carries its current
+xmcopy2   x     vgf   out   out   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcopy3   x     vgf   out   out   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcopy4   x     vgf   out   out   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcopy5   x     vgf   out   out   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcopy6   x     vgf   out   out   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcopy7   x     vgf   out   out   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcopy8   x     vgf   out   out   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcopy9   x     vgf   out   out   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcopy10  x     vgf   out   out   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcopy11  x     vgf   out   out   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcopy12  x     vgf   out   out   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* C_pz is 24 units of the Cf unit, so C_pz = 12 Cf tracks Cf at every corner.
+xcpz1     out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz2     out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz3     out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz4     out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz5     out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz6     out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz7     out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz8     out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz9     out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz10    out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz11    out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz12    out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz13    out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz14    out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz15    out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz16    out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz17    out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz18    out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz19    out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz20    out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz21    out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz22    out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz23    out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+xcpz24    out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
 
 * ------------------------------------------------------------------ compensation
 xccomp    out   vss   sky130_fd_pr__cap_mim_m3_1  w=7 l=7      $ crossover near 250 MHz at 0.2 pF, ff_cold

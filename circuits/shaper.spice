@@ -1,64 +1,11 @@
 * ----------------------------------------------------------------------------
-* shaper.spice  pole-zero network and CR-RC shaping amplifier
+* shaper.spice  CR-RC shaping amplifier
 * ----------------------------------------------------------------------------
-* `sum` is the summing node and `gate` the OTA inverting input. They are tied
-* in the channel and the loop bench opens the loop between them. Inner nets
-* carry 2 fF of estimated wiring.
+* `x` is the CSA's pole-zero output. `sum` is the summing node and `gate` the
+* OTA inverting input. They are tied in the channel and the loop bench opens
+* the loop between them. Inner nets carry 2 fF of estimated wiring.
 
-.subckt shaper vdd vss csa vgf vref sum gate sh ib_sh
-
-* ------------------------------------------------------------------ PZ copies of M_f
-* Twelve separate instances so each copy draws its own mismatch.
-xmcopy1   x     vgf   csa   csa   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6                            $ same size as M_f, so each copy carries its current
-xmcopy2   x     vgf   csa   csa   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmcopy3   x     vgf   csa   csa   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmcopy4   x     vgf   csa   csa   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmcopy5   x     vgf   csa   csa   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmcopy6   x     vgf   csa   csa   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmcopy7   x     vgf   csa   csa   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmcopy8   x     vgf   csa   csa   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmcopy9   x     vgf   csa   csa   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmcopy10  x     vgf   csa   csa   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmcopy11  x     vgf   csa   csa   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6
-xmcopy12  x     vgf   csa   csa   sky130_fd_pr__pfet_01v8     w=10   l=0.5  nf=1
-+ ad=2.9 as=2.9 pd=20.6 ps=20.6
-
-* ------------------------------------------------------------------ C_pz, 24 units of the Cf unit
-xcpz1     csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz2     csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz3     csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz4     csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz5     csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz6     csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz7     csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz8     csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz9     csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz10    csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz11    csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz12    csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz13    csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz14    csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz15    csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz16    csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz17    csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz18    csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz19    csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz20    csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz21    csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz22    csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz23    csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
-xcpz24    csa   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+.subckt shaper vdd vss x vref sum gate sh ib_sh
 
 * ------------------------------------------------------------------ CR and RC
 xrs       x     sum   vss   sky130_fd_pr__res_high_po   w=1 l=54     $ R_s C_pz near 25 ns
@@ -100,7 +47,6 @@ xrfilt    vbpd  vbp   vss   sky130_fd_pr__res_high_po   w=1 l=1200   $ about 400
 xcfilt    vbp   vdd   sky130_fd_pr__cap_mim_m3_1  w=40 l=40        $ 3.2 pF
 
 * ------------------------------------------------------------------ wire loads
-cwx       x     vss   2f
 cwtail    tail  vss   2f
 cwdiod    diod  vss   2f
 cwvbp     vbp   vss   2f

@@ -19,7 +19,7 @@ GROUPS = [
     ("CSA output sink and cascodes", r"xcsa\.xm(cp|cn|snk)\."),
     ("R_s",                      r"xshaper\.xrs\."),
     ("R_i",                      r"xshaper\.xri\."),
-    ("PZ copies",                r"xshaper\.xmcopy\d+\."),
+    ("PZ copies",                r"xcsa\.xmcopy\d+\."),
     ("M_f, keeper and leakage shot", r"xcsa\.xm(f|keep)\.|xfix\.rshot$"),
     ("CSA bias lines",           r"xcsa\."),
     ("bias lines",               r"xcsa\.|xshaper\.|xfix\.r"),
