@@ -16,7 +16,7 @@ vprobe    gate   in      dc 0 ac 1
 iprobe    0      gate    dc 0 ac 0
 
 * ------------------------------------------------------------------ channel with the CSA opened
-xcsa      vdd 0 in gate csa vth_hi ib_csa ib_fb plate x    csa
+xcsa      vdd 0 in gate csa vth_hi ib_csa ib_fb plate x xfb xfb csa
 xinj      vdd 0 plate test_hi test_hi 0                    injector
 xshaper   vdd 0 x vth_hi sum sum sh ib_sh                  shaper
 xstring   vdd 0 vth_hi vth_lo th1 th2 th3 th4              thresholds

@@ -15,7 +15,7 @@ xfix      vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi hit1 hit2 hit
 
 * ------------------------------------------------------------------ front end
 * Same instances and wiring as channel.spice, with the injector at rest.
-xcsa      vdd 0 in in csa vth_hi ib_csa ib_fb plate x     csa
+xcsa      vdd 0 in in csa vth_hi ib_csa ib_fb plate x xfb xfb csa
 xinj      vdd 0 plate test_hi test_hi 0                   injector
 xshaper   vdd 0 x vth_hi sum sum sh ib_sh                 shaper
 xstring   vdd 0 vth_hi vth_lo th1 th2 th3 th4             thresholds

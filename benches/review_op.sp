@@ -41,7 +41,7 @@ let copy_vsd       = v(xch.csa) - v(xch.x)
 
 * ------------------------------------------------------------------ CSA rest level and fold
 let vx_v            = v(xch.xcsa.vx)
-let vx_loop_mv      = 1e3 * (v(xch.xcsa.xfb) - v(vth_hi))
+let vx_loop_mv      = 1e3 * (v(xch.xfb) - v(vth_hi))
 let fold_v          = v(xch.xcsa.fold)
 let csa_sink_margin = v(xch.xcsa.nsnk) - @m.xch.xcsa.xmsnk.msky130_fd_pr__nfet_01v8[vdsat]
 let pcasc_margin    = v(xch.xcsa.fold) - v(xch.csa) - abs(@m.xch.xcsa.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])

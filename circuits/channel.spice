@@ -8,7 +8,7 @@
 + test_lo inject hit1 hit2 hit3 hit4
 
 * ------------------------------------------------------------------ front end
-xcsa      vdd vss in in csa vth_hi ib_csa ib_fb plate x   csa
+xcsa      vdd vss in in csa vth_hi ib_csa ib_fb plate x xfb xfb csa
 xinj      vdd vss plate test_hi test_lo inject            injector
 xshaper   vdd vss x vth_hi sum sum sh ib_sh               shaper
 

@@ -4,9 +4,11 @@
 * `gate` is the input device alone and is tied to `in` in the channel. The
 * loop bench opens the loop there. `plate` is the bottom plate of C_inj,
 * which the injector drives. `vref` is the shaper baseline. `x` is the
-* pole-zero output, which feeds the shaper's R_s.
+* pole-zero output, which feeds the shaper's R_s. `xdiv` is the rest-level
+* divider's tap and `xfb` the rest-level OTA's input. They are tied in the
+* channel, and the rest-level loop bench opens that loop between them.
 
-.subckt csa vdd vss in gate out vref ib_csa ib_fb plate x
+.subckt csa vdd vss in gate out vref ib_csa ib_fb plate x xdiv xfb
 
 * ------------------------------------------------------------------ input device
 * White noise is matched at C_det/(3 C_ox L) = 40 um and 1/f noise at three
@@ -154,8 +156,8 @@ xrxt2     rxt1  rxt2  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ trimmed u
 xrxt3     rxt2  rxt3  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ trimmed unit
 xrxt4     rxt3  rxt4  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ trimmed unit
 xrxt5     rxt4  rxt5  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ trimmed unit
-xrxt6     rxt5  xfb   vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ trimmed unit
-xrxb1     xfb   rxb1  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
+xrxt6     rxt5  xdiv  vss   sky130_fd_pr__res_high_po   w=1 l=97.5   $ trimmed unit
+xrxb1     xdiv  rxb1  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
 xrxb2     rxb1  rxb2  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
 xrxb3     rxb2  rxb3  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
 xrxb4     rxb3  rxb4  vss   sky130_fd_pr__res_high_po   w=1 l=100    $ unit resistor
