@@ -82,8 +82,12 @@ measure:
 # Channel at typical
 # ----------------------------------------------------------------------------
 # Sorts the hits of the sort bench at tt and prints the four bin counts.
+# Every target that simulates the channel first makes what it simulates: the
+# logic for d_cosim and the layout of every drawn block.
 
-typical: build
+CHANNEL := build layout
+
+typical: $(CHANNEL)
 	$(SIGNOFF) sim $(CONFIG) sort --corner tt --out build/typical \
 	    > build/typical.log || { cat build/typical.log; exit 1; }
 	@cat build/typical.log
@@ -98,12 +102,12 @@ review: review-op review-leakage review-noise review-logic
 
 # tail source V_SD, vgf and the bias sink V_DS at ss_cold (R2, R10), and
 # the input device at tt
-review-op:
+review-op: $(CHANNEL)
 	$(SIGNOFF) sim $(CONFIG) review_op --schematic --corner tt,ss_cold,ff_cold \
 	    --out $(REVIEW_DIR)/op
 
 # leakage sweep, and test mode with no leakage at 0.2 pF (R4)
-review-leakage: build
+review-leakage: $(CHANNEL)
 	$(SIGNOFF) sim $(CONFIG) review_leakage --corner tt \
 	    --out $(REVIEW_DIR)/leakage
 	$(SIGNOFF) sim $(CONFIG) testmode --corner tt,ss_hot --at ileak=0 \
@@ -112,7 +116,7 @@ review-leakage: build
 # noise with the chosen input device and with L = 0.15 um at the
 # weak-inversion width, 28 um (R9). A missed enc row is a result here, so
 # only a run that printed no figure fails.
-review-noise:
+review-noise: $(CHANNEL)
 	mkdir -p $(REVIEW_DIR)
 	sed 's/w=80   l=0.5  nf=8/w=28   l=0.15 nf=4/' circuits/csa.spice \
 	    > $(REVIEW_DIR)/csa_short.spice
@@ -128,7 +132,7 @@ review-noise:
 
 # ENC split by device group at tt and ss_hot, from the schematic, so the
 # device paths are the circuits' own
-noise-budget:
+noise-budget: $(CHANNEL)
 	mkdir -p $(REVIEW_DIR)
 	$(SIGNOFF) sim $(CONFIG) noise_budget --corner tt,ss_hot --schematic \
 	    --out $(REVIEW_DIR)/noise_budget > $(REVIEW_DIR)/noise_budget.log
@@ -141,14 +145,14 @@ noise-budget:
 
 # CSA output peak on the sort sequence, with the fold source's and the PMOS
 # cascode's V_DS minus V_DSsat at that peak (R14, R18)
-review-headroom: build
+review-headroom: $(CHANNEL)
 	mkdir -p $(REVIEW_DIR)
 	$(SIGNOFF) sim $(CONFIG) sort --schematic --corner ss_cold,ss_hot \
 	    --at probe_devices=1 --out $(REVIEW_DIR)/headroom
 
 # each test charge once at tt over 30 fixed-seed mismatch samples, with the
 # spread of every distance to a threshold
-inject:
+inject: $(CHANNEL)
 	mkdir -p $(REVIEW_DIR)
 	$(SIGNOFF) sim $(CONFIG) inject --corner tt --samples 30 \
 	    --out $(REVIEW_DIR)/inject > $(REVIEW_DIR)/inject.log
@@ -157,7 +161,7 @@ inject:
 # gains over the corners from the sensor and from the test charge (R1), the
 # tail at 1 pF and ss_hot (R3), and the OTA and PZ-copy margins at the 16 fC
 # peak at ff_cold (R7, R8)
-review-corners:
+review-corners: $(CHANNEL)
 	mkdir -p $(REVIEW_DIR)
 	$(SIGNOFF) sim $(CONFIG) inject --corner tt,ss_cold,ss_hot,ff_cold \
 	    --out $(REVIEW_DIR)/inject_corners > $(REVIEW_DIR)/corners.log
@@ -169,7 +173,7 @@ review-corners:
 
 # each block's shortest bench at the corner crossings, which CI does not run.
 # A missed row is a result here, so only a run that printed no figures fails.
-crossings:
+crossings: $(CHANNEL)
 	mkdir -p $(REVIEW_DIR)
 	$(SIGNOFF) sim benches/crossings.toml csa_loop pulse shaper_loop offset \
 	    inject startup noise power --samples 0 \
@@ -185,7 +189,7 @@ crossings:
 
 # threshold S-curves on the chain model through the self-test sequencer, and
 # the tester procedure on them, at every corner
-scurves:
+scurves: $(CHANNEL)
 	mkdir -p $(REVIEW_DIR)
 	$(SIGNOFF) sim $(CONFIG) scurves --corner tt,ss_cold,ss_hot,ff_cold \
 	    --out $(REVIEW_DIR)/scurves > $(REVIEW_DIR)/scurves.log
@@ -193,7 +197,7 @@ scurves:
 
 # counts per bin against the input rate on the chain model at tt, with the
 # dead-time fits
-rate-curves:
+rate-curves: $(CHANNEL)
 	mkdir -p $(REVIEW_DIR)
 	$(SIGNOFF) sim $(CONFIG) rate_curves --corner tt \
 	    --out $(REVIEW_DIR)/rate_curves > $(REVIEW_DIR)/rate_curves.log
@@ -201,7 +205,7 @@ rate-curves:
 
 # the chain model against the transistors at every corner, with the pulse
 # waveforms that the datasheet plots
-model-corners:
+model-corners: $(CHANNEL)
 	mkdir -p $(REVIEW_DIR)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold \
 	    --out $(REVIEW_DIR)/model > $(REVIEW_DIR)/model.log
@@ -226,7 +230,7 @@ review-logic: logic
 # ----------------------------------------------------------------------------
 # The whole sign-off run and the project's own tests, as CI runs them.
 
-check: build layout logic measure
+check: $(CHANNEL) logic measure
 	@start=$$(date +%s); status=0; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
