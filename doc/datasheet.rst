@@ -720,6 +720,12 @@ channel's gain, thresholds and noise. The test charges of the testmode bench
 are 2.9, 6.0, 10.0 and 15.0 fC, one in each bin, and each stays at least
 1.34 fC from every threshold at every corner (row test_mode).
 
+The test charge tracks Cf, because C_inj is a unit of the same array, so the
+tester's gain and threshold checks are relative to Cf and hold to the
+array's matching. Its absolute value is known only to about 15 %, because
+the effective C_inj spans 47 to 63 fF over the corners. An absolute energy
+calibration therefore needs a radioactive or X-ray source.
+
 9.1 Self-test sequencer
 ^^^^^^^^^^^^^^^^^^^^^^^
 

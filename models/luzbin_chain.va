@@ -15,7 +15,7 @@ module luzbin_chain(in, plate_hi, plate_lo, inject, noise, csa, sh,
     output csa, sh, hit1, hit2, hit3, hit4;
     electrical in, plate_hi, plate_lo, inject, noise, csa, sh;
     electrical hit1, hit2, hit3, hit4;
-    electrical front, rise, pz, integ, ota, noise_band;
+    electrical front, rise, pz, shaping, shaping_slope, ota, ota_slope, noise_band;
     electrical state1, state2, state3, state4;
 
     // ------------------------------------------------------------ CSA
@@ -31,9 +31,10 @@ module luzbin_chain(in, plate_hi, plate_lo, inject, noise, csa, sh,
     // ------------------------------------------------------------ shaper
     parameter real shaper_dc_gain      = 0.12     from (0:inf);   // R_i / (R_pz + R_s)
     parameter real zero_tau            = 2e-6     from (0:inf);   // R_pz C_pz, s
-    parameter real differentiator_tau  = 25e-9    from (0:inf);   // R_s C_pz, s
-    parameter real integrator_tau      = 25e-9    from (0:inf);   // R_i C_i, s
-    parameter real ota_tau             = 10e-9    from (0:inf);   // closed loop, s
+    parameter real shaping_tau         = 35e-9    from (0:inf);   // CR-RC pole pair, s
+    parameter real shaping_q           = 0.6      from (0:inf);
+    parameter real ota_tau             = 3e-9     from (0:inf);   // OTA pole pair, s
+    parameter real ota_q               = 0.5      from (0:inf);
     parameter real baseline            = 0.70;                    // V
     parameter real noise_tau           = 40e-9    from (0:inf);   // s
 
@@ -71,13 +72,17 @@ module luzbin_chain(in, plate_hi, plate_lo, inject, noise, csa, sh,
         I(rise) <+ V(rise) + ddt(rise_tau * V(rise)) - V(front);
         V(csa) <+ csa_rest + V(rise);
 
-        // pole-zero network into the differentiator
-        I(pz) <+ V(pz) + ddt(differentiator_tau * V(pz))
-               - shaper_dc_gain * (V(rise) + ddt(zero_tau * V(rise)));
+        // pole-zero network
+        V(pz) <+ shaper_dc_gain * (V(rise) + ddt(zero_tau * V(rise)));
 
-        // integrator and OTA
-        I(integ) <+ V(integ) + ddt(integrator_tau * V(integ)) - V(pz);
-        I(ota) <+ V(ota) + ddt(ota_tau * V(ota)) - V(integ);
+        // The CR and RC poles interact through the OTA's summing node, so
+        // they are one pole pair with its own Q, and so is the OTA's loop.
+        I(shaping) <+ ddt(shaping_tau * V(shaping)) - V(shaping_slope);
+        I(shaping_slope) <+ ddt(shaping_tau * V(shaping_slope)) + V(shaping)
+                          + V(shaping_slope) / shaping_q - V(pz);
+        I(ota) <+ ddt(ota_tau * V(ota)) - V(ota_slope);
+        I(ota_slope) <+ ddt(ota_tau * V(ota_slope)) + V(ota)
+                      + V(ota_slope) / ota_q - V(shaping);
         // The bench's noise is white sample-and-hold, so it is band-limited
         // here to the shaper's own correlation time before it reaches sh.
         I(noise_band) <+ V(noise_band) + ddt(noise_tau * V(noise_band)) - V(noise);

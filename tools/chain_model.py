@@ -32,6 +32,14 @@ HIT_SPACING_US = 1.5
 HIT_CHARGES_FC = (2.0, 6.0, 10.0, 16.0)
 TEST_CHARGE_FC = 10.0
 
+# pile-up train: (large fC, small fC, delay of the small hit in ns)
+PILEUP_START_US = 10.0
+PILEUP_SPACING_US = 1.5
+PILEUP_PAIRS = ((16.0, 3.0, 100.0), (10.0, 2.0, 150.0), (16.0, 6.0, 200.0),
+                (6.0, 2.0, 300.0))
+GAP_STEP = 0.5e-9
+GAP_BASELINE_US = 0.4
+
 # count-rate runs: one sort charge per bin, Poisson arrivals
 RATE_CHARGES_FC = (3.0, 5.8, 9.7, 16.0)
 RATE_ARRIVALS = 1000
@@ -71,7 +79,7 @@ def environment():
 
 
 def run_deck(template, name, env, **fields):
-    text = Template((DECKS / template).read_text()).substitute(env, **fields)
+    text = Template((DECKS / template).read_text()).substitute(env, name=name, **fields)
     deck = Path(env["data"]) / f"{name}.sp"
     deck.write_text(text)
     log = deck.with_suffix(".log")
@@ -149,6 +157,63 @@ def hit_sources(vdd):
     ])
 
 
+def pileup_arrivals():
+    times, charges = [], []
+    for index, (large, small, delay_ns) in enumerate(PILEUP_PAIRS):
+        at = 1e-6 * (PILEUP_START_US + index * PILEUP_SPACING_US)
+        times += [at, at + 1e-9 * delay_ns]
+        charges += [large, small]
+    return times, charges
+
+
+def pileup_end_us():
+    return PILEUP_START_US + len(PILEUP_PAIRS) * PILEUP_SPACING_US
+
+
+def pileup_sources():
+    return "\n".join([
+        f"isensor   in      0       pwl({pulse_train(*pileup_arrivals())})",
+        f"vtstlo    tstlo_s 0       dc {TEST_HI}",
+        "rtstlo    tstlo_s test_lo 100",
+        "vinject   inject_s 0      dc 0",
+        "rinject   inject_s inject 100",
+    ])
+
+
+def waveform_gap(reference, other, start_s, end_s):
+    """Largest gap between two pulse waveforms, in % of the reference's deepest.
+
+    Each waveform is a (time, value) pair and is taken from its own baseline,
+    its mean over the 0.4 us before start_s. Returns the gap and its time.
+    """
+    grid = np.arange(start_s, end_s, GAP_STEP)
+    pulses = []
+    for time, value in (reference, other):
+        time = np.asarray(time, dtype=float)
+        value = np.asarray(value, dtype=float)
+        if time.ndim != 1 or time.size != value.size or time.size < 2:
+            raise ModelError("a waveform needs matching time and value columns")
+        if time[0] > start_s - 1e-6 * GAP_BASELINE_US or time[-1] < end_s:
+            raise ModelError("a waveform does not span the train and its baseline")
+        before = (time >= start_s - 1e-6 * GAP_BASELINE_US) & (time < start_s)
+        if not before.any():
+            raise ModelError("a waveform has no point before the train")
+        pulses.append(np.mean(value[before]) - np.interp(grid, time, value))
+    depth = np.max(np.abs(pulses[0]))
+    if depth < 1e-6:
+        raise ModelError("the reference waveform has no pulse")
+    gap = np.abs(pulses[1] - pulses[0])
+    worst = int(np.argmax(gap))
+    return 100 * gap[worst] / depth, grid[worst]
+
+
+def read_waveform(path):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < 2:
+        raise ModelError(f"{path.name} is not a waveform")
+    return data[:, 0], data[:, 1]
+
+
 def peak_measures(node):
     lines = []
     for index, start in enumerate(hit_times() + [test_time()], 1):
@@ -177,15 +242,19 @@ def csa_transfer(f, p):
             / (1 + s * p["rise_tau"]))
 
 
-SHAPER_NAMES = ("shaper_dc_gain", "zero_tau", "differentiator_tau",
-                "integrator_tau", "ota_tau")
+SHAPER_NAMES = ("shaper_dc_gain", "zero_tau", "shaping_tau", "shaping_q",
+                "ota_tau", "ota_q")
+
+
+def pole_pair(s, tau, q):
+    return 1 + s * tau / q + (s * tau) ** 2
 
 
 def shaper_transfer(f, p):
     s = 2j * np.pi * f
     return (-p["shaper_dc_gain"] * (1 + s * p["zero_tau"])
-            / (1 + s * p["differentiator_tau"]) / (1 + s * p["integrator_tau"])
-            / (1 + s * p["ota_tau"]))
+            / pole_pair(s, p["shaping_tau"], p["shaping_q"])
+            / pole_pair(s, p["ota_tau"], p["ota_q"]))
 
 
 def levenberg_marquardt(residual, start, iterations=300):
@@ -270,9 +339,10 @@ def unit_pulse(transfer):
 def fit_shaper(f, chain, csa_params):
     """Shaper terms that carry the model's CSA onto the measured chain.
 
-    The time constants are fitted to the unit pulse over 3 us. The two-pole
-    shaper cannot follow the measured peak's shape exactly, so the gain is
-    then set to give the measured pulse's own peak.
+    The time constants are fitted to the unit pulse over 3 us, and the gain
+    is then set to give the measured pulse's own peak. Two real shaping poles
+    and a real OTA pole left the pulse's edges up to 5% of its peak away
+    from the transistors', so each pair is fitted with its own Q.
     """
     grid = np.fft.rfftfreq(PULSE_POINTS, PULSE_STEP)
     measured = unit_pulse(measured_transfer(f, chain, grid))
@@ -287,9 +357,9 @@ def fit_shaper(f, chain, csa_params):
         return (pulse(point) - measured)[window][::4] / scale
 
     best = None
-    for differentiator in (15e-9, 30e-9):
-        for ota in (3e-9, 10e-9):
-            start = [0.12, csa_params["feedback_tau"], differentiator, 25e-9, ota]
+    for shaping_q in (0.4, 0.7):
+        for ota in (2e-9, 8e-9):
+            start = [0.12, csa_params["feedback_tau"], 30e-9, shaping_q, ota, 0.5]
             values, cost = levenberg_marquardt(residual, start)
             if best is None or cost < best[1]:
                 best = (values, cost)
@@ -360,6 +430,12 @@ def hits_run(env):
     return peaks(log)
 
 
+def pileup_transistors(env):
+    run_deck("hits.sp", "pileup_transistors", env, sources=pileup_sources(),
+             measures="", tstart=f"{PILEUP_START_US - 1}u", tend=f"{pileup_end_us()}u")
+    return read_waveform(Path(env["data"]) / "pileup_transistors.txt")
+
+
 def sensor_peak(peaks_v):
     """The sensor hit of the test charge's size, among the hits' peaks."""
     return peaks_v[HIT_CHARGES_FC.index(TEST_CHARGE_FC)]
@@ -379,7 +455,7 @@ def extract(env):
     # nominal C_inj until a test-charge run measures it
     params.update(csa_rest=levels["csa_rest"], baseline=levels["sh_rest"],
                   supply=env["vdd"], noise_rms=levels["noise_rms"],
-                  noise_tau=params["integrator_tau"], injection_cap=INJECTION_CAP)
+                  noise_tau=params["shaping_tau"], injection_cap=INJECTION_CAP)
     for k in range(1, 5):
         params[f"threshold{k}"] = 0.5 * (trips[f"rise{k}"] + trips[f"fall{k}"])
         params[f"hysteresis{k}"] = trips[f"fall{k}"] - trips[f"rise{k}"]
@@ -395,8 +471,8 @@ def extract(env):
 
 MODEL_PARAMETERS = (
     "feedback_resistance", "feedback_tau", "rise_tau", "csa_rest",
-    "injection_cap", "shaper_dc_gain", "zero_tau", "differentiator_tau",
-    "integrator_tau", "ota_tau", "baseline", "noise_tau",
+    "injection_cap", "shaper_dc_gain", "zero_tau", "shaping_tau", "shaping_q",
+    "ota_tau", "ota_q", "baseline", "noise_tau",
     "threshold1", "threshold2", "threshold3", "threshold4",
     "hysteresis1", "hysteresis2", "hysteresis3", "hysteresis4",
     "comparator_tau", "supply",
@@ -436,6 +512,13 @@ def model_peaks(env, params):
                     measures, f"{test_time() + 0.8}u", params,
                     tstart=f"{HIT_START_US - 1}u")
     return peaks(log)
+
+
+def pileup_model(env, params):
+    waveform = Path(env["data"]) / "pileup_model.txt"
+    run_model(env, "pileup_model", pileup_sources(), f"wrdata {waveform} v(sh)",
+              f"{pileup_end_us()}u", params, tstart=f"{PILEUP_START_US - 1}u")
+    return read_waveform(waveform)
 
 
 # ----------------------------------------------------------------------------
@@ -706,11 +789,15 @@ def command_model(args):
     model = model_peaks(env, params)
 
     errors = [100 * abs(m - t) / t for m, t in zip(model, transistors)]
+    gap, gap_at = waveform_gap(pileup_transistors(env), pileup_model(env, params),
+                               1e-6 * PILEUP_START_US, 1e-6 * pileup_end_us())
     (Path(env["data"]) / "chain_parameters.json").write_text(
         json.dumps(params, indent=2, sort_keys=True) + "\n")
     figures = {
         "peak_error_pct": max(errors[:len(HIT_CHARGES_FC)]),
         "test_peak_error_pct": errors[-1],
+        "pileup_gap_pct": gap,
+        "pileup_gap_at_us": 1e6 * gap_at,
         "gain_mv_fc": 1e3 * sensor_peak(transistors) / TEST_CHARGE_FC,
         "model_gain_mv_fc": 1e3 * sensor_peak(model) / TEST_CHARGE_FC,
         "shaper_dc_gain": params["shaper_dc_gain"],

@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * hits.sp  shaper peaks of the transistor channel for the model
 * ----------------------------------------------------------------------------
-* Four sensor hits, then one test injection of 10 fC nominal. The chain
-* model runs the same sources and is held to these peaks.
+* The sources are the model bench's: four sensor hits and one test injection
+* of 10 fC nominal, or the pile-up train. The chain model runs the same
+* sources and is held to these waveforms.
 
 .include ${header}
 .include ${cells}
@@ -27,7 +28,7 @@ save v(xch.sh) v(xch.csa)
 * A 1 ns step misses the 5 ns input triangles' charge by up to 5%, while
 * 0.2 ns agrees with 0.05 ns and with reltol=1e-4 to 0.01%.
 tran 0.2n ${tend} ${tstart} 0.2n
-wrdata ${data}/hits_transistors.txt v(xch.sh)
+wrdata ${data}/${name}.txt v(xch.sh)
 ${measures}
 .endc
 .end

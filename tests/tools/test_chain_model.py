@@ -14,8 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
 import chain_model as model  # noqa: E402
 
 CSA = {"feedback_resistance": 18e6, "feedback_tau": 2.5e-6, "rise_tau": 1.5e-9}
-SHAPER = {"shaper_dc_gain": 0.12, "zero_tau": 2.45e-6, "differentiator_tau": 30e-9,
-          "integrator_tau": 45e-9, "ota_tau": 12e-9}
+SHAPER = {"shaper_dc_gain": 0.12, "zero_tau": 2.45e-6, "shaping_tau": 36e-9,
+          "shaping_q": 0.6, "ota_tau": 3e-9, "ota_q": 0.55}
 
 
 def pwl_points(text):
@@ -73,9 +73,9 @@ class TransferFits(unittest.TestCase):
         fitted = model.fit_shaper(self.f, self.chain, dict(CSA))
         self.assertAlmostEqual(fitted["shaper_dc_gain"] / 0.12, 1, 2)
         self.assertAlmostEqual(fitted["zero_tau"] / 2.45e-6, 1, 2)
-        poles = sorted([fitted["differentiator_tau"], fitted["integrator_tau"]])
-        self.assertAlmostEqual(poles[0] / 30e-9, 1, 1)
-        self.assertAlmostEqual(poles[1] / 45e-9, 1, 1)
+        self.assertAlmostEqual(fitted["shaping_tau"] / 36e-9, 1, 1)
+        self.assertAlmostEqual(fitted["shaping_q"] / 0.6, 1, 1)
+        self.assertAlmostEqual(fitted["ota_tau"] / 3e-9, 1, 1)
 
     def test_sign_of_the_shaper(self):
         low = model.shaper_transfer(np.array([1.0]), SHAPER)[0]
@@ -145,6 +145,66 @@ class DeadTime(unittest.TestCase):
             model.dead_time_fit([1e6], [1e6], True)
         with self.assertRaises(model.ModelError):
             model.dead_time_fit([1e6, 2e6], [1e6, 0.0], True)
+
+
+def shaper_waveform(bumps, baseline=0.7, step=0.2e-9):
+    """A 100 mV pulse at 10.1 us, going down from the baseline, with extra
+    dips of (time, volts) as narrow triangles."""
+    time = np.arange(9e-6, 12e-6, step)
+    value = baseline - 0.1 * np.clip(1 - np.abs(time - 10.1e-6) / 50e-9, 0, None)
+    for at, depth in bumps:
+        value = value - depth * np.clip(1 - np.abs(time - at) / 5e-9, 0, None)
+    return time, value
+
+
+class PileupGap(unittest.TestCase):
+
+    def test_same_waveform_has_no_gap(self):
+        gap, _ = model.waveform_gap(shaper_waveform([]), shaper_waveform([]), 10e-6, 11e-6)
+        self.assertAlmostEqual(gap, 0, 9)
+
+    def test_gap_known_answer(self):
+        gap, at = model.waveform_gap(shaper_waveform([]), shaper_waveform([(10.5e-6, 3e-3)]),
+                                     10e-6, 11e-6)
+        self.assertAlmostEqual(gap, 3.0, 6)
+        self.assertAlmostEqual(at, 10.5e-6, 12)
+
+    def test_own_baselines(self):
+        other = shaper_waveform([(10.5e-6, 3e-3)], baseline=0.72)
+        gap, _ = model.waveform_gap(shaper_waveform([]), other, 10e-6, 11e-6)
+        self.assertAlmostEqual(gap, 3.0, 6)
+
+    def test_worst_gap_first_or_last(self):
+        early = shaper_waveform([(10.3e-6, 4e-3), (10.7e-6, 1e-3)])
+        late = shaper_waveform([(10.3e-6, 1e-3), (10.7e-6, 4e-3)])
+        for other, time in ((early, 10.3e-6), (late, 10.7e-6)):
+            gap, at = model.waveform_gap(shaper_waveform([]), other, 10e-6, 11e-6)
+            self.assertAlmostEqual(gap, 4.0, 6)
+            self.assertAlmostEqual(at, time, 12)
+
+    def test_share_of_the_reference_depth(self):
+        reference = shaper_waveform([])
+        deeper = (reference[0], 0.7 - 2 * (0.7 - reference[1]))
+        gap, _ = model.waveform_gap(reference, deeper, 10e-6, 11e-6)
+        self.assertAlmostEqual(gap, 100.0, 6)
+        gap, _ = model.waveform_gap(deeper, reference, 10e-6, 11e-6)
+        self.assertAlmostEqual(gap, 50.0, 6)
+
+    def test_bad_waveforms_fail(self):
+        time, value = shaper_waveform([])
+        with self.assertRaises(model.ModelError):
+            model.waveform_gap((time, value), (time[:-1], value), 10e-6, 11e-6)
+        with self.assertRaises(model.ModelError):
+            model.waveform_gap((time, value), (time, value), 10e-6, 12.5e-6)
+        with self.assertRaises(model.ModelError):
+            model.waveform_gap((time, 0 * value + 0.7), (time, value), 10e-6, 11e-6)
+
+    def test_pileup_train_pairs(self):
+        times, charges = model.pileup_arrivals()
+        self.assertEqual(len(times), 2 * len(model.PILEUP_PAIRS))
+        delays = np.diff(times)[0::2]
+        self.assertTrue(np.all((delays >= 100e-9 - 1e-15) & (delays <= 300e-9 + 1e-15)))
+        self.assertTrue(all(charges[k] > charges[k + 1] for k in range(0, len(charges), 2)))
 
 
 class Logs(unittest.TestCase):
