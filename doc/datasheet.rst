@@ -11,8 +11,9 @@ luzbin photon-counting channel
 luzbin is one readout channel of a photon-counting CT detector pixel in
 SKY130. The detector, 0.5 pF with 1 nA of leakage, feeds a charge-sensitive
 amplifier (CSA) whose feedback transistor M_f resets it continuously and
-sinks the leakage. A CR-RC shaper built on one OTA cancels the CSA's tail
-with twelve copies of M_f and a C_pz of 24 capacitor units. Four comparators
+sinks the leakage. Twelve copies of M_f and a C_pz of 24 capacitor units,
+placed in the CSA beside M_f and Cf, cancel the CSA's tail at node x, and a
+CR-RC shaper built on one OTA starts at R_s. Four comparators
 with hysteresis compare the shaper output against the taps of a res_high_po
 string, and the binning logic counts each hit once, in the bin of the highest
 threshold that it crossed. A charge injector and a self-test sequencer let a
@@ -37,10 +38,11 @@ loads.
    * - CSA
      - circuits/csa.spice, layout/csa.py
      - NMOS input, folded cascode, Cf (two units), C_inj (one unit), M_f and
-       its replica bias, rest-level OTA, keeper, compensation, filtered bias
+       its replica bias, the pole-zero network (12 M_f copies, C_pz of 24
+       units), rest-level OTA, keeper, compensation, filtered bias
    * - shaper
      - circuits/shaper.spice
-     - 12 M_f copies, C_pz, R_s, lvt OTA, R_i, C_i, filtered bias
+     - R_s, lvt OTA, R_i, C_i, filtered bias
    * - thresholds
      - circuits/thresholds.spice
      - 32 res_high_po units, taps 3, 9, 16 and 25
@@ -485,7 +487,8 @@ every threshold at every corner (row test_mode).
 
 The chain model (models/luzbin_chain.va) describes the CSA as its feedback
 resistance and time constant with a first-order rise, the pole-zero network
-as a zero and a pole, the shaper as an integrator and an OTA pole, and each
+as a zero, the shaper as two pole pairs (the CR-RC poles, which interact
+through the OTA's summing node, and the OTA's own loop), and each
 comparator as a tanh stage with hysteresis feedback and a first-order lag.
 It has no events, because OpenVAF compiles cross, timer, transition and
 absdelay but simulates them wrongly. The bench ``model``
@@ -501,10 +504,10 @@ the run's corner and fits the parameters from those runs.
    * - feedback_resistance, feedback_tau, rise_tau
      - .ac from the sensor to the CSA output: the flat low end, C_f from the
        band 1 to 10 MHz, the rise above
-   * - shaper_dc_gain, zero_tau, differentiator_tau, integrator_tau, ota_tau
+   * - shaper_dc_gain, zero_tau, shaping_tau, shaping_q, ota_tau, ota_q
      - .ac from the sensor to the shaper output, turned into the unit pulse,
-       to which the time constants are fitted over 3 us. The gain then gives
-       the measured pulse's peak
+       to which the time constants and Qs are fitted over 3 us. The gain then
+       gives the measured pulse's peak
    * - baseline, csa_rest
      - operating point
    * - threshold1 to threshold4, hysteresis1 to hysteresis4
@@ -516,7 +519,7 @@ the run's corner and fits the parameters from those runs.
    * - injection_cap
      - a 10 fC test charge against a 10 fC sensor hit on the transistors
    * - noise_rms, noise_tau
-     - .noise at the shaper output, and the integrator's time constant
+     - .noise at the shaper output, and shaping_tau
 
 The fitted parameters are listed below (``make model-corners`` at commit
 f19e277). The two shaper poles come out equal, as in a CR-RC with equal time

@@ -318,3 +318,18 @@ and rst_n as unconstrained, because a set_max_delay from a port with no
 input delay does not constrain it. Those ports now get an input delay of 0
 under their 2 ns bound (flow bench on luzbin_binning, routed logic).
 
+
+31. Chain model off the transistors on pile-up
+----------------------------------------------
+
+The first pile-up train on the model bench (a small hit 100 to 300 ns after
+a larger one) put the model's waveform up to 4.88 % of the largest peak away
+from the transistors' at tt, at 13.02 us (``signoff sim`` of model on the
+schematic CSA, before commit e812cb2). Its isolated peaks agreed within 1 %.
+The model drew the shaper as two real poles and an OTA pole, but the CR and
+RC poles interact through the OTA's summing node, and the OTA's loop rings
+slightly, so the model's leading edge came 16 mV low and its tail slow. A fit
+of the transistors' unit pulse at tt gave a 5.1 % largest error for that
+structure, 2.6 % for one pole pair and 0.2 % for two. The model's shaper is
+now two pole pairs, each with its own Q, and the gap is 0.63 to 0.82 % over
+the four corners (same bench, commit e812cb2, schematic CSA).

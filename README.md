@@ -24,17 +24,17 @@ up and the shaper output pulses down from its 0.70 V baseline.
  test_lo ─┤ injector                       vth_hi       vth_lo
  inject  ─┘    │                              └─[ 32-unit string ]─┘
                │ C_inj                                 │ th1..th4
- in ───────────┴──[ CSA ]── csa ──[ PZ + shaper ]── sh ──[ comparators 1..4 ]── hit[4:1] ──[ binning ]── count1..4
- sensor 0.5 pF     M_f, Cf, keeper                                                        (SystemVerilog)
- 1 nA leakage
+ in ───────────┴──[ CSA + PZ ]─── x ───[ shaper ]── sh ──[ comparators 1..4 ]── hit[4:1] ──[ binning ]── count1..4
+ sensor 0.5 pF     M_f, Cf, keeper,                                              (SystemVerilog)
+ 1 nA leakage      12 M_f copies, C_pz
 ```
 
 The blocks and their files are listed below.
 
 | block | file | contents |
 |---|---|---|
-| CSA | circuits/csa.spice, layout/csa.py | NMOS input, folded cascode, Cf, C_inj, M_f and its replica bias, rest-level OTA, keeper, compensation, filtered bias |
-| shaper | circuits/shaper.spice | 12 M_f copies, C_pz, R_s, lvt OTA, R_i, C_i, filtered bias |
+| CSA | circuits/csa.spice, layout/csa.py | NMOS input, folded cascode, Cf, C_inj, M_f and its replica bias, the pole-zero network (12 M_f copies, C_pz), rest-level OTA, keeper, compensation, filtered bias |
+| shaper | circuits/shaper.spice | R_s, lvt OTA, R_i, C_i, filtered bias |
 | thresholds | circuits/thresholds.spice | 32 res_high_po units, taps at 3, 9, 16 and 25 |
 | comparator | circuits/comparator.spice | lvt preamplifier, hysteresis stage, output inverter |
 | injector | circuits/injector.spice | switches and driver of the C_inj plate |
