@@ -16,33 +16,19 @@ vprobe    gate   in      dc 0 ac 1
 iprobe    0      gate    dc 0 ac 0
 
 * ------------------------------------------------------------------ channel with the CSA opened
-xcsa      vdd 0 in gate csa vth_hi ib_csa ib_fb plate x xfb xfb csa
-xinj      vdd 0 plate test_hi test_hi 0                    injector
-xshaper   vdd 0 x vth_hi sum sum sh ib_sh                  shaper
-xstring   vdd 0 vth_hi vth_lo th1 th2 th3 th4              thresholds
-xmbias    ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ as in the channel
-xcmp1     vdd 0 th1 sh hit1 ib_cmp                         comparator
-xcmp2     vdd 0 th2 sh hit2 ib_cmp                         comparator
-xcmp3     vdd 0 th3 sh hit3 ib_cmp                         comparator
-xcmp4     vdd 0 th4 sh hit4 ib_cmp                         comparator
+.subckt channel_open vdd vss in gate ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo
++ test_hi test_lo inject hit1 hit2 hit3 hit4
+xcsa      vdd vss in gate csa vth_hi ib_csa ib_fb plate x xfb xfb csa
+.include ../circuits/channel_blocks.spice
+.ends channel_open
 
-* ------------------------------------------------------------------ wire loads
-cw_in     in     0       10f
-cw_csa    csa    0       10f
-cw_x      x      0       10f
-cw_sh     sh     0       10f
-cw_sum    sum    0       2f
-cw_th1    th1    0       10f
-cw_th2    th2    0       10f
-cw_th3    th3    0       10f
-cw_th4    th4    0       10f
-cw_ib_cmp ib_cmp 0       10f
+xch       vdd 0 in gate ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi test_hi 0
++ hit1 hit2 hit3 hit4 channel_open
 
 * ------------------------------------------------------------------ analysis
 .control
 set num_threads=1
-save v(gate) v(in) v(csa) i(vprobe)
+save v(gate) v(in) v(xch.csa) i(vprobe)
 
 * voltage injection, then current injection
 ac dec 50 1k 10g
