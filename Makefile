@@ -109,33 +109,58 @@ review-leakage: build
 	$(SIGNOFF) sim $(CONFIG) testmode --corner tt,ss_hot --at ileak=0 \
 	    --at cdet=0.2p --out $(REVIEW_DIR)/testmode_no_leakage
 
-# noise with the chosen input device and with L = 0.15 um at the
-# weak-inversion width, 28 um (R9). A missed enc row is a result here, so
-# only a run that printed no figure fails.
+# ENC at tt and ss_hot with the chosen input device, then with each other
+# length tried at the specification's width, and with L = 0.15 um at its
+# weak-inversion width, 38.8 um at 208 uA (R9, R22). Each copy gets its own
+# split as well. A missed enc row is a result here, so only a run that
+# printed no figure fails.
+INPUT_CHOSEN   := w=71.44 l=0.28 nf=8
+INPUT_JUNCTION := ad=20.72 as=20.72 pd=147.5 ps=147.5
+INPUT_TRIED    := 0.5:40:4 0.42:47.64:6 0.35:57.15:6 0.15:38.8:4
+
 review-noise:
 	mkdir -p $(REVIEW_DIR)
-	sed 's/w=80   l=0.5  nf=8/w=28   l=0.15 nf=4/' circuits/csa.spice \
-	    > $(REVIEW_DIR)/csa_short.spice
-	grep -q 'w=28   l=0.15 nf=4' $(REVIEW_DIR)/csa_short.spice
-	$(SIGNOFF) sim $(CONFIG) noise --schematic --corner tt --out $(REVIEW_DIR)/noise \
-	    > $(REVIEW_DIR)/noise.log || true
-	$(SIGNOFF) sim $(CONFIG) noise --schematic --corner tt \
-	    -D csa=$(REVIEW_DIR)/csa_short.spice --out $(REVIEW_DIR)/noise_short \
-	    > $(REVIEW_DIR)/noise_short.log || true
-	cat $(REVIEW_DIR)/noise.log $(REVIEW_DIR)/noise_short.log
-	grep -q '^noise tt: .*enc_e=' $(REVIEW_DIR)/noise.log
-	grep -q '^noise tt: .*enc_e=' $(REVIEW_DIR)/noise_short.log
+	grep -q '$(INPUT_CHOSEN)' circuits/csa.spice
+	grep -q '$(INPUT_JUNCTION)' circuits/csa.spice
+	$(SIGNOFF) sim $(CONFIG) noise --schematic --corner tt,ss_hot \
+	    --out $(REVIEW_DIR)/noise > $(REVIEW_DIR)/noise.log || true
+	cat $(REVIEW_DIR)/noise.log
+	grep -q '^noise ss_hot: .*enc_e=' $(REVIEW_DIR)/noise.log
+	@for input in $(INPUT_TRIED); do \
+	    set -- $$(echo $$input | tr : ' '); \
+	    name=l$$1; \
+	    ad=$$(awk "BEGIN { printf \"%.4g\", 0.29 * $$2 }"); \
+	    pd=$$(awk "BEGIN { printf \"%.4g\", 2 * ($$2 + 0.29 * $$3) }"); \
+	    sed -e "s/$(INPUT_CHOSEN)/w=$$2 l=$$1 nf=$$3/" \
+	        -e "s/$(INPUT_JUNCTION)/ad=$$ad as=$$ad pd=$$pd ps=$$pd/" \
+	        circuits/csa.spice > $(REVIEW_DIR)/csa_$$name.spice; \
+	    grep -q "w=$$2 l=$$1 nf=$$3" $(REVIEW_DIR)/csa_$$name.spice || exit 1; \
+	    grep -q "ad=$$ad as=$$ad pd=$$pd" $(REVIEW_DIR)/csa_$$name.spice || exit 1; \
+	    echo "---- input device w=$$2 l=$$1 nf=$$3"; \
+	    $(SIGNOFF) sim $(CONFIG) noise --schematic --corner tt,ss_hot \
+	        -D csa=$(REVIEW_DIR)/csa_$$name.spice --out $(REVIEW_DIR)/noise_$$name \
+	        > $(REVIEW_DIR)/noise_$$name.log || true; \
+	    grep '^noise ' $(REVIEW_DIR)/noise_$$name.log; \
+	    grep -q '^noise ss_hot: .*enc_e=' $(REVIEW_DIR)/noise_$$name.log || exit 1; \
+	    $(MAKE) --no-print-directory noise-budget \
+	        NOISE_CSA=$(REVIEW_DIR)/csa_$$name.spice \
+	        NOISE_OUT=$(REVIEW_DIR)/noise_budget_$$name || exit 1; \
+	done
 
 # ENC split by device group at tt and ss_hot, from the schematic, so the
-# device paths are the circuits' own
+# device paths are the circuits' own. NOISE_CSA runs it on another copy of
+# the CSA.
+NOISE_CSA      ?= circuits/csa.spice
+NOISE_OUT      ?= $(REVIEW_DIR)/noise_budget
+
 noise-budget:
 	mkdir -p $(REVIEW_DIR)
 	$(SIGNOFF) sim $(CONFIG) noise_budget --corner tt,ss_hot --schematic \
-	    --out $(REVIEW_DIR)/noise_budget > $(REVIEW_DIR)/noise_budget.log
+	    -D csa=$(NOISE_CSA) --out $(NOISE_OUT) > $(NOISE_OUT).log
 	@for corner in tt ss_hot; do \
 	    echo "---- ENC split at $$corner"; \
 	    python3 tools/noise_budget.py \
-	        $(REVIEW_DIR)/noise_budget/spec/noise_budget/$$corner/device_noise.txt \
+	        $(NOISE_OUT)/spec/noise_budget/$$corner/device_noise.txt \
 	        || exit 1; \
 	done
 

@@ -11,11 +11,12 @@
 .subckt csa vdd vss in gate out vref ib_csa ib_fb plate x xdiv xfb
 
 * ------------------------------------------------------------------ input device
-* White noise is matched at C_det/(3 C_ox L) = 40 um and 1/f noise at three
-* times that. The 1/f line is the larger at this length, so the width sits
-* between the two.
-xmin      fold  gate  vss   vss   sky130_fd_pr__nfet_01v8     w=80   l=0.5  nf=8
-+ ad=23.2 as=23.2 pd=164.6 ps=164.6                        $ 200 uA, moderate inversion
+* W = min(C_det/(3 C_ox L), 2 L I_d/((3kT/q)^2 mu C_ox)) at C_det 0.5 pF.
+* At L 0.28 um and 208 uA that is min(71.5, 72.5) um, so capacitive matching
+* binds, though the two limits are only 1.4% apart. Of the lengths tried on
+* the noise bench the shortest gave the lowest ENC at the same gate area.
+xmin      fold  gate  vss   vss   sky130_fd_pr__nfet_01v8     w=71.44 l=0.28 nf=8
++ ad=20.72 as=20.72 pd=147.5 ps=147.5                      $ C_ox W L = C_det/3, 208 uA
 
 * ------------------------------------------------------------------ folded cascode
 xmsrc     fold  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=102.5 l=0.5  nf=41
@@ -89,7 +90,7 @@ xcpz23    out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
 xcpz24    out   x     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
 
 * ------------------------------------------------------------------ compensation
-xccomp    out   vss   sky130_fd_pr__cap_mim_m3_1  w=7 l=7      $ crossover near 250 MHz at 0.2 pF, ff_cold
+xccomp    out   vss   sky130_fd_pr__cap_mim_m3_1  w=9 l=9      $ crossover near 250 MHz at 0.2 pF, ff_cold
 
 * ------------------------------------------------------------------ bias
 xmref     ib_csa ib_csa vss   vss   sky130_fd_pr__nfet_01v8     w=3    l=8    nf=1
