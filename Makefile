@@ -17,7 +17,7 @@ CONFIG         := signoff/luzbin.toml
 REVIEW_DIR     := build/review
 
 .PHONY: all build logic clean typical check review review-op review-leakage
-.PHONY: review-noise review-logic noise-budget inject review-corners crossings
+.PHONY: review-noise review-logic noise-budget loop inject review-corners crossings
 .PHONY: review-headroom scurves rate-curves model-corners plots
 .PHONY: measure layout layout-png flow
 
@@ -110,13 +110,14 @@ review-leakage: build
 	    --at cdet=0.2p --out $(REVIEW_DIR)/testmode_no_leakage
 
 # ENC at tt and ss_hot with the chosen input device, then with each other
-# length tried at the specification's width, and with L = 0.15 um at its
-# weak-inversion width, 38.8 um at 208 uA (R9, R22). Each copy gets its own
-# split as well. A missed enc row is a result here, so only a run that
+# length tried at the specification's width, and with L = 0.15 um at two
+# weak-inversion widths (R9, R22). At 0.15 um, 38.8 um takes mu as 0.032
+# m2/V s and 58.92 um takes the u0 of the kit's model bin. Each copy gets its
+# own split as well. A missed enc row is a result here, so only a run that
 # printed no figure fails.
 INPUT_CHOSEN   := w=71.44 l=0.28 nf=8
 INPUT_JUNCTION := ad=20.72 as=20.72 pd=147.5 ps=147.5
-INPUT_TRIED    := 0.5:40:4 0.42:47.64:6 0.35:57.15:6 0.15:38.8:4
+INPUT_TRIED    := 0.5:40:4 0.42:47.64:6 0.35:57.15:6 0.15:38.8:4 0.15:58.92:6
 
 review-noise:
 	mkdir -p $(REVIEW_DIR)
@@ -126,9 +127,10 @@ review-noise:
 	    --out $(REVIEW_DIR)/noise > $(REVIEW_DIR)/noise.log || true
 	cat $(REVIEW_DIR)/noise.log
 	grep -q '^noise ss_hot: .*enc_e=' $(REVIEW_DIR)/noise.log
+	$(MAKE) --no-print-directory noise-budget
 	@for input in $(INPUT_TRIED); do \
 	    set -- $$(echo $$input | tr : ' '); \
-	    name=l$$1; \
+	    name=l$$1_w$$2; \
 	    ad=$$(awk "BEGIN { printf \"%.4g\", 0.29 * $$2 }"); \
 	    pd=$$(awk "BEGIN { printf \"%.4g\", 2 * ($$2 + 0.29 * $$3) }"); \
 	    sed -e "s/$(INPUT_CHOSEN)/w=$$2 l=$$1 nf=$$3/" \
@@ -163,6 +165,15 @@ noise-budget:
 	        $(NOISE_OUT)/spec/noise_budget/$$corner/device_noise.txt \
 	        || exit 1; \
 	done
+
+# CSA loop over C_det and its rest-level loop, at every corner, from the
+# schematic
+loop:
+	mkdir -p $(REVIEW_DIR)
+	$(SIGNOFF) sim $(CONFIG) csa_loop csa_rest_loop --schematic \
+	    --out $(REVIEW_DIR)/loop > $(REVIEW_DIR)/loop.log || \
+	    { cat $(REVIEW_DIR)/loop.log; exit 1; }
+	@cat $(REVIEW_DIR)/loop.log
 
 # CSA output peak on the sort sequence, with the fold source's and the PMOS
 # cascode's V_DS minus V_DSsat at that peak (R14, R18)

@@ -11,10 +11,12 @@
 .subckt csa vdd vss in gate out vref ib_csa ib_fb plate x xdiv xfb
 
 * ------------------------------------------------------------------ input device
-* W = min(C_det/(3 C_ox L), 2 L I_d/((3kT/q)^2 mu C_ox)) at C_det 0.5 pF.
-* At L 0.28 um and 208 uA that is min(71.5, 72.5) um, so capacitive matching
-* binds, though the two limits are only 1.4% apart. Of the lengths tried on
-* the noise bench the shortest gave the lowest ENC at the same gate area.
+* W = min(C_det/(3 C_ox L), W_wi) at C_det 0.5 pF and I_d 208 uA. C_ox is
+* epsrox eps0/toxe of the kit's nfet_01v8 (toxe 4.148 nm), 8.32 fF/um2, so
+* C_det/(3 C_ox L) is 71.5 um. W_wi = 2 L I_d/((3kT/q)^2 mu C_ox), with mu the
+* u0 of the model bin at this L and finger width (0.0215 m2/V s), is 108 um,
+* or 78 um with the bin's bare u0. Capacitive matching binds either way. Of
+* the lengths tried on the noise bench, 0.28 um gave the lowest ENC.
 xmin      fold  gate  vss   vss   sky130_fd_pr__nfet_01v8     w=71.44 l=0.28 nf=8
 + ad=20.72 as=20.72 pd=147.5 ps=147.5                      $ C_ox W L = C_det/3, 208 uA
 
