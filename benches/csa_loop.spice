@@ -16,14 +16,9 @@ vprobe    gate   in      dc 0 ac 1
 iprobe    0      gate    dc 0 ac 0
 
 * ------------------------------------------------------------------ channel with the CSA opened
-.subckt channel_open vdd vss in gate ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo
-+ test_hi test_lo inject hit1 hit2 hit3 hit4
-xcsa      vdd vss in gate csa vth_hi ib_csa ib_fb plate x xfb xfb csa
-.include ../circuits/channel_blocks.spice
-.ends channel_open
-
-xch       vdd 0 in gate ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi test_hi 0
-+ hit1 hit2 hit3 hit4 channel_open
+.include channel_open.spice
+xch       vdd 0 in gate xfb xfb ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi
++ test_hi 0 hit1 hit2 hit3 hit4 channel_open
 
 * ------------------------------------------------------------------ analysis
 .control
