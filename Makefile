@@ -211,12 +211,13 @@ review-corners: $(CHANNEL)
 # A missed row is a result here, so only a run that printed no figures fails.
 crossings: $(CHANNEL)
 	mkdir -p $(REVIEW_DIR)
-	$(SIGNOFF) sim benches/crossings.toml csa_loop pulse shaper_loop offset \
-	    inject startup noise power --samples 0 \
+	$(SIGNOFF) sim benches/crossings.toml csa_loop csa_rest_loop pulse \
+	    shaper_loop offset inject startup noise power --samples 0 \
 	    --corner ss_0c_1v7,ff_70c_1v7,ss_passives_low,ff_passives_high \
 	    --out $(REVIEW_DIR)/crossings > $(REVIEW_DIR)/crossings.log || true
 	@cat $(REVIEW_DIR)/crossings.log
-	@for bench in csa_loop pulse shaper_loop offset inject startup noise power; do \
+	@for bench in csa_loop csa_rest_loop pulse shaper_loop offset inject \
+	    startup noise power; do \
 	    for corner in ss_0c_1v7 ff_70c_1v7 ss_passives_low ff_passives_high; do \
 	        grep -q "^$$bench $$corner[ :].*=" $(REVIEW_DIR)/crossings.log || \
 	            { echo "no figures from $$bench at $$corner"; exit 1; }; \
