@@ -66,30 +66,36 @@ loads.
 1.1 Input device
 ^^^^^^^^^^^^^^^^
 
-The CSA input is one nfet_01v8 of W = 80 um and L = 0.5 um in eight fingers
-at I_d = 208 uA (g_m/I_d = 15.9 /V at tt, ``make review-op``, schematic). Capacitive matching at constant
+The CSA input is one nfet_01v8 of W = 71.44 um and L = 0.28 um in eight
+fingers at I_d = 208 uA, with g_m/I_d = 17.95 /V at tt (``signoff sim`` of
+review_op at tt, schematic, commit 5687b6f). Capacitive matching at constant
 current ("Capacitive matching for MOSFET charge-sensitive preamplifiers with
-constant current", equation 3 and the weak-inversion bound after it) gives
-the two limits below, with C_ox = 8.33 fF/um².
+constant current", equation 3 and the weak-inversion bound after it) sets
+W = min(C_det/(3 C_ox L), W_wi). The table below gives both limits at the
+chosen length and current, with C_ox = 8.32 fF/um² from the tt model's
+toxe and epsrox, and mu the model bin's u0 corrected for this length and
+finger width (0.0215 m²/Vs).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 40 26
 
    * - limit
      - expression
      - value
    * - capacitive matching
      - W = C_det / (3 C_ox L)
-     - 40 um
+     - 71.5 um
    * - weak-inversion boundary
      - W_wi = 2 L I_d / ((3kT/q)² mu C_ox)
-     - 130 um at 208 uA
+     - 108 um at 208 uA
 
-At this current the capacitive-matching width binds, since it is the smaller
-of the two. The device is drawn twice as wide, because at L = 0.5 um its 1/f
-noise is the larger term (91 against 78 e- at tt, section 5) and is matched at three
-times the white-noise width. It stays below W_wi, in moderate inversion.
+Capacitive matching binds, since it is the smaller of the two, and the device
+is drawn at that width. The length was chosen on the noise bench from 0.28
+to 0.5 um, each at its capacitive-matching width, and the shortest gave the
+lowest ENC (161.0 e- at tt against 180.3 e- at 0.5 um). Every length tried,
+0.15 um at its weak-inversion width among them, is recorded with its ENC in
+the design review (section 2.3).
 
 2. Ports
 --------

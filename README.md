@@ -163,9 +163,10 @@ bench itself.
 
 | target | run |
 |---|---|
-| review-op | operating point at tt, ss_cold and ff_cold, tail sources, vgf, the CSA rest level (schematic) |
+| review-op | operating point at tt, ss_cold and ff_cold, tail sources, vgf, x, the CSA rest level (schematic) |
 | review-leakage | leakage sweep 0 to 10 nA, test mode with no leakage at 0.2 pF |
-| review-noise | noise bench at L = 0.5 um and at L = 0.15 um (schematic) |
+| review-noise | ENC at tt and ss_hot and its split by device, for the chosen input device and every other length tried (schematic) |
+| loop | the CSA loop and the rest-level loop at every corner (schematic) |
 | review-logic | the binning logic's testbench, with the pile-up sequence |
 | review-headroom | the sort sequence at ss_cold and ss_hot with the CSA's saturation margins at its peak (schematic) |
 | review-corners | the inject bench at every corner, the tail at 1 pF and ss_hot, the OTA and PZ-copy margins at ff_cold |
