@@ -256,7 +256,8 @@ move by about 0.9 fC.
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
 ``make noise-budget`` splits the ENC by device group at tt and ss_hot on the
-schematic. The split before the rework is the first cut's (commit b09f03a).
+schematic. The split before the rework is the first cut's (commit b09f03a),
+and the split now is that of the input device of R22 (commit 21b2537).
 
 .. list-table::
    :header-rows: 1
@@ -269,53 +270,53 @@ schematic. The split before the rework is the first cut's (commit b09f03a).
    * - input device, 1/f
      - 115
      - 117
-     - 91.4
-     - 92.6
+     - 101.5
+     - 103.4
    * - input device, white
      - 104
      - 109
-     - 77.9
-     - 82.1
+     - 64.0
+     - 67.7
    * - R_s
      - 65
      - 76
-     - 55.0
-     - 65.0
+     - 55.4
+     - 65.4
    * - CSA fold source
      - 68
      - 70
-     - 47.9
-     - 48.7
+     - 37.6
+     - 38.8
    * - M_f, keeper and leakage shot
      - 45
      - 51
-     - 46.9
-     - 53.2
+     - 46.8
+     - 53.0
    * - R_i
      - 42
      - 48
-     - 38.1
-     - 43.5
+     - 37.7
+     - 43.1
    * - shaper OTA load mirror
      - 128
      - 146
-     - 37.8
-     - 41.9
+     - 37.7
+     - 41.8
    * - shaper OTA pair
      - 71
      - 81
-     - 34.3
-     - 38.4
+     - 34.1
+     - 38.3
    * - CSA output sink and cascodes
      - 62
      - 67
-     - 18.7
-     - 19.9
+     - 15.5
+     - 16.6
    * - CSA bias lines
      - (in bias lines)
      - (in bias lines)
-     - 16.3
-     - 18.8
+     - 14.4
+     - 16.6
    * - comparators, injector, rest
      - 41
      - 46
@@ -324,8 +325,8 @@ schematic. The split before the rework is the first cut's (commit b09f03a).
    * - bias lines (shaper and fixture)
      - 108
      - 115
-     - 11.9
-     - 12.9
+     - 11.8
+     - 12.8
    * - PZ copies
      - 8
      - 10
@@ -334,10 +335,10 @@ schematic. The split before the rework is the first cut's (commit b09f03a).
    * - total
      - 274.5
      - 297.8
-     - 164.3
-     - 176.4
+     - 161.0
+     - 173.2
 
-The input device is now 53% of the noise power at tt, against 32% on the
+The input device is now 56% of the noise power at tt, against 32% on the
 first cut. With the CSA extracted, the noise bench gives 162.9 to 182.1 e-
 over the corners, 169.7 e- at tt and 182.1 e- at ss_hot (CI run of section
 2.11). The extracted CSA adds about 6 e-, through the wiring at ``in`` and
@@ -389,10 +390,60 @@ was taken for half the gate area. With it the CSA phase margin is at least
 76.8 degrees at every corner on the extracted CSA (CI run of section 2.11).
 At ss_hot the ENC is still over the stretch figure.
 
-``make review-noise`` runs the noise bench at tt on the schematic with the
-chosen input device and with a copy whose input device is W = 28 um,
-L = 0.15 um, the weak-inversion width of the plan (R9). They give 164.3 e-
-and 234.6 e-, so the longer device stays.
+The input device was then sized by the specification's own rule (R22),
+W = min(C_det/(3 C_ox L), W_wi), with each length at its capacitive-matching
+width. ``make review-noise`` runs the noise bench at tt and ss_hot and the
+split at tt for each length tried, on the schematic (commit 5687b6f). The
+table below gives the results, with 0.15 um at two weak-inversion widths
+(mu as 0.032 m²/Vs and as the model bin's u0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - L, W, fingers
+     - enc at tt
+     - enc at ss_hot
+     - input 1/f at tt
+     - input white at tt
+   * - 0.28 um, 71.44 um, 8 (kept)
+     - 161.0 e-
+     - 173.2 e-
+     - 101.5 e-
+     - 64.0 e-
+   * - 0.35 um, 57.15 um, 6
+     - 167.0 e-
+     - 179.0 e-
+     - 106.5 e-
+     - 68.3 e-
+   * - 0.42 um, 47.64 um, 6
+     - 173.2 e-
+     - 185.2 e-
+     - 111.2 e-
+     - 72.7 e-
+   * - 0.5 um, 40 um, 4
+     - 180.3 e-
+     - 192.5 e-
+     - 116.0 e-
+     - 77.7 e-
+   * - 0.15 um, 38.8 um, 4
+     - 205.4 e-
+     - 210.6 e-
+     - 168.5 e-
+     - 46.6 e-
+   * - 0.15 um, 58.92 um, 6
+     - 177.4 e-
+     - 186.9 e-
+     - 133.7 e-
+     - 46.0 e-
+
+The halved gate area raised the 1/f line from 91.4 to 101.5 e-, less than
+the 23 % estimated, and the white line fell from 77.9 to 64.0 e- with the
+higher g_m/I_d at the short length, so the total at tt fell from 164.3 to
+161.0 e- and the stretch figure was kept without a change elsewhere. The
+CSA's compensation capacitor was raised from 7 to 9 um square for the
+smaller gate. The CSA loop margin is at least 70.8 degrees (ss_hot,
+C_det 0.2 pF) over the four corners and 0.2 to 1 pF (``make loop``,
+schematic, commit 5687b6f).
 
 2.4 Tail (R3, R13)
 ^^^^^^^^^^^^^^^^^^
