@@ -333,3 +333,15 @@ of the transistors' unit pulse at tt gave a 5.1 % largest error for that
 structure, 2.6 % for one pole pair and 0.2 % for two. The model's shaper is
 now two pole pairs, each with its own Q, and the gap is 0.63 to 0.82 % over
 the four corners (same bench, commit e812cb2, schematic CSA).
+
+32. S-curve runs stalled on the model's pole-zero node
+------------------------------------------------------
+
+With the shaper fitted as two pole pairs, ``make scurves`` stopped at about
+352 us with "Timestep too small" on the model's pole-zero node (schematic
+CSA, commit e812cb2). That node was a pure derivative of the CSA's rise,
+so each edge of the test-charge train put a step on it that the time step
+could not follow. The zero is now applied at the end of the chain, where
+the last pair's slope already holds the derivative, so the model has no
+node that is only a derivative. The model's figures did not move (model
+bench at tt, pile-up gap 0.676 % before and after).

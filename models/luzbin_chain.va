@@ -15,7 +15,7 @@ module luzbin_chain(in, plate_hi, plate_lo, inject, noise, csa, sh,
     output csa, sh, hit1, hit2, hit3, hit4;
     electrical in, plate_hi, plate_lo, inject, noise, csa, sh;
     electrical hit1, hit2, hit3, hit4;
-    electrical front, rise, pz, shaping, shaping_slope, ota, ota_slope, noise_band;
+    electrical front, rise, shaping, shaping_slope, ota, ota_slope, noise_band;
     electrical state1, state2, state3, state4;
 
     // ------------------------------------------------------------ CSA
@@ -72,21 +72,24 @@ module luzbin_chain(in, plate_hi, plate_lo, inject, noise, csa, sh,
         I(rise) <+ V(rise) + ddt(rise_tau * V(rise)) - V(front);
         V(csa) <+ csa_rest + V(rise);
 
-        // pole-zero network
-        V(pz) <+ shaper_dc_gain * (V(rise) + ddt(zero_tau * V(rise)));
-
         // The CR and RC poles interact through the OTA's summing node, so
         // they are one pole pair with its own Q, and so is the OTA's loop.
         I(shaping) <+ ddt(shaping_tau * V(shaping)) - V(shaping_slope);
         I(shaping_slope) <+ ddt(shaping_tau * V(shaping_slope)) + V(shaping)
-                          + V(shaping_slope) / shaping_q - V(pz);
+                          + V(shaping_slope) / shaping_q
+                          - shaper_dc_gain * V(rise);
         I(ota) <+ ddt(ota_tau * V(ota)) - V(ota_slope);
         I(ota_slope) <+ ddt(ota_tau * V(ota_slope)) + V(ota)
                       + V(ota_slope) / ota_q - V(shaping);
+
+        // The pole-zero network's zero is read from the last pair's slope,
+        // since d(ota)/dt = ota_slope / ota_tau. A node that is a pure
+        // derivative stalled the time step on trains of test charges.
+        pulse = V(ota) + zero_tau * V(ota_slope) / ota_tau;
+
         // The bench's noise is white sample-and-hold, so it is band-limited
         // here to the shaper's own correlation time before it reaches sh.
         I(noise_band) <+ V(noise_band) + ddt(noise_tau * V(noise_band)) - V(noise);
-        pulse = V(ota);
         V(sh) <+ baseline - pulse + V(noise_band);
 
         // comparators: hit high while sh is below the trip centre
