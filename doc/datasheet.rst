@@ -97,6 +97,38 @@ lowest ENC (161.0 e- at tt against 180.3 e- at 0.5 um). Every length tried,
 0.15 um at its weak-inversion width among them, is recorded with its ENC in
 the design review (section 2.3).
 
+1.2 Rest level
+^^^^^^^^^^^^^^
+
+Without a loop of its own, the CSA output rests wherever M_f's gate drive
+for the leakage puts it, which was 1.17 V at ss_cold on the first cut
+("luzbin plan review", R14). A small lvt OTA
+compares the 6:11 divider's tap (xdiv) with vref and drives the CSA's
+internal node vx through a PMOS follower, so the output rests near 1.02 V at
+every corner. The dominant pole of that loop is the 15 um MIM plate on the
+OTA's output. The CSA brings the tap and the OTA's input out as xdiv and
+xfb, tied in the channel, so that the loop bench can open the loop between
+them with a Middlebrook probe. Its phase margin is listed below, with a unity
+gain near 3 MHz (``make loop``, schematic CSA, commit 5687b6f).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - rest-level loop phase margin (deg)
+     - 68.0
+     - 66.4
+     - 67.6
+     - 68.9
+
+A project row holds that margin at 55 degrees or more on the extracted CSA
+at every corner (csa_rest_phase_margin, section 4).
+
 2. Ports
 --------
 
@@ -945,7 +977,9 @@ smallest test charge that trips each comparator with the noise off, in
 0.01 fC steps, and the tester's results are compared with those thresholds,
 with the slope of the nominal depths through them, and with the noise of
 .noise referred through the test gain. The table gives the tester's results
-from ``make scurves`` at commit f19e277, with the model's figure after each.
+from ``signoff sim signoff/luzbin.toml scurves --schematic`` at the four
+corners (commit cce664d, the CSA's schematic), with the model's figure after
+each.
 
 .. list-table::
    :header-rows: 1
@@ -957,50 +991,49 @@ from ``make scurves`` at commit f19e277, with the model's figure after each.
      - ss_hot
      - ff_cold
    * - threshold 1 (fC)
-     - 1.539 / 1.536
-     - 1.475 / 1.470
-     - 1.500 / 1.502
-     - 1.602 / 1.599
+     - 1.483 / 1.479
+     - 1.427 / 1.427
+     - 1.450 / 1.451
+     - 1.529 / 1.523
    * - threshold 2 (fC)
-     - 4.543 / 4.534
-     - 4.316 / 4.320
-     - 4.400 / 4.400
-     - 4.768 / 4.766
+     - 4.364 / 4.362
+     - 4.167 / 4.170
+     - 4.245 / 4.244
+     - 4.559 / 4.560
    * - threshold 3 (fC)
-     - 8.060 / 8.056
-     - 7.657 / 7.634
-     - 7.823 / 7.788
-     - 8.520 / 8.509
+     - 7.740 / 7.739
+     - 7.374 / 7.378
+     - 7.549 / 7.524
+     - 8.143 / 8.116
    * - threshold 4 (fC)
-     - 12.635 / 12.595
-     - 11.991 / 11.923
-     - 12.171 / 12.157
-     - 13.373 / 13.315
+     - 12.116 / 12.089
+     - 11.541 / 11.507
+     - 11.756 / 11.740
+     - 12.775 / 12.700
    * - worst noise (e- rms)
-     - 148.9 / 165.8
-     - 134.5 / 139.7
-     - 157.3 / 154.3
-     - 183.2 / 185.2
+     - 167.0 / 161.6
+     - 135.1 / 137.5
+     - 166.7 / 150.2
+     - 203.2 / 180.5
    * - gain (mV/fC)
-     - 19.83 / 19.89
-     - 20.92 / 21.05
-     - 20.60 / 20.65
-     - 18.68 / 18.77
+     - 20.69 / 20.73
+     - 21.75 / 21.82
+     - 21.33 / 21.38
+     - 19.55 / 19.68
 
-With the default tolerances of section 9.4 the tester recovered 22 of the 24
-thresholds, every gain (within 0.65%) and every worst noise (within 10.2%).
-Threshold 4 came 0.067 fC above the model's at ss_cold and 0.058 fC above it
-at ff_cold, outside the 0.05 fC tolerance. These two are listed misses, and
-stand in signoff/pending. The
-fit itself is unbiased on curves with a known answer (tests/tools), and
-threshold 4 has the largest excess over its DC trip point (
-*Design failures*, note 26), so the likely cause is the noise acting on a
-trip that needs the pulse to stay past it for about 21 ns. That was not
-confirmed by a separate run.
+With the default tolerances of section 9.4 the tester recovered 23 of the 24
+thresholds, every gain (within 0.66 %) and every worst noise (within 12.6 %).
+Threshold 4 came 0.076 fC above the model's at ff_cold, outside the 0.05 fC
+tolerance. This is a listed miss, and stands in signoff/pending. The fit
+itself is unbiased on curves with a known answer (tests/tools), and
+threshold 4 has the largest excess over its DC trip point (*Design
+failures*, note 26), so the likely cause is the noise acting on a trip that
+needs the pulse to stay past it for about 21 ns. That was not confirmed by a
+separate run.
 
 The tester's gain is the slope of the nominal depths (30, 90, 160 and
-250 mV) through the thresholds it finds, and it is 1 to 3.5% below the
-model's peak gain (20.26, 21.26, 20.83 and 19.36 mV/fC), because the
+250 mV) through the thresholds it finds, and it is 1.0 to 3.1 % below the
+model's peak gain (21.02, 21.96, 21.54 and 20.18 mV/fC), because the
 comparator's lag raises the larger thresholds by more. The offset term of
 the same line is under 1 mV at every corner.
 

@@ -11,7 +11,11 @@ Design review findings
 The plan review raised eleven findings, R1 to R11. The review of the first
 whole channel raised R12 to R17, and the review of the revised plan R18 to
 R21 ("luzbin plan review", sections "First-cut review" and "Review of the
-revision"). The table below gives each finding's severity, the fix as built
+revision"). The review of the channel with its CSA drawn raised R22 to R29,
+the review of the plan beyond the specification R30 to R34, and a run as a
+new user R35 ("luzbin plan review", sections "Review of the whole channel",
+"Review of the plan beyond the specification" and "Tried as a new user
+would"). R32 and R34 belong to the high-rate mode, which is later work. The table below gives each finding's severity, the fix as built
 and the run that covers it. The runs themselves are recorded in section 2.
 
 .. list-table::
@@ -73,7 +77,7 @@ and the run that covers it. The runs themselves are recorded in section 2.
    * - R9
      - noise table about 40 % low at L = 0.15 um
      - moderate
-     - input device L = 0.5 um, now W = 80 um (section 2.3)
+     - input device L = 0.5 um, since sized again by R22 (section 2.3)
      - ``make review-noise`` (section 2.3), noise bench at every corner
        (row enc)
    * - R10
@@ -92,7 +96,8 @@ and the run that covers it. The runs themselves are recorded in section 2.
      - serious
      - shaper OTA pair 200/1 at gm/Id near 13, load mirror 25/5, OTA loop
        near 12 MHz with a 1.7 pF load, every bias gate RC filtered with
-       long mirrors, CSA sink 7.5/8, input device at 205 uA and 80 um
+       long mirrors, CSA sink 7.5/8, input device at 205 uA (its width
+       since set by R22)
      - ``make noise-budget`` (section 2.3), noise bench at every corner
    * - R13
      - the main pulse is 5.7 mV from baseline 300 ns after 16 fC at ss_hot
@@ -149,6 +154,90 @@ and the run that covers it. The runs themselves are recorded in section 2.
      - the drawn array's slip is the layout fault; the PZ slip is planted
        in the undrawn shaper
      - fault_pz_copies and fault_cap_array in CI (section 2.9)
+   * - R22
+     - the input device is twice the width of the specification's sizing
+       rule
+     - serious
+     - W = min(C_det/(3 C_ox L), W_wi) at L = 0.28 um and 208 uA, so
+       71.44 um; compensation 9 x 9 um
+     - ``make review-noise`` and ``make noise-budget`` for each length
+       tried (section 2.3), csa_loop at every corner
+   * - R23
+     - the test mode's sequencer never drives the transistor channel
+     - serious
+     - the testmode bench runs the sequencer and the channel logic in
+       d_cosim, started once a group as a tester does
+     - testmode bench at every corner (row test_mode, section 2.13)
+   * - R24
+     - the CI time has no room for more rows
+     - moderate
+     - time step of the long benches set from a convergence run
+     - ``make testmode-step`` (section 2.13), CI time (section 2.11)
+   * - R25
+     - the pole-zero match rests on two cells
+     - moderate
+     - the PZ copies and C_pz in the CSA, M_f in the centre of the copy
+       row, C_pz, Cf and C_inj in one MIM array
+     - row tail_mismatch (30 samples at tt), lvs of the CSA
+       (section 2.14)
+   * - R26
+     - the CSA's rest-level loop has no stability run
+     - moderate
+     - loop bench opened at xfb
+     - row csa_rest_phase_margin at every corner (section 2.14)
+   * - R27
+     - nothing bounds the channel's area
+     - moderate
+     - the CSA drawn in two dimensions, its area a goal of the CSA's
+       configuration
+     - goal csa.area_um2 (section 2.14)
+   * - R28
+     - the test charge's absolute value is looser than the datasheet
+       implies
+     - minor
+     - the datasheet's test-mode section says that absolute calibration
+       needs a source
+     - none
+   * - R29
+     - the chain model is held only to isolated peaks
+     - moderate
+     - the shaper modelled as two pole pairs, and a pile-up train on the
+       model and the transistors
+     - row model_pileup at every corner (section 2.15)
+   * - R30
+     - the channel's logic is outside the power budget
+     - serious
+     - the sequencer at the array's edge, the capture and counter clocks
+       gated with dlclkp cells
+     - flow bench power at tt, idle and at 5 Mcps, and the power goal
+       (section 2.16)
+   * - R31
+     - the area budget counts the logic by cell area
+     - serious
+     - the logic budgeted by its die area
+     - flow bench die area and its goal (section 2.16)
+   * - R32
+     - in fast mode the poles and the comparators do not follow
+     - serious
+     - planned with the high-rate mode
+     - not built yet (pending row high_rate_mode)
+   * - R33
+     - a planted circuit fault stops moving figures once its block is drawn
+     - serious
+     - the CSA's layout script takes its sizes and unit counts from the
+       netlist, and fault_pz_copies patches the CSA's netlist
+     - fault_pz_copies and fault_cap_array in CI (section 2.9)
+   * - R34
+     - the high-rate mode meets the CSA's ceiling at ss_cold
+     - moderate
+     - planned with the high-rate mode
+     - not built yet (pending row high_rate_mode)
+   * - R35
+     - the README's first command fails on a fresh clone
+     - serious
+     - every target that simulates the channel makes the logic and the
+       layout first
+     - ``make typical`` in CI and on a fresh clone (section 2.11)
 
 2. Recorded runs
 ----------------
@@ -760,10 +849,10 @@ ss_hot the ENC stays over the 180 e- stretch figure (section 2.3), where no
 row judges it.
 
 The tester procedure, run on the chain model's S-curves at every corner
-(``make scurves``), recovered 22 of the 24 thresholds within its default
-0.05 fC. Threshold 4 came 0.067 fC above the model's noiseless threshold at
-ss_cold and 0.058 fC above it at ff_cold. These stay as listed misses in the
-datasheet (section 9.5) and in signoff/pending. The cause suggested there, noise acting on a trip
+(``signoff sim`` of scurves on the CSA's schematic, commit cce664d),
+recovered 23 of the 24 thresholds within its default 0.05 fC. Threshold 4
+came 0.076 fC above the model's noiseless threshold at ff_cold. It stays as
+a listed miss in the datasheet (section 9.5) and in signoff/pending. The cause suggested there, noise acting on a trip
 that needs the pulse to stay past it, was not confirmed by a separate run.
 
 The multi-hit transient benches (linearity, sort, testmode, inject) run
