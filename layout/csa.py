@@ -2,7 +2,9 @@
 # csa.py  CSA layout drawn from circuits/csa.spice
 # ----------------------------------------------------------------------------
 
+import math
 import os
+import re
 import subprocess
 import sys
 
@@ -15,19 +17,20 @@ GDS_OUT  = os.path.join(BUILD, "csa.gds")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MAGICRC  = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
 
-PORTS = ["vdd", "vss", "in", "gate", "out", "vgf", "vref", "ib_csa", "ib_fb", "plate"]
+# Track order in every channel. `in` and `out` sit at opposite ends with the
+# supplies between them, so the tracks add little to Cf.
+FIRST_TRACKS = ["in", "gate", "plate"]
+LAST_TRACKS  = ["vss", "vdd", "out"]
 
-# Channel tracks from the upper row up. The input nets take the lowest tracks, and a
-# supply track separates `out` from `in` and from `vgf`.
-TRACK_ORDER = ["in", "gate", "plate", "vss", "out", "vdd", "vgf", "vref", "ib_csa", "ib_fb"]
-
-# Feedback array, left to right. The dummies keep the edge units' surroundings
-# equal to the inner ones, and both their plates go to vss.
-CAP_ROW = ["dummy", "xcf1", "xcinj", "xcf2", "dummy"]
-
-# M_f and its replica side by side, then the keeper, the input device and the
-# folded cascode. The rest of the upper row follows in netlist order.
-NEAR_ARRAY = ["xmf", "xmrep", "xmkeep", "xmin", "xmsrc", "xmcp", "xmcn", "xmsnk"]
+# Devices of the MOS rows in the order they are packed, each group kept in
+# one row. Devices that no group names follow on their own.
+GROUPS = [
+    ["xmin", "xmcp", "xmsrc", "xmcn", "xmsnk"],
+    ["xmref", "xmpn", "xmcpn", "xmpref", "xmcnp", "xmcnd", "xmcpd"],
+    ["xmxa", "xmxb"],
+    ["xmxla", "xmxlb"],
+    ["xmxs", "xmxt", "xmxf", "xmrep", "xmfb", "xmrsnk", "xmkeep"],
+]
 
 # ---------------------------------------------------------------- layers
 LI     = (67, 20)
@@ -43,16 +46,20 @@ M2TEXT = (69, 5)
 M2PIN  = (69, 16)
 
 # ---------------------------------------------------------------- pitches (um)
-SIDE_MOS     = 2.1    # two terminal columns
-SIDE_COLUMN  = 1.2    # one terminal column
-SIDE_BARE    = 0.6
-MIM_CLEAR    = 1.0    # extra between a MIM and other metal3 (capm.11)
 COLUMN_NEAR  = 0.8
 COLUMN_FAR   = 1.7
+COLUMN_PITCH = 0.9
 COLUMN_W     = 0.4
 TRACK_W      = 0.4
-TRACK_PITCH  = 0.8
-CHANNEL_GAP  = 2.0
+TRACK_PITCH  = 0.7    # a column may end one track short of another
+TRACK_EDGE   = 1.2    # row edge to the nearest track's centre
+MIM_EDGE     = 2.0    # the same beside a MIM row
+GAP          = 0.6    # between neighbours in a row
+MIM_GAP      = 1.2
+MIM_CLEAR    = 1.0    # extra between a MIM and other metal3 (capm.11)
+DECK_GAP     = 1.5    # between the rows of two stacked decks
+SPINE_ROOM   = 8.0    # beside the MIM array, for the array's spines
+FOLD_WIDTH   = 66.0   # a wider MOS is drawn as parallel pieces
 VIA1_PAD     = (0.29, 0.32)
 VIA2_PAD     = 0.4
 SHORT_FINGER = 0.96   # too short for a source and a drain strap side by side
@@ -78,11 +85,13 @@ class Device:
 
 def read_netlist(path):
     lines = []
+    ports = None
     inside = False
     for raw in open(path):
         text = raw.split("$")[0].rstrip()
         if text.lower().startswith(".subckt csa"):
             inside = True
+            ports = text.split()[2:]
             continue
         if text.lower().startswith(".ends"):
             inside = False
@@ -103,27 +112,75 @@ def read_netlist(path):
         for word in words[model_at + 1:]:
             key, value = word.split("=")
             params[key.lower()] = float(value)
-        devices[words[0]] = Device(words[0], words[1:model_at], words[model_at], params)
-    return devices
+        devices[words[0].lower()] = Device(words[0].lower(), words[1:model_at], words[model_at], params)
+    return ports, devices
+
+
+def pz_copies(devices):
+    """the MOS that repeat M_f's size, gate and source, in netlist order"""
+    mf = devices["xmf"]
+    same = lambda d: (d.model, d.nets[1], d.nets[2], d.nets[3], d.params["w"], d.params["l"],
+                      d.params.get("nf", 1))
+    return [d.name for d in devices.values() if d.kind == "mos" and d.name != "xmf" and same(d) == same(mf)]
+
+
+def units(devices, prefix):
+    pattern = re.compile(prefix + r"\d*$")
+    return [d.name for d in devices.values() if d.kind == "mim" and pattern.match(d.name)]
+
+
+def array_slots(feedback, injection, pole_zero):
+    """rows of the MIM array, dummies around it, C_inj in the centre and Cf
+    beside it, so each capacitor's centroid is the array's"""
+    total = len(feedback) + len(injection) + len(pole_zero)
+    rows = 3 if total >= 9 else 1
+    columns = math.ceil(total / rows)
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    slots = sorted(((r, c) for r in range(rows) for c in range(columns)),
+                   key=lambda s: (abs(s[0] - centre[0]) + abs(s[1] - centre[1]),
+                                  abs(s[0] - centre[0]), s[1]))
+    units = injection + feedback + pole_zero
+    grid = [["dummy"] * (columns + 2) for _ in range(rows + 2)]
+    for (r, c), name in zip(slots, units):
+        grid[r + 1][c + 1] = name
+    return grid
 
 
 # ---------------------------------------------------------------- device cells
 
-def magic_parameters(device):
+def fold(device):
+    """pieces that a wide MOS is drawn in, all in parallel"""
     p = device.params
-    if device.kind == "mos":
-        fingers = int(p.get("nf", 1))
-        options = "w %g l %g nf %d viagt 100" % (p["w"] / fingers, p["l"], fingers)
-        if fingers > 1 and p["w"] / fingers < SHORT_FINGER:
-            options += " botc 0"
-        return device.model, options
-    if device.kind == "mim":
-        # A narrow metal4 strip on the top plate. Magic counts metal4 over the
-        # bottom plate as extra plate-to-plate capacitance, which the MIM model
-        # already holds, so full cover reads 5% high on Cf.
-        return device.model, "w %g l %g ccov 20" % (p["w"], p["l"])
+    fingers = int(p.get("nf", 1))
+    pitch = p["l"] + 0.4
+    for pieces in range(1, fingers + 1):
+        if fingers % pieces == 0 and fingers // pieces * pitch <= FOLD_WIDTH:
+            return pieces
+    return fingers
+
+
+def mos_parameters(device, pieces=1):
+    p = device.params
+    fingers = int(p.get("nf", 1)) // pieces
+    finger_w = p["w"] / int(p.get("nf", 1))
+    options = "w %g l %g nf %d viagt 100" % (finger_w, p["l"], fingers)
+    if fingers > 1 and finger_w < SHORT_FINGER:
+        options += " botc 0"
+    return device.model, options
+
+
+def mim_parameters(device):
+    # A narrow metal4 strip on the top plate. Magic counts metal4 over the
+    # bottom plate as extra plate-to-plate capacitance, which the MIM model
+    # already holds, so full cover reads 5% high on Cf.
+    p = device.params
+    return device.model, "w %g l %g ccov 20" % (p["w"], p["l"])
+
+
+def res_parameters(device, segments):
     # Magic's generator only offers the fixed widths; the 0.69 um one accepts any w.
-    return "sky130_fd_pr__res_high_po_0p69", "w %g l %g" % (p["w"], p["l"])
+    p = device.params
+    return "sky130_fd_pr__res_high_po_0p69", "w %g l %g nx %d" % (p["w"], p["l"], segments)
 
 
 def generate_cells(cells):
@@ -162,12 +219,12 @@ class Drawing:
     def __init__(self):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.top = None
+        self.cell = None
         self.terminals = []          # (net, column x, start y, layer of the column)
 
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*layer)
-        self.top.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def square(self, layer, x, y, size):
         x, y = snap(x), snap(y)
@@ -185,7 +242,8 @@ class Drawing:
         self.square(M3, x, y, VIA2_PAD)
 
     def via3(self, x, y):
-        self.box(M3, x - VIA2_PAD / 2, y - 0.42, x + VIA2_PAD / 2, y + VIA2_PAD / 2)
+        x, y = snap(x), snap(y)
+        self.box(M3, x - 0.31, y - VIA2_PAD / 2, x + 0.31, y + VIA2_PAD / 2)
         self.square(VIA3, x, y, 0.2)
         self.square(M4, x, y, VIA2_PAD)
 
@@ -204,7 +262,7 @@ def shapes_of(layout, cell, layer):
     return [s.dbbox() for s in cell.shapes(index).each() if s.is_box() or s.is_polygon()]
 
 
-def mos_terminals(drawing, device, cell, x0, y0):
+def mos_terminals(drawing, nets, cell):
     layout = drawing.layout
     diff = shapes_of(layout, cell, DIFF)[0]
     metal1 = shapes_of(layout, cell, M1)
@@ -212,7 +270,7 @@ def mos_terminals(drawing, device, cell, x0, y0):
     strips = sorted((b for b in metal1 if b.bottom < diff.center().y < b.top and b.height() > 0.3),
                     key=lambda b: b.left)
     bound = cell.dbbox()
-    drain, gate, source, bulk = device.nets[:4]
+    drain, gate, source, bulk = nets[:4]
 
     # source and drain straps. Short fingers have no lower gate contacts, and
     # their source strips reach below the diffusion for the source strap.
@@ -223,26 +281,24 @@ def mos_terminals(drawing, device, cell, x0, y0):
         y_drain  = diff.top - 0.25
     else:
         if any(b.top < diff.bottom for b in metal1):
-            sys.exit("csa.py: %s has fingers too short and too narrow to strap" % device.name)
+            sys.exit("csa.py: fingers too short and too narrow to strap")
         y_source = diff.bottom - 0.3
         y_drain  = diff.center().y
         for strip in strips[::2]:
-            drawing.box(M1, x0 + strip.left, y0 + y_source, x0 + strip.right, y0 + strip.bottom)
+            drawing.box(M1, strip.left, y_source, strip.right, strip.bottom)
     for i, strip in enumerate(strips):
-        drawing.via1(x0 + strip.center().x, y0 + (y_source if i % 2 == 0 else y_drain))
-    sources = [s for i, s in enumerate(strips) if i % 2 == 0]
-    drains  = [s for i, s in enumerate(strips) if i % 2 == 1]
+        drawing.via1(strip.center().x, y_source if i % 2 == 0 else y_drain)
+    sources = strips[0::2]
+    drains  = strips[1::2]
     if len(strips) > 2:
-        drawing.box(M2, x0 + sources[0].center().x, y0 + y_source - 0.16,
-                    x0 + sources[-1].center().x, y0 + y_source + 0.16)
-        drawing.box(M2, x0 + drains[0].center().x, y0 + y_drain - 0.16,
-                    x0 + drains[-1].center().x, y0 + y_drain + 0.16)
-    drawing.jog(source, x0 + sources[0].center().x, x0 + bound.left - COLUMN_NEAR, y0 + y_source)
-    drawing.jog(drain, x0 + drains[-1].center().x, x0 + bound.right + COLUMN_NEAR, y0 + y_drain)
+        drawing.box(M2, sources[0].center().x, y_source - 0.16, sources[-1].center().x, y_source + 0.16)
+        drawing.box(M2, drains[0].center().x, y_drain - 0.16, drains[-1].center().x, y_drain + 0.16)
+    drawing.jog(source, sources[0].center().x, bound.left - COLUMN_NEAR, y_source)
+    drawing.jog(drain, drains[-1].center().x, bound.right + COLUMN_NEAR, y_drain)
 
     # gate bars over the contacts, widened for their vias. Short fingers get
     # their contacts alternately above and below, so both rows are barred.
-    x_column = x0 + bound.right + COLUMN_FAR
+    x_column = bound.right + COLUMN_FAR
     top_pads = sorted((b for b in metal1 if diff.top < b.bottom < guard.bottom), key=lambda b: b.left)
     low_pads = sorted((b for b in metal1 if b.top < diff.bottom and b.height() < 0.3),
                       key=lambda b: b.left)
@@ -252,44 +308,73 @@ def mos_terminals(drawing, device, cell, x0, y0):
     for bar in bars:
         if bar.width() < 0.3:
             bar = bar.enlarged(db.DVector((0.3 - bar.width()) / 2, 0))
-        drawing.box(M1, x0 + bar.left, y0 + bar.bottom, x0 + bar.right, y0 + bar.top)
-        x_gate = x0 + bar.right - 0.145
-        drawing.via1(x_gate, y0 + bar.center().y)
-        drawing.jog(gate, x_gate, x_column, y0 + bar.center().y)
+        drawing.box(M1, bar.left, bar.bottom, bar.right, bar.top)
+        x_gate = bar.right - 0.145
+        drawing.via1(x_gate, bar.center().y)
+        drawing.jog(gate, x_gate, x_column, bar.center().y)
 
     # guard ring
-    y_bulk = y0 + guard.bottom + 0.16
-    x_bulk = x0 + guard.left + 0.2
+    y_bulk = guard.bottom + 0.16
+    x_bulk = guard.left + 0.2
     drawing.via1(x_bulk, y_bulk)
-    drawing.jog(bulk, x_bulk, x0 + bound.left - COLUMN_FAR, y_bulk)
+    drawing.jog(bulk, x_bulk, bound.left - COLUMN_FAR, y_bulk)
 
 
-def mim_terminals(drawing, nets, cell, x0, y0):
+def mim_terminals(drawing, nets, cell):
     metal4 = sorted(shapes_of(drawing.layout, cell, M4), key=lambda b: b.left)
     top_plate, bottom_contact = metal4[0], metal4[-1]
     for net, plate in ((nets[0], top_plate), (nets[1], bottom_contact)):
-        x = x0 + plate.center().x
-        drawing.terminals.append((net, snap(x), snap(y0 + plate.top - 0.2), M4))
+        drawing.terminals.append((net, snap(plate.center().x), snap(plate.top - 0.2), M4))
 
 
-def res_terminals(drawing, nets, cell, x0, y0, bridged):
-    """nets and bridged give the low end first; a bridged end joins its neighbour in metal1"""
-    ends = sorted(shapes_of(drawing.layout, cell, M1), key=lambda b: b.bottom)
+def res_terminals(drawing, chains, cell):
+    """bridges along each chain, and its two ends to the channel. Upper ends
+    rise straight from their pads; lower ends step out to the cell's sides"""
+    pads = shapes_of(drawing.layout, cell, M1)
     bound = cell.dbbox()
-    x = x0 + ends[0].center().x
-    pads = []
-    for net, end, side, joined in zip(nets, (ends[0], ends[-1]), (-1, 1), bridged):
-        y = y0 + end.center().y
-        pads.append((x, y))
-        if joined:
+    tops = sorted((b for b in pads if b.center().y > bound.center().y), key=lambda b: b.left)
+    lows = sorted((b for b in pads if b.center().y < bound.center().y), key=lambda b: b.left)
+
+    ends = []
+    first = 0
+    for chain in chains:
+        last = first + len(chain) - 1
+        for k in range(len(chain) - 1):
+            upper = chain[k][1][1] == chain[k + 1][1][1]
+            left, right = (tops if upper else lows)[first + k:first + k + 2]
+            y1, y2 = (left.top - 0.6, left.top) if upper else (left.bottom, left.bottom + 0.6)
+            drawing.box(M1, left.left, y1, right.right, y2)
+        if len(chain) == 1:
+            ends += [(chain[0][1][0], lows[first]), (chain[0][1][1], tops[first])]
+        for k, inner in ((0, 1), (last - first, last - first - 1)) if len(chain) > 1 else ():
+            low, high = chain[k][1]
+            if high in chain[inner][1]:
+                ends.append((low, lows[first + k]))
+            else:
+                ends.append((high, tops[first + k]))
+        first = last + 1
+
+    lower = 0
+    sides = {-1: 0, 1: 0}
+    for net, pad in ends:
+        x = pad.center().x
+        if pad in tops:
+            y = pad.top - 0.3
+            drawing.via1(x, y)
+            drawing.via2(x, y)
+            drawing.terminals.append((net, snap(x), snap(y), M3))
             continue
-        column = x0 + (bound.left - COLUMN_NEAR if side < 0 else bound.right + COLUMN_NEAR)
+        side = -1 if x < bound.center().x else 1
+        y = pad.bottom + 0.3 + 0.6 * lower
+        column = (bound.left - COLUMN_NEAR if side < 0 else bound.right + COLUMN_NEAR) \
+            + side * COLUMN_PITCH * sides[side]
+        lower += 1
+        sides[side] += 1
         drawing.via1(x, y)
         drawing.jog(net, x, column, y)
-    return pads
 
 
-def resistor_chains(devices):
+def resistor_chains(devices, ports):
     """series resistor pieces, each chain ordered and turned so that its inner
     nets alternate between the top and the bottom ends"""
     uses = {}
@@ -300,7 +385,7 @@ def resistor_chains(devices):
     neighbours = {d.name: {} for d in pieces}
     for net in {n for d in pieces for n in d.nets[:2]}:
         sharing = [d for d in pieces if net in d.nets[:2]]
-        if net in PORTS or uses[net] != 2 or len(sharing) != 2:
+        if net in ports or uses[net] != 2 or len(sharing) != 2:
             continue
         first, second = sharing
         if first.params["l"] == second.params["l"] and first.params["w"] == second.params["w"]:
@@ -324,11 +409,171 @@ def resistor_chains(devices):
             near = inner if inner else [n for n in nets if n != far][0]
             # even pieces keep their near end low
             low, high = (near, far) if len(chain) % 2 == 0 else (far, near)
-            bridged = (low in (inner, onward), high in (inner, onward))
-            chain.append((name, (low, high), bridged))
+            chain.append((name, (low, high)))
             name, inner = (neighbours[name][onward], onward) if onward else (None, None)
+        # an even chain is turned over, so both its ends are on top
+        if len(chain) % 2 == 0:
+            chain = [(name, (high, low)) for name, (low, high) in chain]
         chains.append(chain)
     return chains
+
+
+# ---------------------------------------------------------------- placement
+
+class Element:
+    """a device cell with its straps and the starts of its columns"""
+    def __init__(self, drawing, name, device_cell, terminals, *args, mim=False):
+        self.name = name
+        self.mim = mim
+        self.cell = drawing.layout.create_cell(name)
+        drawing.cell = self.cell
+        drawing.terminals = []
+        self.cell.insert(db.DCellInstArray(device_cell.cell_index(), db.DTrans()))
+        terminals(drawing, *args, device_cell)
+        self.terminals = drawing.terminals
+        self.bound = self.cell.dbbox()
+        self.nets = {t[0] for t in self.terminals}
+
+
+def gap(a, b):
+    if a.mim and b.mim:
+        return MIM_GAP
+    if a.mim or b.mim:
+        return GAP + MIM_CLEAR
+    return GAP
+
+
+class Row:
+    """elements side by side, their edges toward the channel in line at y"""
+    def __init__(self, elements, x=0.0):
+        self.elements = elements
+        self.x = x
+        self.y = 0.0
+        self.up = True
+        self.width = sum(e.bound.width() for e in elements) + \
+            sum(gap(a, b) for a, b in zip(elements, elements[1:]))
+        self.height = max(e.bound.height() for e in elements)
+        self.nets = set().union(*(e.nets for e in elements))
+        self.mim = any(e.mim for e in elements)
+
+
+class Channel:
+    """one metal2 track a net, between a row below and a row above"""
+    def __init__(self, below, above):
+        self.rows = [r for r in (below, above) if r]
+        nets = set().union(*(r.nets for r in self.rows))
+        middle = sorted(nets - set(FIRST_TRACKS) - set(LAST_TRACKS))
+        self.nets = [n for n in FIRST_TRACKS if n in nets] + middle + [n for n in LAST_TRACKS if n in nets]
+        self.low_edge = MIM_EDGE if below and below.mim else TRACK_EDGE
+        self.high_edge = MIM_EDGE if above and above.mim else TRACK_EDGE
+        self.height = self.low_edge + (len(self.nets) - 1) * TRACK_PITCH + self.high_edge
+        self.y = 0.0
+        self.left = min(r.x for r in self.rows)
+        self.right = max(r.x + r.width for r in self.rows)
+
+    def track(self, net):
+        return snap(self.y + self.low_edge + self.nets.index(net) * TRACK_PITCH)
+
+
+def stack(rows, y, channels):
+    """rows in pairs about their channels, from y up; returns the top"""
+    for i in range(0, len(rows), 2):
+        below, above = rows[i], rows[i + 1] if i + 1 < len(rows) else None
+        channel = Channel(below, above)
+        channels.append(channel)
+        below.y = channel.y = y + below.height
+        y = channel.y + channel.height
+        if above:
+            above.up = False
+            above.y = y
+            y += above.height
+        y += DECK_GAP
+    return y - DECK_GAP
+
+
+def placements(row, shift):
+    """each element of a row with its transformation; MIMs above their
+    channel are turned by 180 degrees, so their columns miss those below"""
+    x = row.x + (0.0 if row.up else shift)
+    for i, e in enumerate(row.elements):
+        if i > 0:
+            x += gap(row.elements[i - 1], e)
+        b = e.bound
+        if row.up:
+            yield e, db.DTrans(snap(x - b.left), snap(row.y - b.top))
+        elif e.mim:
+            yield e, db.DTrans(db.DTrans.R180, db.DVector(snap(x + b.right), snap(row.y + b.top)))
+        else:
+            yield e, db.DTrans(db.DTrans.M0, db.DVector(snap(x - b.left), snap(row.y + b.top)))
+        x += b.width()
+
+
+def order_tracks(channel, columns):
+    """an order of the tracks in which a column from below never crosses one
+    from above: where two meet, the lower one's net takes the lower track"""
+    middle = (channel.y + channel.height / 2)
+    before = {n: set() for n in channel.nets}
+    for net, x, y, _ in columns:
+        for other, x2, y2, _ in columns:
+            if y < middle < y2 and net != other and abs(x - x2) < COLUMN_PITCH:
+                before[other].add(net)
+    rank = lambda n: (FIRST_TRACKS.index(n) if n in FIRST_TRACKS else len(FIRST_TRACKS),
+                      LAST_TRACKS.index(n) if n in LAST_TRACKS else -1, n)
+    order = []
+    while len(order) < len(channel.nets):
+        ready = [n for n in channel.nets if n not in order and before[n] <= set(order)]
+        if not ready:
+            return None
+        order.append(min(ready, key=rank))
+    channel.nets = order
+    return order
+
+
+def pack(groups, limit):
+    """groups into rows no wider than limit, each into the first row with room"""
+    rows = []
+    for group in groups:
+        for row in rows:
+            if Row(row + group).width <= limit:
+                row.extend(group)
+                break
+        else:
+            rows.append(list(group))
+    return rows
+
+
+def floorplan(res_row, array_rows, groups, pz_row):
+    """the resistors at the lower left and the MIM array beside them, with
+    the rows that fit there over the array; a channel the full width over
+    the resistors; the other rows the full width above. Each count of groups
+    over the array is tried and the smallest area kept."""
+    array_x = snap(res_row.width + SPINE_ROOM)
+    array_width = Row(array_rows[0]).width
+    full_width = array_x + array_width
+    best = None
+    for under in range(len(groups) + 1):
+        low = [g for g in groups[:under] if Row(g).width <= array_width]
+        high = [g for g in groups if g not in low]
+        channels = []
+        lower = [Row(r, array_x) for r in array_rows + pack(low, array_width)]
+        lower_top = stack(lower, 0.0, channels)
+        for channel in channels:
+            channel.left = array_x - SPINE_ROOM + 0.5
+
+        upper = [Row(r) for r in pack(high + [pz_row], full_width)]
+        first = Channel(res_row, upper[0])
+        first.left, first.right = 0.0, full_width
+        first.y = res_row.y = max(res_row.height, lower_top + DECK_GAP)
+        upper[0].up = False
+        upper[0].y = first.y + first.height
+        channels.append(first)
+        top = stack(upper[1:], upper[0].y + upper[0].height + DECK_GAP, channels) \
+            if len(upper) > 1 else upper[0].y + upper[0].height
+        area = full_width * top
+        if best is None or area < best[0]:
+            best = (area, channels, first.y)
+    res_row.y = best[2]
+    return best[1]
 
 
 # ---------------------------------------------------------------- picture
@@ -344,7 +589,7 @@ def write_png(path):
     view.set_config("grid-visible", "false")
     view.zoom_fit()
     bound = view.active_cellview().cell.dbbox()
-    width = 1600
+    width = 1200
     height = max(200, int(width * bound.height() / bound.width()))
     view.save_image(path, width, height)
 
@@ -352,157 +597,187 @@ def write_png(path):
 # ---------------------------------------------------------------- main
 
 def main():
-    devices = read_netlist(NETLIST)
-    for name in CAP_ROW:
-        if name != "dummy" and name not in devices:
-            sys.exit("csa.py: the feedback array needs %s" % name)
+    ports, devices = read_netlist(NETLIST)
+    feedback  = units(devices, "xcf")
+    injection = units(devices, "xcinj")
+    pole_zero = units(devices, "xcpz")
+    copies    = pz_copies(devices)
+    if not feedback or not injection or not pole_zero or "xmf" not in devices:
+        sys.exit("csa.py: the netlist has no M_f, Cf, C_inj or C_pz")
 
     # cells
-    cells = {}
-    unit = CAP_ROW[1]
-    cells["csa_dummy"] = magic_parameters(devices[unit])
+    chains = resistor_chains(devices, ports)
+    res_groups = {}
+    for chain in chains:
+        p = devices[chain[0][0]].params
+        res_groups.setdefault((p["w"], p["l"]), []).append(chain)
+    cells = {"csa_dummy_mim": mim_parameters(devices[feedback[0]]),
+             "csa_dummy_mos": mos_parameters(devices["xmf"])}
+    pieces = {}
     for device in devices.values():
-        cells["csa_" + device.name.lower()] = magic_parameters(device)
+        if device.kind == "mos":
+            pieces[device.name] = fold(device)
+            cells["csa_" + device.name] = mos_parameters(device, pieces[device.name])
+        elif device.kind == "mim":
+            cells["csa_" + device.name] = mim_parameters(device)
+    for i, group in enumerate(res_groups.values()):
+        cells["csa_res%d" % i] = res_parameters(devices[group[0][0][0]], sum(len(c) for c in group))
     folder = generate_cells(cells)
 
     drawing = Drawing()
     for cell in cells:
         drawing.layout.read(os.path.join(folder, cell + ".gds"))
-    drawing.top = drawing.layout.create_cell("csa")
+    cell = drawing.layout.cell
 
-    # rows. The MOS capacitors and the resistors hang in a lower row, whose
-    # nets rise over the upper row in metal4.
-    chains = resistor_chains(devices)
-    orientation = {}
-    for chain in chains:
-        for name, nets, bridged in chain:
-            orientation[name] = (nets, bridged)
-    lower = [d.name for d in devices.values() if d.kind == "mos" and d.nets[0] == d.nets[2]]
-    lower += [name for chain in chains for name, _, _ in chain]
-    upper = list(CAP_ROW) + [name for name in NEAR_ARRAY if name in devices]
-    for kind in ("mos", "mim"):
-        upper += [d.name for d in devices.values() if d.kind == kind and d.name not in upper + lower]
-    resistor_ends = {}
+    elements = {}
+    for device in devices.values():
+        if device.kind == "mos":
+            for k in range(pieces[device.name]):
+                name = device.name if pieces[device.name] == 1 else "%s_%d" % (device.name, k + 1)
+                elements[name] = Element(drawing, "e_" + name, cell("csa_" + device.name),
+                                         mos_terminals, device.nets)
+        elif device.kind == "mim":
+            elements[device.name] = Element(drawing, "e_" + device.name, cell("csa_" + device.name),
+                                            mim_terminals, device.nets, mim=True)
+    resistors = [Element(drawing, "e_res%d" % i, cell("csa_res%d" % i), res_terminals, group)
+                 for i, group in enumerate(res_groups.values())]
 
-    def is_mim(name):
-        return name == "dummy" or devices[name].kind == "mim"
+    # PZ row, M_f in the centre with a dummy at each end
+    out = devices["xmf"].nets[2]
+    half = len(copies) // 2
+    pz_row = [Element(drawing, "e_pz_dummy1", cell("csa_dummy_mos"), mos_terminals, [out] * 4)]
+    pz_row += [elements.pop(n) for n in copies[:half] + ["xmf"] + copies[half:]]
+    pz_row += [Element(drawing, "e_pz_dummy2", cell("csa_dummy_mos"), mos_terminals, [out] * 4)]
 
-    def side_room(name, side):
-        if is_mim(name):
-            return SIDE_BARE
-        if devices[name].kind == "mos":
-            return SIDE_MOS
-        return SIDE_BARE if orientation[name][1][side] else SIDE_COLUMN
-
-    def place(row, y_top):
-        x = 0.0
-        for i, name in enumerate(row):
-            cell = drawing.layout.cell("csa_" + name.lower())
-            bound = cell.dbbox()
-            if i > 0:
-                x += side_room(row[i - 1], 1) + side_room(name, 0)
-                if is_mim(row[i - 1]) != is_mim(name):
-                    x += MIM_CLEAR
-            x0 = snap(x - bound.left)
-            y0 = snap(y_top - bound.top)
-            drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y0)))
+    # MIM array
+    array_rows = []
+    for r, line in enumerate(array_slots(feedback, injection, pole_zero)):
+        row = []
+        for c, name in enumerate(line):
             if name == "dummy":
-                mim_terminals(drawing, ("vss", "vss"), cell, x0, y0)
+                row.append(Element(drawing, "e_mim_dummy_%d_%d" % (r, c), cell("csa_dummy_mim"),
+                                   mim_terminals, ["vss", "vss"], mim=True))
             else:
-                device = devices[name]
-                if device.kind == "mos":
-                    mos_terminals(drawing, device, cell, x0, y0)
-                elif device.kind == "mim":
-                    mim_terminals(drawing, device.nets, cell, x0, y0)
-                else:
-                    nets, bridged = orientation[name]
-                    resistor_ends[name] = res_terminals(drawing, nets, cell, x0, y0, bridged)
-            x += bound.width()
+                row.append(elements.pop(name))
+        array_rows.append(row)
 
-    place(upper, 0.0)
-    upper_terminals = list(drawing.terminals)
-    upper_bottom = drawing.top.dbbox().bottom
-    metal4_blocks = [(i.dbbox().left, i.dbbox().right) for i in drawing.top.each_inst()
-                     if i.cell.name in ["csa_" + n.lower() for n in upper if is_mim(n)]]
+    # the other MOS rows, each group whole, then the rest widest first
+    groups = []
+    for group in GROUPS:
+        names = [n for g in group for n in list(elements) if n == g or n.startswith(g + "_")]
+        if names:
+            groups.append([elements.pop(n) for n in names])
+    groups += [[e] for e in sorted(elements.values(), key=lambda e: -e.bound.width())]
+    channels = floorplan(Row(resistors), array_rows, groups, pz_row)
 
-    drawing.terminals = []
-    lower_nets = set()
-    for name in lower:
-        if devices[name].kind == "mos":
-            lower_nets |= set(devices[name].nets)
-        else:
-            nets, bridged = orientation[name]
-            lower_nets |= {net for net, joined in zip(nets, bridged) if not joined}
-    lane_y = {}
-    for i, net in enumerate(sorted(lower_nets)):
-        lane_y[net] = snap(upper_bottom - CHANNEL_GAP - i * TRACK_PITCH)
-    place(lower, min(lane_y.values()) - CHANNEL_GAP)
-    lower_terminals = drawing.terminals
-
-    # metal1 bridges along each resistor chain
-    for chain in chains:
-        for k in range(len(chain) - 1):
-            end = 1 if k % 2 == 0 else 0
-            (x1, y1), (x2, y2) = resistor_ends[chain[k][0]][end], resistor_ends[chain[k + 1][0]][end]
-            drawing.box(M1, snap(x1), snap(y1 - 0.25), snap(x2), snap(y2 + 0.25))
-
-    # lanes of the lower row and their metal4 risers. A riser keeps clear of
-    # the upper row's MIMs and of every metal3 column that it could meet.
-    taken = [t[1] for t in upper_terminals + lower_terminals]
-    drawing.terminals = list(upper_terminals)
-    for net, y in lane_y.items():
-        columns = [t for t in lower_terminals if t[0] == net]
-        for _, column, start, layer in columns:
-            drawing.box(layer, column - COLUMN_W / 2, start - COLUMN_W / 2,
-                        column + COLUMN_W / 2, y + COLUMN_W / 2)
-            drawing.via2(column, y)
-        middle = sum(t[1] for t in columns) / len(columns)
-        for step in range(100000):
-            riser = snap(middle + (step // 2) * 0.1 * (1 if step % 2 == 0 else -1))
-            if all(abs(riser - x) >= 0.9 for x in taken) and \
-               all(not (left - 0.8 < riser < right + 0.8) for left, right in metal4_blocks):
+    # place. A row above its channel is turned over, and moved along until
+    # no two columns from either side cross.
+    top = drawing.layout.create_cell("csa")
+    drawing.cell = top
+    columns = {}
+    keep_out = []
+    for channel in channels:
+        for shift in range(60):
+            placed = [(e, t) for row in channel.rows for e, t in placements(row, 0.1 * shift)]
+            columns[id(channel)] = [(net, snap(p.x), snap(p.y), layer)
+                                    for e, t in placed for net, x, y, layer in e.terminals
+                                    for p in [t * db.DPoint(x, y)]]
+            if order_tracks(channel, columns[id(channel)]) or len(channel.rows) < 2:
                 break
-        taken.append(riser)
-        xs = [t[1] for t in columns] + [riser]
-        drawing.box(M2, min(xs) - TRACK_W / 2, y - TRACK_W / 2, max(xs) + TRACK_W / 2, y + TRACK_W / 2)
-        drawing.via2(riser, y)
-        drawing.via3(riser, y)
-        drawing.terminals.append((net, riser, y, M4))
+        else:
+            sys.exit("csa.py: crossing columns in the channel at y = %.1f" % channel.y)
+        for e, t in placed:
+            top.insert(db.DCellInstArray(e.cell.cell_index(), t))
+            if e.mim:
+                b = t * e.bound
+                keep_out.append((b.left - 1.0, b.right + 1.0, b.bottom - 1.0, b.top + 1.0))
 
-    # channel, one metal2 track a net, each terminal on its own column
-    row_top = max(t[2] for t in drawing.terminals)
-    nets = list(TRACK_ORDER)
-    nets += sorted({t[0] for t in drawing.terminals} - set(PORTS))
-    track_y = {}
-    for i, net in enumerate(nets):
-        track_y[net] = row_top + CHANNEL_GAP + i * TRACK_PITCH
+    # columns from the devices to their tracks
+    spans = {}
+    for channel in channels:
+        for net, x, y, layer in columns[id(channel)]:
+            track = channel.track(net)
+            drawing.box(layer, x - COLUMN_W / 2, min(y, track) - COLUMN_W / 2,
+                        x + COLUMN_W / 2, max(y, track) + COLUMN_W / 2)
+            if layer == M4:
+                drawing.via3(x, track)
+            drawing.via2(x, track)
+            spans.setdefault((id(channel), net), []).append(x)
+        # close columns of one net, from both sides, are joined at their track
+        for net in channel.nets:
+            xs = sorted(set(x for n, x, _, _ in columns[id(channel)] if n == net))
+            for x1, x2 in zip(xs, xs[1:]):
+                if x2 - x1 < COLUMN_PITCH + 0.4:
+                    drawing.box(M3, x1, channel.track(net) - COLUMN_W / 2, x2, channel.track(net) + COLUMN_W / 2)
 
-    for net, column, start, layer in drawing.terminals:
-        y = track_y[net]
-        drawing.box(layer, column - COLUMN_W / 2, start - COLUMN_W / 2,
-                    column + COLUMN_W / 2, y + COLUMN_W / 2)
-        if layer == M4:
-            drawing.via3(column, y)
-        drawing.via2(column, y)
+    # spines in metal4 join a net's tracks in different channels. They keep
+    # clear of the MIMs and of their metal4 columns.
+    for channel in channels:
+        for net, x, y, layer in columns[id(channel)]:
+            if layer == M4:
+                keep_out.append((x - COLUMN_PITCH, x + COLUMN_PITCH, min(y, channel.track(net)) - 0.5,
+                                 max(y, channel.track(net)) + 0.5))
+    # One spine joins each two tracks of a net that follow each other up the
+    # cell. The spines that pass the array are the most confined, so they
+    # are placed first.
+    segments = []
+    for net in sorted({n for c in channels for n in c.nets}):
+        landing = sorted((c for c in channels if net in c.nets), key=lambda c: c.track(net))
+        for a, b in zip(landing, landing[1:]):
+            segments.append((min(a.right, b.right) - max(a.left, b.left), net, a, b))
+    spines = []
+    for _, net, a, b in sorted(segments, key=lambda s: (s[0], s[1], s[2].y)):
+        low, high = a.track(net), b.track(net)
+        left = max(a.left, b.left) + 0.5
+        right = min(a.right, b.right) - 0.5
+        # columns that pass either via
+        taken = [x for c in (a, b) for n, x, y, _ in columns[id(c)]
+                 if min(y, c.track(n)) - 0.8 < c.track(net) < max(y, c.track(n)) + 0.8]
+        xs = spans.get((id(a), net), []) + spans.get((id(b), net), [])
+        middle = min(max(sum(xs) / len(xs), left), right)
+        for step in range(40000):
+            x = snap(middle + (step // 2) * 0.1 * (1 if step % 2 == 0 else -1))
+            if not left <= x <= right:
+                continue
+            if all(abs(x - t) >= COLUMN_PITCH for t in taken) and \
+               all(abs(x - s) >= COLUMN_PITCH or h1 + 1.0 < low or h0 - 1.0 > high for s, h0, h1 in spines) and \
+               all(not (x0 < x < x1) or y1 < low or y0 > high for x0, x1, y0, y1 in keep_out):
+                break
+        else:
+            sys.exit("csa.py: no room for a spine of %s from %.1f to %.1f" % (net, low, high))
+        spines.append((x, low, high))
+        drawing.box(M4, x - COLUMN_W / 2, low - COLUMN_W / 2, x + COLUMN_W / 2, high + COLUMN_W / 2)
+        for c in (a, b):
+            drawing.via3(x, c.track(net))
+            drawing.via2(x, c.track(net))
+            spans.setdefault((id(c), net), []).append(x)
 
-    for net in nets:
-        columns = [t[1] for t in drawing.terminals if t[0] == net]
-        if not columns:
-            sys.exit("csa.py: port %s has no device" % net)
-        y = track_y[net]
-        left, right = min(columns) - TRACK_W / 2, max(columns) + TRACK_W / 2
-        drawing.box(M2, left, y - TRACK_W / 2, right, y + TRACK_W / 2)
-        if net in PORTS:
-            drawing.box(M2PIN, left, y - TRACK_W / 2, left + TRACK_W, y + TRACK_W / 2)
-            text = db.DText(net, db.DTrans(left + TRACK_W / 2, y))
-            drawing.top.shapes(drawing.layout.layer(*M2TEXT)).insert(text)
-            drawing.top.shapes(drawing.layout.layer(*M2PIN)).insert(text)
+    # tracks, and the port labels on each port's lowest track
+    labelled = set()
+    for channel in sorted(channels, key=lambda c: c.y):
+        for net in channel.nets:
+            xs = spans.get((id(channel), net))
+            if not xs:
+                sys.exit("csa.py: %s has a track and nothing on it" % net)
+            y = channel.track(net)
+            left, right = min(xs) - TRACK_W / 2, max(xs) + TRACK_W / 2
+            drawing.box(M2, left, y - TRACK_W / 2, right, y + TRACK_W / 2)
+            if net in ports and net not in labelled:
+                labelled.add(net)
+                drawing.box(M2PIN, left, y - TRACK_W / 2, left + TRACK_W, y + TRACK_W / 2)
+                text = db.DText(net, db.DTrans(left + TRACK_W / 2, y))
+                top.shapes(drawing.layout.layer(*M2TEXT)).insert(text)
+                top.shapes(drawing.layout.layer(*M2PIN)).insert(text)
+    missing = [p for p in ports if p not in labelled]
+    if missing:
+        sys.exit("csa.py: no device on port %s" % " ".join(missing))
 
     os.makedirs(BUILD, exist_ok=True)
     drawing.layout.write(GDS_OUT)
-    bound = drawing.top.dbbox()
-    print("csa.py: %d devices, %.1f x %.1f um, %s" % (len(devices), bound.width(), bound.height(),
-                                                     os.path.relpath(GDS_OUT, ROOT)))
+    bound = top.dbbox()
+    print("csa.py: %d devices, %.1f x %.1f um, %.0f um2, %s" % (
+        len(devices), bound.width(), bound.height(), bound.width() * bound.height(),
+        os.path.relpath(GDS_OUT, ROOT)))
 
 
 if __name__ == "__main__":
