@@ -17,10 +17,12 @@ GDS_OUT  = os.path.join(BUILD, "csa.gds")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MAGICRC  = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
 
-# Track order in every channel. `in` and `out` sit at opposite ends with the
-# supplies between them, so the tracks add little to Cf.
-FIRST_TRACKS = ["in", "gate", "plate"]
-LAST_TRACKS  = ["vss", "vdd", "out"]
+# Track order in every channel. `in` and `out` sit at opposite ends, `in`
+# beside a supply, so the tracks add little to Cf. A spine of `in` keeps
+# away from those of the nets that carry the signal.
+FIRST_TRACKS = ["in", "vss", "gate", "plate"]
+LAST_TRACKS  = ["vdd", "out"]
+QUIET        = ("in", ("out", "x", "vgf"), 2.5)
 
 # Devices of the MOS rows in the order they are packed, each group kept in
 # one row. Devices that no group names follow on their own.
@@ -46,9 +48,10 @@ M2TEXT = (69, 5)
 M2PIN  = (69, 16)
 
 # ---------------------------------------------------------------- pitches (um)
-COLUMN_NEAR  = 0.8
-COLUMN_FAR   = 1.7
+COLUMN_NEAR  = 0.2
+COLUMN_FAR   = 1.1
 COLUMN_PITCH = 0.9
+SPINE_PITCH  = 1.0    # a via3 landing is wider than a column
 COLUMN_W     = 0.4
 TRACK_W      = 0.4
 TRACK_PITCH  = 0.7    # a column may end one track short of another
@@ -58,7 +61,7 @@ GAP          = 0.6    # between neighbours in a row
 MIM_GAP      = 1.2
 MIM_CLEAR    = 1.0    # extra between a MIM and other metal3 (capm.11)
 DECK_GAP     = 1.5    # between the rows of two stacked decks
-SPINE_ROOM   = 8.0    # beside the MIM array, for the array's spines
+SPINE_ROOM   = 8.5    # beside the MIM array, for the array's spines
 FOLD_WIDTH   = 66.0   # a wider MOS is drawn as parallel pieces
 VIA1_PAD     = (0.29, 0.32)
 VIA2_PAD     = 0.4
@@ -544,34 +547,48 @@ def pack(groups, limit):
 
 def floorplan(res_row, array_rows, groups, pz_row):
     """the resistors at the lower left and the MIM array beside them, with
-    the rows that fit there over the array; a channel the full width over
-    the resistors; the other rows the full width above. Each count of groups
-    over the array is tried and the smallest area kept."""
+    as many rows over the array as fit under the resistors' height; a
+    channel the full width over the resistors; the other rows the full width
+    above. The groups are offered to the lower part in a few orders, and the
+    smallest area is kept."""
     array_x = snap(res_row.width + SPINE_ROOM)
     array_width = Row(array_rows[0]).width
     full_width = array_x + array_width
+    orders = [groups,
+              sorted(groups, key=lambda g: -Row(g).height),
+              sorted(groups, key=lambda g: -Row(g).width * Row(g).height)]
     best = None
-    for under in range(len(groups) + 1):
-        low = [g for g in groups[:under] if Row(g).width <= array_width]
-        high = [g for g in groups if g not in low]
-        channels = []
-        lower = [Row(r, array_x) for r in array_rows + pack(low, array_width)]
-        lower_top = stack(lower, 0.0, channels)
-        for channel in channels:
-            channel.left = array_x - SPINE_ROOM + 0.5
+    for order in orders:
+        for reach in range(len(order) + 1):
+            low = [pz_row] if Row(pz_row).width <= array_width else []
+            for group in order[:reach]:
+                channels = []
+                trial = low + [group]
+                if Row(group).width <= array_width and \
+                   stack([Row(r) for r in array_rows + pack(trial, array_width)], 0.0, channels) \
+                   <= res_row.height:
+                    low = trial
+            high = [g for g in groups if g not in low]
+            channels = []
+            lower = [Row(r, array_x) for r in array_rows + pack(low, array_width)]
+            lower_top = stack(lower, 0.0, channels)
+            for channel in channels:
+                channel.left = array_x - SPINE_ROOM + 0.5
 
-        upper = [Row(r) for r in pack(high + [pz_row], full_width)]
-        first = Channel(res_row, upper[0])
-        first.left, first.right = 0.0, full_width
-        first.y = res_row.y = max(res_row.height, lower_top + DECK_GAP)
-        upper[0].up = False
-        upper[0].y = first.y + first.height
-        channels.append(first)
-        top = stack(upper[1:], upper[0].y + upper[0].height + DECK_GAP, channels) \
-            if len(upper) > 1 else upper[0].y + upper[0].height
-        area = full_width * top
-        if best is None or area < best[0]:
-            best = (area, channels, first.y)
+            if pz_row not in low:
+                high.append(pz_row)
+            upper = [Row(r) for r in pack(sorted(high, key=lambda g: -Row(g).height), full_width)]
+            first = Channel(res_row, upper[0])
+            first.left, first.right = 0.0, full_width
+            first.y = max(res_row.height, lower_top + DECK_GAP)
+            upper[0].up = False
+            upper[0].y = first.y + first.height
+            channels.append(first)
+            top = stack(upper[1:], upper[0].y + upper[0].height + DECK_GAP, channels) \
+                if len(upper) > 1 else upper[0].y + upper[0].height
+            area = full_width * top
+            if best is None or area < best[0]:
+                best = (area, channels, first.y)
     res_row.y = best[2]
     return best[1]
 
@@ -690,7 +707,7 @@ def main():
             top.insert(db.DCellInstArray(e.cell.cell_index(), t))
             if e.mim:
                 b = t * e.bound
-                keep_out.append((b.left - 1.0, b.right + 1.0, b.bottom - 1.0, b.top + 1.0))
+                keep_out.append((b.left - 0.6, b.right + 0.6, b.bottom - 0.6, b.top + 0.6))
 
     # columns from the devices to their tracks
     spans = {}
@@ -701,7 +718,9 @@ def main():
                         x + COLUMN_W / 2, max(y, track) + COLUMN_W / 2)
             if layer == M4:
                 drawing.via3(x, track)
-            drawing.via2(x, track)
+            # two columns of a net that nearly meet share one via2
+            if all(abs(x - other) > 0.5 for other in spans.get((id(channel), net), [])):
+                drawing.via2(x, track)
             spans.setdefault((id(channel), net), []).append(x)
         # close columns of one net, from both sides, are joined at their track
         for net in channel.nets:
@@ -725,6 +744,10 @@ def main():
         landing = sorted((c for c in channels if net in c.nets), key=lambda c: c.track(net))
         for a, b in zip(landing, landing[1:]):
             segments.append((min(a.right, b.right) - max(a.left, b.left), net, a, b))
+    def apart(net, other):
+        quiet, noisy, distance = QUIET
+        return distance if {net, other} & {quiet} and {net, other} & set(noisy) else SPINE_PITCH
+
     spines = []
     for _, net, a, b in sorted(segments, key=lambda s: (s[0], s[1], s[2].y)):
         low, high = a.track(net), b.track(net)
@@ -739,13 +762,14 @@ def main():
             x = snap(middle + (step // 2) * 0.1 * (1 if step % 2 == 0 else -1))
             if not left <= x <= right:
                 continue
-            if all(abs(x - t) >= COLUMN_PITCH for t in taken) and \
-               all(abs(x - s) >= COLUMN_PITCH or h1 + 1.0 < low or h0 - 1.0 > high for s, h0, h1 in spines) and \
+            if all(abs(x - t) >= SPINE_PITCH for t in taken) and \
+               all(abs(x - s) >= apart(net, other) or h1 + 1.0 < low or h0 - 1.0 > high
+                   for s, h0, h1, other in spines) and \
                all(not (x0 < x < x1) or y1 < low or y0 > high for x0, x1, y0, y1 in keep_out):
                 break
         else:
             sys.exit("csa.py: no room for a spine of %s from %.1f to %.1f" % (net, low, high))
-        spines.append((x, low, high))
+        spines.append((x, low, high, net))
         drawing.box(M4, x - COLUMN_W / 2, low - COLUMN_W / 2, x + COLUMN_W / 2, high + COLUMN_W / 2)
         for c in (a, b):
             drawing.via3(x, c.track(net))
