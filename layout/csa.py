@@ -2,18 +2,20 @@
 # csa.py  CSA layout drawn from circuits/csa.spice
 # ----------------------------------------------------------------------------
 
+import argparse
 import math
 import os
 import re
+import struct
 import subprocess
 import sys
+import zlib
 
 import klayout.db as db
 
 ROOT     = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST  = os.path.join(ROOT, "circuits", "csa.spice")
-BUILD    = os.path.join(ROOT, "build", "layout")
-GDS_OUT  = os.path.join(BUILD, "csa.gds")
+GDS_OUT  = os.path.join(ROOT, "build", "layout", "csa.gds")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MAGICRC  = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
 
@@ -62,6 +64,8 @@ MIM_GAP      = 1.2
 MIM_CLEAR    = 1.0    # extra between a MIM and other metal3 (capm.11)
 DECK_GAP     = 1.5    # between the rows of two stacked decks
 SPINE_ROOM   = 8.5    # beside the MIM array, for the array's spines
+SPINE_MORE   = 2.0    # added to it while spines find no room
+SPINE_TRIES  = 8
 FOLD_WIDTH   = 66.0   # a wider MOS is drawn as parallel pieces
 VIA1_PAD     = (0.29, 0.32)
 VIA2_PAD     = 0.4
@@ -186,8 +190,8 @@ def res_parameters(device, segments):
     return "sky130_fd_pr__res_high_po_0p69", "w %g l %g nx %d" % (p["w"], p["l"], segments)
 
 
-def generate_cells(cells):
-    folder = os.path.join(BUILD, "devices")
+def generate_cells(cells, build):
+    folder = os.path.join(build, "devices")
     os.makedirs(folder, exist_ok=True)
     script = ["proc draw {name type params} {",
               "    load $name",
@@ -545,13 +549,13 @@ def pack(groups, limit):
     return rows
 
 
-def floorplan(res_row, array_rows, groups, pz_row):
+def floorplan(res_row, array_rows, groups, pz_row, room):
     """the resistors at the lower left and the MIM array beside them, with
     as many rows over the array as fit under the resistors' height; a
     channel the full width over the resistors; the other rows the full width
     above. The groups are offered to the lower part in a few orders, and the
     smallest area is kept."""
-    array_x = snap(res_row.width + SPINE_ROOM)
+    array_x = snap(res_row.width + room)
     array_width = Row(array_rows[0]).width
     full_width = array_x + array_width
     orders = [groups,
@@ -573,7 +577,7 @@ def floorplan(res_row, array_rows, groups, pz_row):
             lower = [Row(r, array_x) for r in array_rows + pack(low, array_width)]
             lower_top = stack(lower, 0.0, channels)
             for channel in channels:
-                channel.left = array_x - SPINE_ROOM + 0.5
+                channel.left = array_x - room + 0.5
 
             if pz_row not in low:
                 high.append(pz_row)
@@ -593,12 +597,131 @@ def floorplan(res_row, array_rows, groups, pz_row):
     return best[1]
 
 
+# ---------------------------------------------------------------- routing
+
+class Crowded(Exception):
+    pass
+
+
+def route(drawing, top, channels, ports):
+    """places the rows, draws the columns, spines and tracks, and labels the
+    ports; returns the ports labelled"""
+    # place. A row above its channel is turned over, and moved along until
+    # no two columns from either side cross.
+    columns = {}
+    keep_out = []
+    for channel in channels:
+        for shift in range(60):
+            placed = [(e, t) for row in channel.rows for e, t in placements(row, 0.1 * shift)]
+            columns[id(channel)] = [(net, snap(p.x), snap(p.y), layer)
+                                    for e, t in placed for net, x, y, layer in e.terminals
+                                    for p in [t * db.DPoint(x, y)]]
+            if order_tracks(channel, columns[id(channel)]) or len(channel.rows) < 2:
+                break
+        else:
+            raise Crowded("crossing columns in the channel at y = %.1f" % channel.y)
+        for e, t in placed:
+            top.insert(db.DCellInstArray(e.cell.cell_index(), t))
+            if e.mim:
+                b = t * e.bound
+                keep_out.append((b.left - 0.6, b.right + 0.6, b.bottom - 0.6, b.top + 0.6))
+
+    # columns from the devices to their tracks
+    spans = {}
+    for channel in channels:
+        for net, x, y, layer in columns[id(channel)]:
+            track = channel.track(net)
+            drawing.box(layer, x - COLUMN_W / 2, min(y, track) - COLUMN_W / 2,
+                        x + COLUMN_W / 2, max(y, track) + COLUMN_W / 2)
+            if layer == M4:
+                drawing.via3(x, track)
+            # two columns of a net that nearly meet share one via2
+            if all(abs(x - other) > 0.5 for other in spans.get((id(channel), net), [])):
+                drawing.via2(x, track)
+            spans.setdefault((id(channel), net), []).append(x)
+        # close columns of one net, from both sides, are joined at their
+        # track, on metal4 too where both are metal4
+        for net in channel.nets:
+            ends = sorted(set((x, layer) for n, x, _, layer in columns[id(channel)] if n == net))
+            for (x1, layer1), (x2, layer2) in zip(ends, ends[1:]):
+                if 0 < x2 - x1 < COLUMN_PITCH + 0.4:
+                    y = channel.track(net)
+                    drawing.box(M3, x1, y - COLUMN_W / 2, x2, y + COLUMN_W / 2)
+                    if layer1 == layer2 == M4:
+                        drawing.box(M4, x1, y - COLUMN_W / 2, x2, y + COLUMN_W / 2)
+
+    # spines in metal4 join a net's tracks in different channels. They keep
+    # clear of the MIMs and of their metal4 columns.
+    for channel in channels:
+        for net, x, y, layer in columns[id(channel)]:
+            if layer == M4:
+                keep_out.append((x - COLUMN_PITCH, x + COLUMN_PITCH, min(y, channel.track(net)) - 0.5,
+                                 max(y, channel.track(net)) + 0.5))
+    # One spine joins each two tracks of a net that follow each other up the
+    # cell. The spines that pass the array are the most confined, so they
+    # are placed first.
+    segments = []
+    for net in sorted({n for c in channels for n in c.nets}):
+        landing = sorted((c for c in channels if net in c.nets), key=lambda c: c.track(net))
+        for a, b in zip(landing, landing[1:]):
+            segments.append((min(a.right, b.right) - max(a.left, b.left), net, a, b))
+    def apart(net, other):
+        quiet, noisy, distance = QUIET
+        return distance if {net, other} & {quiet} and {net, other} & set(noisy) else SPINE_PITCH
+
+    spines = []
+    for _, net, a, b in sorted(segments, key=lambda s: (s[0], s[1], s[2].y)):
+        low, high = a.track(net), b.track(net)
+        left = max(a.left, b.left) + 0.5
+        right = min(a.right, b.right) - 0.5
+        # columns that pass either via
+        taken = [x for c in (a, b) for n, x, y, _ in columns[id(c)]
+                 if min(y, c.track(n)) - 0.8 < c.track(net) < max(y, c.track(n)) + 0.8]
+        xs = spans.get((id(a), net), []) + spans.get((id(b), net), [])
+        middle = min(max(sum(xs) / len(xs), left), right)
+        for step in range(40000):
+            x = snap(middle + (step // 2) * 0.1 * (1 if step % 2 == 0 else -1))
+            if not left <= x <= right:
+                continue
+            if all(abs(x - t) >= SPINE_PITCH for t in taken) and \
+               all(abs(x - s) >= apart(net, other) or h1 + 1.0 < low or h0 - 1.0 > high
+                   for s, h0, h1, other in spines) and \
+               all(not (x0 < x < x1) or y1 < low or y0 > high for x0, x1, y0, y1 in keep_out):
+                break
+        else:
+            raise Crowded("no room for a spine of %s from %.1f to %.1f" % (net, low, high))
+        spines.append((x, low, high, net))
+        drawing.box(M4, x - COLUMN_W / 2, low - COLUMN_W / 2, x + COLUMN_W / 2, high + COLUMN_W / 2)
+        for c in (a, b):
+            drawing.via3(x, c.track(net))
+            drawing.via2(x, c.track(net))
+            spans.setdefault((id(c), net), []).append(x)
+
+    # tracks, and the port labels on each port's lowest track
+    labelled = set()
+    for channel in sorted(channels, key=lambda c: c.y):
+        for net in channel.nets:
+            xs = spans.get((id(channel), net))
+            if not xs:
+                sys.exit("csa.py: %s has a track and nothing on it" % net)
+            y = channel.track(net)
+            left, right = min(xs) - TRACK_W / 2, max(xs) + TRACK_W / 2
+            drawing.box(M2, left, y - TRACK_W / 2, right, y + TRACK_W / 2)
+            if net in ports and net not in labelled:
+                labelled.add(net)
+                drawing.box(M2PIN, left, y - TRACK_W / 2, left + TRACK_W, y + TRACK_W / 2)
+                text = db.DText(net, db.DTrans(left + TRACK_W / 2, y))
+                top.shapes(drawing.layout.layer(*M2TEXT)).insert(text)
+                top.shapes(drawing.layout.layer(*M2PIN)).insert(text)
+    return labelled
+
+
 # ---------------------------------------------------------------- picture
 
-def write_png(path):
+def write_png(gds, path):
     import klayout.lay as lay
     view = lay.LayoutView()
-    view.load_layout(GDS_OUT)
+    view.load_layout(gds)
     view.load_layer_props(os.path.join(PDK_ROOT, "sky130A", "libs.tech", "klayout", "tech",
                                        "sky130A.lyp"))
     view.max_hier()
@@ -606,15 +729,24 @@ def write_png(path):
     view.set_config("grid-visible", "false")
     view.zoom_fit()
     bound = view.active_cellview().cell.dbbox()
-    width = 1200
+    width = 800
     height = max(200, int(width * bound.height() / bound.width()))
     view.save_image(path, width, height)
+
+    # generator note as a PNG text chunk, ahead of IEND
+    text = b"Comment\0Generated by layout/csa.py --png (make layout-png) from build/layout/csa.gds"
+    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + \
+        struct.pack(">I", zlib.crc32(b"tEXt" + text) & 0xffffffff)
+    data = open(path, "rb").read()
+    end = data.rindex(b"IEND") - 4
+    with open(path, "wb") as f:
+        f.write(data[:end] + chunk + data[end:])
 
 
 # ---------------------------------------------------------------- main
 
-def main():
-    ports, devices = read_netlist(NETLIST)
+def main(netlist, gds):
+    ports, devices = read_netlist(netlist)
     feedback  = units(devices, "xcf")
     injection = units(devices, "xcinj")
     pole_zero = units(devices, "xcpz")
@@ -639,7 +771,7 @@ def main():
             cells["csa_" + device.name] = mim_parameters(device)
     for i, group in enumerate(res_groups.values()):
         cells["csa_res%d" % i] = res_parameters(devices[group[0][0][0]], sum(len(c) for c in group))
-    folder = generate_cells(cells)
+    folder = generate_cells(cells, os.path.dirname(gds))
 
     drawing = Drawing()
     for cell in cells:
@@ -685,127 +817,40 @@ def main():
         if names:
             groups.append([elements.pop(n) for n in names])
     groups += [[e] for e in sorted(elements.values(), key=lambda e: -e.bound.width())]
-    channels = floorplan(Row(resistors), array_rows, groups, pz_row)
+    # Some array sizes leave a spine no room beside the array. The strip
+    # there is then widened and the cell routed again.
+    for attempt in range(SPINE_TRIES):
+        room = SPINE_ROOM + attempt * SPINE_MORE
+        channels = floorplan(Row(resistors), array_rows, groups, pz_row, room)
+        top = drawing.layout.create_cell("csa")
+        drawing.cell = top
+        try:
+            labelled = route(drawing, top, channels, ports)
+            break
+        except Crowded as reason:
+            print("csa.py: %s with %.1f um beside the array, retrying" % (reason, room))
+            drawing.layout.delete_cell(top.cell_index())
+    else:
+        sys.exit("csa.py: no routing found")
 
-    # place. A row above its channel is turned over, and moved along until
-    # no two columns from either side cross.
-    top = drawing.layout.create_cell("csa")
-    drawing.cell = top
-    columns = {}
-    keep_out = []
-    for channel in channels:
-        for shift in range(60):
-            placed = [(e, t) for row in channel.rows for e, t in placements(row, 0.1 * shift)]
-            columns[id(channel)] = [(net, snap(p.x), snap(p.y), layer)
-                                    for e, t in placed for net, x, y, layer in e.terminals
-                                    for p in [t * db.DPoint(x, y)]]
-            if order_tracks(channel, columns[id(channel)]) or len(channel.rows) < 2:
-                break
-        else:
-            sys.exit("csa.py: crossing columns in the channel at y = %.1f" % channel.y)
-        for e, t in placed:
-            top.insert(db.DCellInstArray(e.cell.cell_index(), t))
-            if e.mim:
-                b = t * e.bound
-                keep_out.append((b.left - 0.6, b.right + 0.6, b.bottom - 0.6, b.top + 0.6))
-
-    # columns from the devices to their tracks
-    spans = {}
-    for channel in channels:
-        for net, x, y, layer in columns[id(channel)]:
-            track = channel.track(net)
-            drawing.box(layer, x - COLUMN_W / 2, min(y, track) - COLUMN_W / 2,
-                        x + COLUMN_W / 2, max(y, track) + COLUMN_W / 2)
-            if layer == M4:
-                drawing.via3(x, track)
-            # two columns of a net that nearly meet share one via2
-            if all(abs(x - other) > 0.5 for other in spans.get((id(channel), net), [])):
-                drawing.via2(x, track)
-            spans.setdefault((id(channel), net), []).append(x)
-        # close columns of one net, from both sides, are joined at their track
-        for net in channel.nets:
-            xs = sorted(set(x for n, x, _, _ in columns[id(channel)] if n == net))
-            for x1, x2 in zip(xs, xs[1:]):
-                if x2 - x1 < COLUMN_PITCH + 0.4:
-                    drawing.box(M3, x1, channel.track(net) - COLUMN_W / 2, x2, channel.track(net) + COLUMN_W / 2)
-
-    # spines in metal4 join a net's tracks in different channels. They keep
-    # clear of the MIMs and of their metal4 columns.
-    for channel in channels:
-        for net, x, y, layer in columns[id(channel)]:
-            if layer == M4:
-                keep_out.append((x - COLUMN_PITCH, x + COLUMN_PITCH, min(y, channel.track(net)) - 0.5,
-                                 max(y, channel.track(net)) + 0.5))
-    # One spine joins each two tracks of a net that follow each other up the
-    # cell. The spines that pass the array are the most confined, so they
-    # are placed first.
-    segments = []
-    for net in sorted({n for c in channels for n in c.nets}):
-        landing = sorted((c for c in channels if net in c.nets), key=lambda c: c.track(net))
-        for a, b in zip(landing, landing[1:]):
-            segments.append((min(a.right, b.right) - max(a.left, b.left), net, a, b))
-    def apart(net, other):
-        quiet, noisy, distance = QUIET
-        return distance if {net, other} & {quiet} and {net, other} & set(noisy) else SPINE_PITCH
-
-    spines = []
-    for _, net, a, b in sorted(segments, key=lambda s: (s[0], s[1], s[2].y)):
-        low, high = a.track(net), b.track(net)
-        left = max(a.left, b.left) + 0.5
-        right = min(a.right, b.right) - 0.5
-        # columns that pass either via
-        taken = [x for c in (a, b) for n, x, y, _ in columns[id(c)]
-                 if min(y, c.track(n)) - 0.8 < c.track(net) < max(y, c.track(n)) + 0.8]
-        xs = spans.get((id(a), net), []) + spans.get((id(b), net), [])
-        middle = min(max(sum(xs) / len(xs), left), right)
-        for step in range(40000):
-            x = snap(middle + (step // 2) * 0.1 * (1 if step % 2 == 0 else -1))
-            if not left <= x <= right:
-                continue
-            if all(abs(x - t) >= SPINE_PITCH for t in taken) and \
-               all(abs(x - s) >= apart(net, other) or h1 + 1.0 < low or h0 - 1.0 > high
-                   for s, h0, h1, other in spines) and \
-               all(not (x0 < x < x1) or y1 < low or y0 > high for x0, x1, y0, y1 in keep_out):
-                break
-        else:
-            sys.exit("csa.py: no room for a spine of %s from %.1f to %.1f" % (net, low, high))
-        spines.append((x, low, high, net))
-        drawing.box(M4, x - COLUMN_W / 2, low - COLUMN_W / 2, x + COLUMN_W / 2, high + COLUMN_W / 2)
-        for c in (a, b):
-            drawing.via3(x, c.track(net))
-            drawing.via2(x, c.track(net))
-            spans.setdefault((id(c), net), []).append(x)
-
-    # tracks, and the port labels on each port's lowest track
-    labelled = set()
-    for channel in sorted(channels, key=lambda c: c.y):
-        for net in channel.nets:
-            xs = spans.get((id(channel), net))
-            if not xs:
-                sys.exit("csa.py: %s has a track and nothing on it" % net)
-            y = channel.track(net)
-            left, right = min(xs) - TRACK_W / 2, max(xs) + TRACK_W / 2
-            drawing.box(M2, left, y - TRACK_W / 2, right, y + TRACK_W / 2)
-            if net in ports and net not in labelled:
-                labelled.add(net)
-                drawing.box(M2PIN, left, y - TRACK_W / 2, left + TRACK_W, y + TRACK_W / 2)
-                text = db.DText(net, db.DTrans(left + TRACK_W / 2, y))
-                top.shapes(drawing.layout.layer(*M2TEXT)).insert(text)
-                top.shapes(drawing.layout.layer(*M2PIN)).insert(text)
     missing = [p for p in ports if p not in labelled]
     if missing:
         sys.exit("csa.py: no device on port %s" % " ".join(missing))
 
-    os.makedirs(BUILD, exist_ok=True)
-    drawing.layout.write(GDS_OUT)
+    drawing.layout.write(gds)
     bound = top.dbbox()
     print("csa.py: %d devices, %.1f x %.1f um, %.0f um2, %s" % (
         len(devices), bound.width(), bound.height(), bound.width() * bound.height(),
-        os.path.relpath(GDS_OUT, ROOT)))
+        os.path.relpath(gds, ROOT)))
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["--png"]:
-        write_png(sys.argv[2])
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--netlist", default=NETLIST)
+    parser.add_argument("--gds", default=GDS_OUT)
+    parser.add_argument("--png", help="draw the GDS to this picture instead")
+    options = parser.parse_args()
+    if options.png:
+        write_png(options.gds, options.png)
     else:
-        main()
+        main(os.path.abspath(options.netlist), os.path.abspath(options.gds))
