@@ -11,8 +11,9 @@ luzbin photon-counting channel
 luzbin is one readout channel of a photon-counting CT detector pixel in
 SKY130. The detector, 0.5 pF with 1 nA of leakage, feeds a charge-sensitive
 amplifier (CSA) whose feedback transistor M_f resets it continuously and
-sinks the leakage. A CR-RC shaper built on one OTA cancels the CSA's tail
-with twelve copies of M_f and a C_pz of 24 capacitor units. Four comparators
+sinks the leakage. Twelve copies of M_f and a C_pz of 24 capacitor units,
+placed in the CSA beside M_f and Cf, cancel the CSA's tail at node x, and a
+CR-RC shaper built on one OTA starts at R_s. Four comparators
 with hysteresis compare the shaper output against the taps of a res_high_po
 string, and the binning logic counts each hit once, in the bin of the highest
 threshold that it crossed. A charge injector and a self-test sequencer let a
@@ -37,10 +38,11 @@ loads.
    * - CSA
      - circuits/csa.spice, layout/csa.py
      - NMOS input, folded cascode, Cf (two units), C_inj (one unit), M_f and
-       its replica bias, rest-level OTA, keeper, compensation, filtered bias
+       its replica bias, the pole-zero network (12 M_f copies, C_pz of 24
+       units), rest-level OTA, keeper, compensation, filtered bias
    * - shaper
      - circuits/shaper.spice
-     - 12 M_f copies, C_pz, R_s, lvt OTA, R_i, C_i, filtered bias
+     - R_s, lvt OTA, R_i, C_i, filtered bias
    * - thresholds
      - circuits/thresholds.spice
      - 32 res_high_po units, taps 3, 9, 16 and 25
@@ -64,30 +66,36 @@ loads.
 1.1 Input device
 ^^^^^^^^^^^^^^^^
 
-The CSA input is one nfet_01v8 of W = 80 um and L = 0.5 um in eight fingers
-at I_d = 208 uA (g_m/I_d = 15.9 /V at tt, ``make review-op``, schematic). Capacitive matching at constant
+The CSA input is one nfet_01v8 of W = 71.44 um and L = 0.28 um in eight
+fingers at I_d = 208 uA, with g_m/I_d = 17.95 /V at tt (``signoff sim`` of
+review_op at tt, schematic, commit 5687b6f). Capacitive matching at constant
 current ("Capacitive matching for MOSFET charge-sensitive preamplifiers with
-constant current", equation 3 and the weak-inversion bound after it) gives
-the two limits below, with C_ox = 8.33 fF/um².
+constant current", equation 3 and the weak-inversion bound after it) sets
+W = min(C_det/(3 C_ox L), W_wi). The table below gives both limits at the
+chosen length and current, with C_ox = 8.32 fF/um² from the tt model's
+toxe and epsrox, and mu the model bin's u0 corrected for this length and
+finger width (0.0215 m²/Vs).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 40 26
 
    * - limit
      - expression
      - value
    * - capacitive matching
      - W = C_det / (3 C_ox L)
-     - 40 um
+     - 71.5 um
    * - weak-inversion boundary
      - W_wi = 2 L I_d / ((3kT/q)² mu C_ox)
-     - 130 um at 208 uA
+     - 108 um at 208 uA
 
-At this current the capacitive-matching width binds, since it is the smaller
-of the two. The device is drawn twice as wide, because at L = 0.5 um its 1/f
-noise is the larger term (91 against 78 e- at tt, section 5) and is matched at three
-times the white-noise width. It stays below W_wi, in moderate inversion.
+Capacitive matching binds, since it is the smaller of the two, and the device
+is drawn at that width. The length was chosen on the noise bench from 0.28
+to 0.5 um, each at its capacitive-matching width, and the shortest gave the
+lowest ENC (161.0 e- at tt against 180.3 e- at 0.5 um). Every length tried,
+0.15 um at its weak-inversion width among them, is recorded with its ENC in
+the design review (section 2.3).
 
 2. Ports
 --------
@@ -485,7 +493,8 @@ every threshold at every corner (row test_mode).
 
 The chain model (models/luzbin_chain.va) describes the CSA as its feedback
 resistance and time constant with a first-order rise, the pole-zero network
-as a zero and a pole, the shaper as an integrator and an OTA pole, and each
+as a zero, the shaper as two pole pairs (the CR-RC poles, which interact
+through the OTA's summing node, and the OTA's own loop), and each
 comparator as a tanh stage with hysteresis feedback and a first-order lag.
 It has no events, because OpenVAF compiles cross, timer, transition and
 absdelay but simulates them wrongly. The bench ``model``
@@ -501,10 +510,10 @@ the run's corner and fits the parameters from those runs.
    * - feedback_resistance, feedback_tau, rise_tau
      - .ac from the sensor to the CSA output: the flat low end, C_f from the
        band 1 to 10 MHz, the rise above
-   * - shaper_dc_gain, zero_tau, differentiator_tau, integrator_tau, ota_tau
+   * - shaper_dc_gain, zero_tau, shaping_tau, shaping_q, ota_tau, ota_q
      - .ac from the sensor to the shaper output, turned into the unit pulse,
-       to which the time constants are fitted over 3 us. The gain then gives
-       the measured pulse's peak
+       to which the time constants and Qs are fitted over 3 us. The gain then
+       gives the measured pulse's peak
    * - baseline, csa_rest
      - operating point
    * - threshold1 to threshold4, hysteresis1 to hysteresis4
@@ -516,7 +525,7 @@ the run's corner and fits the parameters from those runs.
    * - injection_cap
      - a 10 fC test charge against a 10 fC sensor hit on the transistors
    * - noise_rms, noise_tau
-     - .noise at the shaper output, and the integrator's time constant
+     - .noise at the shaper output, and shaping_tau
 
 The fitted parameters are listed below (``make model-corners`` at commit
 f19e277). The two shaper poles come out equal, as in a CR-RC with equal time
@@ -719,6 +728,12 @@ of the same MIM array as Cf, so that a production tester can measure each
 channel's gain, thresholds and noise. The test charges of the testmode bench
 are 2.9, 6.0, 10.0 and 15.0 fC, one in each bin, and each stays at least
 1.34 fC from every threshold at every corner (row test_mode).
+
+The test charge tracks Cf, because C_inj is a unit of the same array, so the
+tester's gain and threshold checks are relative to Cf and hold to the
+array's matching. Its absolute value is known only to about 15 %, because
+the effective C_inj spans 47 to 63 fF over the corners. An absolute energy
+calibration therefore needs a radioactive or X-ray source.
 
 9.1 Self-test sequencer
 ^^^^^^^^^^^^^^^^^^^^^^^
