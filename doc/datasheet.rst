@@ -1131,13 +1131,20 @@ check of CI catches it through row logic_bench (section 4).
 ----------
 
 The CSA is drawn by layout/csa.py with the kit's device generators in Magic,
-placed and wired in KLayout, with Cf and C_inj in one row of unit MIMs (dummy,
-Cf, C_inj, Cf, dummy) so that the test charge tracks the gain. The cell
-measures 412.2 um by 151.9 um (62,627 um²). In the CI run of commit 5459392 it
-has no DRC violation in KLayout or Magic, matches its schematic in LVS (61
-devices and 10 ports), and its extraction adds 1394 fF of wiring capacitance.
-The other analog blocks are schematics with estimated wire loads. The logic's
-routed area is given in section 10.
+placed and wired in KLayout. The script reads every device's size and every
+unit count from circuits/csa.spice, so a change to the netlist is drawn as
+it stands. M_f sits in the centre of one row with its twelve copies, with a
+dummy at each end. C_inj, Cf and C_pz's 24 units form one MIM array of three
+rows of nine, C_inj in the centre and Cf beside it, ringed by dummies, so
+that the gain, the test charge and the pole-zero zero track one another. The
+resistors sit at the lower left beside the array, and the MOS rows are
+packed over the array and above it. The cell measures 137.3 um by 168.9 um
+(23,186 um², 97 devices), inside its 25,000 um² budget ("luzbin
+architecture", section 6.7). It has no DRC violation in KLayout or Magic,
+matches its schematic in LVS (97 devices and 12 ports) and passes pex in
+``signoff run signoff/csa.toml`` at commit 8b7528d. The other analog blocks
+are schematics with estimated wire loads. The logic's routed area is given
+in section 10.
 
 .. image:: csa_layout.png
    :alt: layout of the CSA

@@ -728,12 +728,10 @@ after each release edge, which the inject bench measures as csa_return.
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
 ``make layout`` draws the CSA with the kit's device generators in Magic and
-places and wires them in KLayout. Cf and C_inj are one row of unit MIMs,
-dummy, Cf, C_inj, Cf, dummy. ``signoff run signoff/csa.toml`` passes drc in
-KLayout and Magic, lvs (61 devices and 10 ports) and pex, and holds the
-extracted CSA to csa_phase_margin with the channel's shaper as its load.
-The cell is 62,627 um2 (CI run of section 2.11). The phase margins are in
-the README's results.
+places and wires them in KLayout. Cf and C_inj were first one row of unit
+MIMs, dummy, Cf, C_inj, Cf, dummy, in a cell of 62,627 um² (CI run of commit
+5459392). Section 2.14 gives the CSA as drawn now, with its pole-zero
+network in one array with Cf and C_inj.
 
 2.9 Planted faults (R21)
 ^^^^^^^^^^^^^^^^^^^^^^^^
