@@ -559,9 +559,9 @@ the run's corner and fits the parameters from those runs.
    * - noise_rms, noise_tau
      - .noise at the shaper output, and shaping_tau
 
-The fitted parameters are listed below (``make model-corners`` at commit
-f19e277). The two shaper poles come out equal, as in a CR-RC with equal time
-constants.
+The fitted parameters are listed below (``signoff sim`` of model at the four
+corners, extracted CSA, commit edb48c9). The shaping pair's time constant is
+also the band-limit of the bench's noise (noise_tau).
 
 .. list-table::
    :header-rows: 1
@@ -575,58 +575,68 @@ constants.
    * - feedback_resistance (MOhm)
      - 15.44
      - 16.86
-     - 17.82
+     - 17.83
      - 13.47
    * - feedback_tau (us)
-     - 1.93
-     - 2.41
-     - 2.58
-     - 1.45
+     - 1.98
+     - 2.47
+     - 2.63
+     - 1.49
    * - rise_tau (ns)
-     - 1.29
-     - 1.19
-     - 1.39
-     - 1.29
+     - 1.46
+     - 1.36
+     - 1.59
+     - 1.45
    * - zero_tau (us)
      - 1.91
-     - 2.39
-     - 2.57
-     - 1.42
+     - 2.37
+     - 2.55
+     - 1.44
    * - shaper_dc_gain
-     - 0.1141
-     - 0.1172
-     - 0.1139
-     - 0.1111
-   * - differentiator_tau, integrator_tau (ns)
-     - 29.6
+     - 0.1219
+     - 0.1251
+     - 0.1218
+     - 0.1187
+   * - shaping_tau (ns)
      - 38.3
-     - 39.8
-     - 20.2
+     - 46.1
+     - 49.0
+     - 29.6
+   * - shaping_q
+     - 0.600
+     - 0.582
+     - 0.589
+     - 0.617
    * - ota_tau (ns)
-     - 12.2
-     - 10.4
-     - 12.6
-     - 13.9
+     - 2.92
+     - 2.92
+     - 3.38
+     - 2.57
+   * - ota_q
+     - 0.541
+     - 0.552
+     - 0.549
+     - 0.529
    * - baseline (V)
      - 0.6957
      - 0.6959
      - 0.6956
      - 0.6957
    * - hysteresis, comparators 1 and 4 (mV)
-     - 12.5, 12.7
-     - 12.4, 12.5
-     - 13.2, 13.9
-     - 10.9, 11.6
+     - 12.4, 13.0
+     - 12.6, 12.8
+     - 13.6, 14.2
+     - 11.0, 11.9
    * - comparator_tau (ns)
      - 21.2
-     - 21.5
+     - 21.4
      - 21.7
      - 20.0
    * - noise_rms (mV)
-     - 0.538
-     - 0.476
-     - 0.515
-     - 0.574
+     - 0.535
+     - 0.479
+     - 0.513
+     - 0.568
 
 The model is then run on the same four sensor hits as the transistors, 2, 6,
 10 and 16 fC, 1.5 us apart, each a 5 ns triangle. The peaks below are from the
@@ -642,31 +652,54 @@ same run. The transistor run uses a 0.2 ns step and the model a 0.5 ns step.
      - ss_hot (mV)
      - ff_cold (mV)
    * - 2 fC
-     - 39.47 / 39.43
-     - 35.96 / 35.94
-     - 35.25 / 35.23
-     - 43.82 / 43.73
+     - 39.09 / 39.05
+     - 35.62 / 35.60
+     - 34.96 / 34.93
+     - 43.41 / 43.31
    * - 6 fC
-     - 118.69 / 118.28
-     - 107.94 / 107.81
-     - 105.85 / 105.69
-     - 132.06 / 131.19
+     - 117.51 / 117.15
+     - 106.92 / 106.80
+     - 104.94 / 104.80
+     - 130.73 / 129.94
    * - 10 fC
-     - 198.17 / 197.12
-     - 180.17 / 179.69
-     - 176.63 / 176.15
-     - 220.37 / 218.65
+     - 196.24 / 195.24
+     - 178.42 / 177.99
+     - 175.10 / 174.66
+     - 218.23 / 216.57
    * - 16 fC
-     - 315.82 / 315.40
-     - 287.89 / 287.49
-     - 281.22 / 281.84
-     - 350.45 / 349.83
+     - 312.76 / 312.37
+     - 285.10 / 284.78
+     - 278.83 / 279.45
+     - 347.18 / 346.49
 
 Each cell gives the transistors (extracted CSA) and then the model. The pulses of the 16 fC
 hit are drawn below.
 
 .. image:: pulse_corners.png
    :alt: shaper pulses after a 16 fC hit at the four corners, transistors and model
+
+Count-rate curves rest on hits that land on the tails of others, so the same
+run also drives a pile-up train into the model and the transistors: pairs of
+16 and 3 fC, 10 and 2 fC, 16 and 6 fC and 6 and 2 fC, the smaller hit 100,
+150, 200 and 300 ns after the larger, 1.5 us apart. The largest gap between
+the two shaper waveforms over the train, as a share of the largest peak, is
+listed below (same run). A project row holds it at 2 % or less at every
+corner (model_pileup).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - largest waveform gap (% of the largest peak)
+     - 0.70
+     - 0.67
+     - 0.68
+     - 0.77
 
 8. Count rate
 -------------
