@@ -710,8 +710,8 @@ The count-rate curves run the chain model at tt with Poisson arrivals
 seeded sample-and-hold source band-limited by the model. Events and bins are
 formed from the comparator outputs sampled on the 10 ns clock grid by the
 binning logic's rule. A double count is an event with no new arrival since
-the event before it. The table below is from ``make rate-curves`` at commit
-1679446.
+the event before it. The table below is from ``signoff sim`` of
+rate_curves at tt with the extracted CSA, commit edb48c9.
 
 .. list-table::
    :header-rows: 1
@@ -725,61 +725,61 @@ the event before it. The table below is from ``make rate-curves`` at commit
      - bin 3
      - bin 4
    * - 0.50
-     - 0.463
+     - 0.462
      - 0
-     - 210
+     - 208
      - 256
-     - 229
-     - 238
+     - 227
+     - 240
    * - 0.99
-     - 0.859
+     - 0.857
      - 0
-     - 180
+     - 178
      - 238
-     - 213
-     - 235
+     - 211
+     - 237
    * - 1.98
-     - 1.446
+     - 1.442
      - 0
-     - 134
-     - 190
-     - 173
+     - 132
+     - 189
+     - 174
      - 233
    * - 2.97
      - 1.808
      - 0
-     - 99
-     - 150
-     - 140
-     - 220
+     - 96
+     - 147
+     - 142
+     - 224
    * - 4.94
-     - 2.119
+     - 2.099
      - 0
-     - 56
-     - 92
-     - 85
-     - 196
+     - 53
+     - 87
+     - 83
+     - 202
    * - 6.90
-     - 2.098
+     - 2.063
      - 0
-     - 34
-     - 43
-     - 54
-     - 173
+     - 31
+     - 42
+     - 50
+     - 176
    * - 9.83
-     - 1.759
+     - 1.641
      - 0
-     - 18
-     - 23
-     - 21
-     - 117
+     - 14
+     - 20
+     - 19
+     - 114
 
-The channel is paralysable. m = n exp(-n tau) fits with a dead time of 173 ns
-and 1.9% rms, where the non-paralysable m = n / (1 + n tau) needs 344 ns and
-misses by 16.5% rms. The counted rate peaks near 2.1 Mcps at 5 to 7 Mcps
+The channel is paralysable. m = n exp(-n tau) fits with a dead time of 178 ns
+and 2.9 % rms, where the non-paralysable m = n / (1 + n tau) needs 363 ns and
+misses by 18.4 % rms. The counted rate peaks near 2.1 Mcps at 5 to 7 Mcps
 input. Piled-up events are counted once, in the bin of their summed peak, so
 the counts move towards bin 4 as the rate rises. No arrival is ever counted
-twice at these rates, because at tt the 12.5 mV of comparator hysteresis is 23
+twice at these rates, because at tt the 12.4 mV of comparator hysteresis is 23
 times the noise at the shaper output.
 
 .. image:: count_rate.png
