@@ -9,8 +9,11 @@ VVP            := vvp
 PYTHON_EXE     ?= python3
 
 LOGIC_DIR      := build/logic
+GATE_RTL       := rtl/luzbin_clock_gate.sv
 BINNING_RTL    := rtl/luzbin_binning.sv
+SELFTEST_RTL   := rtl/luzbin_selftest.sv
 BINNING_TB     := tests/logic/binning_tb.sv
+TESTMODE_GLUE  := benches/testmode_logic.sv
 
 SIGNOFF        := signoff
 CONFIG         := signoff/luzbin.toml
@@ -32,7 +35,10 @@ all: build
 build:
 	mkdir -p $(LOGIC_DIR)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s luzbin_binning \
-	    -o $(LOGIC_DIR)/luzbin_binning.vvp $(BINNING_RTL)
+	    -o $(LOGIC_DIR)/luzbin_binning.vvp $(GATE_RTL) $(BINNING_RTL)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s testmode_logic \
+	    -o $(LOGIC_DIR)/testmode_logic.vvp $(GATE_RTL) $(BINNING_RTL) \
+	    $(SELFTEST_RTL) $(TESTMODE_GLUE)
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -48,9 +54,10 @@ layout-png: layout
 # ----------------------------------------------------------------------------
 # Flow
 # ----------------------------------------------------------------------------
-# The logic from RTL to GDS on sky130hd under build/flow, with its routed slack
-# at the slow and fast corners. The top and its sources are set in
-# flow/config.mk.
+# The channel logic and the sequencer from RTL to GDS on sky130hd under
+# build/flow, with their routed slack at the slow and fast corners and the
+# channel logic's area and power. Each design's top and sources are set in
+# flow/channel.mk and flow/sequencer.mk.
 
 flow:
 	python3 tools/flow.py
@@ -64,7 +71,7 @@ flow:
 logic:
 	mkdir -p $(LOGIC_DIR)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s binning_tb \
-	    -o $(LOGIC_DIR)/binning_tb.vvp $(BINNING_TB) $(BINNING_RTL)
+	    -o $(LOGIC_DIR)/binning_tb.vvp $(BINNING_TB) $(GATE_RTL) $(BINNING_RTL)
 	cd $(LOGIC_DIR) && $(VVP) -n binning_tb.vvp
 	SIGNOFF_DIR=$(LOGIC_DIR) python3 tools/logic_bench.py \
 	    > $(LOGIC_DIR)/logic_bench.log || { cat $(LOGIC_DIR)/logic_bench.log; exit 1; }

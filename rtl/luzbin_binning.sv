@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// luzbin_binning.sv  per-event energy bin counters
+// luzbin_binning.sv  per-event energy bin counters, clock-gated
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -20,30 +20,63 @@ module luzbin_binning #(
     // ------------------------------------------------------------------------
     // Reset synchroniser
     // ------------------------------------------------------------------------
+    // Its clock runs only until the release has passed through, and again
+    // from the moment rst_n clears it.
 
     logic [1:0] reset_pipe;
     logic       reset_n;
+    logic       reset_clk;
 
-    always_ff @(posedge clk or negedge rst_n)
+    luzbin_clock_gate reset_gate (
+        .clk       (clk),
+        .enable    (!reset_n),
+        .gated_clk (reset_clk)
+    );
+
+    always_ff @(posedge reset_clk or negedge rst_n)
         if (!rst_n) reset_pipe <= 2'b00;
         else        reset_pipe <= {reset_pipe[0], 1'b1};
 
     assign reset_n = reset_pipe[1];
 
     // ------------------------------------------------------------------------
-    // Hit synchroniser
+    // Hit synchroniser, first stage
     // ------------------------------------------------------------------------
-    // A hit is seen only if it is high across a rising clk edge, so every hit
-    // and every gap between events on hit 1 must last one period plus setup
-    // and hold (about 11 ns at 100 MHz).
+    // The only registers on the free-running clock. A hit is seen only if it
+    // is high across a rising clk edge, so every hit and every gap between
+    // events on hit 1 must last one period plus setup and hold (about 11 ns
+    // at 100 MHz).
 
     logic [4:1] hit_meta;
-    logic [4:1] hit_sync;
 
-    always_ff @(posedge clk) begin
+    always_ff @(posedge clk)
         hit_meta <= hit;
+
+    // ------------------------------------------------------------------------
+    // Event capture clock
+    // ------------------------------------------------------------------------
+    // It runs from the edge after a first stage goes high until the event is
+    // counted and every stage behind it reads low. Stopped, the capture
+    // registers would only load what they hold, so the counts are those of
+    // a free-running clock. The gate's own latch resolves the first stage
+    // within a full period, as a second flop would.
+
+    logic       capture_clk;
+    logic       capture_enable;
+    logic [4:1] hit_sync;
+    logic       hit1_last;
+    logic [4:1] seen;
+
+    assign capture_enable = |hit_meta || |hit_sync || hit1_last || seen[1];
+
+    luzbin_clock_gate capture_gate (
+        .clk       (clk),
+        .enable    (capture_enable),
+        .gated_clk (capture_clk)
+    );
+
+    always_ff @(posedge capture_clk)
         hit_sync <= hit_meta;
-    end
 
     // ------------------------------------------------------------------------
     // Event peak
@@ -52,11 +85,9 @@ module luzbin_binning #(
     // already high when reset is released is skipped rather than counted
     // from its middle.
 
-    logic       hit1_last;
-    logic [4:1] seen;
-    logic       event_done;
+    logic event_done;
 
-    always_ff @(posedge clk or negedge reset_n)
+    always_ff @(posedge capture_clk or negedge reset_n)
         if (!reset_n) begin
             hit1_last <= 1'b1;
             seen      <= 4'b0000;
@@ -84,21 +115,34 @@ module luzbin_binning #(
     // ------------------------------------------------------------------------
     // Bin counters
     // ------------------------------------------------------------------------
-    // The counters saturate at all ones, so an overflowed bin reads full scale
-    // instead of wrapping to a small count. clear wins over an event ending
-    // in the same cycle.
+    // Each counter is clocked only in the cycle that clears it or adds one.
+    // A full counter takes no clock from an event, so it saturates at all
+    // ones instead of wrapping to a small count. clear wins over an event
+    // ending in the same cycle.
 
     logic [4:1][COUNT_BITS-1:0] count;
 
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n)
-            count <= '0;
-        else if (clear)
-            count <= '0;
-        else
-            for (int k = 1; k <= 4; k++)
-                if (bump[k] && count[k] != {COUNT_BITS{1'b1}})
-                    count[k] <= count[k] + 1'b1;
+    for (genvar k = 1; k <= 4; k++) begin : bin
+
+        logic full;
+        logic count_enable;
+        logic count_clk;
+
+        assign full         = &count[k];
+        assign count_enable = clear || (bump[k] && !full);
+
+        luzbin_clock_gate count_gate (
+            .clk       (clk),
+            .enable    (count_enable),
+            .gated_clk (count_clk)
+        );
+
+        always_ff @(posedge count_clk or negedge reset_n)
+            if (!reset_n)   count[k] <= '0;
+            else if (clear) count[k] <= '0;
+            else            count[k] <= count[k] + 1'b1;
+
+    end
 
     assign count1 = count[1];
     assign count2 = count[2];

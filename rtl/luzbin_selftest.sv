@@ -15,8 +15,12 @@ module luzbin_selftest #(
     input  logic [PULSE_BITS-1:0]   pulses,
     input  logic [SPACING_BITS-1:0] spacing,
     input  logic [SPACING_BITS-1:0] width,
-    input  logic [4:1]              hit,
+    input  logic [COUNT_BITS-1:0]   channel_count1,
+    input  logic [COUNT_BITS-1:0]   channel_count2,
+    input  logic [COUNT_BITS-1:0]   channel_count3,
+    input  logic [COUNT_BITS-1:0]   channel_count4,
     output logic                    inject,
+    output logic                    clear,
     output logic                    busy,
     output logic                    done,
     output logic [COUNT_BITS-1:0]   count1,
@@ -28,8 +32,6 @@ module luzbin_selftest #(
     // ------------------------------------------------------------------------
     // Reset synchroniser
     // ------------------------------------------------------------------------
-    // Same depth as the one in luzbin_binning, so both leave reset on the
-    // same clk edge.
 
     logic [1:0] reset_pipe;
     logic       reset_n;
@@ -67,9 +69,10 @@ module luzbin_selftest #(
     // ------------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------------
-    // A sequence is pulses + 1 periods of spacing cycles. Each of the first
-    // pulses periods opens with a strobe, and the last one is left empty so
-    // that the event of the last strobe is binned before done.
+    // A sequence is pulses periods of spacing cycles, each opening with a
+    // strobe, so the last strobe's event is binned within its own period
+    // before done. The counters are cleared as the first strobe rises. With
+    // pulses at 0 a start only reads the counts.
     //
     // The period and the strobe count down from spacing and width, so every
     // decision compares a count with a small constant. A 16-bit comparison
@@ -77,6 +80,8 @@ module luzbin_selftest #(
 
     logic                    launch;
     logic                    period_end;
+    logic                    finish;
+    logic                    load;
     logic [SPACING_BITS-1:0] period_left;
     logic [SPACING_BITS-1:0] strobe_left;
     logic [PULSE_BITS-1:0]   remaining;
@@ -97,6 +102,8 @@ module luzbin_selftest #(
     // spacing 0 ends every cycle, as spacing 1 does
     assign launch     = start_edge && !busy;
     assign period_end = period_left <= 1;
+    assign finish     = busy && period_end && remaining <= 1;
+    assign load       = finish || (launch && pulses == '0);
 
     always_comb begin
         busy_next          = busy;
@@ -128,27 +135,29 @@ module luzbin_selftest #(
             if (inject)
                 strobe_left_next = strobe_left - 1'b1;
 
-        // next period, with a strobe unless it is the last
-        end else if (busy && remaining != '0) begin
-            inject_next      = strobe_enable && remaining != 1;
+        // end of the sequence
+        end else if (finish) begin
+            busy_next      = 1'b0;
+            done_next      = 1'b1;
+            remaining_next = '0;
+
+        // next period
+        end else if (busy) begin
+            inject_next      = strobe_enable;
             period_left_next = spacing_held;
             strobe_left_next = width_held;
             remaining_next   = remaining - 1'b1;
-
-        // end of the sequence
-        end else if (busy) begin
-            busy_next = 1'b0;
-            done_next = 1'b1;
         end
     end
 
-    // inject comes straight from a flop, because a glitch on it would
-    // inject charge
+    // inject and clear come straight from flops, because a glitch on either
+    // reaches every channel
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             busy          <= 1'b0;
             done          <= 1'b0;
             inject        <= 1'b0;
+            clear         <= 1'b0;
             period_left   <= '0;
             strobe_left   <= '0;
             remaining     <= '0;
@@ -159,6 +168,7 @@ module luzbin_selftest #(
             busy          <= busy_next;
             done          <= done_next;
             inject        <= inject_next;
+            clear         <= launch && pulses != '0;
             period_left   <= period_left_next;
             strobe_left   <= strobe_left_next;
             remaining     <= remaining_next;
@@ -168,20 +178,30 @@ module luzbin_selftest #(
         end
 
     // ------------------------------------------------------------------------
-    // Binning
+    // Count read
     // ------------------------------------------------------------------------
+    // The channel's counts are taken as done rises and held until the next
+    // sequence ends. The holding registers are clocked only then.
 
-    luzbin_binning #(
-        .COUNT_BITS (COUNT_BITS)
-    ) binning (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .clear  (launch),
-        .hit    (hit),
-        .count1 (count1),
-        .count2 (count2),
-        .count3 (count3),
-        .count4 (count4)
+    logic load_clk;
+
+    luzbin_clock_gate load_gate (
+        .clk       (clk),
+        .enable    (load),
+        .gated_clk (load_clk)
     );
+
+    always_ff @(posedge load_clk or negedge reset_n)
+        if (!reset_n) begin
+            count1 <= '0;
+            count2 <= '0;
+            count3 <= '0;
+            count4 <= '0;
+        end else begin
+            count1 <= channel_count1;
+            count2 <= channel_count2;
+            count3 <= channel_count3;
+            count4 <= channel_count4;
+        end
 
 endmodule

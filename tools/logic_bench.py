@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["rtl/luzbin_binning.sv", "rtl/luzbin_selftest.sv"]
+RTL = ["rtl/luzbin_clock_gate.sv", "rtl/luzbin_binning.sv", "rtl/luzbin_selftest.sv"]
 
 # ------------------------------------------------------------------ benches
 # top module, sources after the RTL, figures it prints

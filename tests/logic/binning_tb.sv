@@ -78,6 +78,49 @@ module binning_tb;
                             what, k, count[k], expected[k]));
     endtask
 
+    // ------------------------------------------------------------------------
+    // Gated clocks
+    // ------------------------------------------------------------------------
+    // Between two calls of check_gating each counter's clock must have pulsed
+    // once per count it gained, and the capture clock within the bound given.
+
+    int          count_clocks [1:4] = '{0, 0, 0, 0};
+    int          capture_clocks     = 0;
+    logic [15:0] last_count   [1:4];
+
+    always @(posedge dut.bin[1].count_clk) count_clocks[1]++;
+    always @(posedge dut.bin[2].count_clk) count_clocks[2]++;
+    always @(posedge dut.bin[3].count_clk) count_clocks[3]++;
+    always @(posedge dut.bin[4].count_clk) count_clocks[4]++;
+    always @(posedge dut.capture_clk)      capture_clocks++;
+
+    task automatic restart_gating();
+        last_count[1] = count1;
+        last_count[2] = count2;
+        last_count[3] = count3;
+        last_count[4] = count4;
+        for (int k = 1; k <= 4; k++)
+            count_clocks[k] = 0;
+        capture_clocks = 0;
+    endtask
+
+    task automatic check_gating(input string what, input int capture_limit);
+        logic [15:0] count [1:4];
+
+        count[1] = count1;
+        count[2] = count2;
+        count[3] = count3;
+        count[4] = count4;
+        for (int k = 1; k <= 4; k++)
+            check(count_clocks[k] == count[k] - last_count[k],
+                  $sformatf("%s: bin %0d clocked %0d times for %0d counts",
+                            what, k, count_clocks[k], count[k] - last_count[k]));
+        check(capture_clocks <= capture_limit,
+              $sformatf("%s: capture clock ran %0d cycles, at most %0d expected",
+                        what, capture_clocks, capture_limit));
+        restart_gating();
+    endtask
+
     // unknowns after reset
     // Icarus 13 misreports $isunknown on some mixed-width concatenations, so
     // the two counter sets are tested apart.
@@ -171,6 +214,7 @@ module binning_tb;
         end
 
         // pile-up on hit 2
+        restart_gating();
         #7.9;
         hit[1] = 1'b1;
         #3.0;
@@ -186,6 +230,7 @@ module binning_tb;
         expected[2]++;
         settle();
         check_bins("pile-up on hit 2");
+        check_gating("pile-up on hit 2", 8);
 
         // rising peak, one hit after another
         #9.4;
@@ -214,6 +259,7 @@ module binning_tb;
         expected[4]++;
         settle();
         check_bins("rising peak");
+        check_gating("rising peak", 13);
 
         // short hit 4 inside hit 1, swept over the clock phase
         for (int phase = 0; phase < 10; phase++) begin
@@ -229,6 +275,7 @@ module binning_tb;
         end
         settle();
         check_bins("hit 4 inside hit 1");
+        check_gating("hit 4 inside hit 1", 10 * 6);
 
         // shortest level 4 and level 1 events, swept over the clock phase
         for (int phase = 0; phase < 10; phase++) begin
@@ -240,6 +287,7 @@ module binning_tb;
         end
         settle();
         check_bins("shortest events");
+        check_gating("shortest events", 10 * 8);
 
         // back-to-back events 15 ns apart
         foreach (level_list[index]) begin
@@ -248,6 +296,11 @@ module binning_tb;
         end
         settle();
         check_bins("back-to-back events");
+        check_gating("back-to-back events", 10 * 5);
+
+        // no clock reaches the capture stage or a counter while idle
+        #(40.0 * CLK_PERIOD);
+        check_gating("idle", 0);
 
         // random event stream, seeded
         for (int index = 0; index < 400; index++) begin
@@ -259,6 +312,7 @@ module binning_tb;
         end
         settle();
         check_bins("random events");
+        check_gating("random events", 400 * 7);
 
         // saturation
         check(small1 === SMALL_FULL, "narrow bin 1 saturated");
@@ -268,6 +322,7 @@ module binning_tb;
 
         // synchronous clear
         @(negedge clk);
+        restart_gating();
         clear = 1'b1;
         @(negedge clk);
         clear = 1'b0;
@@ -275,6 +330,10 @@ module binning_tb;
             expected[k] = 0;
         check_bins("clear");
         check(small1 === 0 && small4 === 0, "narrow bins cleared");
+        for (int k = 1; k <= 4; k++)
+            check(count_clocks[k] == 1,
+                  $sformatf("clear: bin %0d clocked %0d times", k, count_clocks[k]));
+        restart_gating();
         #17.0;
         count_event(2, 30.0);
         settle();

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// reset_tb.sv  unknown outputs of luzbin_selftest around reset
+// reset_tb.sv  unknown outputs of the sequencer and a channel around reset
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -7,11 +7,11 @@
 module reset_tb;
 
     // ------------------------------------------------------------------------
-    // Clock and sequencer
+    // Clock, sequencer and channel logic
     // ------------------------------------------------------------------------
 
     localparam real CLK_PERIOD  = 10.0;
-    localparam int  OUTPUT_BITS = 3 + 4 * 16;
+    localparam int  OUTPUT_BITS = 4 + 8 * 16;
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -23,25 +23,42 @@ module reset_tb;
     logic        inject;
     logic        busy;
     logic        done;
+    logic        clear;
     logic [15:0] count1, count2, count3, count4;
+    logic [15:0] live1, live2, live3, live4;
 
     always #(CLK_PERIOD / 2) clk = ~clk;
 
     luzbin_selftest dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .start   (start),
-        .pulses  (pulses),
-        .spacing (spacing),
-        .width   (width),
-        .hit     (hit),
-        .inject  (inject),
-        .busy    (busy),
-        .done    (done),
-        .count1  (count1),
-        .count2  (count2),
-        .count3  (count3),
-        .count4  (count4)
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .start          (start),
+        .pulses         (pulses),
+        .spacing        (spacing),
+        .width          (width),
+        .channel_count1 (live1),
+        .channel_count2 (live2),
+        .channel_count3 (live3),
+        .channel_count4 (live4),
+        .inject         (inject),
+        .clear          (clear),
+        .busy           (busy),
+        .done           (done),
+        .count1         (count1),
+        .count2         (count2),
+        .count3         (count3),
+        .count4         (count4)
+    );
+
+    luzbin_binning channel (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .clear  (clear),
+        .hit    (hit),
+        .count1 (live1),
+        .count2 (live2),
+        .count3 (live3),
+        .count4 (live4)
     );
 
     // ------------------------------------------------------------------------
@@ -55,7 +72,8 @@ module reset_tb;
     bit                     sampling = 1'b0;
     int                     samples  = 0;
 
-    assign outputs = {inject, busy, done, count1, count2, count3, count4};
+    assign outputs = {inject, clear, busy, done, count1, count2, count3, count4,
+                      live1, live2, live3, live4};
 
     always @(negedge clk)
         if (sampling) begin
@@ -115,7 +133,7 @@ module reset_tb;
         command();
         hit_event(4'b0011);
         hit_event(4'b1111);
-        if (busy !== 1'b1 || count2 !== 16'd1)
+        if (busy !== 1'b1 || live2 !== 16'd1)
             $fatal(1, "sequence before the reset did not run");
         #2.7;
         rst_n = 1'b0;

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// selftest_tb.sv  self-checking testbench for luzbin_selftest
+// selftest_tb.sv  self-checking testbench of the sequencer and a channel
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -7,8 +7,10 @@
 module selftest_tb;
 
     // ------------------------------------------------------------------------
-    // Clock, sequencer and chain model
+    // Clock, sequencer, channel logic and chain model
     // ------------------------------------------------------------------------
+    // count1 to count4 are the sequencer's held counts, live1 to live4 the
+    // channel's own counters.
 
     localparam real CLK_PERIOD = 10.0;
 
@@ -22,26 +24,43 @@ module selftest_tb;
     logic        inject;
     logic        busy;
     logic        done;
+    logic        clear;
     logic [15:0] count1, count2, count3, count4;
+    logic [15:0] live1, live2, live3, live4;
     real         test_charge_fc = 0.0;
 
     always #(CLK_PERIOD / 2) clk = ~clk;
 
     luzbin_selftest dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .start   (start),
-        .pulses  (pulses),
-        .spacing (spacing),
-        .width   (width),
-        .hit     (hit),
-        .inject  (inject),
-        .busy    (busy),
-        .done    (done),
-        .count1  (count1),
-        .count2  (count2),
-        .count3  (count3),
-        .count4  (count4)
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .start          (start),
+        .pulses         (pulses),
+        .spacing        (spacing),
+        .width          (width),
+        .channel_count1 (live1),
+        .channel_count2 (live2),
+        .channel_count3 (live3),
+        .channel_count4 (live4),
+        .inject         (inject),
+        .clear          (clear),
+        .busy           (busy),
+        .done           (done),
+        .count1         (count1),
+        .count2         (count2),
+        .count3         (count3),
+        .count4         (count4)
+    );
+
+    luzbin_binning channel (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .clear  (clear),
+        .hit    (hit),
+        .count1 (live1),
+        .count2 (live2),
+        .count3 (live3),
+        .count4 (live4)
     );
 
     chain_model model (
@@ -83,6 +102,15 @@ module selftest_tb;
             2:       return count2;
             3:       return count3;
             default: return count4;
+        endcase
+    endfunction
+
+    function automatic int live_of(input int bin);
+        case (bin)
+            1:       return live1;
+            2:       return live2;
+            3:       return live3;
+            default: return live4;
         endcase
     endfunction
 
@@ -155,6 +183,7 @@ module selftest_tb;
     real busy_fall_ns [$];
     real done_rise_ns [$];
     real done_fall_ns [$];
+    real clear_rise_ns [$];
 
     always @(posedge inject) rise_ns.push_back($realtime);
     always @(negedge inject) fall_ns.push_back($realtime);
@@ -162,6 +191,7 @@ module selftest_tb;
     always @(negedge busy)   busy_fall_ns.push_back($realtime);
     always @(posedge done)   done_rise_ns.push_back($realtime);
     always @(negedge done)   done_fall_ns.push_back($realtime);
+    always @(posedge clear)  clear_rise_ns.push_back($realtime);
 
     task automatic forget_edges();
         rise_ns.delete();
@@ -170,6 +200,7 @@ module selftest_tb;
         busy_fall_ns.delete();
         done_rise_ns.delete();
         done_fall_ns.delete();
+        clear_rise_ns.delete();
     endtask
 
     // ------------------------------------------------------------------------
@@ -203,7 +234,7 @@ module selftest_tb;
 
     // until done is due, and 500 ns more for the last event
     task automatic wait_sequence(input int count, input int period);
-        int cycles = (count + 1) * (period > 1 ? period : 1);
+        int cycles = count * (period > 1 ? period : 1);
 
         while ($realtime < launch_ns + cycles * CLK_PERIOD + 500.0)
             @(posedge clk);
@@ -214,8 +245,7 @@ module selftest_tb;
         int  cycles    = period > 1 ? period : 1;
         int  strobes   = high > 0 && period > 1 ? count : 0;
         int  length    = high < period - 1 ? high : period - 1;
-        real done_ns   = launch_ns + (count > 0 ? (count + 1) * cycles : 0) *
-                         CLK_PERIOD;
+        real done_ns   = launch_ns + count * cycles * CLK_PERIOD;
         int  misplaced = 0;
         int  misshaped = 0;
 
@@ -242,27 +272,43 @@ module selftest_tb;
                             what, launch_ns, done_ns));
             check(done_rise_ns.size() == 1 && near(done_rise_ns[0], done_ns, 0.01),
                   $sformatf("%s: done did not rise once at %0.1f ns", what, done_ns));
+            check(clear_rise_ns.size() == 1 && near(clear_rise_ns[0], launch_ns, 0.01),
+                  $sformatf("%s: clear did not rise once, with the first strobe", what));
         end else begin
             check(busy_rise_ns.size() == 0, $sformatf("%s: busy rose", what));
             check(done_fall_ns.size() == 0, $sformatf("%s: done fell", what));
+            check(clear_rise_ns.size() == 0, $sformatf("%s: the counters were cleared", what));
         end
         check(done === 1'b1 && busy === 1'b0 && inject === 1'b0,
               $sformatf("%s: not done and idle at the end", what));
     endtask
 
+    // the channel's counters against the charges and the model's hits
     task automatic check_counts(input string what, input int expected1,
                                 input int expected2, input int expected3,
                                 input int expected4);
         int expected [1:4] = '{expected1, expected2, expected3, expected4};
 
         for (int k = 1; k <= 4; k++) begin
-            check(count_of(k) === expected[k],
+            check(live_of(k) === expected[k],
                   $sformatf("%s: bin %0d holds %0d, expected %0d from the charges",
-                            what, k, count_of(k), expected[k]));
-            check(count_of(k) === scored[k],
+                            what, k, live_of(k), expected[k]));
+            check(live_of(k) === scored[k],
                   $sformatf("%s: bin %0d holds %0d, the model's hits give %0d",
-                            what, k, count_of(k), scored[k]));
+                            what, k, live_of(k), scored[k]));
         end
+    endtask
+
+    // the counts read through the sequencer
+    task automatic check_read(input string what, input int expected1,
+                              input int expected2, input int expected3,
+                              input int expected4);
+        int expected [1:4] = '{expected1, expected2, expected3, expected4};
+
+        for (int k = 1; k <= 4; k++)
+            check(count_of(k) === expected[k],
+                  $sformatf("%s: bin %0d reads %0d through the sequencer, expected %0d",
+                            what, k, count_of(k), expected[k]));
     endtask
 
     // ------------------------------------------------------------------------
@@ -351,7 +397,8 @@ module selftest_tb;
         repeat (5) @(negedge clk);
         check(inject === 1'b0 && busy === 1'b0 && done === 1'b0,
               "inject, busy or done not low after reset");
-        check({count1, count2, count3, count4} === '0, "counts not zero after reset");
+        check({count1, count2, count3, count4} === '0, "held counts not zero after reset");
+        check({live1, live2, live3, live4} === '0, "counters not zero after reset");
 
         // one test charge per bin, 16 strobes each
         foreach (charges[index]) begin
@@ -365,9 +412,11 @@ module selftest_tb;
                   $sformatf("%0.1f fC is not in bin %0d of the model", charges[index], bin));
             check_counts($sformatf("%0.1f fC", charges[index]),
                          expected[1], expected[2], expected[3], expected[4]);
+            check_read($sformatf("%0.1f fC", charges[index]),
+                       expected[1], expected[2], expected[3], expected[4]);
         end
 
-        // done and counts held, and a sensor hit still counted
+        // done and counts held, and a sensor hit still counted by the channel
         repeat (200) @(posedge clk);
         check(done === 1'b1 && busy === 1'b0, "done not held after the sequence");
         check_counts("counts held", 0, 0, 0, 16);
@@ -375,18 +424,21 @@ module selftest_tb;
         repeat (50) @(posedge clk);
         check(done === 1'b1, "done dropped on a sensor hit");
         check_counts("sensor hit after done", 0, 0, 1, 16);
+        check_read("held over a sensor hit", 0, 0, 0, 16);
 
         // single strobe
         launch(1, 50, 10, 6.0);
         wait_sequence(1, 50);
         check_timing("one strobe", 1, 50, 10);
         check_counts("one strobe", 0, 1, 0, 0);
+        check_read("one strobe", 0, 1, 0, 0);
 
         // largest count, short spacing
         launch(255, 25, 5, 10.0);
         wait_sequence(255, 25);
         check_timing("255 strobes", 255, 25, 5);
         check_counts("255 strobes", 0, 0, 255, 0);
+        check_read("255 strobes", 0, 0, 255, 0);
 
         // start while busy
         launch(4, 50, 10, 2.9);
@@ -397,6 +449,7 @@ module selftest_tb;
         wait_sequence(4, 50);
         check_timing("start while busy", 4, 50, 10);
         check_counts("start while busy", 4, 0, 0, 0);
+        check_read("start while busy", 4, 0, 0, 0);
 
         // pile-up of two strobes 50 ns apart, one event
         launch(2, 5, 2, 6.0);
@@ -406,6 +459,11 @@ module selftest_tb;
                                    6.0 * model.TEST_GAIN_MV_PER_FC, 50.0));
         check(bin == 3, $sformatf("piled strobes peak in bin %0d, expected 3", bin));
         check_counts("piled strobes", 0, 0, 1, 0);
+
+        // The piled event outlasts the 100 ns sequence, so it is read by a
+        // start with no strobe.
+        launch(0, 50, 10, 6.0);
+        check_read("piled strobes, read later", 0, 0, 1, 0);
 
         // pile-up of a strobe and a sensor hit 20 ns later, one event
         launch(1, 50, 10, 2.9);
@@ -417,16 +475,19 @@ module selftest_tb;
                                    6.0 * model.SENSOR_GAIN_MV_PER_FC, 20.0));
         check(bin == 3, $sformatf("strobe and sensor hit peak in bin %0d, expected 3", bin));
         check_counts("strobe and sensor hit", 0, 0, 1, 0);
+        check_read("strobe and sensor hit", 0, 0, 1, 0);
 
         // width equal to the spacing, and above it
         launch(3, 40, 40, 6.0);
         wait_sequence(3, 40);
         check_timing("width equal to spacing", 3, 40, 40);
         check_counts("width equal to spacing", 0, 3, 0, 0);
+        check_read("width equal to spacing", 0, 3, 0, 0);
         launch(3, 40, 1000, 6.0);
         wait_sequence(3, 40);
         check_timing("width above spacing", 3, 40, 1000);
         check_counts("width above spacing", 0, 3, 0, 0);
+        check_read("width above spacing", 0, 3, 0, 0);
 
         // width 0 counts the sensor alone
         launch(3, 40, 0, 15.0);
@@ -435,29 +496,36 @@ module selftest_tb;
         wait_sequence(3, 40);
         check_timing("width 0", 3, 40, 0);
         check_counts("width 0", 0, 0, 1, 0);
+        check_read("width 0", 0, 0, 1, 0);
 
         // spacing 1 and 0, no strobe
         launch(5, 1, 3, 6.0);
         wait_sequence(5, 1);
         check_timing("spacing 1", 5, 1, 3);
         check_counts("spacing 1", 0, 0, 0, 0);
+        check_read("spacing 1", 0, 0, 0, 0);
         launch(2, 50, 10, 2.9);
         wait_sequence(2, 50);
         launch(5, 0, 3, 6.0);
         wait_sequence(5, 0);
         check_timing("spacing 0", 5, 0, 3);
         check_counts("spacing 0", 0, 0, 0, 0);
+        check_read("spacing 0", 0, 0, 0, 0);
 
-        // no strobe at all clears the counts and is done at once
+        // no strobe at all only reads the counts, at once
         launch(2, 50, 10, 10.0);
         wait_sequence(2, 50);
         check_counts("before 0 strobes", 0, 0, 2, 0);
+        model.sensor_hit(15.0);
+        repeat (50) @(posedge clk);
         launch(0, 50, 10, 10.0);
         check(done === 1'b1 && busy === 1'b0, "0 strobes: not done at launch");
-        check_counts("0 strobes at launch", 0, 0, 0, 0);
+        check_read("0 strobes at launch", 0, 0, 2, 1);
         wait_sequence(0, 50);
         check_timing("0 strobes", 0, 50, 10);
-        check_counts("0 strobes", 0, 0, 0, 0);
+        check({live1, live2, live3, live4} === {16'd0, 16'd0, 16'd2, 16'd1},
+              "0 strobes: the channel's counters changed");
+        check_read("0 strobes", 0, 0, 2, 1);
 
         // reset during a strobe
         launch(16, 50, 10, 10.0);
@@ -465,14 +533,16 @@ module selftest_tb;
             @(posedge clk);
         repeat (3) @(posedge clk);
         #2.3;
-        check(inject === 1'b1 && count3 == 4, "fifth strobe not under way");
+        check(inject === 1'b1 && live3 == 4, "fifth strobe not under way");
         strobes_before = rise_ns.size();
         reset_ns = $realtime;
         rst_n = 1'b0;
         #0.1;
         check(inject === 1'b0 && busy === 1'b0 && done === 1'b0,
               "inject, busy or done not dropped at once by reset");
-        check({count1, count2, count3, count4} === '0, "counts not cleared at once by reset");
+        check({count1, count2, count3, count4} === '0,
+              "held counts not cleared at once by reset");
+        check({live1, live2, live3, live4} === '0, "counters not cleared at once by reset");
         repeat (100) @(negedge clk);
         rst_n = 1'b1;
         repeat (300) @(posedge clk);
@@ -480,7 +550,7 @@ module selftest_tb;
               "strobes went on after reset");
         check(inject === 1'b0 && busy === 1'b0 && done === 1'b0,
               "not idle after reset in a sequence");
-        check({count1, count2, count3, count4} === '0,
+        check({count1, count2, count3, count4, live1, live2, live3, live4} === '0,
               "counts not zero after reset in a sequence");
 
         // sequence after the reset, then reset while done
@@ -488,10 +558,12 @@ module selftest_tb;
         wait_sequence(16, 50);
         check_timing("after reset", 16, 50, 10);
         check_counts("after reset", 0, 16, 0, 0);
+        check_read("after reset", 0, 16, 0, 0);
         #3.7;
         rst_n = 1'b0;
         #0.1;
-        check(done === 1'b0 && {count1, count2, count3, count4} === '0,
+        check(done === 1'b0 &&
+              {count1, count2, count3, count4, live1, live2, live3, live4} === '0,
               "done or counts not cleared by reset");
         repeat (20) @(negedge clk);
         rst_n = 1'b1;

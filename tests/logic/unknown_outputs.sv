@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// unknown_outputs.sv  stand-in sequencer with 17 unknown output bits
+// unknown_outputs.sv  stand-in logic with 17 unknown output bits
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
@@ -14,8 +14,12 @@ module luzbin_selftest #(
     input  logic [PULSE_BITS-1:0]   pulses,
     input  logic [SPACING_BITS-1:0] spacing,
     input  logic [SPACING_BITS-1:0] width,
-    input  logic [4:1]              hit,
+    input  logic [COUNT_BITS-1:0]   channel_count1,
+    input  logic [COUNT_BITS-1:0]   channel_count2,
+    input  logic [COUNT_BITS-1:0]   channel_count3,
+    input  logic [COUNT_BITS-1:0]   channel_count4,
     output logic                    inject,
+    output logic                    clear,
     output logic                    busy,
     output logic                    done,
     output logic [COUNT_BITS-1:0]   count1,
@@ -25,6 +29,7 @@ module luzbin_selftest #(
 );
 
     // count3 is left undriven
+    assign clear  = 1'b0;
     assign count1 = '0;
     assign count2 = 16'd1;
     assign count4 = '0;
@@ -41,5 +46,26 @@ module luzbin_selftest #(
             busy   <= busy | start;
             done   <= busy | start;
         end
+
+endmodule
+
+// channel with known counts, bin 2 holding one event
+module luzbin_binning #(
+    parameter int COUNT_BITS = 16
+) (
+    input  logic                  clk,
+    input  logic                  rst_n,
+    input  logic                  clear,
+    input  logic [4:1]            hit,
+    output logic [COUNT_BITS-1:0] count1,
+    output logic [COUNT_BITS-1:0] count2,
+    output logic [COUNT_BITS-1:0] count3,
+    output logic [COUNT_BITS-1:0] count4
+);
+
+    assign count1 = '0;
+    assign count2 = 1;
+    assign count3 = '0;
+    assign count4 = '0;
 
 endmodule
