@@ -4,11 +4,11 @@
 * A 10 fC sensor hit gives the sensor gain. Then the injector fires once with
 * no level step, for its switch charge alone, and once at each of 2.9, 6.0,
 * 10.0 and 15.0 fC. Each test peak's distance to its nearest threshold is
-* referred to the input through the sensor gain. C_inj is one 53.05 fF MIM
-* unit at tt, so the level steps are 54.67, 113.10, 188.50 and 282.75 mV.
+* referred to the input through the sensor gain.
 
 .include $ROOT/benches/fixture.spice
 .include $ROOT/circuits/channel.spice
+.include $ROOT/benches/test_charges.spice
 .param cdet=0.5p ileak=1n
 
 * ------------------------------------------------------------------ timing
@@ -31,12 +31,8 @@ xch       vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi test_lo injec
 isensor   in      0       pwl(0 0 {tsensor} 0 {tsensor + 2.5n} 4u {tsensor + 5n} 0)
 
 * ------------------------------------------------------------------ test level and strobe
-* test_lo moves 2 us before each injection, while inject is low.
-vtstlo    tstlo_s 0       pwl(0 1.2 {t1 - 2u} 1.2 {t1 - 1.9u} 1.14533
-+ {t2 - 2u} 1.14533 {t2 - 1.9u} 1.08690
-+ {t3 - 2u} 1.08690 {t3 - 1.9u} 1.01150
-+ {t4 - 2u} 1.01150 {t4 - 1.9u} 0.91725)
-rtstlo    tstlo_s test_lo 100
+xlevel    test_lo 0       test_level move1={t1 - 2u} move2={t2 - 2u} move3={t3 - 2u}
++ move4={t4 - 2u}
 vinject   inject_s 0      pwl(0 0
 + {t0} 0 {t0 + 2n} {vdd} {t0 + 1u} {vdd} {t0 + 1u + 2n} 0
 + {t1} 0 {t1 + 2n} {vdd} {t1 + 1u} {vdd} {t1 + 1u + 2n} 0
@@ -108,7 +104,7 @@ while index lt 5
 end
 
 * ------------------------------------------------------------------ switch charge and test gain
-compose charge values 2.9 6.0 10.0 15.0
+compose charge values $&charge1_fc $&charge2_fc $&charge3_fc $&charge4_fc
 let switch_fc = (base[0] - low[0]) / sensor_gain
 let peak = vector(4)
 let peak[0] = base[1] - low[1]

@@ -70,24 +70,10 @@ if probe_devices > 0
 end
 
 * ------------------------------------------------------------------ counts
-meas tran early1 find v(cnt1) at=31.9u
-meas tran early2 find v(cnt2) at=31.9u
-meas tran early3 find v(cnt3) at=31.9u
-meas tran early4 find v(cnt4) at=31.9u
-meas tran final1 find v(cnt1) at=35.99u
-meas tran final2 find v(cnt2) at=35.99u
-meas tran final3 find v(cnt3) at=35.99u
-meas tran final4 find v(cnt4) at=35.99u
-let final_level = vector(4)
-let final_level[0] = final1
-let final_level[1] = final2
-let final_level[2] = final3
-let final_level[3] = final4
-let early_level = vector(4)
-let early_level[0] = early1
-let early_level[1] = early2
-let early_level[2] = early3
-let early_level[3] = early4
+compose read_at values 31.9u 35.99u
+source $ROOT/benches/measure/counts.ctl
+let early_level = level[0,3]
+let final_level = level[4,7]
 
 * ------------------------------------------------------------------ misbinned hits
 compose expected values 2 2 2 2
