@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# constraint.sdc  timing constraints of the channel logic
+# constraint.sdc  timing constraints of both logic designs
 # ----------------------------------------------------------------------------
 
 source /opt/signoff/sdc.tcl
@@ -18,17 +18,20 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # ------------------------------------------------------------------ port groups
-set asynchronous_inputs [get_ports {rst_n hit[*]}]
-
-set clocked_inputs {}
+# The sequencer has no hit port, and get_ports fails on an absent bus, so
+# the ports are sorted by name.
+set asynchronous_inputs {}
+set clocked_inputs      {}
 foreach port [all_inputs -no_clocks] {
-    if {[lsearch -exact $asynchronous_inputs $port] < 0} {
+    if {[regexp {^(rst_n|hit\[[0-9]+\])$} [get_full_name $port]]} {
+        lappend asynchronous_inputs $port
+    } else {
         lappend clocked_inputs $port
     }
 }
 
 # ------------------------------------------------------------------ clocked ports
-# Neighbours are registers on clk in the same pixel.
+# Neighbours are registers on clk, in the same pixel or at the array's edge.
 set outside [at_mean_arrival clk]
 
 if {[llength $clocked_inputs]} {

@@ -1,14 +1,13 @@
 # ----------------------------------------------------------------------------
-# config.mk  OpenROAD flow settings of the channel logic
+# common.mk  OpenROAD flow settings shared by both logic designs
 # ----------------------------------------------------------------------------
 
 # ------------------------------------------------------------------ design
-# The top module comes first, then the modules below it, each in rtl/NAME.sv.
-LOGIC_MODULES = luzbin_selftest luzbin_binning
-
+# LOGIC_MODULES is set by the design's own file: the top module first, then
+# the modules below it, each in rtl/NAME.sv.
 LUZBIN_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 
-export DESIGN_NICKNAME    = luzbin
+export DESIGN_NICKNAME    = $(DESIGN_NAME)
 export DESIGN_NAME        = $(firstword $(LOGIC_MODULES))
 export PLATFORM           = sky130hd
 export VERILOG_FILES      = $(foreach module,$(LOGIC_MODULES),$(LUZBIN_ROOT)/rtl/$(module).sv)
@@ -46,11 +45,5 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(LUZBIN_ROOT)/flow/post_cts.tcl
 export LUZBIN_SDC             = $(SDC_FILE)
 
-# ------------------------------------------------------------------ floorplan
-export CORE_UTILIZATION  = 35
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN       = 4
-export PLACE_DENSITY     = 0.55
-
 # ------------------------------------------------------------------ run
-export NUM_CORES = 2
+export NUM_CORES = 1
