@@ -1,13 +1,15 @@
 * ----------------------------------------------------------------------------
-* testmode.sp  sixteen test injections through the whole channel
+* testmode.sp  sixteen test injections through the sequencer and the channel
 * ----------------------------------------------------------------------------
-* Four injections at each of 2.9, 6.0, 10.0 and 15.0 fC, then a 10 fC sensor
-* hit, after the counts are read, for the sensor gain of this run. C_inj is
-* one 53.05 fF MIM unit at tt.
+* The tester reads the counts once before the first group, then runs four
+* groups of four injections at 2.9, 6.0, 10.0 and 15.0 fC through the
+* self-test sequencer and reads each group's counts through it. A 10 fC
+* sensor hit after the last read gives the sensor gain of this run.
 
 .include $ROOT/benches/fixture.spice
 .include $ROOT/circuits/channel.spice
-.include $ROOT/benches/binning.spice
+.include $ROOT/benches/sequencer.spice
+.include $ROOT/benches/test_charges.spice
 .param cdet=0.5p ileak=1n
 
 * ------------------------------------------------------------------ timing
@@ -16,16 +18,28 @@
 * for the CSA's return to within 2 mV of its rest after the release edge,
 * which the inject bench measures. At ss_cold, the slowest corner, that takes
 * 4.0, 5.0, 6.0 and 7.2 us for the four charges, so with the 1 us strobe the
-* groups are 6, 7, 8 and 9 us apart.
+* groups are spaced 6, 7, 8 and 9 us. A group ends one spacing after its last
+* strobe. test_lo moves 0.6 us after that, the settings 1 us later, and the
+* next start follows 1 us after the settings.
+.param tick=10n
+.param tpread=43u
 .param g1=45u  s1=6u
-.param g2={g1 + 4*s1}  s2=7u
-.param g3={g2 + 4*s2}  s3=8u
-.param g4={g3 + 4*s3}  s4=9u
-.param tread={g4 + 4*s4 - 0.1u}
-.param tsensor={g4 + 4*s4}
+.param g2={g1 + 4*s1 + 2.6u}  s2=7u
+.param g3={g2 + 4*s2 + 2.6u}  s3=8u
+.param g4={g3 + 4*s3 + 2.6u}  s4=9u
+.param tread={g4 + 4*s4 + 0.5u}
+.param tsensor={tread + 0.2u}
 .param tend={tsensor + 1.5u}
-.csparam g1={g1} g2={g2} g3={g3} g4={g4} s1={s1} s2={s2} s3={s3} s4={s4}
-.csparam tread={tread} tsensor={tsensor} tend={tend}
+.csparam g1={g1} g2={g2} g3={g3} g4={g4} tpread={tpread}
+.csparam tread={tread} tsensor={tsensor} tend={tend} supply={vdd}
+
+* ------------------------------------------------------------------ time step
+* At ss_cold a 1 ns step gave the same counts, moved the smallest test
+* distance by 0.0006 fC and each crossing time by at most 0.23 ns, so the
+* bench keeps 2 ns (`make testmode-step`). The clock's edges bound the step
+* as well, so 1 ns took only 11% longer.
+.param tstep=2n
+.csparam tstep={tstep}
 
 * ------------------------------------------------------------------ channel
 vdd       vdd     0       pwl(0 0 10u {vdd})
@@ -34,47 +48,52 @@ xfix      vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi
 xch       vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi test_lo inject
 + hit1 hit2 hit3 hit4 channel
 
-* ------------------------------------------------------------------ test level and strobe
-* test_lo moves 2 us before each group, while inject is low.
-vtstlo    tstlo_s 0       pwl(0 1.2 {g1 - 2u} 1.2 {g1 - 1.9u} 1.14533
-+ {g2 - 2u} 1.14533 {g2 - 1.9u} 1.08690
-+ {g3 - 2u} 1.08690 {g3 - 1.9u} 1.01150
-+ {g4 - 2u} 1.01150 {g4 - 1.9u} 0.91725)
-rtstlo    tstlo_s test_lo 100
-vinject   inject_s 0      pwl(0 0
-+ {g1}        0 {g1 + 2n}        {vdd} {g1 + 1u}        {vdd} {g1 + 1u + 2n}        0
-+ {g1 + s1}   0 {g1 + s1 + 2n}   {vdd} {g1 + s1 + 1u}   {vdd} {g1 + s1 + 1u + 2n}   0
-+ {g1 + 2*s1} 0 {g1 + 2*s1 + 2n} {vdd} {g1 + 2*s1 + 1u} {vdd} {g1 + 2*s1 + 1u + 2n} 0
-+ {g1 + 3*s1} 0 {g1 + 3*s1 + 2n} {vdd} {g1 + 3*s1 + 1u} {vdd} {g1 + 3*s1 + 1u + 2n} 0
-+ {g2}        0 {g2 + 2n}        {vdd} {g2 + 1u}        {vdd} {g2 + 1u + 2n}        0
-+ {g2 + s2}   0 {g2 + s2 + 2n}   {vdd} {g2 + s2 + 1u}   {vdd} {g2 + s2 + 1u + 2n}   0
-+ {g2 + 2*s2} 0 {g2 + 2*s2 + 2n} {vdd} {g2 + 2*s2 + 1u} {vdd} {g2 + 2*s2 + 1u + 2n} 0
-+ {g2 + 3*s2} 0 {g2 + 3*s2 + 2n} {vdd} {g2 + 3*s2 + 1u} {vdd} {g2 + 3*s2 + 1u + 2n} 0
-+ {g3}        0 {g3 + 2n}        {vdd} {g3 + 1u}        {vdd} {g3 + 1u + 2n}        0
-+ {g3 + s3}   0 {g3 + s3 + 2n}   {vdd} {g3 + s3 + 1u}   {vdd} {g3 + s3 + 1u + 2n}   0
-+ {g3 + 2*s3} 0 {g3 + 2*s3 + 2n} {vdd} {g3 + 2*s3 + 1u} {vdd} {g3 + 2*s3 + 1u + 2n} 0
-+ {g3 + 3*s3} 0 {g3 + 3*s3 + 2n} {vdd} {g3 + 3*s3 + 1u} {vdd} {g3 + 3*s3 + 1u + 2n} 0
-+ {g4}        0 {g4 + 2n}        {vdd} {g4 + 1u}        {vdd} {g4 + 1u + 2n}        0
-+ {g4 + s4}   0 {g4 + s4 + 2n}   {vdd} {g4 + s4 + 1u}   {vdd} {g4 + s4 + 1u + 2n}   0
-+ {g4 + 2*s4} 0 {g4 + 2*s4 + 2n} {vdd} {g4 + 2*s4 + 1u} {vdd} {g4 + 2*s4 + 1u + 2n} 0
-+ {g4 + 3*s4} 0 {g4 + 3*s4 + 2n} {vdd} {g4 + 3*s4 + 1u} {vdd} {g4 + 3*s4 + 1u + 2n} 0)
-rinject   inject_s inject 100
+* ------------------------------------------------------------------ test level
+xlevel    test_lo 0       test_level move1={g1 - 2u} move2={g2 - 2u} move3={g3 - 2u}
++ move4={g4 - 2u}
+
+* ------------------------------------------------------------------ sequencer settings
+* Four strobes of 1 us a group, spaced as above, in clk cycles. The read
+* before the first group has no strobe.
+xpulses   p7 p6 p5 p4 p3 p2 p1 p0 0 setting8
++ first=0 value1=4 value2=4 value3=4 value4=4
++ move1={g1 - 1u} move2={g2 - 1u} move3={g3 - 1u} move4={g4 - 1u}
+xspacing  s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 0 setting16
++ first={s1/tick} value1={s1/tick} value2={s2/tick} value3={s3/tick} value4={s4/tick}
++ move1={g1 - 1u} move2={g2 - 1u} move3={g3 - 1u} move4={g4 - 1u}
+xwidth    w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 0 setting16
++ first={1u/tick} value1={1u/tick} value2={1u/tick} value3={1u/tick} value4={1u/tick}
++ move1={g1 - 1u} move2={g2 - 1u} move3={g3 - 1u} move4={g4 - 1u}
+
+* ------------------------------------------------------------------ start, clock and reset
+* start is high for 100 ns at the read and at each group.
+vstart    start_s 0       pwl(0 0
++ {tpread} 0 {tpread + 2n} {vdd} {tpread + 0.1u} {vdd} {tpread + 0.1u + 2n} 0
++ {g1} 0 {g1 + 2n} {vdd} {g1 + 0.1u} {vdd} {g1 + 0.1u + 2n} 0
++ {g2} 0 {g2 + 2n} {vdd} {g2 + 0.1u} {vdd} {g2 + 0.1u + 2n} 0
++ {g3} 0 {g3 + 2n} {vdd} {g3 + 0.1u} {vdd} {g3 + 0.1u + 2n} 0
++ {g4} 0 {g4 + 2n} {vdd} {g4 + 0.1u} {vdd} {g4 + 0.1u + 2n} 0)
+rstart    start_s start   100
+vclk      clk_s   0       pulse(0 {vdd} 0 0.5n 0.5n 4.5n {tick})
+rclk      clk_s   clk     100
+vreset    rst_s   0       pwl(0 0 40u 0 40.01u {vdd})
+rreset    rst_s   rst_n   100
+
+* ------------------------------------------------------------------ logic
+xlogic    vdd 0 clk rst_n start
++ p7 p6 p5 p4 p3 p2 p1 p0
++ s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0
++ w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0
++ hit1 hit2 hit3 hit4 inject busy done cnt1 cnt2 cnt3 cnt4 testmode_logic
 
 * ------------------------------------------------------------------ sensor hit
 isensor   in      0       pwl(0 0 {tsensor} 0 {tsensor + 2.5n} 4u {tsensor + 5n} 0)
 
-* ------------------------------------------------------------------ logic
-vclk      clk_s   0       pulse(0 {vdd} 0 0.5n 0.5n 4.5n 10n)
-rclk      clk_s   clk     100
-vreset    rst_s   0       pwl(0 0 40u 0 40.01u {vdd})
-rreset    rst_s   rst_n   100
-xbinning  vdd 0 clk rst_n hit1 hit2 hit3 hit4 cnt1 cnt2 cnt3 cnt4 binning
-
 .control
 set num_threads=1
 save v(xch.sh) v(xch.th1) v(xch.th2) v(xch.th3) v(xch.th4) v(hit1) v(hit2) v(hit3) v(hit4)
-+ v(cnt1) v(cnt2) v(cnt3) v(cnt4)
-tran 2n $&tend
++ v(inject) v(done) v(cnt1) v(cnt2) v(cnt3) v(cnt4)
+tran $&tstep $&tend
 
 * ------------------------------------------------------------------ sensor gain
 let from = tsensor - 0.5u
@@ -90,26 +109,61 @@ meas tran tap3 avg v(xch.th3) from=$&from to=$&tsensor
 meas tran tap4 avg v(xch.th4) from=$&from to=$&tsensor
 
 * ------------------------------------------------------------------ peaks
-* Each peak is taken from the settled baseline before the sensor hit, so
-* its distance is the gap between the shaper's lowest point and a tap, as
-* the comparator sees it. A failed measure keeps its old value, so each
-* starts from a sentinel that stops the run.
-compose group_start values $&g1 $&g2 $&g3 $&g4
-compose spacing values $&s1 $&s2 $&s3 $&s4
+* Each peak is found after its strobe's rising edge and taken from the
+* settled baseline before the sensor hit, so its distance is the gap between
+* the shaper's lowest point and a tap, as the comparator sees it. A failed
+* measure keeps its old value, so each starts from a sentinel that stops the
+* run.
+let half_supply = 0.5 * supply
 let peak = vector(16)
 let index = 0
 while index lt 16
-  let group = floor(index / 4)
-  let at = group_start[group] + (index - 4 * group) * spacing[group]
-  let to = at + 0.5u
+  let strobe_at = 1e9
+  let rising = index + 1
+  meas tran strobe_at when v(inject)=$&half_supply rise=$&rising
   let low_here = 1e9
-  meas tran low_here min v(xch.sh) from=$&at to=$&to
+  if strobe_at < 1e8
+    let to = strobe_at + 0.5u
+    meas tran low_here min v(xch.sh) from=$&strobe_at to=$&to
+  end
   if low_here > 1e8
     echo "error: the peak measure of injection $&index failed"
     quit 1
   end
   let peak[index] = sensor_base - low_here
   let index = index + 1
+end
+
+* ------------------------------------------------------------------ crossing times
+* From the first strobe of each group to the rise of that group's own hit,
+* for the time-step record.
+let cross = vector(4)
+let group = 0
+while group lt 4
+  let strobe_at = 1e9
+  let rising = 4 * group + 1
+  meas tran strobe_at when v(inject)=$&half_supply rise=$&rising
+  let hit_at = 1e9
+  if strobe_at < 1e8
+    if group eq 0
+      meas tran hit_at when v(hit1)=$&half_supply rise=1 from=$&strobe_at
+    end
+    if group eq 1
+      meas tran hit_at when v(hit2)=$&half_supply rise=1 from=$&strobe_at
+    end
+    if group eq 2
+      meas tran hit_at when v(hit3)=$&half_supply rise=1 from=$&strobe_at
+    end
+    if group eq 3
+      meas tran hit_at when v(hit4)=$&half_supply rise=1 from=$&strobe_at
+    end
+  end
+  if hit_at > 1e8
+    echo "error: the crossing measure of group $&group failed"
+    quit 1
+  end
+  let cross[group] = hit_at - strobe_at
+  let group = group + 1
 end
 
 * ------------------------------------------------------------------ distance to the thresholds
@@ -121,35 +175,51 @@ let depth[3] = sensor_base - tap4
 source $ROOT/benches/measure/threshold_distance.ctl
 
 * ------------------------------------------------------------------ counts
-* Four injections belong in each bin, and none may be counted before the
-* first. The sensor hit comes after the counts are read.
-let early_at = g1 - 0.1u
-meas tran early1 find v(cnt1) at=$&early_at
-meas tran early2 find v(cnt2) at=$&early_at
-meas tran early3 find v(cnt3) at=$&early_at
-meas tran early4 find v(cnt4) at=$&early_at
-meas tran final1 find v(cnt1) at=$&tread
-meas tran final2 find v(cnt2) at=$&tread
-meas tran final3 find v(cnt3) at=$&tread
-meas tran final4 find v(cnt4) at=$&tread
-let final_level = vector(4)
-let final_level[0] = final1
-let final_level[1] = final2
-let final_level[2] = final3
-let final_level[3] = final4
-let early_level = vector(4)
-let early_level[0] = early1
-let early_level[1] = early2
-let early_level[2] = early3
-let early_level[3] = early4
-compose expected values 4 4 4 4
-source $ROOT/benches/measure/misbinned.ctl
+* The read before the first group must find nothing counted since reset.
+* Each group's counts are read through the sequencer after its done, and
+* belong in that group's bin alone.
+let before1 = g2 - 0.1u
+let before2 = g3 - 0.1u
+let before3 = g4 - 0.1u
+let before0 = g1 - 0.1u
+compose read_at values $&before0 $&before1 $&before2 $&before3 $&tread
+source $ROOT/benches/measure/counts.ctl
+let group_level = level
+let early = 0
+let misbinned = 0
+let own = vector(4)
+let group = 0
+while group lt 4
+  let first = 4 * group + 4
+  let last = first + 3
+  let final_level = group_level[$&first,$&last]
+  if group eq 0
+    let early_level = group_level[0,3]
+  else
+    let early_level = vector(4) * 0
+  end
+  let expected = vector(4) * 0
+  let expected[group] = 4
+  source $ROOT/benches/measure/misbinned.ctl
+  let early_group = early
+  let misbinned_group = misbinned
+  let own[group] = count[group]
+  if group eq 0
+    let early_total = early_group
+    let misbinned_total = misbinned_group
+  else
+    let misbinned_total = misbinned_total + misbinned_group
+  end
+  let group = group + 1
+end
+let early = early_total
+let misbinned = misbinned_total
 
 * ------------------------------------------------------------------ figures
-let count1 = count[0]
-let count2 = count[1]
-let count3 = count[2]
-let count4 = count[3]
+let count1 = own[0]
+let count2 = own[1]
+let count3 = own[2]
+let count4 = own[3]
 let distance1_fc = distance[0]
 let distance2_fc = distance[1]
 let distance3_fc = distance[2]
@@ -169,6 +239,11 @@ let distance16_fc = distance[15]
 print sensor_gain_mv_fc
 print distance1_fc distance2_fc distance3_fc distance4_fc distance5_fc distance6_fc distance7_fc distance8_fc
 print distance9_fc distance10_fc distance11_fc distance12_fc distance13_fc distance14_fc distance15_fc distance16_fc min_distance_fc
+let cross1_ns = 1e9 * cross[0]
+let cross2_ns = 1e9 * cross[1]
+let cross3_ns = 1e9 * cross[2]
+let cross4_ns = 1e9 * cross[3]
+print cross1_ns cross2_ns cross3_ns cross4_ns
 print count1 count2 count3 count4 early misbinned
 .endc
 .end
