@@ -22,7 +22,7 @@ REVIEW_DIR     := build/review
 .PHONY: all build logic clean typical check review review-op review-leakage
 .PHONY: review-noise review-logic noise-budget loop inject review-corners crossings
 .PHONY: review-headroom scurves rate-curves model-corners plots
-.PHONY: measure layout layout-png flow
+.PHONY: measure layout layout-png flow testmode-step
 
 all: build
 
@@ -268,6 +268,21 @@ plots: $(PLOT_PYTHON)
 
 # the R6 pile-up sequence runs inside the logic testbench
 review-logic: logic
+
+# time-step record of the test-mode bench at ss_cold, its slowest corner: the
+# counts, the test distances and the crossing times at the bench's 2 ns step
+# and at 1 ns (R24)
+testmode-step: build
+	mkdir -p $(REVIEW_DIR)
+	$(SIGNOFF) sim $(CONFIG) testmode --schematic --corner ss_cold -j 2 \
+	    --at tstep=2n,1n --out $(REVIEW_DIR)/testmode_step \
+	    > $(REVIEW_DIR)/testmode_step.log
+	@for step in 2n 1n; do \
+	    echo "---- step $$step"; \
+	    grep -E '^(count[1-4]|early|misbinned|min_distance_fc|cross[1-4]_ns) =' \
+	        $(REVIEW_DIR)/testmode_step/spec/testmode/ss_cold_tstep_$$step/run.log \
+	        || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Check
