@@ -29,6 +29,10 @@ DESIGNS = [
 POWER_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 POWER_BENCH = ["tests/logic/chain_model.sv", "tests/logic/power_tb.sv"]
 POWER_RUNS = [("idle", 0.0), ("5mcps", 5.0)]
+POWER_NOTE = ("logic power at tt from OpenSTA on the routed netlist and its SPEF, with the "
+              "switching activity of a zero-delay Icarus run of that netlist over 50 us, "
+              "idle and under a 5 Mcps Poisson hit train from the chain model "
+              "(tests/logic/power_tb.sv)")
 
 # ORFS folders below WORK_HOME, emptied before every run
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
@@ -412,6 +416,7 @@ def main():
                   (f"power_{name}_counted", counts["counted"])]
     channel["extra"] = extra
 
+    print(POWER_NOTE)
     print("\n".join(all_figures(designs)))
 
 
