@@ -20,10 +20,12 @@
 * 4.0, 5.0, 6.0 and 7.2 us for the four charges, so with the 1 us strobe the
 * groups are spaced 6, 7, 8 and 9 us. A group ends one spacing after its last
 * strobe. test_lo moves 0.6 us after that, the settings 1 us later, and the
-* next start follows 1 us after the settings.
+* next start follows 1 us after the settings. The read before the first
+* group comes 0.7 us after test_lo leaves test_hi, so a charge from that
+* step would be counted there.
 .param tick=10n
-.param tpread=43u
 .param g1=45u  s1=6u
+.param tpread={g1 - 1.2u}
 .param g2={g1 + 4*s1 + 2.6u}  s2=7u
 .param g3={g2 + 4*s2 + 2.6u}  s3=8u
 .param g4={g3 + 4*s3 + 2.6u}  s4=9u
