@@ -39,7 +39,7 @@
 * At ss_cold a 1 ns step gave the same counts, moved the smallest test
 * distance by 0.0006 fC and each crossing time by at most 0.23 ns, so the
 * bench keeps 2 ns (`make testmode-step`). The clock's edges bound the step
-* as well, so 1 ns took only 11% longer.
+* as well, so 1 ns took only about a tenth longer.
 .param tstep=2n
 .csparam tstep={tstep}
 
