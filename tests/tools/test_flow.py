@@ -141,5 +141,88 @@ class Figures(unittest.TestCase):
                 flow.read(Path(folder) / "5_2_route.log")
 
 
+class PowerLog(unittest.TestCase):
+
+    def test_areas_and_total(self):
+        figures = flow.parse_power_log(case("power_5mcps.log"))
+        self.assertEqual((figures["die_um2"], figures["core_um2"], figures["cell_um2"]),
+                         (6621.9, 5850.6, 4476.8))
+        self.assertAlmostEqual(figures["power_uw"], 97.19533, places=4)
+
+    def test_no_power_section(self):
+        text = case("power_5mcps.log").replace("---- power", "---- watts")
+        with self.assertRaisesRegex(flow.FlowError, "no '---- power' section"):
+            flow.parse_power_log(text)
+
+    def test_no_die_area(self):
+        text = case("power_5mcps.log").replace("die_um2 6621.9\n", "")
+        with self.assertRaisesRegex(flow.FlowError, "no die area"):
+            flow.parse_power_log(text)
+
+    def test_areas_out_of_order(self):
+        text = case("power_5mcps.log").replace("cell_um2 4476.8", "cell_um2 7000.0")
+        with self.assertRaisesRegex(flow.FlowError, "areas out of order"):
+            flow.parse_power_log(text)
+
+    def test_parts_miss_the_total(self):
+        text = case("power_5mcps.log").replace("9.719533e-05 100.0%", "1.719533e-04 100.0%")
+        with self.assertRaisesRegex(flow.FlowError, "power parts add up"):
+            flow.parse_power_log(text)
+
+    def test_no_total(self):
+        text = "\n".join(line for line in case("power_5mcps.log").splitlines()
+                          if not line.startswith("Total"))
+        with self.assertRaisesRegex(flow.FlowError, "0 total lines"):
+            flow.parse_power_log(text)
+
+
+class Netlist(unittest.TestCase):
+
+    def test_flops_and_clock_gates(self):
+        self.assertEqual(flow.parse_netlist(case("netlist.v")), {"flops": 2, "clock_gates": 1})
+
+    def test_no_cell(self):
+        with self.assertRaisesRegex(flow.FlowError, "no sky130_fd_sc_hd cell"):
+            flow.parse_netlist("module empty;\nendmodule\n")
+
+
+class BenchLog(unittest.TestCase):
+
+    def test_hits_and_counts(self):
+        self.assertEqual(flow.parse_bench_log(case("power_bench.log")),
+                         {"hits": 248, "counted": 106})
+
+    def test_no_count(self):
+        with self.assertRaisesRegex(flow.FlowError, "printed no counted"):
+            flow.parse_bench_log("hits = 248\n")
+
+    def test_printed_twice(self):
+        with self.assertRaisesRegex(flow.FlowError, "printed hits twice"):
+            flow.parse_bench_log("hits = 248\nhits = 250\ncounted = 1\n")
+
+
+class AllFigures(unittest.TestCase):
+
+    def design(self, timing):
+        return {"route": flow.parse_route_log(case("route_clean.log")),
+                "report": flow.parse_report_log(case("report_final.log")),
+                "corners": {"slow": flow.parse_timing_log(case(timing), "slow"),
+                            "fast": flow.parse_timing_log(case("timing_fast.log"), "fast")},
+                "netlist": flow.parse_netlist(case("netlist.v"))}
+
+    def test_totals_then_each_design(self):
+        lines = flow.all_figures({"logic": self.design("timing_slow.log"),
+                                  "sequencer": self.design("timing_violated.log")})
+        self.assertEqual(lines[0], "violations = 0")
+        self.assertEqual(lines[1], "setup_slack_ns = -0.193")
+        self.assertIn("logic_flops = 2", lines)
+        self.assertIn("sequencer_clock_gates = 1", lines)
+        self.assertIn("sequencer_setup_slack_ns = -0.193", lines)
+
+    def test_no_design(self):
+        with self.assertRaisesRegex(flow.FlowError, "no design run"):
+            flow.all_figures({})
+
+
 if __name__ == "__main__":
     unittest.main()
