@@ -53,11 +53,13 @@ loads.
      - circuits/injector.spice
      - switches and driver of the C_inj plate
    * - binning
-     - rtl/luzbin_binning.sv
-     - per-event bin counters with a synchronous clear
+     - rtl/luzbin_binning.sv, rtl/luzbin_clock_gate.sv
+     - per-event bin counters with a synchronous clear, each clock gated
+       with a sky130_fd_sc_hd__dlclkp cell
    * - self-test
      - rtl/luzbin_selftest.sv
-     - injection sequencer around the binning logic
+     - injection sequencer at the array's edge, one for all channels, which
+       clears and reads a channel's counters
    * - chain model
      - models/luzbin_chain.va
      - CSA, pole-zero network, shaper and comparators as continuous-time
@@ -803,21 +805,29 @@ calibration therefore needs a radioactive or X-ray source.
 9.1 Self-test sequencer
 ^^^^^^^^^^^^^^^^^^^^^^^
 
-The sequencer drives the injector for a production test of the channel. On a
-start command it clears the four bin counters and fires N injection strobes,
-one every ``spacing`` cycles of clk, each high for ``width`` cycles. It leaves
-one more period empty, so that the event of the last strobe is binned, and
-then raises done. done and the counts are held until the next command. The
-binning logic counts at all times, so sensor hits are counted outside a
-sequence, and any that arrive during a sequence add to its counts.
+One sequencer sits at the edge of the pixel array and serves every channel.
+Each channel keeps only its binning logic, whose four counters the sequencer
+clears and reads. On a start command the sequencer clears the bin counters
+and fires N injection strobes, one every ``spacing`` cycles of clk, each high
+for ``width`` cycles. It leaves one more period empty, so that the event of
+the last strobe is binned, then takes the channel's four counts into its
+own count registers and raises done. done and the counts are held until the
+next command, and a command with N = 0 only reads the counts. The binning
+logic counts at all times, so sensor hits are counted outside a sequence,
+and any that arrive during a sequence add to its counts.
 
 The sequencer clears the counters through the synchronous clear input of the
-binning logic, which the transistor benches tie low (benches/binning.spice).
-With that input, ``make typical`` at commit b334693 still counted two hits in
-each bin of the sort bench, with none misbinned.
+binning logic. The testmode bench runs the sequencer and the binning logic
+in Icarus inside ngspice through d_cosim (benches/sequencer.spice), so the
+strobe that reaches the injector and the counts that the tester reads are
+the sequencer's own. The bench sets N = 4, S and W on the sequencer's inputs,
+raises start once a group as the tester does, moves test_lo between groups
+while the sequencer is idle, and reads each group's counts through the
+sequencer after one read with N = 0 before the first group. The other
+transistor benches tie clear low (benches/binning.spice).
 
-The ports are listed below. Every output comes from a flop, and inject in
-particular, because a glitch on it would inject charge.
+The ports are listed below. Every output comes from a flop, and inject and
+clear in particular, because a glitch on either reaches every channel.
 
 .. list-table::
    :header-rows: 1
@@ -850,14 +860,18 @@ particular, because a glitch on it would inject charge.
      - in
      - 16
      - clk cycles that a strobe is high (W)
-   * - hit
+   * - channel_count1 to channel_count4
      - in
-     - 4
-     - comparator outputs hit[4:1]
+     - 16 each
+     - the channel's bin counters
    * - inject
      - out
      - 1
      - injector strobe
+   * - clear
+     - out
+     - 1
+     - synchronous clear of the channel's bin counters, one clk period
    * - busy
      - out
      - 1
@@ -869,7 +883,7 @@ particular, because a glitch on it would inject charge.
    * - count1 to count4
      - out
      - 16 each
-     - hits counted in each bin, saturating
+     - the channel's counts, taken as done rises
 
 start passes a two-stage synchroniser and an edge detector, so it must be low
 for two clk periods and then high for two. The sequence starts on edge L, the
@@ -883,13 +897,15 @@ given below in rising clk edges.
 
    * - event
      - edge
-   * - counters cleared, busy rises, done falls, first strobe rises
+   * - busy rises, done falls, first strobe rises, clear rises
      - L
+   * - channel counters cleared
+     - L + 1
    * - strobe k rises, for k = 1 to N
      - L + (k - 1) S
    * - strobe falls
      - its rise + the lesser of W and S - 1
-   * - busy falls, done rises
+   * - busy falls, done rises, counts taken
      - L + (N + 1) S
 
 S must let the channel return to its baseline after each strobe, or the
@@ -905,7 +921,7 @@ The settings outside normal use behave as follows.
    * - setting
      - behaviour
    * - N = 0
-     - the counters are cleared and done rises on edge L, with no strobe, and busy stays low
+     - the counts are taken and done rises on edge L, with no strobe and no clear, and busy stays low
    * - W at or above S
      - the strobe is held for S - 1 cycles, so that it falls before the next one rises
    * - W = 0

@@ -39,8 +39,8 @@ The blocks and their files are listed below.
 | comparator | circuits/comparator.spice | lvt preamplifier, hysteresis stage, output inverter |
 | injector | circuits/injector.spice | switches and driver of the C_inj plate |
 | channel | circuits/channel.spice | the blocks above, four comparators |
-| binning | rtl/luzbin_binning.sv | per-event bin counters, held in reset until released, with a synchronous clear |
-| self-test | rtl/luzbin_selftest.sv | start synchroniser, strobe sequencer for the injector, the binning logic |
+| binning | rtl/luzbin_binning.sv, rtl/luzbin_clock_gate.sv | per-event bin counters, held in reset until released, with a synchronous clear and gated clocks |
+| self-test | rtl/luzbin_selftest.sv | at the array's edge, one for all channels: start synchroniser, strobe sequencer for the injector, clear and read of a channel's counters |
 
 ## 2 Results
 
@@ -176,7 +176,8 @@ bench itself.
 | model-corners | the chain model against the transistors at every corner, with the pulse waveforms |
 | scurves | the threshold S-curves through the self-test sequencer on the chain model, and the tester procedure on them, at every corner |
 | rate-curves | counts per bin against the input rate on the chain model at tt, with the dead-time fits |
-| flow | the stock OpenROAD flow on the self-test logic, as the flow bench runs it |
+| flow | the stock OpenROAD flow on the channel logic and on the sequencer, with the channel logic's die area and its power idle and at 5 Mcps, as the flow bench runs it |
+| testmode-step | the testmode bench at ss_cold at its 2 ns step and at 1 ns, the record that sets its step (schematic) |
 | plots | the datasheet's plots from the runs above |
 | layout, layout-png | the CSA's GDS under build/layout, and its picture |
 
