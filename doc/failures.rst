@@ -345,3 +345,21 @@ could not follow. The zero is now applied at the end of the chain, where
 the last pair's slope already holds the derivative, so the model has no
 node that is only a derivative. The model's figures did not move (model
 bench at tt, pile-up gap 0.676 % before and after).
+
+33. A 9.7 fC hit in bin 2 at ss_hot with the CSA redrawn
+--------------------------------------------------------
+
+The first CI run with the CSA redrawn around its pole-zero network
+misbinned one hit of the sort bench at ss_hot (commit 49dfa0e). The 9.7 fC
+hit that follows a 16 fC hit by 300 ns peaked 166.8 mV below the baseline,
+and threshold 3 did not trip. The same hit 300 ns after a 1 fC hit reached
+169.7 mV and tripped, so the trip with the comparator's lag lay between the
+two. The extracted CSA gives 9.5 % more feedback time constant than its
+schematic, because every MIM unit extracts about 3.5 fF between its plates
+beyond its model (6.7 fF across the two Cf units, 86.6 fF across the 24 C_pz
+units), so the peak gain at tt was 19.6 mV/fC against the 20 mV/fC that R_i
+was set for on the schematic. With that parasitic removed from a copy of
+the extracted netlist, the hit reached 174.2 mV. R_i is now 540 squares
+instead of 490. On the ss_hot sort deck with the extracted CSA the hit then
+peaks at 174.8 mV (515 squares gave 170.8 mV), and all ten hits are binned
+at every corner (runs of the sort deck copied from that CI run).
