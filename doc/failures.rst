@@ -360,6 +360,7 @@ beyond its model (6.7 fF across the two Cf units, 86.6 fF across the 24 C_pz
 units), so the peak gain at tt was 19.6 mV/fC against the 20 mV/fC that R_i
 was set for on the schematic. With that parasitic removed from a copy of
 the extracted netlist, the hit reached 174.2 mV. R_i is now 540 squares
-instead of 490. On the ss_hot sort deck with the extracted CSA the hit then
-peaks at 174.8 mV (515 squares gave 170.8 mV), and all ten hits are binned
-at every corner (runs of the sort deck copied from that CI run).
+instead of 490. On the ss_hot sort deck of that CI run, with the extracted
+CSA, the hit then peaks at 174.8 mV and all ten hits are binned (515 squares
+gave 170.8 mV, a margin too thin to keep). The CI run of section 2.11 of the
+design review holds the sort row at every corner with it.
