@@ -653,7 +653,8 @@ SCURVE_SEED = 20261226
 
 SCURVE_RESET_US = 0.5
 HARNESS = ROOT / "benches" / "model" / "scurve_harness.sv"
-LOGIC = [ROOT / "rtl" / "luzbin_binning.sv", ROOT / "rtl" / "luzbin_selftest.sv"]
+LOGIC = [ROOT / "rtl" / "luzbin_clock_gate.sv", ROOT / "rtl" / "luzbin_binning.sv",
+         ROOT / "rtl" / "luzbin_selftest.sv"]
 
 
 def compile_harness(env, steps):

@@ -21,25 +21,43 @@ module scurve_harness #(
     logic        start;
     logic        done;
     logic        done_last;
+    logic        clear;
     logic [15:0] count1, count2, count3, count4;
+    logic [15:0] channel1, channel2, channel3, channel4;
     int          cycle;
     int          step;
 
+    // ------------------------------------------------------------------ channel and array edge
+    luzbin_binning channel (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .clear  (clear),
+        .hit    (hit),
+        .count1 (channel1),
+        .count2 (channel2),
+        .count3 (channel3),
+        .count4 (channel4)
+    );
+
     luzbin_selftest sequencer (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .start   (start),
-        .pulses  (8'(PULSES)),
-        .spacing (16'(SPACING)),
-        .width   (16'(WIDTH)),
-        .hit     (hit),
-        .inject  (inject),
-        .busy    (),
-        .done    (done),
-        .count1  (count1),
-        .count2  (count2),
-        .count3  (count3),
-        .count4  (count4)
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .start          (start),
+        .pulses         (8'(PULSES)),
+        .spacing        (16'(SPACING)),
+        .width          (16'(WIDTH)),
+        .channel_count1 (channel1),
+        .channel_count2 (channel2),
+        .channel_count3 (channel3),
+        .channel_count4 (channel4),
+        .inject         (inject),
+        .clear          (clear),
+        .busy           (),
+        .done           (done),
+        .count1         (count1),
+        .count2         (count2),
+        .count3         (count3),
+        .count4         (count4)
     );
 
     // ------------------------------------------------------------------ start commands
