@@ -562,7 +562,7 @@ the run's corner and fits the parameters from those runs.
      - .noise at the shaper output, and shaping_tau
 
 The fitted parameters are listed below (``signoff sim`` of model at the four
-corners, extracted CSA, commit edb48c9). The shaping pair's time constant is
+corners, extracted CSA, commit 3f302a4). The shaping pair's time constant is
 also the band-limit of the bench's noise (noise_tau).
 
 .. list-table::
@@ -595,22 +595,22 @@ also the band-limit of the bench's noise (noise_tau).
      - 2.55
      - 1.44
    * - shaper_dc_gain
-     - 0.1219
-     - 0.1251
-     - 0.1218
-     - 0.1187
+     - 0.1344
+     - 0.1379
+     - 0.1342
+     - 0.1309
    * - shaping_tau (ns)
-     - 38.3
-     - 46.1
-     - 49.0
-     - 29.6
+     - 40.3
+     - 48.5
+     - 51.5
+     - 31.2
    * - shaping_q
      - 0.600
      - 0.582
-     - 0.589
+     - 0.588
      - 0.617
    * - ota_tau (ns)
-     - 2.92
+     - 2.93
      - 2.92
      - 3.38
      - 2.57
@@ -620,25 +620,25 @@ also the band-limit of the bench's noise (noise_tau).
      - 0.549
      - 0.529
    * - baseline (V)
-     - 0.6957
-     - 0.6959
-     - 0.6956
-     - 0.6957
+     - 0.6952
+     - 0.6955
+     - 0.6951
+     - 0.6953
    * - hysteresis, comparators 1 and 4 (mV)
-     - 12.4, 13.0
-     - 12.6, 12.8
-     - 13.6, 14.2
-     - 11.0, 11.9
+     - 12.4, 12.9
+     - 12.6, 12.5
+     - 13.2, 14.3
+     - 11.0, 11.7
    * - comparator_tau (ns)
      - 21.2
-     - 21.4
+     - 21.5
      - 21.7
      - 20.0
    * - noise_rms (mV)
-     - 0.535
-     - 0.479
-     - 0.513
-     - 0.568
+     - 0.553
+     - 0.496
+     - 0.530
+     - 0.588
 
 The model is then run on the same four sensor hits as the transistors, 2, 6,
 10 and 16 fC, 1.5 us apart, each a 5 ns triangle. The peaks below are from the
@@ -654,25 +654,25 @@ same run. The transistor run uses a 0.2 ns step and the model a 0.5 ns step.
      - ss_hot (mV)
      - ff_cold (mV)
    * - 2 fC
-     - 39.09 / 39.05
-     - 35.62 / 35.60
-     - 34.96 / 34.93
-     - 43.41 / 43.31
+     - 40.98 / 40.89
+     - 37.31 / 37.28
+     - 36.61 / 36.58
+     - 45.50 / 45.36
    * - 6 fC
-     - 117.51 / 117.15
-     - 106.92 / 106.80
-     - 104.94 / 104.80
-     - 130.73 / 129.94
+     - 123.03 / 122.68
+     - 111.97 / 111.85
+     - 109.88 / 109.75
+     - 136.84 / 136.07
    * - 10 fC
-     - 196.24 / 195.24
-     - 178.42 / 177.99
-     - 175.10 / 174.66
-     - 218.23 / 216.57
+     - 205.41 / 204.44
+     - 186.78 / 186.41
+     - 183.25 / 182.90
+     - 228.54 / 226.77
    * - 16 fC
-     - 312.76 / 312.37
-     - 285.10 / 284.78
-     - 278.83 / 279.45
-     - 347.18 / 346.49
+     - 326.88 / 327.09
+     - 298.31 / 298.25
+     - 291.44 / 292.64
+     - 362.60 / 362.83
 
 Each cell gives the transistors (extracted CSA) and then the model. The pulses of the 16 fC
 hit are drawn below.
@@ -698,10 +698,10 @@ corner (model_pileup).
      - ss_hot
      - ff_cold
    * - largest waveform gap (% of the largest peak)
+     - 0.63
+     - 0.65
      - 0.70
-     - 0.67
-     - 0.68
-     - 0.77
+     - 0.66
 
 8. Count rate
 -------------
@@ -713,7 +713,7 @@ seeded sample-and-hold source band-limited by the model. Events and bins are
 formed from the comparator outputs sampled on the 10 ns clock grid by the
 binning logic's rule. A double count is an event with no new arrival since
 the event before it. The table below is from ``signoff sim`` of
-rate_curves at tt with the extracted CSA, commit edb48c9.
+rate_curves at tt with the extracted CSA, commit 3f302a4.
 
 .. list-table::
    :header-rows: 1
@@ -727,61 +727,61 @@ rate_curves at tt with the extracted CSA, commit edb48c9.
      - bin 3
      - bin 4
    * - 0.50
-     - 0.462
+     - 0.458
      - 0
-     - 208
-     - 256
-     - 227
-     - 240
-   * - 0.99
-     - 0.857
-     - 0
-     - 178
-     - 238
-     - 211
-     - 237
-   * - 1.98
-     - 1.442
-     - 0
-     - 132
-     - 189
-     - 174
-     - 233
-   * - 2.97
-     - 1.808
-     - 0
-     - 96
-     - 147
-     - 142
+     - 203
+     - 255
      - 224
+     - 242
+   * - 0.99
+     - 0.849
+     - 0
+     - 174
+     - 236
+     - 207
+     - 239
+   * - 1.98
+     - 1.409
+     - 0
+     - 125
+     - 181
+     - 169
+     - 236
+   * - 2.97
+     - 1.746
+     - 0
+     - 89
+     - 142
+     - 135
+     - 222
    * - 4.94
-     - 2.099
+     - 1.976
      - 0
-     - 53
-     - 87
-     - 83
-     - 202
-   * - 6.90
-     - 2.063
-     - 0
-     - 31
-     - 42
      - 50
-     - 176
-   * - 9.83
-     - 1.641
+     - 75
+     - 74
+     - 201
+   * - 6.90
+     - 1.932
      - 0
+     - 26
+     - 38
+     - 43
+     - 173
+   * - 9.83
+     - 1.524
+     - 0
+     - 13
+     - 17
      - 14
-     - 20
-     - 19
-     - 114
+     - 111
 
-The channel is paralysable. m = n exp(-n tau) fits with a dead time of 178 ns
-and 2.9 % rms, where the non-paralysable m = n / (1 + n tau) needs 363 ns and
-misses by 18.4 % rms. The counted rate peaks near 2.1 Mcps at 5 to 7 Mcps
+The channel is paralysable. m = n exp(-n tau) fits with a dead time of 187 ns
+and 2.2 % rms, where the non-paralysable m = n / (1 + n tau) needs 396 ns and
+misses by 19.1 % rms. The counted rate peaks near 2.0 Mcps at 5 to 7 Mcps
 input. Piled-up events are counted once, in the bin of their summed peak, so
 the counts move towards bin 4 as the rate rises. No arrival is ever counted
-twice at these rates, because at tt the 12.4 mV of comparator hysteresis is 23
+twice at these rates, because at tt the 12.4 mV of comparator hysteresis is 22
 times the noise at the shaper output.
 
 .. image:: count_rate.png
