@@ -776,7 +776,7 @@ does not run it.
 The four corners are ss at 0 C and 1.7 V, ff at 70 C and 1.7 V, ss at 70 C
 and 1.7 V with res and cap low, and ff at 0 C and 1.9 V with res and cap
 high. The results are listed below, from one run of the target on the
-extracted CSA.
+extracted CSA at commit 2d0e76d.
 
 .. list-table::
    :header-rows: 1
@@ -787,56 +787,63 @@ extracted CSA.
      - ss, passives low
      - ff, passives high
    * - enc (noise)
-     - 163.0 e-
-     - 179.7 e-
-     - 180.2 e-
-     - 167.0 e-
+     - 162.1 e-
+     - 177.4 e-
+     - 174.1 e-
+     - 168.7 e-
    * - tail (pulse)
-     - 0.36 %
-     - 0.46 %
-     - 0.39 %
-     - 0.37 %
+     - 0.48 %
+     - 0.64 %
+     - 0.22 %
+     - 0.81 %
    * - CSA phase margin, lowest of 0.2 to 1 pF (csa_loop)
+     - 80.4 deg
      - 79.2 deg
-     - 77.8 deg
-     - 82.4 deg
-     - 76.6 deg
+     - 82.1 deg
+     - 78.8 deg
+   * - rest-level loop phase margin (csa_rest_loop)
+     - 65.5 deg
+     - 68.4 deg
+     - 68.3 deg
+     - 63.1 deg
    * - shaper phase margin (shaper_loop)
-     - 103.2 deg
-     - 101.2 deg
-     - 92.5 deg
-     - 107.4 deg
+     - 106.4 deg
+     - 104.3 deg
+     - 95.5 deg
+     - 110.3 deg
    * - start-up (startup)
-     - 24.4 us
-     - 24.7 us
-     - 21.5 us
-     - 27.1 us
+     - 23.7 us
+     - 24.0 us
+     - 21.0 us
+     - 26.3 us
    * - power (power)
      - 0.778 mW
      - 0.812 mW
      - 0.791 mW
      - 0.905 mW
    * - comparator trips 1 to 4 below the baseline (offset)
-     - 32.8, 92.5, 162.3, 252.1 mV
-     - 29.2, 89.0, 159.1, 250.3 mV
-     - 33.1, 93.3, 163.1, 252.8 mV
-     - 30.0, 89.7, 159.3, 249.8 mV
+     - 32.3, 92.0, 161.9, 251.6 mV
+     - 28.8, 88.5, 158.7, 249.6 mV
+     - 32.8, 92.8, 162.8, 252.5 mV
+     - 29.2, 89.3, 159.0, 249.2 mV
    * - sensor gain, test gain (inject)
-     - 19.93, 20.49 mV/fC
-     - 19.18, 19.67 mV/fC
-     - 21.39, 18.93 mV/fC
-     - 18.07, 21.37 mV/fC
+     - 20.68, 21.23 mV/fC
+     - 19.88, 20.35 mV/fC
+     - 22.25, 19.68 mV/fC
+     - 18.70, 22.11 mV/fC
    * - nearest test charge to a threshold (inject)
-     - 1.36 fC
-     - 1.51 fC
-     - 1.26 fC
-     - 1.26 fC
+     - 1.19 fC
+     - 1.34 fC
+     - 1.32 fC
+     - 1.07 fC
 
 Every block works at every crossing, and every row that these benches read
-is met. The enc_stretch figure, which CI judges at tt alone, is met at three
-crossings and missed by 0.2 e- with ss and the passives low. Power at ff
-with the passives high and 1.9 V is 0.905 mW, the highest seen, against the
-power row's 1 mW at tt.
+is met. The enc_stretch figure, which CI judges at tt alone, is met at every
+crossing, with 177.4 e- at ff, 70 C and 1.7 V the highest. The nearest test
+charge comes 1.07 fC from a threshold at ff with the passives high, where
+the test gain is 18 % above the sensor gain, which is the least margin on
+the 1 fC of the test-mode row seen here. Power at ff with the passives high
+and 1.9 V is 0.905 mW, the highest seen, against the power row's 1 mW at tt.
 
 3. Open results
 ---------------
