@@ -1073,12 +1073,21 @@ each.
 With the default tolerances of section 9.4 the tester recovered 23 of the 24
 thresholds, every gain (within 0.66 %) and every worst noise (within 12.6 %).
 Threshold 4 came 0.076 fC above the model's at ff_cold, outside the 0.05 fC
-tolerance. This is a listed miss, and stands in signoff/pending. The fit
+tolerance. This is a listed miss, and stands in signoff/pending with the
+later run below. The fit
 itself is unbiased on curves with a known answer (tests/tools), and
 threshold 4 has the largest excess over its DC trip point (*Design
 failures*, note 26), so the likely cause is the noise acting on a trip that
 needs the pulse to stay past it for about 21 ns. That was not confirmed by a
 separate run.
+
+With R_i lengthened to 540 squares and the CSA extracted (``make scurves``
+at commit 2d0e76d), threshold 4 moved further from the model's. At ss_cold
+the tester found it 0.051 fC above, and at tt and ff_cold its S-curve was
+still under 50 % at the top of the scan, 0.1 fC above the model's noiseless
+threshold, so the bench stopped there. Thresholds 1 to 3, the gains and the
+noise stayed within tolerance at ss_cold and ss_hot. The table above is
+therefore the last complete run.
 
 The tester's gain is the slope of the nominal depths (30, 90, 160 and
 250 mV) through the thresholds it finds, and it is 1.0 to 3.1 % below the

@@ -856,8 +856,11 @@ row judges it.
 The tester procedure, run on the chain model's S-curves at every corner
 (``signoff sim`` of scurves on the CSA's schematic, commit cce664d),
 recovered 23 of the 24 thresholds within its default 0.05 fC. Threshold 4
-came 0.076 fC above the model's noiseless threshold at ff_cold. It stays as
-a listed miss in the datasheet (section 9.5) and in signoff/pending. The cause suggested there, noise acting on a trip
+came 0.076 fC above the model's noiseless threshold at ff_cold. With R_i of
+540 squares and the CSA extracted (commit 2d0e76d) threshold 4 came 0.051 fC
+above at ss_cold, and at tt and ff_cold its S-curve did not reach 50 % in
+the scan, so the bench stopped. It stays as a listed miss in the datasheet
+(section 9.5) and in signoff/pending. The cause suggested there, noise acting on a trip
 that needs the pulse to stay past it, was not confirmed by a separate run.
 
 The multi-hit transient benches (linearity, sort, testmode, inject) run
