@@ -1101,46 +1101,83 @@ the same line is under 1 mV at every corner.
 10. Logic implementation
 ------------------------
 
-The self-test sequencer with the binning logic inside it is implemented on
-sky130_fd_sc_hd by the stock OpenROAD flow, which tools/flow.py runs with
-flow/config.mk and flow/constraint.sdc. The flow repairs timing at two
-corners, ss at -40 C and 1.60 V and ff at -40 C and 1.95 V. The kit has no
-views at 1.7 V or 0 and 70 C, and at 1.60 V the cold view is the slower one.
-The routed design is then timed at each corner alone with its parasitics and
-a 5% derate (early 0.95, late 1.05). The clock is 100 MHz. The comparator
-outputs and rst_n are asynchronous, so they are held to 2 ns into their
-first flop and have no hold check. The flow's ``make lvs`` fails as
-installed on this platform and is not run, and KLayout's DRC of the logic's
-GDS was not run either.
+The channel logic (the binning logic with its clock gates) and the
+self-test sequencer are implemented as two designs on sky130_fd_sc_hd by the
+stock OpenROAD flow, which tools/flow.py runs with flow/common.mk,
+flow/channel.mk, flow/sequencer.mk and flow/constraint.sdc. The flow repairs
+timing at two corners, ss at -40 C and 1.60 V and ff at -40 C and 1.95 V.
+The kit has no views at 1.7 V or 0 and 70 C, and at 1.60 V the cold view is
+the slower one. Each routed design is then timed at each corner alone with
+its parasitics and a 5 % derate (early 0.95, late 1.05). The clock is
+100 MHz. The comparator outputs and rst_n are asynchronous, so they are held
+to 2 ns into their first flop and have no hold check. The flow's ``make
+lvs`` fails as installed on this platform and is not run, and KLayout's DRC
+of the logic's GDS was not run either.
 
-The figures of the flow bench in the same CI run are given below.
+The channel logic gates its clocks with sky130_fd_sc_hd__dlclkp cells. The
+first synchroniser stage of the four hits runs on the free clock. The event
+capture runs from the edge after a first stage goes high until the event is
+counted and every stage behind it reads low, each counter is clocked only in
+the cycle in which it increments or clears, and the reset synchroniser only
+until the release has passed through.
+
+The channel logic's power is read by OpenSTA on the routed netlist and its
+parasitics, with the switching activity of a zero-delay Icarus run of that
+netlist over 50 us (tests/logic/power_tb.sv): idle, and under a 5 Mcps
+Poisson train of hits from the chain model (248 hits, 106 counted). The
+figures of the flow bench in the CI run of section 4 are given below.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
 
    * - figure
-     - slow corner
-     - fast corner
-   * - worst setup slack
-     - +1.295 ns
-     - +1.817 ns
-   * - worst hold slack
-     - +0.351 ns
-     - +0.141 ns
+     - channel logic
+     - sequencer
+   * - worst setup slack, slow corner
+     - +1.349 ns
+     - +1.986 ns
+   * - worst setup slack, fast corner
+     - +1.823 ns
+     - +1.975 ns
+   * - worst hold slack, slow corner
+     - +0.500 ns
+     - +0.094 ns
+   * - worst hold slack, fast corner
+     - +0.223 ns
+     - +0.066 ns
    * - routing DRC and antenna violations
      - 0
      - 0
    * - cells, without fill and taps
-     - 951
+     - 437
+     - 769
+   * - flip-flops, clock gates
+     - 79, 6
+     - 146, 1
+   * - cell area and utilization
+     - 4,571 um², 78 %
+     - 8,780 um², 53 %
+   * - die area (goal at most 12,000 um² for the channel logic)
+     - 6,621.9 um²
      -
-   * - area and utilization
-     - 9,897 um², 46 %
+   * - power at tt, idle
+     - 63.1 uW
+     -
+   * - power at tt, 5 Mcps
+     - 97.2 uW
      -
 
-The worst setup path at the slow corner is the 2 ns bound on an
-asynchronous comparator input into its first flop. The worst clocked path
-has 3.2 ns of slack there.
+The channel's power at tt is the analog idle power of the power row plus
+the channel logic's power at 5 Mcps, held at 1 mW by a goal of the channel's
+configuration (section 4). The clock network is 61 % of the logic's power
+at 5 Mcps in the same report. The sequencer sits once at the array's edge,
+so its area and power are shared by every channel and not counted here.
+
+The worst setup path of the channel logic at the slow corner is the 2 ns
+bound on an asynchronous comparator input into its first flop. The
+sequencer's hold paths are left 0.066 ns clear at the fast corner in the
+derated timing, on top of the 0.05 ns hold uncertainty of the constraints.
 
 The logic bench (``signoff sim signoff/luzbin.toml logic``,
 tools/logic_bench.py) compiles the logic with two testbenches in Icarus. The
