@@ -111,7 +111,8 @@ every corner. The dominant pole of that loop is the 15 um MIM plate on the
 OTA's output. The CSA brings the tap and the OTA's input out as xdiv and
 xfb, tied in the channel, so that the loop bench can open the loop between
 them with a Middlebrook probe. Its phase margin is listed below, with a unity
-gain near 3 MHz (``make loop``, schematic CSA, commit 5687b6f).
+gain near 3 MHz, on the schematic (``make loop`` at commit 5687b6f) and on
+the extracted CSA (CI run of section 4).
 
 .. list-table::
    :header-rows: 1
@@ -122,11 +123,16 @@ gain near 3 MHz (``make loop``, schematic CSA, commit 5687b6f).
      - ss_cold
      - ss_hot
      - ff_cold
-   * - rest-level loop phase margin (deg)
+   * - phase margin, schematic (deg)
      - 68.0
      - 66.4
      - 67.6
      - 68.9
+   * - phase margin, extracted (deg)
+     - 65.6
+     - 64.1
+     - 65.4
+     - 66.3
 
 A project row holds that margin at 55 degrees or more on the extracted CSA
 at every corner (csa_rest_phase_margin, section 4).
@@ -227,13 +233,14 @@ transistors, ``make crossings``), as recorded in *Design review findings*.
 4. Results
 ----------
 
-Every row of the specification is listed below with its worst figure over the
-corners where it runs, from the .ci/run of commit 5459392 on a clean clone
-with an empty HOME, which ended SIGNOFF PASS for both configurations
-(``signoff run signoff/luzbin.toml`` and ``signoff run signoff/csa.toml``).
-The margin is the distance to the limit as a share of the limit. The
-transistor rows simulate the extracted CSA with the schematics of the other
-blocks. Stretch rows are printed and gate nothing.
+Every row of the specification and every project row is listed below with
+its worst figure over the corners where it runs, from the .ci/run of commit
+ad46db7 on a clean clone with an empty HOME, which ended SIGNOFF PASS for
+both configurations (``signoff run signoff/luzbin.toml`` and ``signoff run
+signoff/csa.toml``). The margin is the distance to the limit as a share of
+the limit. The transistor rows simulate the extracted CSA with the
+schematics of the other blocks. Stretch rows are printed and gate nothing,
+and project rows and goals are the project's own, beyond the specification.
 
 .. list-table::
    :header-rows: 1
@@ -248,58 +255,58 @@ blocks. Stretch rows are printed and gate nothing.
      - bench
    * - enc
      - at most 300 e-
-     - 182.1 e-
-     - 39 %
+     - 180.8 e-
+     - 40 %
      - ss_hot
      - extracted CSA
      - noise
    * - enc_stretch (stretch)
      - at most 180 e-
-     - 169.7 e-
+     - 168.4 e-
      - 6 %
      - tt
      - extracted CSA
      - noise
    * - tail
      - at most 2 %
-     - 0.42 %
-     - 79 %
-     - ff_cold
+     - 0.99 %
+     - 50 %
+     - ss_hot
      - extracted CSA
      - pulse
    * - inl
      - at most 2 %
-     - 0.20 %
-     - 90 %
+     - 0.28 %
+     - 86 %
      - ff_cold
      - extracted CSA
      - linearity
    * - offset_th1 to offset_th4
      - sigma at most 0.4 fC
-     - 0.21, 0.22, 0.19, 0.22 fC
-     - 45 %
+     - 0.22, 0.23, 0.18, 0.18 fC
+     - 43 %
      - tt, 30 samples
      - extracted CSA
      - offset
    * - csa_phase_margin
      - at least 55 deg
-     - 76.8 deg at 0.2 pF
-     - 40 %
+     - 78.5 deg at 0.2 pF
+     - 43 %
      - ss_hot
      - extracted CSA
      - csa_loop, in both configurations
    * - shaper_phase_margin
      - at least 55 deg
-     - 96.0 deg
-     - 75 %
+     - 99.2 deg
+     - 80 %
      - ff_cold
      - extracted CSA
      - shaper_loop
    * - startup
      - at most 50 us
-     - 27.2 us
-     - 46 %
-     - ss_cold
+     - 26.5 us
+     - 47 %
+     - ss_hot
      - extracted CSA
      - startup
    * - sort_typical
@@ -318,11 +325,11 @@ blocks. Stretch rows are printed and gate nothing.
      - sort
    * - test_mode
      - 0 injections
-     - 0 injections, nearest charge 1.34 fC from a threshold
-     - 34 % on the 1 fC distance
-     - ss_cold, ff_cold
+     - 0 injections, nearest charge 1.15 fC from a threshold
+     - 15 % on the 1 fC distance
+     - ss_cold
      - extracted CSA
-     - testmode
+     - testmode, with the sequencer in d_cosim
    * - power
      - at most 1 mW
      - 0.848 mW
@@ -339,7 +346,7 @@ blocks. Stretch rows are printed and gate nothing.
      - model
    * - rate_stretch (stretch)
      - 0 double counts at 5 Mcps
-     - 0 of 1000 arrivals (429 counted)
+     - 0 of 1000 arrivals
      - count row
      - tt
      - model
@@ -353,7 +360,7 @@ blocks. Stretch rows are printed and gate nothing.
      - logic
    * - logic_checks
      - at least 16 checks
-     - 281
+     - 356
      - count row
      - no corner
      - RTL in Icarus
@@ -366,49 +373,92 @@ blocks. Stretch rows are printed and gate nothing.
      - RTL in Icarus
      - logic
    * - flow_violations
-     - 0 violations
-     - 0 (routing DRC and antenna)
+     - 0
+     - 0
      - count row
-     - no corner
+     - slow and fast
      - routed logic
      - flow
    * - flow_setup
      - at least 0 ns
-     - +1.295 ns
+     - +1.349 ns
      - 13 % of the 10 ns period
      - ss, -40 C, 1.60 V, 5 % derate
-     - routed logic
+     - routed channel logic
      - flow
    * - flow_hold
      - at least 0 ns
-     - +0.141 ns
-     - 1.4 % of the period, see below
+     - +0.066 ns
+     - 0.7 % of the period
      - ff, -40 C, 1.95 V, 5 % derate
-     - routed logic
+     - routed sequencer
      - flow
-   * - csa drc, lvs, pex
+   * - drc, lvs, pex of the CSA
      - no error
-     - no violation in KLayout or Magic, 61 devices and 10 ports matched, 1394 fF of wiring
+     - no violation, 97 devices and 12 ports matched, 1522 fF of wiring
      - pass or fail
      - 
      - drawn CSA
      - signoff/csa.toml
+   * - tail_mismatch (project)
+     - at most 2 % for every sample
+     - 1.30 %
+     - 35 %
+     - tt, 30 samples
+     - extracted CSA
+     - pulse
+   * - csa_rest_phase_margin (project)
+     - at least 55 deg
+     - 64.1 deg
+     - 16 %
+     - ss_cold
+     - extracted CSA
+     - csa_rest_loop
+   * - model_pileup (project)
+     - at most 2 %
+     - 0.70 %
+     - 65 %
+     - ss_hot
+     - model against the extracted CSA
+     - model
+   * - csa.area_um2 (goal)
+     - at most 25,000 um²
+     - 23,186 um²
+     - 7 %
+     - 
+     - drawn CSA
+     - signoff/csa.toml
+   * - logic_die (goal)
+     - at most 12,000 um²
+     - 6,622 um²
+     - 45 %
+     - 
+     - routed channel logic
+     - flow
+   * - channel power (goal)
+     - at most 1 mW
+     - 0.945 mW: 0.848 mW analog and 0.097 mW logic at 5 Mcps
+     - 5.5 %
+     - tt
+     - extracted CSA and routed logic
+     - power and flow
 
-The hold margin is the one under 5 %. The flow repairs hold only until every
-path has its 0.1 ns HOLD_SLACK_MARGIN at the fast corner, and the worst path
-is left 0.141 ns clear, on top of the 0.05 ns hold uncertainty in the
-constraints. The transistor rows keep at least 6 %.
+The one margin under 5 % is hold. The flow repairs hold to its own 0.1 ns
+margin, and the sequencer's hold paths are left 0.066 ns clear at the fast
+corner in the derated sign-off timing, on top of the 0.05 ns hold
+uncertainty of the constraints. The channel power goal keeps 5.5 %, of
+which the channel logic takes 0.097 mW at 5 Mcps (0.063 mW idle).
 
-The three planted faults are caught in the same run. fault_pz_copies (C_pz
-of 12 units) and fault_ci_area (C_i drawn 18 um square) fail the tail row at
-every corner, with 3.1 to 3.6 % and 7.2 to 30.9 % of the peak, and
-fault_binning fails logic_bench with 6 failed checks. The layout fault
-fault_cap_array is refused by lvs of the drawn CSA. fault_ci_area moves the
-model's gain figure from 19.71 to 9.53 mV/fC at tt (section 7).
+The planted faults are caught in the same run. fault_pz_copies (C_pz of 12
+units, drawn from the patched netlist so that lvs still matches) and
+fault_ci_area (C_i drawn 18 um square) fail the tail row at every corner,
+with 2.75 to 3.37 % and 9.6 to 36.8 % of the peak, and fault_binning fails
+logic_bench with 11 failed checks. The layout fault fault_cap_array is
+refused by lvs of the drawn CSA.
 
-The CI run took 20.5 min of wall time on 8 cores and 118 min of CPU time.
-The testmode bench remains the longest, 3782 s of CPU over four corners and
-972 s at its longest. The run of commit 099675c gave the same figures.
+The CI run took 26.6 min of wall time on 8 cores and 156 min of CPU time.
+The testmode bench remains the longest, 4360 s of CPU over four corners and
+1123 s at its longest.
 
 
 5. Noise
@@ -480,8 +530,8 @@ not depend on R_s or the shaping time, so only more PZ copies would lower it.
 6. Gain over the corners
 ------------------------
 
-The gains below come from the chain model bench (``make model-corners`` at
-commit f19e277, CSA extracted). The sensor gain is the transistor channel's
+The gains below come from the chain model bench (``signoff sim`` of model at
+the four corners, commit 3f302a4, CSA extracted). The sensor gain is the transistor channel's
 peak for a 10 fC hit. The test gain is the peak of a 10 fC test charge, that
 is C_inj (test_hi - test_lo) with C_inj at its nominal 53.05 fF, per fC. The
 test gain spreads less over the corners because C_inj is a unit of the same
@@ -497,30 +547,30 @@ MIM array as Cf, so the test charge tracks the feedback capacitor.
      - ss_hot
      - ff_cold
    * - sensor gain (mV/fC)
-     - 19.82
-     - 18.02
-     - 17.66
-     - 22.04
+     - 20.54
+     - 18.68
+     - 18.32
+     - 22.85
    * - test gain (mV/fC)
-     - 20.37
-     - 21.32
-     - 20.89
-     - 19.51
+     - 21.10
+     - 22.10
+     - 21.66
+     - 20.22
    * - effective C_inj (fF)
-     - 54.53
-     - 62.78
-     - 62.73
-     - 46.97
+     - 54.49
+     - 62.76
+     - 62.71
+     - 46.94
    * - model gain (mV/fC)
-     - 19.71
-     - 17.97
-     - 17.62
-     - 21.87
+     - 20.44
+     - 18.64
+     - 18.29
+     - 22.68
 
 The sensor gain spans 0.89 to 1.11 of typical and the test gain 0.96 to
 1.05. Each test charge is judged by its peak's distance to the taps divided
-by the sensor gain of the same run, and each stays at least 1.34 fC from
-every threshold at every corner (row test_mode).
+by the sensor gain of the same run, and each stays at least 1.15 fC from
+every threshold at every corner (row test_mode, CI run of section 4).
 
 7. Pulse shape and chain model
 ------------------------------
@@ -794,7 +844,8 @@ The test mode puts a known charge on the CSA input through C_inj, one unit
 of the same MIM array as Cf, so that a production tester can measure each
 channel's gain, thresholds and noise. The test charges of the testmode bench
 are 2.9, 6.0, 10.0 and 15.0 fC, one in each bin, and each stays at least
-1.34 fC from every threshold at every corner (row test_mode).
+1.15 fC from every threshold at every corner (row test_mode, CI run of
+section 4).
 
 The test charge tracks Cf, because C_inj is a unit of the same array, so the
 tester's gain and threshold checks are relative to Cf and hold to the

@@ -428,10 +428,11 @@ and the split now is that of the input device of R22 (commit 21b2537).
      - 173.2
 
 The input device is now 56% of the noise power at tt, against 32% on the
-first cut. With the CSA extracted, the noise bench gives 162.9 to 182.1 e-
-over the corners, 169.7 e- at tt and 182.1 e- at ss_hot (CI run of section
-2.11). The extracted CSA adds about 6 e-, through the wiring at ``in`` and
-the feedback capacitance that the layout adds to Cf.
+first cut. With the CSA extracted, the noise bench gives 161.0 to 180.8 e-
+over the corners, 168.4 e- at tt and 180.8 e- at ss_hot (CI run of section
+2.11, with R_i of 540 squares). The extracted CSA adds about 7 e-, through
+the wiring at ``in`` and the feedback capacitance that the layout adds to
+Cf.
 
 The stretch figure of 180 e- at tt was tried five times, each recorded
 here. The stretch row is judged at tt.
@@ -465,9 +466,14 @@ here. The stretch row is judged at tt.
      - not kept, because the tail at ss_hot and 1 pF rose to 1.47 %,
        start-up to 29 us, and the CR pole came to depend on C_det
    * - input device W = 80 um in eight fingers, extracted CSA (CI run of
-       section 2.11)
+       commit 5459392)
      - 169.7 e-
      - 182.1 e-
+     - met at tt
+   * - input device W = 71.44 um, L = 0.28 um by the specification's rule
+       (R22), extracted CSA (CI run of section 2.11)
+     - 168.4 e-
+     - 180.8 e-
      - met at tt, kept
 
 The input device was first sized for white noise alone (C_gs = C_det/3,
@@ -475,8 +481,9 @@ The input device was first sized for white noise alone (C_gs = C_det/3,
 its two lines at L = 0.5 um, so the width that minimises their sum lies
 between the two. On the schematic 80 um gave 164.3 e- at tt and 120 um
 162.4 e- (noise bench with copies of the CSA of commit 2b44af3), so 80 um
-was taken for half the gate area. With it the CSA phase margin is at least
-76.8 degrees at every corner on the extracted CSA (CI run of section 2.11).
+was taken for half the gate area. With it the CSA phase margin was at least
+76.8 degrees at every corner on the extracted CSA (CI run of commit
+5459392).
 At ss_hot the ENC is still over the stretch figure.
 
 The input device was then sized by the specification's own rule (R22),
@@ -733,18 +740,19 @@ MIMs, dummy, Cf, C_inj, Cf, dummy, in a cell of 62,627 um² (CI run of commit
 5459392). Section 2.14 gives the CSA as drawn now, with its pole-zero
 network in one array with Cf and C_inj.
 
-2.9 Planted faults (R21)
-^^^^^^^^^^^^^^^^^^^^^^^^
+2.9 Planted faults (R21, R33)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-fault_pz_copies gives C_pz 12 units instead of 24, so the zero sits at twice
-the M_f pole, and the tail row catches it at every corner with 3.1 to 3.6 %.
-fault_ci_area draws C_i 18 um square instead of 9, which moves the chain
-model's gain figure from 19.71 to 9.53 mV/fC at tt, and the tail row catches
-it at every corner with 7.2 to 30.9 %. fault_binning drops !seen[4] from the
-bin 3 select, and logic_bench counts 6 failed checks. fault_cap_array lists
-C_inj in the slot of the second Cf unit, and lvs refuses the drawn CSA
-("xcinj is cap_mim_m3_1 area=25 in the schematic and area=50 in the
-layout"). All four are caught in the CI run of section 2.11.
+fault_pz_copies gives C_pz 12 units instead of 24 in circuits/csa.spice, so
+the zero sits at twice the M_f pole. The layout script draws the patched
+netlist, so lvs still matches, and the tail row catches it at every corner
+with 2.75 to 3.37 %. fault_ci_area draws C_i 18 um square instead of 9, and
+the tail row catches it at every corner with 9.6 to 36.8 %. fault_binning
+drops !seen[4] from the bin 3 select, and logic_bench counts 11 failed
+checks. fault_cap_array lists C_inj in the slot of the second Cf unit, and
+lvs refuses the drawn CSA ("xcf1 is cap_mim_m3_1 area=50 in the schematic
+and area=25 in the layout"). All four are caught in the CI run of section
+2.11.
 
 2.10 Pile-up in the logic (R6)
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -753,18 +761,24 @@ layout"). All four are caught in the CI run of section 2.11.
 sequence hit1 up, hit2 up, hit2 down, hit2 up, hit2 down, hit1 down counts one
 hit in bin 2, and the testbench makes 86 checks with no failure in CI. The
 self-test bench adds two strobes 50 ns apart and a strobe with a sensor hit
-20 ns later, each counted as one event (281 checks, no failure).
+20 ns later, each counted as one event. With the sequencer at the array's
+edge and the channel's clocks gated, the bench makes 356 checks with no
+failure in the CI run of section 2.11, and checks the gated counters under
+the pile-up sequence.
 
-2.11 CI time (R11)
-^^^^^^^^^^^^^^^^^^
+2.11 CI time (R11, R24, R35)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-.ci/run of commit 5459392 on a clean clone with an empty HOME took 20.5 min
-of wall time on 8 cores and 118 min of CPU time, and prints each deck bench's
-time (README, section 2.1). The testmode bench took 3782 s of CPU over its
-four corners and 972 s at its longest. The run of commit 099675c, with the
-same figures, took 17.4 min. The chain model adds 2 to 3 min a
-corner and the flow 2.6 min on 2 cores, both beside the testmode runs. Both
-configurations ended SIGNOFF PASS.
+.ci/run of commit ad46db7 on a clean clone with an empty HOME took 26.6 min
+(1593 s) of wall time on 8 cores and 156 min of CPU time, and prints each
+deck bench's time (README, section 2.1). It first runs ``make typical``, the
+README's first command, on its clean checkout, which drew the CSA, compiled
+the logic and counted two hits in each bin of the sort bench at tt. The
+testmode bench, now with the sequencer in d_cosim, took 4360 s of CPU over
+its four corners and 1123 s at ss_cold, its longest, which sets the floor of
+the wall time. The pulse bench's 30 mismatch samples of tail_mismatch add
+762 s of CPU. Both configurations ended SIGNOFF PASS, with the lock check
+passing. The earlier run of commit 5459392 took 20.5 min and 118 min of CPU.
 
 2.12 Crossings
 ^^^^^^^^^^^^^^
@@ -845,13 +859,134 @@ the test gain is 18 % above the sensor gain, which is the least margin on
 the 1 fC of the test-mode row seen here. Power at ff with the passives high
 and 1.9 V is 0.905 mW, the highest seen, against the power row's 1 mW at tt.
 
+2.13 Test mode through the sequencer (R23, R24)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The testmode bench runs rtl/luzbin_selftest.sv and the channel's binning
+logic in Icarus through d_cosim (benches/sequencer.spice) in place of the PWL
+strobes and the binning copy. The deck sets N = 4, S and W on the
+sequencer's inputs, raises start once a group, moves test_lo between groups
+while the sequencer is idle, and reads each group's counts through the
+sequencer, after one read with N = 0 before the first group. In the CI run
+of section 2.11 every injection is counted in its bin at every corner, and
+the nearest test charge is 1.15 fC from a threshold (ss_cold).
+
+``make testmode-step`` runs the bench at ss_cold, its slowest corner, at its
+2 ns step and at 1 ns (schematic CSA, commit 891c307). The results are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 20 28 14
+
+   * - step
+     - counts
+     - nearest test charge
+     - comparator crossings (ns)
+     - run time
+   * - 2 ns
+     - 4, 4, 4, 4, none misbinned
+     - 1.16421 fC
+     - 34.69, 48.17, 49.10, 49.50
+     - 674 s
+   * - 1 ns
+     - 4, 4, 4, 4, none misbinned
+     - 1.16359 fC
+     - 34.92, 48.09, 49.30, 49.60
+     - 756 s
+
+The halved step moves the nearest distance by 0.0006 fC and each crossing by
+at most 0.23 ns, so the bench keeps its 2 ns step. The 10 ns clock's edges
+bound the step as well, which is why 1 ns costs only about a tenth more.
+The sort bench keeps its 1 ns step and has no record of its own.
+
+2.14 The CSA with its pole-zero network (R25, R26, R27, R33)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The twelve M_f copies and C_pz moved from the shaper into the CSA, whose
+output to the shaper is now x. layout/csa.py reads every size and unit count
+from circuits/csa.spice. M_f sits in the centre of one row of the thirteen
+PFETs with a dummy at each end, and C_pz's 24 units share one MIM array with
+Cf and C_inj, three rows of nine with C_inj in the centre, ringed by
+dummies. ``signoff run signoff/csa.toml`` in the CI run of section 2.11
+passes drc, lvs (97 devices and 12 ports), pex and the CSA's rows, and the
+cell is 137.3 um by 168.9 um, 23,186 um², inside the 25,000 um² goal.
+
+The tail under mismatch (row tail_mismatch, 30 samples at tt) is at most
+1.30 % of the peak in the same run. The rest-level loop, opened at xfb
+by benches/csa_rest_loop.sp, keeps 64.1 degrees of phase margin at its
+worst corner (ss_cold), with the unity gain near 3 MHz.
+
+fault_pz_copies now patches circuits/csa.spice. The script draws the
+patched netlist, so lvs still matches (85 devices, checked on a patched copy
+with ``signoff run signoff/csa.toml --only lvs,drc,pex``), and the tail row
+catches the fault at every corner (2.75 to 3.37 % of the peak in the CI run).
+
+The extracted CSA's feedback time constant is 9.5 % above the schematic's,
+because every MIM unit extracts about 3.5 fF between its plates beyond its
+model. That lowered the peak gain at tt to 19.6 mV/fC and left a 9.7 fC sort
+hit under threshold 3 at ss_hot, so R_i was lengthened from 490 to 540
+squares (*Design failures*, note 33).
+
+2.15 Chain model on pile-up (R29)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The model bench drives a pile-up train into the model and the transistors:
+16 and 3 fC, 10 and 2 fC, 16 and 6 fC and 6 and 2 fC, the smaller hit 100,
+150, 200 and 300 ns after the larger. The first model, with two real
+shaper poles and an OTA pole, was 4.88 % of the largest peak away from the
+transistors at tt (*Design failures*, note 31). With the shaper as two pole
+pairs, each with its own Q, the largest gap is 0.70 % at ss_hot
+in the CI run of section 2.11 (row model_pileup, at most 2 % at every
+corner).
+
+2.16 Channel logic power and area (R30, R31)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The sequencer left the channel for the array's edge, and the channel's
+binning logic now clocks its capture only while a comparator is high and a
+few cycles after, and each counter only when it increments, through
+sky130_fd_sc_hd__dlclkp cells. The flow bench runs the channel logic and the
+sequencer as two designs, with zero violations and positive setup and hold
+slack at the slow and fast corners. For the channel logic it prints its die
+area and its power at tt from a gate-level run of its power testbench in
+Icarus, whose switching activity OpenSTA reads: idle, and under a 5 Mcps hit
+train (248 hits sent, 106 counted). The figures of the CI run of section
+2.11 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure
+     - value
+   * - channel logic die area (goal at most 12,000 um²)
+     - 6,621.9 um²
+   * - channel logic power at tt, idle
+     - 63.1 uW
+   * - channel logic power at tt, 5 Mcps
+     - 97.2 uW
+   * - analog idle power at tt (row power)
+     - 0.848 mW
+   * - channel power, analog plus logic at 5 Mcps (goal at most 1 mW)
+     - 0.945 mW
+
+The clock network is 61 % of the logic's power at 5 Mcps in the same
+report. The first synchroniser stage of the four hits and the clock gates
+themselves run on the free clock.
+
 3. Open results
 ---------------
 
 Every row of the specification is met at every corner in the CI run of
-section 2.11, with the CSA extracted, and so are both stretch rows at tt. At
-ss_hot the ENC stays over the 180 e- stretch figure (section 2.3), where no
-row judges it.
+section 2.11, with the CSA extracted, and so are both stretch rows at tt,
+the project rows and the goals. At ss_hot the ENC stays over the 180 e-
+stretch figure (180.8 e-, section 2.3), where no row judges it. The first CI
+run of this release missed the sort row at ss_hot by one hit, which R_i of
+540 squares repaired (*Design failures*, note 33). The shaper, comparator,
+threshold string and injector are not drawn yet, and the threshold trim and
+the high-rate mode (R32, R34) are not built. Each is listed in
+signoff/pending.
 
 The tester procedure, run on the chain model's S-curves at every corner
 (``signoff sim`` of scurves on the CSA's schematic, commit cce664d),

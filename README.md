@@ -44,75 +44,87 @@ The blocks and their files are listed below.
 
 ## 2 Results
 
-The table gives every row of the specification, from the .ci/run of commit
-5459392 on a clean clone with an empty HOME, in which `signoff run
-signoff/luzbin.toml` and `signoff run signoff/csa.toml` both ended SIGNOFF
-PASS. The run of commit 099675c gave the same figures. The transistor rows
-simulate the CSA extracted from its layout and the other blocks from their
-schematics. The figure is the worst over the corners where the row runs, and
-the margin is its distance to the limit as a share of the limit. No margin of a transistor or model row is
-under 5 %. The count rows have no margin of their own, and the test_mode row's
-is given on the 1 fC distance that the specification asks of each test charge.
+The table gives every row of the specification and every project row, from
+the .ci/run of commit ad46db7 on a clean clone with an empty HOME, in which
+`signoff run signoff/luzbin.toml` and `signoff run signoff/csa.toml` both
+ended SIGNOFF PASS. The transistor rows simulate the CSA extracted from its
+layout and the other blocks from their schematics. The figure is the worst
+over the corners where the row runs, and the margin is its distance to the
+limit as a share of the limit. The count rows have no margin of their own,
+and the test_mode row's is given on the 1 fC distance that the
+specification asks of each test charge.
 
 | row | limit | worst figure | corner | margin | view | bench |
 |---|---|---|---|---|---|---|
-| enc | at most 300 e- | 182.1 e- | ss_hot | 39 % | extracted CSA | noise |
-| enc_stretch (stretch) | at most 180 e- | 169.7 e- | tt | 6 % | extracted CSA | noise |
-| tail | at most 2 % | 0.42 % | ff_cold | 79 % | extracted CSA | pulse |
-| inl | at most 2 % | 0.20 % | ff_cold | 90 % | extracted CSA | linearity |
-| offset_th1 to offset_th4 | sigma at most 0.4 fC | 0.21, 0.22, 0.19, 0.22 fC | tt, 30 samples | 45 % | extracted CSA | offset |
-| csa_phase_margin | at least 55 deg | 76.8 deg at 0.2 pF | ss_hot | 40 % | extracted CSA | csa_loop, in both configurations |
-| shaper_phase_margin | at least 55 deg | 96.0 deg | ff_cold | 75 % | extracted CSA | shaper_loop |
-| startup | at most 50 us | 27.2 us | ss_cold | 46 % | extracted CSA | startup |
+| enc | at most 300 e- | 180.8 e- | ss_hot | 40 % | extracted CSA | noise |
+| enc_stretch (stretch) | at most 180 e- | 168.4 e- | tt | 6 % | extracted CSA | noise |
+| tail | at most 2 % | 0.99 % | ss_hot | 50 % | extracted CSA | pulse |
+| inl | at most 2 % | 0.28 % | ff_cold | 86 % | extracted CSA | linearity |
+| offset_th1 to offset_th4 | sigma at most 0.4 fC | 0.22, 0.23, 0.18, 0.18 fC | tt, 30 samples | 43 % | extracted CSA | offset |
+| csa_phase_margin | at least 55 deg | 78.5 deg at 0.2 pF | ss_hot | 43 % | extracted CSA | csa_loop, in both configurations |
+| shaper_phase_margin | at least 55 deg | 99.2 deg | ff_cold | 80 % | extracted CSA | shaper_loop |
+| startup | at most 50 us | 26.5 us | ss_hot | 47 % | extracted CSA | startup |
 | sort_typical | 0 hits | 0 hits | tt | count row | extracted CSA | sort |
 | sort | 0 hits | 0 hits | every corner | count row | extracted CSA | sort |
-| test_mode | 0 injections | 0 injections, nearest charge 1.34 fC from a threshold | ss_cold, ff_cold | 34 % on the 1 fC distance | extracted CSA | testmode |
+| test_mode | 0 injections | 0 injections, nearest charge 1.15 fC from a threshold | ss_cold | 15 % on the 1 fC distance | extracted CSA | testmode, with the sequencer in d_cosim |
 | power | at most 1 mW | 0.848 mW | tt | 15 % | extracted CSA | power |
 | model_peak | at most 3 % | 0.78 % | ff_cold | 74 % | model against the extracted CSA | model |
 | rate_stretch (stretch) | 0 double counts at 5 Mcps | 0 of 1000 arrivals | tt | count row | model | rate |
 | logic_bench | 0 failures | 0 | no corner | count row | RTL in Icarus | logic |
-| logic_checks | at least 16 checks | 281 | no corner | count row | RTL in Icarus | logic |
+| logic_checks | at least 16 checks | 356 | no corner | count row | RTL in Icarus | logic |
 | logic_reset | 0 unknown outputs | 0 | no corner | count row | RTL in Icarus | logic |
 | flow_violations | 0 | 0 | slow and fast | count row | routed logic | flow |
-| flow_setup | at least 0 ns | +1.295 ns | ss, -40 C, 1.60 V, 5 % derate | 13 % of the 10 ns period | routed logic | flow |
-| flow_hold | at least 0 ns | +0.141 ns | ff, -40 C, 1.95 V, 5 % derate | 1.4 % of the period | routed logic | flow |
-| drc, lvs, pex of the CSA | no error | no violation, 61 devices and 10 ports matched, 1394 fF of wiring | | pass or fail | drawn CSA | signoff/csa.toml |
+| flow_setup | at least 0 ns | +1.349 ns | ss, -40 C, 1.60 V, 5 % derate | 13 % of the 10 ns period | routed channel logic | flow |
+| flow_hold | at least 0 ns | +0.066 ns | ff, -40 C, 1.95 V, 5 % derate | 0.7 % of the period | routed sequencer | flow |
+| drc, lvs, pex of the CSA | no error | no violation, 97 devices and 12 ports matched, 1522 fF of wiring | | pass or fail | drawn CSA | signoff/csa.toml |
+| tail_mismatch (project) | at most 2 % for every sample | 1.30 % | tt, 30 samples | 35 % | extracted CSA | pulse |
+| csa_rest_phase_margin (project) | at least 55 deg | 64.1 deg | ss_cold | 16 % | extracted CSA | csa_rest_loop |
+| model_pileup (project) | at most 2 % | 0.70 % | ss_hot | 65 % | model against the extracted CSA | model |
+| csa.area_um2 (goal) | at most 25,000 um² | 23,186 um² | | 7 % | drawn CSA | signoff/csa.toml |
+| logic_die (goal) | at most 12,000 um² | 6,622 um² | | 45 % | routed channel logic | flow |
+| channel power (goal) | at most 1 mW | 0.945 mW: 0.848 mW analog and 0.097 mW logic at 5 Mcps | tt | 5.5 % | extracted CSA and routed logic | power and flow |
 
-The one margin under 5 % is hold. The flow repairs hold only until every
-path has its 0.1 ns HOLD_SLACK_MARGIN at the fast corner, and the worst path
-is left 0.141 ns clear, on top of the 0.05 ns hold uncertainty in the
-constraints.
+The one margin under 5 % is hold. The flow repairs hold to its own 0.1 ns
+margin, and the sequencer's hold paths are left 0.066 ns clear at the fast
+corner in the derated sign-off timing, on top of the 0.05 ns hold
+uncertainty of the constraints. The channel power goal keeps 5.5 %, of
+which the channel logic takes 0.097 mW at 5 Mcps (0.063 mW idle), and the
+enc_stretch figure keeps 6 %.
 
-The planted faults are caught in the same run: fault_pz_copies and
-fault_ci_area by the tail row at every corner (3.1 to 3.6 % and 7.2 to
-30.9 % of the peak), fault_binning by logic_bench (6 failed checks), and
+The planted faults are caught in the same run: fault_pz_copies (C_pz of 12
+units, drawn from the patched netlist so that lvs still matches) and
+fault_ci_area by the tail row at every corner (2.75 to 3.37 % and 9.6 to
+36.8 % of the peak), fault_binning by logic_bench (11 failed checks), and
 fault_cap_array by lvs of the drawn CSA.
 
 The chain model, its S-curves and count-rate curves, the tester procedure's
-results on them and the gain over the corners are in the datasheet
-(section 3). signoff/pending, which .ci/run prints, holds one row: the tester's two threshold-4 misses on the model (datasheet, section 9.5), which gate no specification row.
+results on them and the gain over the corners are in the datasheet.
+signoff/pending, which .ci/run prints, holds the tester's threshold-4 misses
+on the model (datasheet, section 9.5), which gate no specification row, and
+the blocks and modes not built yet: the shaper, comparator, threshold string
+and injector layouts, the threshold trim and the high-rate mode.
 
 ### 2.1 CI time
 
-.ci/run of commit 5459392 took 20.5 min of wall time on 8 cores and 118 min
-of CPU time, 1214 s of it in the two sign-off runs. The run of commit 099675c
-took 17.4 min and 100 min of CPU on the same machine. The deck benches' times
-of the later run are listed below, as `make check` prints them. The command
-benches (model, rate, logic and flow) keep no run deck, so the table leaves
-them out. In the run of 099675c the flow bench took 2.6 min on 2 cores and each model
-run 2 to 3 min, by their logs' times.
+.ci/run of commit ad46db7 took 26.6 min (1593 s) of wall time on 8 cores and
+156 min of CPU time, 1346 s of it in the luzbin sign-off run. The deck
+benches' times of that run are listed below, as `make check` prints them.
+The command benches (model, rate, logic and flow) keep no run deck, so the
+table leaves them out. The testmode bench at ss_cold, 1123 s, sets the floor
+of the wall time.
 
 | bench | runs | total (s) | longest (s) |
 |---|---|---|---|
-| testmode | 4 | 3782 | 972 |
-| sort | 4 | 959 | 246 |
-| offset | 30 | 646 | 27 |
-| linearity | 4 | 313 | 79 |
-| noise | 4 | 88 | 26 |
-| pulse | 4 | 88 | 24 |
-| startup | 4 | 86 | 22 |
-| csa_loop (drawn CSA) | 12 | 26 | 4 |
-| csa_loop (channel) | 12 | 19 | 2 |
+| testmode | 4 | 4360 | 1123 |
+| sort | 4 | 992 | 254 |
+| pulse | 34 | 762 | 28 |
+| offset | 30 | 606 | 22 |
+| linearity | 4 | 312 | 81 |
+| startup | 4 | 94 | 26 |
+| noise | 4 | 78 | 20 |
+| csa_loop (drawn CSA) | 12 | 24 | 3 |
+| csa_loop (channel) | 12 | 18 | 2 |
+| csa_rest_loop | 4 | 7 | 2 |
 | shaper_loop | 4 | 6 | 2 |
 | power | 1 | 4 | 4 |
 
