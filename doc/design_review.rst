@@ -245,9 +245,12 @@ and the run that covers it. The runs themselves are recorded in section 2.
 The sensor is 0.5 pF with 1 nA of leakage unless stated. Runs marked
 schematic use the CSA's schematic, because they probe its devices by name,
 which the flat extracted netlist does not keep. All other runs simulate the
-extracted CSA. Every run below was made on commit c0f1016, whose circuits and
-benches are those of this release, unless it names another commit. The
-first-cut figures quoted for comparison are from commit b09f03a.
+extracted CSA. The CI run of section 2.11 is that of commit ad46db7, whose
+circuits and benches are those of this release. Every other run names its
+commit, and a run that names none was made on commit c0f1016, before the
+input device of R22, the redrawn CSA and R_i of 540 squares, and was not
+repeated since (sections 2.1, 2.2, 2.4 to 2.6). The first-cut figures quoted
+for comparison are from commit b09f03a.
 
 2.1 Operating point (R2, R10, R14, R16)
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -579,8 +582,8 @@ figures are listed below.
      - 0
      - 0
 
-On the extracted CSA the sort bench prints peaks of 1.271 to 1.294 V over the
-corners, with at least 0.272 V across the fold source and 0.144 V across the
+On the extracted CSA the sort bench prints peaks of 1.275 to 1.300 V over the
+corners, with at least 0.272 V across the fold source and 0.140 V across the
 cascode at the peak (CI run of section 2.11). The peaks are lower than on the
 schematic because the layout adds to the feedback capacitance.
 
@@ -640,8 +643,8 @@ margin of 93 mV and a PZ copy V_SD of 0.320 V, 0.281 V over its V_DSsat.
 
 The taps are 3, 9, 16 and 25 of 32. The test charges 2.9, 6.0, 10.0 and
 15.0 fC were chosen from the inject bench at the four corners as the charges
-farthest from every threshold over all four. The testmode bench gives the
-distances below (CI run of section 2.11).
+farthest from every threshold over all four. The testmode bench, with the
+sequencer in d_cosim, gives the distances below (CI run of section 2.11).
 
 .. list-table::
    :header-rows: 1
@@ -654,36 +657,37 @@ distances below (CI run of section 2.11).
      - nearest 15.0 fC peak
      - misbinned
    * - tt
-     - 19.81 mV/fC
-     - 1.35 fC
-     - 1.70 fC
-     - 2.10 fC
-     - 3.01 fC
+     - 20.53 mV/fC
+     - 1.18 fC
+     - 1.40 fC
+     - 1.65 fC
+     - 3.44 fC
      - 0
    * - ss_cold
-     - 18.01 mV/fC
-     - 1.34 fC
-     - 1.55 fC
-     - 1.79 fC
-     - 4.10 fC
+     - 18.67 mV/fC
+     - 1.15 fC
+     - 1.21 fC
+     - 1.28 fC
+     - 4.59 fC
      - 0
    * - ss_hot
-     - 17.65 mV/fC
-     - 1.41 fC
-     - 1.71 fC
-     - 2.05 fC
-     - 3.74 fC
+     - 18.32 mV/fC
+     - 1.22 fC
+     - 1.35 fC
+     - 1.53 fC
+     - 4.22 fC
      - 0
    * - ff_cold
-     - 22.02 mV/fC
-     - 1.34 fC
-     - 1.41 fC
-     - 1.80 fC
-     - 2.15 fC
+     - 22.84 mV/fC
+     - 1.18 fC
+     - 1.49 fC
+     - 1.87 fC
+     - 2.54 fC
      - 0
 
 ``make inject`` fires each charge once at tt over 30 fixed-seed mismatch
-samples.
+samples. The table below is from the run recorded with commit fab90b2,
+before the input device of R22 and R_i of 540 squares, and was not rerun.
 
 .. list-table::
    :header-rows: 1
