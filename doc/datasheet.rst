@@ -467,9 +467,10 @@ The testmode bench remains the longest, 4360 s of CPU over four corners and
 The ENC is estimated from ngspice's .noise at the shaper output, referred to
 the input through the gain of a 4 fC hit in the same run. It includes the
 leakage's shot noise. Its split by device group is given below from
-``make noise-budget`` at commit 1679446, run on the schematic CSA so that the
-device paths are the circuits' own. The extracted CSA adds 5 to 6 e- (row enc
-in section 4).
+``make noise-budget`` at commit edb48c9, run on the schematic CSA so that the
+device paths are the circuits' own, with R_i of 490 squares, before it was
+lengthened to 540. The extracted CSA of the CI run of section 4, with R_i of
+540 squares, gives 168.4 e- at tt and 180.8 e- at ss_hot (row enc).
 
 .. list-table::
    :header-rows: 1
@@ -479,47 +480,47 @@ in section 4).
      - tt (e- rms)
      - ss_hot (e- rms)
    * - input device, 1/f
-     - 91.4
-     - 92.6
+     - 101.5
+     - 103.4
    * - input device, white
-     - 77.9
-     - 82.1
+     - 64.0
+     - 67.7
    * - R_s
-     - 55.0
-     - 65.0
-   * - CSA fold source
-     - 47.9
-     - 48.7
+     - 55.4
+     - 65.4
    * - M_f, keeper and leakage shot
-     - 46.9
-     - 53.2
+     - 46.8
+     - 53.0
    * - R_i
-     - 38.1
-     - 43.5
+     - 37.7
+     - 43.1
    * - shaper OTA load mirror
-     - 37.8
-     - 41.9
+     - 37.7
+     - 41.8
+   * - CSA fold source
+     - 37.6
+     - 38.8
    * - shaper OTA pair
-     - 34.3
-     - 38.4
+     - 34.1
+     - 38.3
    * - CSA output sink and cascodes
-     - 18.7
-     - 19.9
+     - 15.5
+     - 16.6
    * - CSA bias lines
-     - 16.3
-     - 18.8
+     - 14.4
+     - 16.6
    * - comparators, injector, rest
      - 12.6
      - 14.9
    * - bias lines
-     - 11.9
-     - 12.9
+     - 11.8
+     - 12.8
    * - PZ copies
      - 8.7
      - 10.2
    * - total
-     - 164.3
-     - 176.4
+     - 161.0
+     - 173.2
 
 .. image:: noise_split.png
    :alt: ENC split by device group at tt and ss_hot
