@@ -1266,13 +1266,13 @@ a strobe and while done. The counts are compared with the bins that the
 charges give and with a scoreboard of the model's hits. The reset test
 (tests/logic/reset_tb.sv) counts the output bits that are ever x or z during
 and after three resets, the last with start, hit and the settings unknown.
-In CI the bench printed failures = 0 and checks = 281, and the reset test
-reset_unknowns = 0 (section 4).
+In the CI run of section 4 the bench printed failures = 0 and checks = 356,
+and the reset test reset_unknowns = 0.
 
 The planted fault fault_binning (tests/faults/binning.patch) drops !seen[4]
 from the bin 3 select, so every 15.0 fC event is counted in bin 3 as well.
-Applied to a copy of commit 22ebb4b it gave failures = 6, and the faults
-check of CI catches it through row logic_bench (section 4).
+In the CI run of section 4 the faults check applied it to a copy and
+caught it through row logic_bench, with 11 failed checks.
 
 11. Layout
 ----------
