@@ -9,8 +9,9 @@
 
 * ------------------------------------------------------------------ CR and RC
 xrs       x     sum   vss   sky130_fd_pr__res_high_po   w=1 l=54     $ R_s C_pz near 25 ns
-* R_i is 10 % above the schematic's 20 mV/fC, because the drawn CSA's MIM
-* units extract about 7 % above their model and lower the gain with Cf.
+* R_i is 10 % longer than the 490 squares that gave 20 mV/fC on the
+* schematic, because the drawn CSA's MIM units extract about 7 % above their
+* model and lower the gain through Cf.
 xri       sh    sum   vss   sky130_fd_pr__res_high_po   w=1 l=540    $ R_i/R_s sets the gain
 xci       sh    sum   sky130_fd_pr__cap_mim_m3_1  w=9 l=9            $ R_i C_i near 27 ns
 
