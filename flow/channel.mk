@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
-# channel.mk  OpenROAD flow of one channel's binning logic
+# channel.mk  OpenROAD flow of one channel's logic
 # ----------------------------------------------------------------------------
 
-LOGIC_MODULES = luzbin_binning luzbin_clock_gate
+LOGIC_MODULES = luzbin_channel luzbin_binning luzbin_config luzbin_clock_gate
 
 include $(dir $(lastword $(MAKEFILE_LIST)))common.mk
 

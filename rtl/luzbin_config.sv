@@ -24,25 +24,33 @@ module luzbin_config (
     // Shifted in most significant bit first: fast, then trim4[4] down to
     // trim1[0]. Code 16 is no trim.
 
-    localparam int              FRAME_BITS = 21;
-    localparam logic [4:0]      NO_TRIM    = 5'd16;
+    localparam int                    FRAME_BITS  = 21;
+    localparam logic [4:0]            NO_TRIM     = 5'd16;
     localparam logic [FRAME_BITS-1:0] RESET_FRAME =
         {1'b0, NO_TRIM, NO_TRIM, NO_TRIM, NO_TRIM};
 
     // ------------------------------------------------------------------------
-    // Clock gate
+    // Clock gates
     // ------------------------------------------------------------------------
-    // The register is clocked only while the tester shifts or loads, so it
-    // draws no clock power while the channel counts. With the clock stopped,
-    // the release of rst_n cannot meet a clock edge, so rst_n is used as it
-    // comes, as long as the tester holds cfg_shift and cfg_load low across it.
+    // The shift and held registers each have their own gate, so they are
+    // clocked only while the tester shifts or loads and need no hold muxes.
+    // With the clocks stopped, the release of rst_n cannot meet a clock
+    // edge, so rst_n is used as it comes, as long as the tester holds
+    // cfg_shift and cfg_load low across it.
 
-    logic config_clk;
+    logic shift_clk;
+    logic load_clk;
 
-    luzbin_clock_gate gate (
+    luzbin_clock_gate shift_gate (
         .clk       (clk),
-        .enable    (cfg_shift || cfg_load),
-        .gated_clk (config_clk)
+        .enable    (cfg_shift),
+        .gated_clk (shift_clk)
+    );
+
+    luzbin_clock_gate load_gate (
+        .clk       (clk),
+        .enable    (cfg_load),
+        .gated_clk (load_clk)
     );
 
     // ------------------------------------------------------------------------
@@ -55,14 +63,13 @@ module luzbin_config (
     logic [FRAME_BITS-1:0] shifted;
     logic [FRAME_BITS-1:0] held;
 
-    always_ff @(posedge config_clk or negedge rst_n)
-        if (!rst_n) begin
-            shifted <= RESET_FRAME;
-            held    <= RESET_FRAME;
-        end else begin
-            if (cfg_shift) shifted <= {shifted[FRAME_BITS-2:0], cfg_data};
-            if (cfg_load)  held    <= shifted;
-        end
+    always_ff @(posedge shift_clk or negedge rst_n)
+        if (!rst_n) shifted <= RESET_FRAME;
+        else        shifted <= {shifted[FRAME_BITS-2:0], cfg_data};
+
+    always_ff @(posedge load_clk or negedge rst_n)
+        if (!rst_n) held <= RESET_FRAME;
+        else        held <= shifted;
 
     assign cfg_out = shifted[FRAME_BITS-1];
 

@@ -32,7 +32,8 @@ POWER_RUNS = [("idle", 0.0), ("5mcps", 5.0)]
 POWER_NOTE = ("logic power at tt from OpenSTA on the routed netlist and its SPEF, with the "
               "switching activity of a zero-delay Icarus run of that netlist over 50 us, "
               "idle and under a 5 Mcps Poisson hit train from the chain model "
-              "(tests/logic/power_tb.sv)")
+              "(tests/logic/power_tb.sv), with cfg_data, cfg_shift and cfg_load held low "
+              "as they are while the channel counts")
 
 # ORFS folders below WORK_HOME, emptied before every run
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")

@@ -33,18 +33,31 @@ module power_tb;
     logic        clear = 1'b0;
     logic [4:1]  hit;
     logic [15:0] count1, count2, count3, count4;
+    logic        cfg_out;
+    logic [4:0]  trim1, trim2, trim3, trim4;
+    logic        fast;
 
     always #(CLK_PERIOD / 2) clk = ~clk;
 
-    luzbin_binning dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .clear  (clear),
-        .hit    (hit),
-        .count1 (count1),
-        .count2 (count2),
-        .count3 (count3),
-        .count4 (count4)
+    // The configuration register is idle, as it is while the channel counts.
+    luzbin_channel dut (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .clear     (clear),
+        .hit       (hit),
+        .cfg_data  (1'b0),
+        .cfg_shift (1'b0),
+        .cfg_load  (1'b0),
+        .count1    (count1),
+        .count2    (count2),
+        .count3    (count3),
+        .count4    (count4),
+        .cfg_out   (cfg_out),
+        .trim1     (trim1),
+        .trim2     (trim2),
+        .trim3     (trim3),
+        .trim4     (trim4),
+        .fast      (fast)
     );
 
     chain_model model (
