@@ -9,9 +9,9 @@ VVP            := vvp
 PYTHON_EXE     ?= python3
 
 LOGIC_DIR      := build/logic
-GATE_RTL       := rtl/luzbin_clock_gate.sv
-BINNING_RTL    := rtl/luzbin_binning.sv
-SELFTEST_RTL   := rtl/luzbin_selftest.sv
+RTL_LIST       := rtl/luzbin.f
+BENCH_INCLUDE  := benches
+TEST_INCLUDE   := tests/logic
 BINNING_TB     := tests/logic/binning_tb.sv
 TESTMODE_GLUE  := benches/testmode_logic.sv
 
@@ -35,10 +35,9 @@ all: build
 build:
 	mkdir -p $(LOGIC_DIR)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s luzbin_binning \
-	    -o $(LOGIC_DIR)/luzbin_binning.vvp $(GATE_RTL) $(BINNING_RTL)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s testmode_logic \
-	    -o $(LOGIC_DIR)/testmode_logic.vvp $(GATE_RTL) $(BINNING_RTL) \
-	    $(SELFTEST_RTL) $(TESTMODE_GLUE)
+	    -o $(LOGIC_DIR)/luzbin_binning.vvp -c $(RTL_LIST)
+	$(IVERILOG) $(IVERILOG_FLAGS) -I $(BENCH_INCLUDE) -s testmode_logic \
+	    -o $(LOGIC_DIR)/testmode_logic.vvp -c $(RTL_LIST) $(TESTMODE_GLUE)
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -70,8 +69,8 @@ flow:
 # read from the log.
 logic:
 	mkdir -p $(LOGIC_DIR)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s binning_tb \
-	    -o $(LOGIC_DIR)/binning_tb.vvp $(BINNING_TB) $(GATE_RTL) $(BINNING_RTL)
+	$(IVERILOG) $(IVERILOG_FLAGS) -I $(TEST_INCLUDE) -s binning_tb \
+	    -o $(LOGIC_DIR)/binning_tb.vvp -c $(RTL_LIST) $(BINNING_TB)
 	cd $(LOGIC_DIR) && $(VVP) -n binning_tb.vvp
 	SIGNOFF_DIR=$(LOGIC_DIR) python3 tools/logic_bench.py \
 	    > $(LOGIC_DIR)/logic_bench.log || { cat $(LOGIC_DIR)/logic_bench.log; exit 1; }

@@ -28,43 +28,21 @@ module testmode_logic (
     logic [15:0] channel_count4;
 
     // ------------------------------------------------------------------------
-    // Sequencer at the array's edge
+    // Configuration register
     // ------------------------------------------------------------------------
+    // Not loaded by this bench, so the trims stay at code 16 from reset.
 
-    luzbin_selftest sequencer (
-        .clk            (clk),
-        .rst_n          (rst_n),
-        .start          (start),
-        .pulses         (pulses),
-        .spacing        (spacing),
-        .width          (width),
-        .channel_count1 (channel_count1),
-        .channel_count2 (channel_count2),
-        .channel_count3 (channel_count3),
-        .channel_count4 (channel_count4),
-        .inject         (inject),
-        .clear          (clear),
-        .busy           (busy),
-        .done           (done),
-        .count1         (count1),
-        .count2         (count2),
-        .count3         (count3),
-        .count4         (count4)
-    );
+    logic       cfg_data  = 1'b0;
+    logic       cfg_shift = 1'b0;
+    logic       cfg_load  = 1'b0;
+    logic       cfg_out;
+    logic [4:0] trim1, trim2, trim3, trim4;
+    logic       fast;
 
     // ------------------------------------------------------------------------
-    // Channel logic
+    // Sequencer at the array's edge and channel logic
     // ------------------------------------------------------------------------
 
-    luzbin_binning channel (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .clear  (clear),
-        .hit    (hit),
-        .count1 (channel_count1),
-        .count2 (channel_count2),
-        .count3 (channel_count3),
-        .count4 (channel_count4)
-    );
+`include "selftest_channel.svh"
 
 endmodule

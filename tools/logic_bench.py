@@ -10,7 +10,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["rtl/luzbin_clock_gate.sv", "rtl/luzbin_binning.sv", "rtl/luzbin_selftest.sv"]
+RTL_LIST = ROOT / "rtl" / "luzbin.f"
+INCLUDES = [ROOT / "benches", ROOT / "tests" / "logic"]
 
 # ------------------------------------------------------------------ benches
 # top module, sources after the RTL, figures it prints
@@ -28,6 +29,25 @@ FIGURE = re.compile(r"^(\w+) = (\d+)$")
 
 class BenchError(Exception):
     pass
+
+
+def rtl_sources(path=RTL_LIST):
+    """Source files of an RTL compile list, relative to the project root."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    sources = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        if len(line.split()) != 1 or line.startswith(("+", "-")):
+            raise BenchError(f"{path.name} line {number}: not a source file: {line!r}")
+        sources.append(line)
+    if not sources:
+        raise BenchError(f"{path}: no source file")
+    return sources
 
 
 def figures(text, names):
@@ -64,14 +84,17 @@ def run(command, log):
     return result.stdout
 
 
-def run_bench(top, sources, names, folder, rtl=RTL):
+def run_bench(top, sources, names, folder, rtl=None):
     """Compile and run one testbench in folder and return its figures."""
     iverilog = os.environ.get("IVERILOG", "iverilog")
     vvp = os.environ.get("VVP", "vvp")
     image = folder / f"{top}.vvp"
+    if rtl is None:
+        rtl = rtl_sources()
     files = [str(ROOT / source) for source in rtl + sources]
 
-    run([iverilog, "-g2012", "-Wall", "-s", top, "-o", str(image)] + files,
+    includes = [f"-I{include}" for include in INCLUDES]
+    run([iverilog, "-g2012", "-Wall"] + includes + ["-s", top, "-o", str(image)] + files,
         folder / f"{top}_compile.log")
     output = run([vvp, "-n", str(image)], folder / f"{top}.log")
 
@@ -89,8 +112,9 @@ def main():
 
     results = {}
     try:
+        rtl = rtl_sources()
         for top, sources, names in BENCHES:
-            results.update(run_bench(top, sources, names, folder))
+            results.update(run_bench(top, sources, names, folder, rtl))
     except BenchError as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1

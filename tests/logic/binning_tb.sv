@@ -50,18 +50,9 @@ module binning_tb;
     // Scoreboard
     // ------------------------------------------------------------------------
 
-    int passed = 0;
-    int failed = 0;
     int expected [1:4];
 
-    task automatic check(input bit ok, input string what);
-        if (ok) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL at %0.1f ns: %s", $realtime, what);
-        end
-    endtask
+`include "checks.svh"
 
     task automatic check_bins(input string what);
         logic [15:0] count [1:4];

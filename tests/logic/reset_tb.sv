@@ -25,41 +25,17 @@ module reset_tb;
     logic        done;
     logic        clear;
     logic [15:0] count1, count2, count3, count4;
-    logic [15:0] live1, live2, live3, live4;
+    logic [15:0] channel_count1, channel_count2, channel_count3, channel_count4;
+    logic        cfg_data;
+    logic        cfg_shift;
+    logic        cfg_load;
+    logic        cfg_out;
+    logic [4:0]  trim1, trim2, trim3, trim4;
+    logic        fast;
 
     always #(CLK_PERIOD / 2) clk = ~clk;
 
-    luzbin_selftest dut (
-        .clk            (clk),
-        .rst_n          (rst_n),
-        .start          (start),
-        .pulses         (pulses),
-        .spacing        (spacing),
-        .width          (width),
-        .channel_count1 (live1),
-        .channel_count2 (live2),
-        .channel_count3 (live3),
-        .channel_count4 (live4),
-        .inject         (inject),
-        .clear          (clear),
-        .busy           (busy),
-        .done           (done),
-        .count1         (count1),
-        .count2         (count2),
-        .count3         (count3),
-        .count4         (count4)
-    );
-
-    luzbin_binning channel (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .clear  (clear),
-        .hit    (hit),
-        .count1 (live1),
-        .count2 (live2),
-        .count3 (live3),
-        .count4 (live4)
-    );
+`include "selftest_channel.svh"
 
     // ------------------------------------------------------------------------
     // Unknown output bits
@@ -73,7 +49,7 @@ module reset_tb;
     int                     samples  = 0;
 
     assign outputs = {inject, clear, busy, done, count1, count2, count3, count4,
-                      live1, live2, live3, live4};
+                      channel_count1, channel_count2, channel_count3, channel_count4};
 
     always @(negedge clk)
         if (sampling) begin
@@ -88,11 +64,14 @@ module reset_tb;
     // ------------------------------------------------------------------------
 
     task automatic drive_known();
-        start   = 1'b0;
-        pulses  = 8'd3;
-        spacing = 16'd8;
-        width   = 16'd3;
-        hit     = 4'b0000;
+        start     = 1'b0;
+        pulses    = 8'd3;
+        spacing   = 16'd8;
+        width     = 16'd3;
+        hit       = 4'b0000;
+        cfg_data  = 1'b0;
+        cfg_shift = 1'b0;
+        cfg_load  = 1'b0;
     endtask
 
     task automatic command();
@@ -133,7 +112,7 @@ module reset_tb;
         command();
         hit_event(4'b0011);
         hit_event(4'b1111);
-        if (busy !== 1'b1 || live2 !== 16'd1)
+        if (busy !== 1'b1 || channel_count2 !== 16'd1)
             $fatal(1, "sequence before the reset did not run");
         #2.7;
         rst_n = 1'b0;

@@ -9,8 +9,8 @@ module selftest_tb;
     // ------------------------------------------------------------------------
     // Clock, sequencer, channel logic and chain model
     // ------------------------------------------------------------------------
-    // count1 to count4 are the sequencer's held counts, live1 to live4 the
-    // channel's own counters.
+    // count1 to count4 are the sequencer's held counts, channel_count1 to
+    // channel_count4 the channel's own counters.
 
     localparam real CLK_PERIOD = 10.0;
 
@@ -26,42 +26,18 @@ module selftest_tb;
     logic        done;
     logic        clear;
     logic [15:0] count1, count2, count3, count4;
-    logic [15:0] live1, live2, live3, live4;
+    logic [15:0] channel_count1, channel_count2, channel_count3, channel_count4;
+    logic        cfg_data  = 1'b0;
+    logic        cfg_shift = 1'b0;
+    logic        cfg_load  = 1'b0;
+    logic        cfg_out;
+    logic [4:0]  trim1, trim2, trim3, trim4;
+    logic        fast;
     real         test_charge_fc = 0.0;
 
     always #(CLK_PERIOD / 2) clk = ~clk;
 
-    luzbin_selftest dut (
-        .clk            (clk),
-        .rst_n          (rst_n),
-        .start          (start),
-        .pulses         (pulses),
-        .spacing        (spacing),
-        .width          (width),
-        .channel_count1 (live1),
-        .channel_count2 (live2),
-        .channel_count3 (live3),
-        .channel_count4 (live4),
-        .inject         (inject),
-        .clear          (clear),
-        .busy           (busy),
-        .done           (done),
-        .count1         (count1),
-        .count2         (count2),
-        .count3         (count3),
-        .count4         (count4)
-    );
-
-    luzbin_binning channel (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .clear  (clear),
-        .hit    (hit),
-        .count1 (live1),
-        .count2 (live2),
-        .count3 (live3),
-        .count4 (live4)
-    );
+`include "selftest_channel.svh"
 
     chain_model model (
         .inject         (inject),
@@ -84,17 +60,7 @@ module selftest_tb;
     // Checks
     // ------------------------------------------------------------------------
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic check(input bit ok, input string what);
-        if (ok) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL at %0.1f ns: %s", $realtime, what);
-        end
-    endtask
+`include "checks.svh"
 
     function automatic int count_of(input int bin);
         case (bin)
@@ -107,10 +73,10 @@ module selftest_tb;
 
     function automatic int live_of(input int bin);
         case (bin)
-            1:       return live1;
-            2:       return live2;
-            3:       return live3;
-            default: return live4;
+            1:       return channel_count1;
+            2:       return channel_count2;
+            3:       return channel_count3;
+            default: return channel_count4;
         endcase
     endfunction
 
@@ -398,7 +364,8 @@ module selftest_tb;
         check(inject === 1'b0 && busy === 1'b0 && done === 1'b0,
               "inject, busy or done not low after reset");
         check({count1, count2, count3, count4} === '0, "held counts not zero after reset");
-        check({live1, live2, live3, live4} === '0, "counters not zero after reset");
+        check({channel_count1, channel_count2, channel_count3, channel_count4} === '0,
+              "counters not zero after reset");
 
         // one test charge per bin, 16 strobes each
         foreach (charges[index]) begin
@@ -523,7 +490,8 @@ module selftest_tb;
         check_read("0 strobes at launch", 0, 0, 2, 1);
         wait_sequence(0, 50);
         check_timing("0 strobes", 0, 50, 10);
-        check({live1, live2, live3, live4} === {16'd0, 16'd0, 16'd2, 16'd1},
+        check({channel_count1, channel_count2, channel_count3, channel_count4} ===
+              {16'd0, 16'd0, 16'd2, 16'd1},
               "0 strobes: the channel's counters changed");
         check_read("0 strobes", 0, 0, 2, 1);
 
@@ -533,7 +501,7 @@ module selftest_tb;
             @(posedge clk);
         repeat (3) @(posedge clk);
         #2.3;
-        check(inject === 1'b1 && live3 == 4, "fifth strobe not under way");
+        check(inject === 1'b1 && channel_count3 == 4, "fifth strobe not under way");
         strobes_before = rise_ns.size();
         reset_ns = $realtime;
         rst_n = 1'b0;
@@ -542,7 +510,8 @@ module selftest_tb;
               "inject, busy or done not dropped at once by reset");
         check({count1, count2, count3, count4} === '0,
               "held counts not cleared at once by reset");
-        check({live1, live2, live3, live4} === '0, "counters not cleared at once by reset");
+        check({channel_count1, channel_count2, channel_count3, channel_count4} === '0,
+              "counters not cleared at once by reset");
         repeat (100) @(negedge clk);
         rst_n = 1'b1;
         repeat (300) @(posedge clk);
@@ -550,7 +519,8 @@ module selftest_tb;
               "strobes went on after reset");
         check(inject === 1'b0 && busy === 1'b0 && done === 1'b0,
               "not idle after reset in a sequence");
-        check({count1, count2, count3, count4, live1, live2, live3, live4} === '0,
+        check({count1, count2, count3, count4,
+               channel_count1, channel_count2, channel_count3, channel_count4} === '0,
               "counts not zero after reset in a sequence");
 
         // sequence after the reset, then reset while done
@@ -563,7 +533,8 @@ module selftest_tb;
         rst_n = 1'b0;
         #0.1;
         check(done === 1'b0 &&
-              {count1, count2, count3, count4, live1, live2, live3, live4} === '0,
+              {count1, count2, count3, count4,
+               channel_count1, channel_count2, channel_count3, channel_count4} === '0,
               "done or counts not cleared by reset");
         repeat (20) @(negedge clk);
         rst_n = 1'b1;

@@ -50,22 +50,37 @@ module luzbin_selftest #(
 endmodule
 
 // channel with known counts, bin 2 holding one event
-module luzbin_binning #(
+module luzbin_channel #(
     parameter int COUNT_BITS = 16
 ) (
     input  logic                  clk,
     input  logic                  rst_n,
     input  logic                  clear,
     input  logic [4:1]            hit,
+    input  logic                  cfg_data,
+    input  logic                  cfg_shift,
+    input  logic                  cfg_load,
     output logic [COUNT_BITS-1:0] count1,
     output logic [COUNT_BITS-1:0] count2,
     output logic [COUNT_BITS-1:0] count3,
-    output logic [COUNT_BITS-1:0] count4
+    output logic [COUNT_BITS-1:0] count4,
+    output logic                  cfg_out,
+    output logic [4:0]            trim1,
+    output logic [4:0]            trim2,
+    output logic [4:0]            trim3,
+    output logic [4:0]            trim4,
+    output logic                  fast
 );
 
-    assign count1 = '0;
-    assign count2 = 1;
-    assign count3 = '0;
-    assign count4 = '0;
+    assign count1  = '0;
+    assign count2  = 1;
+    assign count3  = '0;
+    assign count4  = '0;
+    assign cfg_out = 1'b0;
+    assign trim1   = 5'd16;
+    assign trim2   = 5'd16;
+    assign trim3   = 5'd16;
+    assign trim4   = 5'd16;
+    assign fast    = 1'b0;
 
 endmodule

@@ -62,6 +62,44 @@ class Figures(unittest.TestCase):
                                 NAMES)
 
 
+class SourceList(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "list.f"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_project_list(self):
+        sources = logic_bench.rtl_sources()
+        self.assertIn("rtl/luzbin_channel.sv", sources)
+        self.assertLess(sources.index("rtl/luzbin_clock_gate.sv"),
+                        sources.index("rtl/luzbin_channel.sv"))
+        for source in sources:
+            self.assertTrue((logic_bench.ROOT / source).is_file(), source)
+
+    def test_comments_and_blank_lines(self):
+        self.path.write_text("# logic\n\nrtl/b.sv\n  rtl/a.sv  \n")
+        self.assertEqual(logic_bench.rtl_sources(self.path), ["rtl/b.sv", "rtl/a.sv"])
+
+    def test_option_line(self):
+        for line in ["+incdir+benches", "-y rtl", "rtl/a.sv rtl/b.sv"]:
+            with self.subTest(line=line):
+                self.path.write_text(f"rtl/a.sv\n{line}\n")
+                with self.assertRaisesRegex(logic_bench.BenchError, "line 2"):
+                    logic_bench.rtl_sources(self.path)
+
+    def test_empty_list(self):
+        self.path.write_text("# nothing\n")
+        with self.assertRaises(logic_bench.BenchError):
+            logic_bench.rtl_sources(self.path)
+
+    def test_missing_list(self):
+        with self.assertRaises(logic_bench.BenchError):
+            logic_bench.rtl_sources(self.path)
+
+
 class Benches(unittest.TestCase):
 
     def setUp(self):
