@@ -65,8 +65,8 @@ flow:
 # Tests
 # ----------------------------------------------------------------------------
 
-# The self-test and reset benches print their figures, so their failures are
-# read from the log.
+# The self-test, configuration and reset benches print their figures, so
+# their failures are read from the log.
 logic:
 	mkdir -p $(LOGIC_DIR)
 	$(IVERILOG) $(IVERILOG_FLAGS) -I $(TEST_INCLUDE) -s binning_tb \
@@ -76,7 +76,7 @@ logic:
 	    > $(LOGIC_DIR)/logic_bench.log || { cat $(LOGIC_DIR)/logic_bench.log; exit 1; }
 	@cat $(LOGIC_DIR)/logic_bench.log
 	@grep -qx 'failures = 0' $(LOGIC_DIR)/logic_bench.log || \
-	    { echo "self-test bench failed"; exit 1; }
+	    { echo "logic bench failed"; exit 1; }
 	@grep -qx 'reset_unknowns = 0' $(LOGIC_DIR)/logic_bench.log || \
 	    { echo "reset test found unknown outputs"; exit 1; }
 

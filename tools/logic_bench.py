@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# logic_bench.py  self-test and reset testbenches in Icarus
+# logic_bench.py  self-test, configuration and reset testbenches in Icarus
 # ----------------------------------------------------------------------------
 
 import os
@@ -14,10 +14,14 @@ RTL_LIST = ROOT / "rtl" / "luzbin.f"
 INCLUDES = [ROOT / "benches", ROOT / "tests" / "logic"]
 
 # ------------------------------------------------------------------ benches
-# top module, sources after the RTL, figures it prints
+# top module, sources after the RTL, figures it prints. A figure printed by
+# more than one bench is reported as their sum.
 BENCHES = [
     ("selftest_tb",
      ["tests/logic/chain_model.sv", "tests/logic/selftest_tb.sv"],
+     ["failures", "checks"]),
+    ("config_tb",
+     ["tests/logic/config_tb.sv"],
      ["failures", "checks"]),
     ("reset_tb",
      ["tests/logic/reset_tb.sv"],
@@ -48,6 +52,15 @@ def rtl_sources(path=RTL_LIST):
     if not sources:
         raise BenchError(f"{path}: no source file")
     return sources
+
+
+def totals(bench_figures):
+    """Each figure summed over the benches that print it, in first-seen order."""
+    summed = {}
+    for found in bench_figures:
+        for name, value in found.items():
+            summed[name] = summed.get(name, 0) + value
+    return summed
 
 
 def figures(text, names):
@@ -110,18 +123,16 @@ def main():
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    results = {}
     try:
         rtl = rtl_sources()
-        for top, sources, names in BENCHES:
-            results.update(run_bench(top, sources, names, folder, rtl))
+        results = totals(run_bench(top, sources, names, folder, rtl)
+                         for top, sources, names in BENCHES)
     except BenchError as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
 
-    for _, _, names in BENCHES:
-        for name in names:
-            print(f"{name} = {results[name]}")
+    for name, value in results.items():
+        print(f"{name} = {value}")
     return 0
 
 

@@ -11,7 +11,7 @@ module reset_tb;
     // ------------------------------------------------------------------------
 
     localparam real CLK_PERIOD  = 10.0;
-    localparam int  OUTPUT_BITS = 4 + 8 * 16;
+    localparam int  OUTPUT_BITS = 4 + 8 * 16 + 4 * 5 + 2;
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -49,7 +49,8 @@ module reset_tb;
     int                     samples  = 0;
 
     assign outputs = {inject, clear, busy, done, count1, count2, count3, count4,
-                      channel_count1, channel_count2, channel_count3, channel_count4};
+                      channel_count1, channel_count2, channel_count3, channel_count4,
+                      trim1, trim2, trim3, trim4, fast, cfg_out};
 
     always @(negedge clk)
         if (sampling) begin
@@ -80,6 +81,19 @@ module reset_tb;
         start = 1'b0;
     endtask
 
+    // a whole frame, most significant bit first, then its load
+    task automatic load_frame(input logic [20:0] frame);
+        cfg_shift = 1'b1;
+        for (int index = 20; index >= 0; index--) begin
+            cfg_data = frame[index];
+            @(negedge clk);
+        end
+        cfg_shift = 1'b0;
+        cfg_load  = 1'b1;
+        @(negedge clk);
+        cfg_load  = 1'b0;
+    endtask
+
     task automatic hit_event(input logic [4:1] level);
         hit = level;
         repeat (3) @(negedge clk);
@@ -108,7 +122,9 @@ module reset_tb;
         rst_n = 1'b1;
         repeat (20) @(negedge clk);
 
-        // reset in the middle of a sequence, with counts in the bins
+        // reset in the middle of a sequence, with counts in the bins and
+        // codes other than 16 loaded
+        load_frame(21'h1a_5c3e);
         command();
         hit_event(4'b0011);
         hit_event(4'b1111);
@@ -120,13 +136,18 @@ module reset_tb;
         rst_n = 1'b1;
         repeat (20) @(negedge clk);
 
-        // start, hit and the settings unknown during reset
-        rst_n   = 1'b0;
-        start   = 1'bx;
-        hit     = 4'bxxxx;
-        pulses  = 'x;
-        spacing = 'x;
-        width   = 'x;
+        // start, hit, the settings and the configuration inputs unknown
+        // during reset, with another frame loaded before it
+        load_frame(21'h0f_0f0f);
+        rst_n     = 1'b0;
+        start     = 1'bx;
+        hit       = 4'bxxxx;
+        pulses    = 'x;
+        spacing   = 'x;
+        width     = 'x;
+        cfg_data  = 1'bx;
+        cfg_shift = 1'bx;
+        cfg_load  = 1'bx;
         repeat (10) @(negedge clk);
         rst_n = 1'b1;
         drive_known();

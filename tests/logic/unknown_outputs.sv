@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// unknown_outputs.sv  stand-in logic with 17 unknown output bits
+// unknown_outputs.sv  stand-in logic with 23 unknown output bits
 // ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
@@ -49,7 +49,8 @@ module luzbin_selftest #(
 
 endmodule
 
-// channel with known counts, bin 2 holding one event
+// channel with known counts, bin 2 holding one event, trim2 undriven and
+// fast unknown once reset is released
 module luzbin_channel #(
     parameter int COUNT_BITS = 16
 ) (
@@ -66,7 +67,7 @@ module luzbin_channel #(
     output logic [COUNT_BITS-1:0] count4,
     output logic                  cfg_out,
     output logic [4:0]            trim1,
-    output logic [4:0]            trim2,
+    output wire  [4:0]            trim2,
     output logic [4:0]            trim3,
     output logic [4:0]            trim4,
     output logic                  fast
@@ -78,9 +79,8 @@ module luzbin_channel #(
     assign count4  = '0;
     assign cfg_out = 1'b0;
     assign trim1   = 5'd16;
-    assign trim2   = 5'd16;
     assign trim3   = 5'd16;
     assign trim4   = 5'd16;
-    assign fast    = 1'b0;
+    assign fast    = rst_n ? 1'bx : 1'b0;
 
 endmodule

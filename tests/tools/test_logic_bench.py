@@ -62,6 +62,19 @@ class Figures(unittest.TestCase):
                                 NAMES)
 
 
+class Totals(unittest.TestCase):
+
+    def test_sums_over_benches(self):
+        found = [{"failures": 1, "checks": 300}, {"failures": 4, "checks": 20},
+                 {"reset_unknowns": 2}]
+        self.assertEqual(logic_bench.totals(found),
+                         {"failures": 5, "checks": 320, "reset_unknowns": 2})
+
+    def test_first_seen_order(self):
+        found = [{"checks": 3, "failures": 0}, {"failures": 2, "checks": 9}]
+        self.assertEqual(list(logic_bench.totals(found)), ["checks", "failures"])
+
+
 class SourceList(unittest.TestCase):
 
     def setUp(self):
@@ -113,7 +126,7 @@ class Benches(unittest.TestCase):
         figures = logic_bench.run_bench(
             "reset_tb", ["tests/logic/reset_tb.sv"], ["reset_unknowns"],
             self.path, rtl=["tests/logic/unknown_outputs.sv"])
-        self.assertEqual(figures, {"reset_unknowns": 17})
+        self.assertEqual(figures, {"reset_unknowns": 23})
 
     def test_bench_that_dies(self):
         source = self.path / "fatal_tb.sv"
