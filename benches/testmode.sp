@@ -118,6 +118,7 @@ meas tran tap4 avg v(xch.th4) from=$&from to=$&tsensor
 * run.
 let half_supply = 0.5 * supply
 let peak = vector(16)
+let strobe = vector(16)
 let index = 0
 while index lt 16
   let strobe_at = 1e9
@@ -133,6 +134,7 @@ while index lt 16
     quit 1
   end
   let peak[index] = sensor_base - low_here
+  let strobe[index] = strobe_at
   let index = index + 1
 end
 
@@ -142,23 +144,19 @@ end
 let cross = vector(4)
 let group = 0
 while group lt 4
-  let strobe_at = 1e9
-  let rising = 4 * group + 1
-  meas tran strobe_at when v(inject)=$&half_supply rise=$&rising
+  let strobe_at = strobe[4 * group]
   let hit_at = 1e9
-  if strobe_at < 1e8
-    if group eq 0
-      meas tran hit_at when v(hit1)=$&half_supply rise=1 from=$&strobe_at
-    end
-    if group eq 1
-      meas tran hit_at when v(hit2)=$&half_supply rise=1 from=$&strobe_at
-    end
-    if group eq 2
-      meas tran hit_at when v(hit3)=$&half_supply rise=1 from=$&strobe_at
-    end
-    if group eq 3
-      meas tran hit_at when v(hit4)=$&half_supply rise=1 from=$&strobe_at
-    end
+  if group eq 0
+    meas tran hit_at when v(hit1)=$&half_supply rise=1 from=$&strobe_at
+  end
+  if group eq 1
+    meas tran hit_at when v(hit2)=$&half_supply rise=1 from=$&strobe_at
+  end
+  if group eq 2
+    meas tran hit_at when v(hit3)=$&half_supply rise=1 from=$&strobe_at
+  end
+  if group eq 3
+    meas tran hit_at when v(hit4)=$&half_supply rise=1 from=$&strobe_at
   end
   if hit_at > 1e8
     echo "error: the crossing measure of group $&group failed"
