@@ -19,7 +19,12 @@ iprobe    0      xfb     dc 0 ac 0
 * ------------------------------------------------------------------ channel with the rest level opened
 .include $ROOT/benches/channel_open.spice
 xch       vdd 0 in in xdiv xfb ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi
-+ test_hi 0 hit1 hit2 hit3 hit4 channel_open
++ test_hi 0 hit1 hit2 hit3 hit4
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 channel_open
+xtrim     vdd 0
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim_drive
 cw_xdiv   xdiv   0       2f
 
 * ------------------------------------------------------------------ analysis

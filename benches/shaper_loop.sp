@@ -23,10 +23,17 @@ xshaper   vdd 0 x vth_hi sum gate sh ib_sh                 shaper
 xstring   vdd 0 vth_hi vth_lo th1 th2 th3 th4              thresholds
 xmbias    ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ as in the channel
-xcmp1     vdd 0 th1 sh hit1 ib_cmp                         comparator
-xcmp2     vdd 0 th2 sh hit2 ib_cmp                         comparator
-xcmp3     vdd 0 th3 sh hit3 ib_cmp                         comparator
-xcmp4     vdd 0 th4 sh hit4 ib_cmp                         comparator
+xcmp1     vdd 0 th1 sh hit1 ib_cmp trim1_0 trim1_1 trim1_2 trim1_3 trim1_4
++ comparator
+xcmp2     vdd 0 th2 sh hit2 ib_cmp trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ comparator
+xcmp3     vdd 0 th3 sh hit3 ib_cmp trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
++ comparator
+xcmp4     vdd 0 th4 sh hit4 ib_cmp trim4_0 trim4_1 trim4_2 trim4_3 trim4_4
++ comparator
+xtrim     vdd 0
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim_drive
 
 * ------------------------------------------------------------------ wire loads
 cw_in     in     0       10f

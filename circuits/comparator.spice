@@ -1,11 +1,13 @@
 * ----------------------------------------------------------------------------
-* comparator.spice  threshold comparator with hysteresis
+* comparator.spice  threshold comparator with hysteresis and offset trim
 * ----------------------------------------------------------------------------
 * `hit` is high while `sh` is below `th`. Every current is mirrored from the
 * channel's nbias diode (w=4 l=2, 5 uA). Two of those fingers in series give
-* the 2.5 uA branches. Inner nets carry 2 fF of estimated wiring.
+* the 2.5 uA branches. The signal nets carry 2 fF of estimated wiring. The
+* trim code is offset binary on trim4 (MSB) to trim0. Code 16 adds no
+* current, and each code above it deepens the trip point by one LSB.
 
-.subckt comparator vdd vss th sh hit nbias
+.subckt comparator vdd vss th sh hit nbias trim0 trim1 trim2 trim3 trim4
 
 * ------------------------------------------------------------------ bias
 xmref1    pbias nbias stack_ref vss sky130_fd_pr__nfet_01v8 w=4 l=2   nf=1
@@ -39,6 +41,61 @@ xmxsh     amp_sh amp_th vss vss   sky130_fd_pr__nfet_01v8     w=1    l=3    nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ one unit against two, gain without latching
 xmxth     amp_th amp_sh vss vss   sky130_fd_pr__nfet_01v8     w=1    l=3    nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------ offset trim
+* Bits 0 to 3 add current into amp_th, as a lower th would, so a higher
+* code deepens the trip point. A low trim4 draws 16 LSB out of amp_th
+* through an NMOS mirror. Every bit is built from one PMOS unit of 4 LSB:
+* four and two units in series make bits 0 and 1, and one, two and four in
+* parallel make bits 2, 3 and 4. A single longer device would fall in
+* another of the kit's length bins (the unit sits in 4 to 8 um) and lose
+* the ratio. A unit's 26.6 um2 gives sigma(V_T) 1.14 mV and, at a g_m/I of
+* about 14, 1.6 % of its current. With the mirror's 0.7 %, the 15 to 16
+* step spreads by 0.20 LSB, 5 sigma from a missing code.
+xmtr0a    tr0a  pbias vdd   vdd   sky130_fd_pr__pfet_01v8     w=3.8  l=7    nf=1
++ ad=1.10 as=1.10 pd=8.18 ps=8.18                          $ 4 LSB a unit, long for matching
+xmtr0b    tr0b  pbias tr0a  vdd   sky130_fd_pr__pfet_01v8     w=3.8  l=7    nf=1
++ ad=1.10 as=1.10 pd=8.18 ps=8.18
+xmtr0c    tr0c  pbias tr0b  vdd   sky130_fd_pr__pfet_01v8     w=3.8  l=7    nf=1
++ ad=1.10 as=1.10 pd=8.18 ps=8.18
+xmtr0d    tr0   pbias tr0c  vdd   sky130_fd_pr__pfet_01v8     w=3.8  l=7    nf=1
++ ad=1.10 as=1.10 pd=8.18 ps=8.18                          $ four in series, 1 LSB
+xmtr1a    tr1a  pbias vdd   vdd   sky130_fd_pr__pfet_01v8     w=3.8  l=7    nf=1
++ ad=1.10 as=1.10 pd=8.18 ps=8.18
+xmtr1b    tr1   pbias tr1a  vdd   sky130_fd_pr__pfet_01v8     w=3.8  l=7    nf=1
++ ad=1.10 as=1.10 pd=8.18 ps=8.18                          $ two in series, 2 LSB
+xmtr2     tr2   pbias vdd   vdd   sky130_fd_pr__pfet_01v8     w=3.8  l=7    nf=1
++ ad=1.10 as=1.10 pd=8.18 ps=8.18
+xmtr3a    tr3   pbias vdd   vdd   sky130_fd_pr__pfet_01v8     w=3.8  l=7    nf=1
++ ad=1.10 as=1.10 pd=8.18 ps=8.18
+xmtr3b    tr3   pbias vdd   vdd   sky130_fd_pr__pfet_01v8     w=3.8  l=7    nf=1
++ ad=1.10 as=1.10 pd=8.18 ps=8.18
+xmtr4a    tr4   pbias vdd   vdd   sky130_fd_pr__pfet_01v8     w=3.8  l=7    nf=1
++ ad=1.10 as=1.10 pd=8.18 ps=8.18
+xmtr4b    tr4   pbias vdd   vdd   sky130_fd_pr__pfet_01v8     w=3.8  l=7    nf=1
++ ad=1.10 as=1.10 pd=8.18 ps=8.18
+xmtr4c    tr4   pbias vdd   vdd   sky130_fd_pr__pfet_01v8     w=3.8  l=7    nf=1
++ ad=1.10 as=1.10 pd=8.18 ps=8.18
+xmtr4d    tr4   pbias vdd   vdd   sky130_fd_pr__pfet_01v8     w=3.8  l=7    nf=1
++ ad=1.10 as=1.10 pd=8.18 ps=8.18
+
+* Switches sit on the drain side, where their drop is lost in the units'
+* headroom. The trim4 switch is an lvt PMOS, so it conducts with its gate
+* low and needs no inverter.
+xmsw0     tr0   trim0 amp_th vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42                          $ 0.5 um long against leakage when off
+xmsw1     tr1   trim1 amp_th vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsw2     tr2   trim2 amp_th vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsw3     tr3   trim3 amp_th vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsw4     trn   trim4 tr4   vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5  nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmtnd     trn   trn   vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=16   nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ 32 um2 a side, 0.7 % at a g_m/I of 8
+xmtns     amp_th trn  vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=16   nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------ hysteresis stage
 xmlsh     latch_sh amp_sh source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1

@@ -48,7 +48,8 @@ loads.
      - 32 res_high_po units, taps 3, 9, 16 and 25
    * - comparator
      - circuits/comparator.spice
-     - lvt preamplifier, hysteresis stage, output inverter
+     - lvt preamplifier, 5-bit offset trim, hysteresis stage, output
+       inverter
    * - injector
      - circuits/injector.spice
      - switches and driver of the C_inj plate
@@ -187,6 +188,10 @@ the bench through a real source impedance.
      - digital out
      - 0 or vdd
      - high while the shaper output is below tap k
+   * - trimk_0 to trimk_4
+     - digital in
+     - 0 or vdd
+     - comparator k's trim code, offset binary, trimk_4 the MSB
 
 3. Operating conditions
 -----------------------

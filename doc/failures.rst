@@ -364,3 +364,15 @@ instead of 490. On the ss_hot sort deck of that CI run, with the extracted
 CSA, the hit then peaks at 174.8 mV and all ten hits are binned (515 squares
 gave 170.8 mV, a margin too thin to keep). The CI run of section 2.11 of the
 design review holds the sort row at every corner with it.
+
+34. Single long trim devices in another length bin
+--------------------------------------------------
+
+To save four devices in each comparator, bits 0 and 1 of the trim were
+tried as single PMOS devices 28 um and 14 um long in place of four and two
+7 um units in series. The kit's pfet_01v8 is binned by length (4 to 8 um
+holds the 7 um unit, 8 to 20 um the next bin), so the 14 um device takes
+other model parameters than the unit and its ratio to the unit is not held,
+and 28 um lies beyond the last bin, where ngspice stops with "could not
+find a valid modelname". The stacked units are kept, because every trim
+device then shares the unit's bin.
