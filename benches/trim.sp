@@ -1,0 +1,284 @@
+* ----------------------------------------------------------------------------
+* trim.sp  trim search of one mismatch sample
+* ----------------------------------------------------------------------------
+* The channel and shift sources are those of the trim sweep bench. Each
+* code comes from one untrimmed and one full-scale measurement, never from
+* a search, and one more measurement checks it. With apply=1 the codes are
+* not computed but taken for this sample's seed from build/trim/codes.raw,
+* which `make trim-corners` writes from a run at tt.
+
+.include $ROOT/benches/fixture.spice
+.param q=5.8f
+.csparam q={q}
+.param from1=0 from2=0 from3=0 from4=0 span=0.3 rate=2e3 thit=1
+
+* Targets: the four thresholds of the nominal channel at tt and code 16, in
+* fC, as this bench prints them untrimmed without mismatch. Only their
+* being common to every sample matters, because the rows judge the spread
+* about the mean.
+.param aim1=1.53 aim2=4.45 aim3=7.86 aim4=12.24 apply=0
+.csparam aim1={aim1}
+.csparam aim2={aim2}
+.csparam aim3={aim3}
+.csparam aim4={aim4}
+.csparam apply={apply}
+
+* ------------------------------------------------------------------ supply and fixture
+vdd       vdd     0       dc {vdd}
+xfix      vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi hit1 hit2 hit3 hit4
++ fixture cdet=0.5p ileak=1n
+
+* ------------------------------------------------------------------ front end
+xcsa      vdd 0 in in csa vth_hi ib_csa ib_fb plate x xfb xfb csa
+xinj      vdd 0 plate test_hi test_hi 0                   injector
+xshaper   vdd 0 x vth_hi sum sum sh ib_sh                 shaper
+xstring   vdd 0 vth_hi vth_lo th1 th2 th3 th4             thresholds
+
+* ------------------------------------------------------------------ comparators
+* Each shift source first lifts its comparator's input 60 mV above the
+* shaper output, so that a trip point moved close to the rest level cannot
+* stay latched from the operating point. It then moves to its window's
+* start, rests 1 us, and ramps down at 2 mV/us from 3 us on.
+vshift1   sh1     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from1} 3u {-from1} {3u + span/rate} {-from1 - span})
+vshift2   sh2     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from2} 3u {-from2} {3u + span/rate} {-from2 - span})
+vshift3   sh3     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from3} 3u {-from3} {3u + span/rate} {-from3 - span})
+vshift4   sh4     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from4} 3u {-from4} {3u + span/rate} {-from4 - span})
+xmbias    ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmp1     vdd 0 th1 sh1 hit1 ib_cmp trim1_0 trim1_1 trim1_2 trim1_3 trim1_4
++ comparator
+xcmp2     vdd 0 th2 sh2 hit2 ib_cmp trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ comparator
+xcmp3     vdd 0 th3 sh3 hit3 ib_cmp trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
++ comparator
+xcmp4     vdd 0 th4 sh4 hit4 ib_cmp trim4_0 trim4_1 trim4_2 trim4_3 trim4_4
++ comparator
+xtrim     vdd 0
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim_drive
+
+* ------------------------------------------------------------------ wire loads
+cw_in     in      0       10f
+cw_csa    csa     0       10f
+cw_x      x       0       10f
+cw_sh     sh      0       10f
+cw_sum    sum     0       2f
+cw_th1    th1     0       10f
+cw_th2    th2     0       10f
+cw_th3    th3     0       10f
+cw_th4    th4     0       10f
+cw_ib_cmp ib_cmp  0       10f
+
+* ------------------------------------------------------------------ hit
+* Held off until the gain run moves it to 10 us.
+isens     in      0       pwl(0 0 {thit} 0 {thit + 2.5n} {q/2.5n} {thit + 5n} 0)
+
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------ gain
+alterparam thit = 10u
+alterparam span = 0
+alterparam from1 = 0
+alterparam from2 = 0
+alterparam from3 = 0
+alterparam from4 = 0
+reset
+save sh th1 th2 th3 th4
+tran 1n 10.6u 9.5u
+let base = 1e9
+let low = 1e9
+meas tran base avg v(sh) from=9.5u to=10u
+meas tran low min v(sh) from=10u to=10.6u
+if (base > 1e8) | (low > 1e8)
+  echo "Error: the pulse measures failed"
+  quit 1
+end
+let gain = 1000*(base - low)/(1e15*q)
+if gain < 1
+  echo "Error: no pulse seen on the shaper output"
+  quit 1
+end
+set gain = "$&gain"
+meas tran tap1 avg v(th1) from=9.5u to=10u
+meas tran tap2 avg v(th2) from=9.5u to=10u
+meas tran tap3 avg v(th3) from=9.5u to=10u
+meas tran tap4 avg v(th4) from=9.5u to=10u
+let tap1 = base - tap1
+set tap1 = "$&tap1"
+let tap2 = base - tap2
+set tap2 = "$&tap2"
+let tap3 = base - tap3
+set tap3 = "$&tap3"
+let tap4 = base - tap4
+set tap4 = "$&tap4"
+
+* ------------------------------------------------------------------ untrimmed, code 16
+* 25 mV either side of the tap's depth plus 6 mV, the nominal comparator's
+* own shift. Ramps take 50 ns steps. At the usual 200 ns, where the trip
+* falls inside a step moved single trip points by up to 0.7 mV.
+alterparam thit = 1
+save hit1 hit2 hit3 hit4 sh sh1 sh2 sh3 sh4 vdd
+alterparam span = 0.05
+let start1 = $tap1 + 0.006 - 0.025
+let start2 = $tap2 + 0.006 - 0.025
+let start3 = $tap3 + 0.006 - 0.025
+let start4 = $tap4 + 0.006 - 0.025
+alterparam from1 = $&start1
+alterparam from2 = $&start2
+alterparam from3 = $&start3
+alterparam from4 = $&start4
+reset
+tran 10n 28u 0 50n
+let half = 0.5*v(vdd)[0]
+let drop1 = v(sh) - v(sh1)
+let drop2 = v(sh) - v(sh2)
+let drop3 = v(sh) - v(sh3)
+let drop4 = v(sh) - v(sh4)
+let cross1 = 1e9
+let cross2 = 1e9
+let cross3 = 1e9
+let cross4 = 1e9
+meas tran cross1 find drop1 when v(hit1)=half rise=1 td=2.5u
+meas tran cross2 find drop2 when v(hit2)=half rise=1 td=2.5u
+meas tran cross3 find drop3 when v(hit3)=half rise=1 td=2.5u
+meas tran cross4 find drop4 when v(hit4)=half rise=1 td=2.5u
+if (cross1 > 1e8) | (cross2 > 1e8) | (cross3 > 1e8) | (cross4 > 1e8)
+  echo "Error: a comparator did not trip at code 16"
+  quit 1
+end
+set raw1 = "$&cross1"
+set raw2 = "$&cross2"
+set raw3 = "$&cross3"
+set raw4 = "$&cross4"
+
+* ------------------------------------------------------------------ full scale, code 31
+* From 10 to 40 mV past the untrimmed trip, for an LSB of 0.7 to 2.6 mV.
+alterparam trim_drive code1 = 31
+alterparam trim_drive code2 = 31
+alterparam trim_drive code3 = 31
+alterparam trim_drive code4 = 31
+alterparam span = 0.03
+let start1 = $raw1 + 0.01
+let start2 = $raw2 + 0.01
+let start3 = $raw3 + 0.01
+let start4 = $raw4 + 0.01
+alterparam from1 = $&start1
+alterparam from2 = $&start2
+alterparam from3 = $&start3
+alterparam from4 = $&start4
+reset
+tran 10n 18u 0 50n
+let half = 0.5*v(vdd)[0]
+let drop1 = v(sh) - v(sh1)
+let drop2 = v(sh) - v(sh2)
+let drop3 = v(sh) - v(sh3)
+let drop4 = v(sh) - v(sh4)
+let cross1 = 1e9
+let cross2 = 1e9
+let cross3 = 1e9
+let cross4 = 1e9
+meas tran cross1 find drop1 when v(hit1)=half rise=1 td=2.5u
+meas tran cross2 find drop2 when v(hit2)=half rise=1 td=2.5u
+meas tran cross3 find drop3 when v(hit3)=half rise=1 td=2.5u
+meas tran cross4 find drop4 when v(hit4)=half rise=1 td=2.5u
+if (cross1 > 1e8) | (cross2 > 1e8) | (cross3 > 1e8) | (cross4 > 1e8)
+  echo "Error: a comparator did not trip at code 31"
+  quit 1
+end
+
+* ------------------------------------------------------------------ codes
+* code = 16 + (aim x gain - untrimmed trip) / LSB, rounded and held to
+* 0 to 31, with the LSB from code 16 to code 31.
+let lsb1 = (cross1 - $raw1)/15
+set lsb1 = "$&lsb1"
+let lsb2 = (cross2 - $raw2)/15
+set lsb2 = "$&lsb2"
+let lsb3 = (cross3 - $raw3)/15
+set lsb3 = "$&lsb3"
+let lsb4 = (cross4 - $raw4)/15
+set lsb4 = "$&lsb4"
+let code1 = floor(16.5 + (aim1*$gain/1000 - $raw1)/lsb1)
+let code2 = floor(16.5 + (aim2*$gain/1000 - $raw2)/lsb2)
+let code3 = floor(16.5 + (aim3*$gain/1000 - $raw3)/lsb3)
+let code4 = floor(16.5 + (aim4*$gain/1000 - $raw4)/lsb4)
+let code1 = (code1 gt 0)*code1 - (code1 gt 31)*(code1 - 31)
+let code2 = (code2 gt 0)*code2 - (code2 gt 31)*(code2 - 31)
+let code3 = (code3 gt 0)*code3 - (code3 gt 31)*(code3 - 31)
+let code4 = (code4 gt 0)*code4 - (code4 gt 31)*(code4 - 31)
+set code1 = "$&code1"
+set code2 = "$&code2"
+set code3 = "$&code3"
+set code4 = "$&code4"
+if apply > 0
+  load $ROOT/build/trim/codes.raw
+  let code1 = code1[$seed]
+  let code2 = code2[$seed]
+  let code3 = code3[$seed]
+  let code4 = code4[$seed]
+  set code1 = "$&code1"
+  set code2 = "$&code2"
+  set code3 = "$&code3"
+  set code4 = "$&code4"
+end
+
+* ------------------------------------------------------------------ trimmed
+* 5 mV either side of the trip that the code and the LSB predict.
+alterparam trim_drive code1 = $code1
+alterparam trim_drive code2 = $code2
+alterparam trim_drive code3 = $code3
+alterparam trim_drive code4 = $code4
+alterparam span = 0.01
+let start1 = $raw1 + ($code1 - 16)*$lsb1 - 0.005
+let start2 = $raw2 + ($code2 - 16)*$lsb2 - 0.005
+let start3 = $raw3 + ($code3 - 16)*$lsb3 - 0.005
+let start4 = $raw4 + ($code4 - 16)*$lsb4 - 0.005
+alterparam from1 = $&start1
+alterparam from2 = $&start2
+alterparam from3 = $&start3
+alterparam from4 = $&start4
+reset
+tran 10n 8u 0 50n
+let half = 0.5*v(vdd)[0]
+let drop1 = v(sh) - v(sh1)
+let drop2 = v(sh) - v(sh2)
+let drop3 = v(sh) - v(sh3)
+let drop4 = v(sh) - v(sh4)
+let cross1 = 1e9
+let cross2 = 1e9
+let cross3 = 1e9
+let cross4 = 1e9
+meas tran cross1 find drop1 when v(hit1)=half rise=1 td=2.5u
+meas tran cross2 find drop2 when v(hit2)=half rise=1 td=2.5u
+meas tran cross3 find drop3 when v(hit3)=half rise=1 td=2.5u
+meas tran cross4 find drop4 when v(hit4)=half rise=1 td=2.5u
+if (cross1 > 1e8) | (cross2 > 1e8) | (cross3 > 1e8) | (cross4 > 1e8)
+  echo "Error: a trimmed comparator did not trip within 5 mV of its prediction"
+  quit 1
+end
+
+* ------------------------------------------------------------------ figures
+let untrimmed1_fc = 1000*$raw1/$gain
+let untrimmed2_fc = 1000*$raw2/$gain
+let untrimmed3_fc = 1000*$raw3/$gain
+let untrimmed4_fc = 1000*$raw4/$gain
+let th1_fc = 1000*cross1/$gain
+let th2_fc = 1000*cross2/$gain
+let th3_fc = 1000*cross3/$gain
+let th4_fc = 1000*cross4/$gain
+let miss1_fc = abs(th1_fc - aim1)
+let miss2_fc = abs(th2_fc - aim2)
+let miss3_fc = abs(th3_fc - aim3)
+let miss4_fc = abs(th4_fc - aim4)
+let lsb_mv = 250*($lsb1 + $lsb2 + $lsb3 + $lsb4)
+echo gain_mv_fc = $gain
+echo code1 = $code1
+echo code2 = $code2
+echo code3 = $code3
+echo code4 = $code4
+print lsb_mv
+print untrimmed1_fc untrimmed2_fc untrimmed3_fc untrimmed4_fc
+print th1_fc th2_fc th3_fc th4_fc
+print miss1_fc miss2_fc miss3_fc miss4_fc
+.endc
+.end
