@@ -21,7 +21,7 @@ REVIEW_DIR     := build/review
 
 .PHONY: all build logic clean typical check review review-op review-leakage
 .PHONY: review-noise review-logic noise-budget loop inject review-corners crossings
-.PHONY: review-headroom scurves rate-curves model-corners plots
+.PHONY: review-headroom scurves rate-curves model-corners plots trim-corners
 .PHONY: measure layout layout-png flow testmode-step
 
 all: build
@@ -254,6 +254,23 @@ model-corners: $(CHANNEL)
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold \
 	    --out $(REVIEW_DIR)/model > $(REVIEW_DIR)/model.log
 	@cat $(REVIEW_DIR)/model.log
+
+# trim codes found at tt over 30 mismatch samples, then loaded on the same
+# samples at ss_hot and ff_cold, with each threshold's spread about its mean.
+# The trim deck reads the codes from build/trim/codes.raw by its seed.
+TRIM_DIR := build/trim
+
+trim-corners: $(CHANNEL)
+	mkdir -p $(TRIM_DIR)
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --out $(TRIM_DIR)/tt \
+	    > $(TRIM_DIR)/tt.log || { cat $(TRIM_DIR)/tt.log; exit 1; }
+	python3 tools/trim_codes.py $(TRIM_DIR)/tt --codes $(TRIM_DIR)/codes.raw
+	for corner in ss_hot ff_cold; do \
+	    $(SIGNOFF) sim $(CONFIG) trim --corner $$corner --at apply=1 \
+	        --out $(TRIM_DIR)/$$corner > $(TRIM_DIR)/$$corner.log || \
+	        { cat $(TRIM_DIR)/$$corner.log; exit 1; }; \
+	done
+	python3 tools/trim_codes.py $(TRIM_DIR)/tt $(TRIM_DIR)/ss_hot $(TRIM_DIR)/ff_cold
 
 # the datasheet's plots, from the runs of model-corners, scurves, rate-curves
 # and noise-budget, drawn by a Python with matplotlib in build/plots
