@@ -191,7 +191,8 @@ the bench through a real source impedance.
    * - trimk_0 to trimk_4
      - digital in
      - 0 or vdd
-     - comparator k's trim code, offset binary, trimk_4 the MSB
+     - comparator k's trim code from the configuration register, offset
+       binary, trimk_4 the MSB, code 16 at reset
 
 3. Operating conditions
 -----------------------
@@ -1177,6 +1178,47 @@ capture runs from the edge after a first stage goes high until the event is
 counted and every stage behind it reads low, each counter is clocked only in
 the cycle in which it increments or clears, and the reset synchroniser only
 until the release has passed through.
+
+The channel logic's top, rtl/luzbin_channel.sv, holds the binning logic and
+the configuration register (rtl/luzbin_config.sv). The register holds the
+four comparators' trim codes and the mode bit. The tester shifts a 21-bit
+frame in on cfg_data, most significant bit first, on the rising edges of clk
+while cfg_shift is high, and a clock with cfg_load high copies the frame, as
+it stood before that edge, to the outputs. cfg_out is the top bit of the
+shift register, so the next frame shifted in reads the loaded one back. The
+shift and the held halves each have their own clock gate and are clocked
+only while the tester shifts or loads. rst_n sets both halves to the reset
+values without a clock, so the tester must hold cfg_shift and cfg_load low
+while rst_n is released. The frame is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 20 30
+
+   * - frame bits
+     - field
+     - reset
+     - drives
+   * - 20
+     - fast
+     - 0
+     - high-rate mode, not built yet
+   * - 19:15
+     - trim4[4:0]
+     - 16
+     - comparator 4's trim
+   * - 14:10
+     - trim3[4:0]
+     - 16
+     - comparator 3's trim
+   * - 9:5
+     - trim2[4:0]
+     - 16
+     - comparator 2's trim
+   * - 4:0
+     - trim1[4:0]
+     - 16
+     - comparator 1's trim
 
 The channel logic's power is read by OpenSTA on the routed netlist and its
 parasitics, with the switching activity of a zero-delay Icarus run of that
