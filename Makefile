@@ -14,6 +14,7 @@ BENCH_INCLUDE  := benches
 TEST_INCLUDE   := tests/logic
 BINNING_TB     := tests/logic/binning_tb.sv
 TESTMODE_GLUE  := benches/testmode_logic.sv
+CHANNEL_GLUE   := benches/channel_logic.sv
 
 SIGNOFF        := signoff
 CONFIG         := signoff/luzbin.toml
@@ -34,8 +35,10 @@ all: build
 
 build:
 	mkdir -p $(LOGIC_DIR)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s luzbin_binning \
-	    -o $(LOGIC_DIR)/luzbin_binning.vvp -c $(RTL_LIST)
+	$(IVERILOG) $(IVERILOG_FLAGS) -I $(BENCH_INCLUDE) -s channel_logic \
+	    -o $(LOGIC_DIR)/channel_logic.vvp -c $(RTL_LIST) $(CHANNEL_GLUE)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s luzbin_config \
+	    -o $(LOGIC_DIR)/luzbin_config.vvp -c $(RTL_LIST)
 	$(IVERILOG) $(IVERILOG_FLAGS) -I $(BENCH_INCLUDE) -s testmode_logic \
 	    -o $(LOGIC_DIR)/testmode_logic.vvp -c $(RTL_LIST) $(TESTMODE_GLUE)
 

@@ -1,19 +1,19 @@
 * ----------------------------------------------------------------------------
-* binning.spice  bench copy of the binning logic in Icarus
+* binning.spice  bench copy of the channel logic in Icarus
 * ----------------------------------------------------------------------------
 
-.subckt binning vdd vss clk rst_n hit1 hit2 hit3 hit4 cnt1 cnt2 cnt3 cnt4
+.subckt binning vdd vss rst_n hit1 hit2 hit3 hit4 cnt1 cnt2 cnt3 cnt4
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4
 
 * ------------------------------------------------------------------ inputs
-* The counter clear is tied to vss, since the benches clear by reset alone.
 * The threshold is half the supply, taken by a B source so that nothing is
 * drawn from vdd. It sits 10 mV higher, because before the supply ramp every
 * node is at 0 V and an exact tie makes the bridges alternate until the
 * transient fails to start.
 bhalf     half    0       v = 0.5 * (v(vdd) + v(vss)) + 10m
-ain       [%vd(clk half) %vd(rst_n half) %vd(vss half) %vd(hit4 half)
-+          %vd(hit3 half) %vd(hit2 half) %vd(hit1 half)]
-+         [dclk drst dclear dhit4 dhit3 dhit2 dhit1] binning_in
+ain       [%vd(rst_n half) %vd(hit4 half) %vd(hit3 half) %vd(hit2 half) %vd(hit1 half)]
++         [drst dhit4 dhit3 dhit2 dhit1] binning_in
 .model binning_in adc_bridge in_low=0 in_high=0
 
 * ------------------------------------------------------------------ logic
@@ -22,8 +22,10 @@ ain       [%vd(clk half) %vd(rst_n half) %vd(vss half) %vd(hit4 half)
 * because signoff swaps that path for a link in its run folder. ngspice lowers
 * the case of sim_args and hangs when vvp finds no file, so a run by hand needs
 * ROOT exported and a link named $root to the project root in its folder.
-* Run `make build` first.
-alogic    [dclk drst dclear dhit4 dhit3 dhit2 dhit1]
+* Run `make build` first. The configuration register resets only on a
+* falling rst_n, because its clocks are gated off, and d_cosim passes no
+* edge at time zero, so a bench must take rst_n high and low again.
+alogic    [drst dhit4 dhit3 dhit2 dhit1]
 +         [c1_15 c1_14 c1_13 c1_12 c1_11 c1_10 c1_9 c1_8
 +          c1_7  c1_6  c1_5  c1_4  c1_3  c1_2  c1_1 c1_0
 +          c2_15 c2_14 c2_13 c2_12 c2_11 c2_10 c2_9 c2_8
@@ -31,8 +33,17 @@ alogic    [dclk drst dclear dhit4 dhit3 dhit2 dhit1]
 +          c3_15 c3_14 c3_13 c3_12 c3_11 c3_10 c3_9 c3_8
 +          c3_7  c3_6  c3_5  c3_4  c3_3  c3_2  c3_1 c3_0
 +          c4_15 c4_14 c4_13 c4_12 c4_11 c4_10 c4_9 c4_8
-+          c4_7  c4_6  c4_5  c4_4  c4_3  c4_2  c4_1 c4_0] binning_logic
-.model binning_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/luzbin_binning.vvp"]
++          c4_7  c4_6  c4_5  c4_4  c4_3  c4_2  c4_1 c4_0
++          dt1_4 dt1_3 dt1_2 dt1_1 dt1_0 dt2_4 dt2_3 dt2_2 dt2_1 dt2_0
++          dt3_4 dt3_3 dt3_2 dt3_1 dt3_0 dt4_4 dt4_3 dt4_2 dt4_1 dt4_0] binning_logic
+.model binning_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/channel_logic.vvp"]
+
+* ------------------------------------------------------------------ trim bits
+atrim     [dt1_4 dt1_3 dt1_2 dt1_1 dt1_0 dt2_4 dt2_3 dt2_2 dt2_1 dt2_0
++          dt3_4 dt3_3 dt3_2 dt3_1 dt3_0 dt4_4 dt4_3 dt4_2 dt4_1 dt4_0]
++         [trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0
++          trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 trim4_4 trim4_3 trim4_2 trim4_1 trim4_0] trim_out
+.model trim_out dac_bridge out_low=0 out_high={vdd}
 
 * ------------------------------------------------------------------ count bits
 aout      [c1_15 c1_14 c1_13 c1_12 c1_11 c1_10 c1_9 c1_8

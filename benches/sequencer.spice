@@ -2,18 +2,20 @@
 * sequencer.spice  self-test sequencer and channel counters in Icarus
 * ----------------------------------------------------------------------------
 
-.subckt testmode_logic vdd vss clk rst_n start
+.subckt testmode_logic vdd vss rst_n start
 + p7 p6 p5 p4 p3 p2 p1 p0
 + s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0
 + w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0
 + hit1 hit2 hit3 hit4 inject busy done cnt1 cnt2 cnt3 cnt4
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4
 
 * ------------------------------------------------------------------ inputs
 * The threshold is half the supply, taken by a B source so that nothing is
 * drawn from vdd, and 10 mV higher, because an exact tie before the supply
 * ramp makes the bridges alternate until the transient fails to start.
 bhalf     half    0       v = 0.5 * (v(vdd) + v(vss)) + 10m
-ain       [%vd(clk half) %vd(rst_n half) %vd(start half) %vd(p7 half) %vd(p6 half) %vd(p5 half)
+ain       [%vd(rst_n half) %vd(start half) %vd(p7 half) %vd(p6 half) %vd(p5 half)
 +           %vd(p4 half) %vd(p3 half) %vd(p2 half) %vd(p1 half) %vd(p0 half) %vd(s15 half)
 +           %vd(s14 half) %vd(s13 half) %vd(s12 half) %vd(s11 half) %vd(s10 half) %vd(s9 half)
 +           %vd(s8 half) %vd(s7 half) %vd(s6 half) %vd(s5 half) %vd(s4 half) %vd(s3 half)
@@ -21,7 +23,7 @@ ain       [%vd(clk half) %vd(rst_n half) %vd(start half) %vd(p7 half) %vd(p6 hal
 +           %vd(w12 half) %vd(w11 half) %vd(w10 half) %vd(w9 half) %vd(w8 half) %vd(w7 half)
 +           %vd(w6 half) %vd(w5 half) %vd(w4 half) %vd(w3 half) %vd(w2 half) %vd(w1 half)
 +           %vd(w0 half) %vd(hit4 half) %vd(hit3 half) %vd(hit2 half) %vd(hit1 half)]
-+         [dclk drst dstart dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 ds15
++         [drst dstart dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 ds15
 +           ds14 ds13 ds12 ds11 ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3
 +           ds2 ds1 ds0 dw15 dw14 dw13 dw12 dw11 dw10 dw9 dw8 dw7
 +           dw6 dw5 dw4 dw3 dw2 dw1 dw0 dhit4 dhit3 dhit2 dhit1] logic_in
@@ -31,8 +33,10 @@ ain       [%vd(clk half) %vd(rst_n half) %vd(start half) %vd(p7 half) %vd(p6 hal
 * Ports follow the Verilog order, each vector most significant bit first.
 * Keep sim_args on one line with simulation="ivlng" and starting with $ROOT,
 * because signoff swaps that path for a link in its run folder. Run `make
-* build` first.
-alogic    [dclk drst dstart dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 ds15
+* build` first. The configuration register resets only on a falling rst_n,
+* because its clocks are gated off, and d_cosim passes no edge at time zero,
+* so a bench must take rst_n high and low again.
+alogic    [drst dstart dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 ds15
 +           ds14 ds13 ds12 ds11 ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3
 +           ds2 ds1 ds0 dw15 dw14 dw13 dw12 dw11 dw10 dw9 dw8 dw7
 +           dw6 dw5 dw4 dw3 dw2 dw1 dw0 dhit4 dhit3 dhit2 dhit1]
@@ -40,13 +44,21 @@ alogic    [dclk drst dstart dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 ds15
 +           c1_2 c1_1 c1_0 c2_15 c2_14 c2_13 c2_12 c2_11 c2_10 c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3
 +           c2_2 c2_1 c2_0 c3_15 c3_14 c3_13 c3_12 c3_11 c3_10 c3_9 c3_8 c3_7 c3_6 c3_5 c3_4 c3_3
 +           c3_2 c3_1 c3_0 c4_15 c4_14 c4_13 c4_12 c4_11 c4_10 c4_9 c4_8 c4_7 c4_6 c4_5 c4_4 c4_3
-+           c4_2 c4_1 c4_0] logic_model
++           c4_2 c4_1 c4_0 dt1_4 dt1_3 dt1_2 dt1_1 dt1_0 dt2_4 dt2_3 dt2_2 dt2_1 dt2_0
++           dt3_4 dt3_3 dt3_2 dt3_1 dt3_0 dt4_4 dt4_3 dt4_2 dt4_1 dt4_0] logic_model
 .model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/testmode_logic.vvp"]
 
 * ------------------------------------------------------------------ strobe and status
 aflags    [dinject dbusy ddone] [inject_d busy done] flag_out
 .model flag_out dac_bridge out_low=0 out_high={vdd}
 rinject   inject_d inject 100
+
+* ------------------------------------------------------------------ trim bits
+atrim     [dt1_4 dt1_3 dt1_2 dt1_1 dt1_0 dt2_4 dt2_3 dt2_2 dt2_1 dt2_0
++           dt3_4 dt3_3 dt3_2 dt3_1 dt3_0 dt4_4 dt4_3 dt4_2 dt4_1 dt4_0]
++         [trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0
++           trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 trim4_4 trim4_3 trim4_2 trim4_1 trim4_0] trim_out
+.model trim_out dac_bridge out_low=0 out_high={vdd}
 
 * ------------------------------------------------------------------ held counts
 acount    [c1_15 c1_14 c1_13 c1_12 c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0

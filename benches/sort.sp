@@ -18,14 +18,20 @@ vdd       vdd     0       pwl(0 0 10u {vdd})
 xfix      vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi
 + hit1 hit2 hit3 hit4 fixture cdet=0.5p ileak=1n
 xch       vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi test_hi 0
-+ hit1 hit2 hit3 hit4 channel
++ hit1 hit2 hit3 hit4
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4
++ channel
 
 * ------------------------------------------------------------------ logic
-vclk      clk_s   0       pulse(0 {vdd} 0 0.5n 0.5n 4.5n 10n)
-rclk      clk_s   clk     100
-vreset    rst_s   0       pwl(0 0 30u 0 30.01u {vdd})
+* rst_n is high for 0.1 us at the start so that the configuration register
+* sees it fall, and released at 30 us. The clock runs inside Icarus.
+vreset    rst_s   0       pwl(0 0 10n {vdd} 100n {vdd} 110n 0 30u 0 30.01u {vdd})
 rreset    rst_s   rst_n   100
-xbinning  vdd 0 clk rst_n hit1 hit2 hit3 hit4 cnt1 cnt2 cnt3 cnt4 binning
+xbinning  vdd 0 rst_n hit1 hit2 hit3 hit4 cnt1 cnt2 cnt3 cnt4
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4
++ binning
 
 * ------------------------------------------------------------------ hits
 * 5 ns triangles; the 9.7 fC hit at 32.9 us follows a 16 fC one

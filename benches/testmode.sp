@@ -48,7 +48,10 @@ vdd       vdd     0       pwl(0 0 10u {vdd})
 xfix      vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi
 + hit1 hit2 hit3 hit4 fixture cdet={cdet} ileak={ileak}
 xch       vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi test_lo inject
-+ hit1 hit2 hit3 hit4 channel
++ hit1 hit2 hit3 hit4
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4
++ channel
 
 * ------------------------------------------------------------------ test level
 xlevel    test_lo 0       test_level move1={g1 - 2u} move2={g2 - 2u} move3={g3 - 2u}
@@ -67,7 +70,7 @@ xwidth    w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 0 setting16
 + first={1u/tick} value1={1u/tick} value2={1u/tick} value3={1u/tick} value4={1u/tick}
 + move1={g1 - 1u} move2={g2 - 1u} move3={g3 - 1u} move4={g4 - 1u}
 
-* ------------------------------------------------------------------ start, clock and reset
+* ------------------------------------------------------------------ start and reset
 * start is high for 100 ns at the read and at each group.
 vstart    start_s 0       pwl(0 0
 + {tpread} 0 {tpread + 2n} {vdd} {tpread + 0.1u} {vdd} {tpread + 0.1u + 2n} 0
@@ -76,17 +79,20 @@ vstart    start_s 0       pwl(0 0
 + {g3} 0 {g3 + 2n} {vdd} {g3 + 0.1u} {vdd} {g3 + 0.1u + 2n} 0
 + {g4} 0 {g4 + 2n} {vdd} {g4 + 0.1u} {vdd} {g4 + 0.1u + 2n} 0)
 rstart    start_s start   100
-vclk      clk_s   0       pulse(0 {vdd} 0 0.5n 0.5n 4.5n {tick})
-rclk      clk_s   clk     100
-vreset    rst_s   0       pwl(0 0 40u 0 40.01u {vdd})
+* rst_n is high for 0.1 us at the start so that the configuration register
+* sees it fall. The clock runs inside Icarus at one tick a cycle.
+vreset    rst_s   0       pwl(0 0 10n {vdd} 100n {vdd} 110n 0 40u 0 40.01u {vdd})
 rreset    rst_s   rst_n   100
 
 * ------------------------------------------------------------------ logic
-xlogic    vdd 0 clk rst_n start
+xlogic    vdd 0 rst_n start
 + p7 p6 p5 p4 p3 p2 p1 p0
 + s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0
 + w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0
-+ hit1 hit2 hit3 hit4 inject busy done cnt1 cnt2 cnt3 cnt4 testmode_logic
++ hit1 hit2 hit3 hit4 inject busy done cnt1 cnt2 cnt3 cnt4
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4
++ testmode_logic
 
 * ------------------------------------------------------------------ sensor hit
 isensor   in      0       pwl(0 0 {tsensor} 0 {tsensor + 2.5n} 4u {tsensor + 5n} 0)

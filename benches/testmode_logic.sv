@@ -5,7 +5,6 @@
 `timescale 1ns / 1ps
 
 module testmode_logic (
-    input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
     input  logic [7:0]  pulses,
@@ -18,8 +17,14 @@ module testmode_logic (
     output logic [15:0] count1,
     output logic [15:0] count2,
     output logic [15:0] count3,
-    output logic [15:0] count4
+    output logic [15:0] count4,
+    output logic [4:0]  trim1,
+    output logic [4:0]  trim2,
+    output logic [4:0]  trim3,
+    output logic [4:0]  trim4
 );
+
+`include "bench_clock.svh"
 
     logic        clear;
     logic [15:0] channel_count1;
@@ -32,12 +37,11 @@ module testmode_logic (
     // ------------------------------------------------------------------------
     // Not loaded by this bench, so the trims stay at code 16 from reset.
 
-    logic       cfg_data  = 1'b0;
-    logic       cfg_shift = 1'b0;
-    logic       cfg_load  = 1'b0;
-    logic       cfg_out;
-    logic [4:0] trim1, trim2, trim3, trim4;
-    logic       fast;
+    logic cfg_data  = 1'b0;
+    logic cfg_shift = 1'b0;
+    logic cfg_load  = 1'b0;
+    logic cfg_out;
+    logic fast;
 
     // ------------------------------------------------------------------------
     // Sequencer at the array's edge and channel logic

@@ -364,3 +364,15 @@ instead of 490. On the ss_hot sort deck of that CI run, with the extracted
 CSA, the hit then peaks at 174.8 mV and all ten hits are binned (515 squares
 gave 170.8 mV, a margin too thin to keep). The CI run of section 2.11 of the
 design review holds the sort row at every corner with it.
+
+34. The configuration register stays unknown inside d_cosim
+-----------------------------------------------------------
+
+A trial deck that ran rtl/luzbin_config.sv in d_cosim, with rst_n low from
+time zero and released at 2 us, read every trim bit as 0 for the whole run
+instead of code 16. The register's clocks are gated off until the tester
+shifts or loads, so only a falling rst_n sets it, and d_cosim passes no edge
+at time zero, so the register never left its unknown state. Every d_cosim
+deck now takes rst_n high for 0.1 us at the start and low again before the
+supply has settled, as a power-on reset would, and the trim_load bench reads
+the loaded codes back from the bridges.
