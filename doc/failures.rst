@@ -376,3 +376,15 @@ other model parameters than the unit and its ratio to the unit is not held,
 and 28 um lies beyond the last bin, where ngspice stops with "could not
 find a valid modelname". The stacked units are kept, because every trim
 device then shares the unit's bin.
+
+35. The configuration register stays unknown inside d_cosim
+-----------------------------------------------------------
+
+A trial deck that ran rtl/luzbin_config.sv in d_cosim, with rst_n low from
+time zero and released at 2 us, read every trim bit as 0 for the whole run
+instead of code 16. The register's clocks are gated off until the tester
+shifts or loads, so only a falling rst_n sets it, and d_cosim passes no edge
+at time zero, so the register never left its unknown state. Every d_cosim
+deck now takes rst_n high for 0.1 us at the start and low again before the
+supply has settled, as a power-on reset would, and the trim_load bench reads
+the loaded codes back from the bridges.
