@@ -51,14 +51,34 @@ module luzbin_chain(in, plate_hi, plate_lo, inject, noise, csa, sh,
     parameter real comparator_width    = 1e-3     from (0:inf);   // V, tanh scale
     parameter real supply              = 1.8      from (0:inf);   // V
 
+    // ------------------------------------------------------------ offset and trim
+    // Each comparator's input offset and its trim move its trip centre, in
+    // volts at the comparator input. Code 16 is no trim, and trim_lsb takes
+    // either sign, so the model follows whichever way the circuit trims.
+    parameter real offset1             = 0.0;                     // V
+    parameter real offset2             = 0.0;
+    parameter real offset3             = 0.0;
+    parameter real offset4             = 0.0;
+    parameter integer trim1            = 16       from [0:31];
+    parameter integer trim2            = 16       from [0:31];
+    parameter integer trim3            = 16       from [0:31];
+    parameter integer trim4            = 16       from [0:31];
+    parameter real trim_lsb            = 0.0;                     // V per code
+
     // ------------------------------------------------------------ input
     // `in` is a virtual ground through 1 Ohm, so the current that the bench
     // draws out of it is the signal current.
     parameter real input_resistance    = 1.0      from (0:inf);
 
     real signal_current, plate, pulse;
+    real trip1, trip2, trip3, trip4;
 
     analog begin
+        trip1 = threshold1 + offset1 + (trim1 - 16) * trim_lsb;
+        trip2 = threshold2 + offset2 + (trim2 - 16) * trim_lsb;
+        trip3 = threshold3 + offset3 + (trim3 - 16) * trim_lsb;
+        trip4 = threshold4 + offset4 + (trim4 - 16) * trim_lsb;
+
         // input and test charge
         plate = V(plate_hi) - (V(plate_hi) - V(plate_lo))
               * 0.5 * (1 + tanh((V(inject) - 0.5 * supply) / strobe_width));
@@ -93,16 +113,16 @@ module luzbin_chain(in, plate_hi, plate_lo, inject, noise, csa, sh,
         V(sh) <+ baseline - pulse + V(noise_band);
 
         // comparators: hit high while sh is below the trip centre
-        I(state1) <+ V(state1) - 0.5 * (1 + tanh((threshold1 - V(sh)
+        I(state1) <+ V(state1) - 0.5 * (1 + tanh((trip1 - V(sh)
                     + hysteresis1 * (V(state1) - 0.5)) / comparator_width))
                     + ddt(comparator_tau * V(state1));
-        I(state2) <+ V(state2) - 0.5 * (1 + tanh((threshold2 - V(sh)
+        I(state2) <+ V(state2) - 0.5 * (1 + tanh((trip2 - V(sh)
                     + hysteresis2 * (V(state2) - 0.5)) / comparator_width))
                     + ddt(comparator_tau * V(state2));
-        I(state3) <+ V(state3) - 0.5 * (1 + tanh((threshold3 - V(sh)
+        I(state3) <+ V(state3) - 0.5 * (1 + tanh((trip3 - V(sh)
                     + hysteresis3 * (V(state3) - 0.5)) / comparator_width))
                     + ddt(comparator_tau * V(state3));
-        I(state4) <+ V(state4) - 0.5 * (1 + tanh((threshold4 - V(sh)
+        I(state4) <+ V(state4) - 0.5 * (1 + tanh((trip4 - V(sh)
                     + hysteresis4 * (V(state4) - 0.5)) / comparator_width))
                     + ddt(comparator_tau * V(state4));
         V(hit1) <+ supply * V(state1);
