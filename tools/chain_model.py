@@ -637,65 +637,281 @@ def dead_time_fit(input_rates, output_rates, paralysable):
 # ----------------------------------------------------------------------------
 # S-curves through the self-test sequencer
 # ----------------------------------------------------------------------------
-# The model's CSA is linear, so an injection and its release edge have both
-# returned within 1 us. The sequencer runs at that spacing here, where the
-# transistor channel needs 6 to 9 us.
+# The sequencer's strobes do not depend on the hits, so the logic runs in
+# Icarus outside ngspice. A first run gives the strobe times, ngspice runs
+# the model channels on those strobes and samples their hits at every clock
+# edge, and a second run of the same RTL bins the samples and reads the
+# counts. The model's CSA is linear, so a strobe and its release edge have
+# both settled within the spacing here, where the transistor channel needs
+# the 6 to 9 us of the testmode bench.
 
-CLOCK_NS = 10
-SCURVE_PULSES = 25
-SCURVE_SPACING = 100
-SCURVE_WIDTH = 30
-SCURVE_FIRST = 100
-SCURVE_PERIOD = (SCURVE_PULSES + 1) * SCURVE_SPACING + 100
-SCURVE_STEP_FC = 0.01
-SCURVE_SPAN_FC = 0.1
-SCURVE_SEED = 20261226
+CLOCK_NS        = 10
+SCURVE_SPACING  = 70          # cycles from strobe to strobe
+SCURVE_WIDTH    = 25          # cycles a strobe is high
+SCURVE_FIRST    = 20          # cycles from reset to the first start
+SCURVE_MAX_STEP = "1n"
+SCURVE_SEED     = 20261226
+HARNESS  = ROOT / "benches" / "model" / "scurve_harness.sv"
+RTL_LIST = ROOT / "rtl" / "luzbin.f"
 
-SCURVE_RESET_US = 0.5
-HARNESS = ROOT / "benches" / "model" / "scurve_harness.sv"
-LOGIC = [ROOT / "rtl" / "luzbin_clock_gate.sv", ROOT / "rtl" / "luzbin_binning.sv",
-         ROOT / "rtl" / "luzbin_selftest.sv"]
+# The harness's rising clock edges fall 5 ns after the analog run's samples.
+EDGE_NS = 5
+
+# ------------------------------------------------------------------ model channels
+# Untrimmed offset sigma of thresholds 1 to 4 in fC, from the offset rows at
+# tt over 30 mismatch samples (.ci/run of commit ad46db7). The same charges
+# are used at every corner.
+OFFSET_SIGMA_FC = (0.22, 0.23, 0.18, 0.18)
+OFFSET_SEED     = 20261227
+CHANNELS        = 8
+
+# Trim step at the comparator input in volts per code. Zero until the
+# comparator's trim bench measures the LSB on the transistors.
+TRIM_LSB_V = 0.0
 
 
-def compile_harness(env, steps):
-    image = Path(env["data"]) / "harness.vvp"
+def scurve_period(pulses):
+    # a whole number of spacings, so one periodic strobe serves every sequence
+    return (pulses + 1) * SCURVE_SPACING
+
+
+def harness_image(env, name, channels, steps, pulses):
+    image = Path(env["data"]) / f"{name}.vvp"
+    settings = {"CHANNELS": channels, "STEPS": steps, "PULSES": pulses,
+                "SPACING": SCURVE_SPACING, "WIDTH": SCURVE_WIDTH,
+                "FIRST": SCURVE_FIRST, "PERIOD": scurve_period(pulses)}
     command = ["iverilog", "-g2012", "-s", "scurve_harness", "-o", str(image)]
-    for name, value in (("STEPS", steps), ("PULSES", SCURVE_PULSES),
-                        ("SPACING", SCURVE_SPACING), ("WIDTH", SCURVE_WIDTH),
-                        ("FIRST", SCURVE_FIRST), ("PERIOD", SCURVE_PERIOD)):
-        command.append(f"-Pscurve_harness.{name}={value}")
-    result = subprocess.run(command + [str(path) for path in LOGIC + [HARNESS]],
-                            capture_output=True, text=True)
+    command += [f"-Pscurve_harness.{key}={value}" for key, value in settings.items()]
+    result = subprocess.run(command + ["-c", str(RTL_LIST), str(HARNESS)],
+                            capture_output=True, text=True, cwd=ROOT)
     if result.returncode != 0 or not image.is_file():
         raise ModelError("iverilog failed: " + (result.stdout + result.stderr)[-400:])
+    return image
 
 
-def step_start_us(index):
-    return SCURVE_RESET_US + CLOCK_NS * 1e-3 * (SCURVE_FIRST + index * SCURVE_PERIOD)
+def run_harness(image, hits=None):
+    """Strobe edges in ns, the end time and the counts the harness printed."""
+    command = ["vvp", "-n", str(image)] + ([f"+hits={hits}"] if hits else [])
+    result = subprocess.run(command, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^error", text, re.M):
+        raise ModelError(f"{image.name}: " + text[-400:])
+    edges = [(int(time), int(level))
+             for time, level in re.findall(r"^inject (\d+) ([01])\s*$", text, re.M)]
+    while edges and edges[0][1] == 0:
+        edges.pop(0)
+    end = re.search(r"^end (\d+)\s*$", text, re.M)
+    if not end:
+        raise ModelError(f"{image.name} did not finish its steps")
+    steps = [tuple(int(field) for field in line) for line in re.findall(
+        r"^scurve_step (\d+) (\d+) (\d+) (\d+) (\d+) (\d+)\s*$", text, re.M)]
+    return edges, int(end.group(1)), steps
 
 
-def scurve_sources(vdd, levels):
-    # test_lo moves halfway through the idle time ahead of each sequence
-    idle = (SCURVE_PERIOD - (SCURVE_PULSES + 1) * SCURVE_SPACING) * CLOCK_NS * 1e-3
-    times = [step_start_us(index) - idle / 2 for index in range(len(levels))]
-    return "\n".join([
-        f"vdd       vdd     0       dc {vdd}",
-        f"vtstlo    tstlo_s 0       pwl({level_steps(times, levels)})",
-        "rtstlo    tstlo_s test_lo 100",
-        f"vclk      clk_s   0       pulse(0 {vdd} 0 0.5n 0.5n 4.5n 10n)",
-        "rclk      clk_s   clk     100",
-        f"vreset    rst_s   0       pwl(0 0 {SCURVE_RESET_US}u 0 {SCURVE_RESET_US + 0.01}u {vdd})",
-        "rreset    rst_s   rst_n   100",
-        "bhalf     half    0       v = 0.5 * v(vdd) + 10m",
-        "ain       [%vd(clk half) %vd(rst_n half) %vd(hit4 half) %vd(hit3 half)",
-        "+          %vd(hit2 half) %vd(hit1 half)] [dclk drst dhit4 dhit3 dhit2 dhit1] bridge_in",
-        ".model bridge_in adc_bridge in_low=0 in_high=0",
-        "alogic    [dclk drst dhit4 dhit3 dhit2 dhit1] [dinject] harness",
-        '.model harness d_cosim simulation="ivlng" sim_args=["harness.vvp"]',
-        "aout      [dinject] [inject_d] bridge_out",
-        f".model bridge_out dac_bridge out_low=0 out_high={vdd}",
-        "rinject   inject_d inject  100",
-    ])
+def strobe_pattern(edges, steps, pulses):
+    """First rise in ns, checked against every edge the sequencer made."""
+    if not edges:
+        raise ModelError("the sequencer made no strobe")
+    first = edges[0][0]
+    spacing = CLOCK_NS * SCURVE_SPACING
+    period = CLOCK_NS * scurve_period(pulses)
+    expected = []
+    for step in range(steps):
+        for pulse in range(pulses):
+            rise = first + step * period + pulse * spacing
+            expected += [(rise, 1), (rise + CLOCK_NS * SCURVE_WIDTH, 0)]
+    if edges != expected:
+        raise ModelError("the sequencer's strobes are not the periodic pattern the "
+                         "deck drives")
+    return first
+
+
+def channel_instance(index, params):
+    values = "\n".join(f"+ {name}={params[name]:.8g}" for name in MODEL_PARAMETERS)
+    trims = " ".join(f"trim{k}={int(params.get(f'trim{k}', 16))}" for k in range(1, 5))
+    offsets = " ".join(f"offset{k}={params.get(f'offset{k}', 0.0):.6g}" for k in range(1, 5))
+    return (f"nchain{index} in{index} test_hi test_lo{index} inject noise{index} "
+            f"csa{index} sh{index} hit1_{index} hit2_{index} hit3_{index} hit4_{index} "
+            f"chain{index}\n.model chain{index} luzbin_chain\n{values}\n"
+            f"+ {offsets}\n+ {trims} trim_lsb={params.get('trim_lsb', TRIM_LSB_V):.6g}")
+
+
+def hit_words(path, channels):
+    """Each sampled row as one hex word, channel 0 in its lowest digit."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != channels + 1:
+        raise ModelError(f"{path.name} is not {channels} words")
+    clock = 1e-9 * CLOCK_NS * np.arange(data.shape[0])
+    if not np.allclose(data[:, 0], clock, rtol=0, atol=1e-12):
+        raise ModelError(f"{path.name} is not sampled once a clock cycle")
+    words = np.rint(data[:, 1:]).astype(int)
+    if words.min() < 0 or words.max() > 15:
+        raise ModelError(f"{path.name} holds a word outside 0 to 15")
+    packed = np.zeros(words.shape[0], dtype=np.int64)
+    for channel in range(channels):
+        packed |= words[:, channel].astype(np.int64) << (4 * channel)
+    return "".join(f"{word:0{channels}x}\n" for word in packed)
+
+
+def scurve_pass(env, name, channels, plans, pulses, seed, noise=True):
+    """Counts of every channel at each of its own test charges.
+
+    plans holds one list of charges in fC for each channel, each as long as
+    the others. Returns one list of (charge, pulses, count1..count4) rows for
+    each channel.
+    """
+    steps = len(plans[0])
+    if any(len(plan) != steps for plan in plans) or steps == 0:
+        raise ModelError("every channel needs the same, non-zero number of steps")
+    image = harness_image(env, name, len(channels), steps, pulses)
+    edges, end, _ = run_harness(image)
+    first = strobe_pattern(edges, steps, pulses) - EDGE_NS
+    vdd = env["vdd"]
+
+    # strobes, gated to each sequence, and test_lo moved between sequences
+    spacing = CLOCK_NS * SCURVE_SPACING
+    period = CLOCK_NS * scurve_period(pulses)
+    width = CLOCK_NS * SCURVE_WIDTH
+    lines = [
+        f"vstrobe   strobe  0       pulse(0 {vdd} {first}n 1n 1n {width - 1}n {spacing}n)",
+        f"vwindow   window  0       pulse(0 1 {first - 20}n 1n 1n "
+        f"{(pulses - 1) * spacing + width + 40}n {period}n)",
+        "binject   inject  0       v = v(strobe) * v(window)",
+    ]
+    moves = [1e-3 * (first + step * period - spacing / 2) for step in range(1, steps)]
+    hold = math.exp(-NOISE_SAMPLE_NS * 1e-9 / channels[0]["noise_tau"])
+    for index, (params, plan) in enumerate(zip(channels, plans)):
+        levels = [TEST_HI - charge * 1e-15 / INJECTION_CAP for charge in plan]
+        lines.append(f"vtstlo{index}  test_lo{index} 0 "
+                     f"pwl({level_steps(moves, levels[1:], start=levels[0])})")
+        if noise:
+            sigma = params["noise_rms"] * math.sqrt((1 + hold) / (1 - hold))
+            lines.append(f"vnoise{index}  noise{index} 0 dc 0 "
+                         f"trrandom(2 {NOISE_SAMPLE_NS}n 0 {sigma:.6g} 0)")
+        else:
+            lines.append(f"vnoise{index}  noise{index} 0 dc 0")
+
+    samples = Path(env["data"]) / f"{name}_words.txt"
+    half = 0.5 * vdd
+    words, saved = [], []
+    for index in range(len(channels)):
+        hits = [f"v(hit{k}_{index})" for k in range(1, 5)]
+        saved += hits
+        words.append(f"let word{index} = " + " + ".join(
+            f"{1 << k}*({hit} gt {half})" for k, hit in enumerate(hits)))
+    measures = "\n".join(words + [
+        f"wrdata {samples} " + " ".join(f"word{index}" for index in range(len(channels)))])
+    osdi = compile_model(env)
+    run_deck("scan.sp", name, env, osdi=str(osdi), seed=seed,
+             channels="\n".join(channel_instance(index, params)
+                                for index, params in enumerate(channels)),
+             sources="\n".join(lines), save=" ".join(saved), sample=f"{CLOCK_NS}n",
+             tend=f"{CLOCK_NS * (end // CLOCK_NS + 2)}n", step=SCURVE_MAX_STEP, measures=measures)
+
+    hex_path = samples.with_suffix(".hex")
+    hex_path.write_text(hit_words(samples, len(channels)))
+    samples.unlink()
+    counted_edges, _, counts = run_harness(image, hex_path)
+    if counted_edges != edges:
+        raise ModelError("the strobes moved between the two logic runs")
+    tables = [[] for _ in channels]
+    for step, channel, *bins in counts:
+        if step < steps and channel < len(channels):
+            tables[channel].append((plans[channel][step], pulses, *bins))
+    if any(len(table) != steps for table in tables):
+        raise ModelError(f"the sequencer reported {sum(map(len, tables))} of "
+                         f"{steps * len(channels)} steps")
+    return tables
+
+
+def write_table(path, rows):
+    lines = [",".join(tester.HEADER)]
+    lines += [f"{row[0]:.4f}," + ",".join(str(value) for value in row[1:]) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_rows(path):
+    charges, injections, counts = tester.read_scurve(path)
+    return [(charge, int(count), *map(int, bins))
+            for charge, count, bins in zip(charges, injections, counts)]
+
+
+def padded(plans):
+    # the deck runs every channel for the longest plan's steps
+    steps = max(len(plan) for plan in plans)
+    return [plan + [plan[-1]] * (steps - len(plan)) for plan in plans]
+
+
+def sensor_gain(params):
+    """Peak volts per fC of sensor charge, from the model's own unit pulse."""
+    grid = np.fft.rfftfreq(PULSE_POINTS, PULSE_STEP)
+    return float(np.abs(unit_pulse(csa_transfer(grid, params)
+                                   * shaper_transfer(grid, params))).max())
+
+
+def model_channels(params, count=CHANNELS, seed=OFFSET_SEED):
+    """Copies of the model with offsets drawn from the measured sigma, in fC."""
+    generator = np.random.default_rng(seed)
+    gain = sensor_gain(params)
+    channels, offsets = [], []
+    for _ in range(count):
+        drawn = [float(generator.normal(0.0, sigma)) for sigma in OFFSET_SIGMA_FC]
+        channel = dict(params, trim_lsb=TRIM_LSB_V)
+        for k, offset in enumerate(drawn, 1):
+            # a threshold that needs more charge trips at a lower voltage
+            channel[f"offset{k}"] = -offset * gain
+        channels.append(channel)
+        offsets.append(drawn)
+    return channels, offsets
+
+
+def tester_scan(env, channels, seed, prefix=""):
+    """The tester's two passes on every channel, planned from nominal alone."""
+    depths = tester.depths_mv()
+    data = Path(env["data"])
+    coarse = [row[0] for row in tester.coarse_plan(depths)]
+    tables = scurve_pass(env, f"{prefix}coarse", channels, [coarse] * len(channels),
+                         tester.COARSE_INJECTIONS, seed)
+    plans = []
+    for index, rows in enumerate(tables):
+        edges = tester.coarse_analyse(write_table(data / f"{prefix}coarse_{index}.csv", rows),
+                                      depths)
+        plans.append([row[0] for row in tester.fine_plan(edges)])
+    tables = scurve_pass(env, f"{prefix}fine", channels, padded(plans),
+                         tester.FINE_INJECTIONS, seed + 1)
+    results = []
+    for index, (plan, rows) in enumerate(zip(plans, tables)):
+        path = write_table(data / f"{prefix}fine_{index}.csv", rows[:len(plan)])
+        results.append(tester.analyse(path, depths))
+    return results
+
+
+# The reference is a dense S-curve of the same channel. It is placed around
+# the tester's answer only to save steps, and its own fit must fall inside
+# its span, so a tester far off fails the run instead of passing.
+REFERENCE_SPAN_FC    = 0.08
+REFERENCE_INJECTIONS = 40
+
+
+def reference_scan(env, channels, centres, seed, prefix=""):
+    depths = tester.depths_mv()
+    plans = [[row[0] for row in tester.fine_plan(points, span=REFERENCE_SPAN_FC)]
+             for points in centres]
+    tables = scurve_pass(env, f"{prefix}reference", channels, padded(plans),
+                         REFERENCE_INJECTIONS, seed)
+    references = []
+    for index, (plan, rows) in enumerate(zip(plans, tables)):
+        path = write_table(Path(env["data"]) / f"{prefix}reference_{index}.csv",
+                           rows[:len(plan)])
+        reference = tester.analyse(path, depths)
+        for k, centre in enumerate(centres[index], 1):
+            if abs(reference[f"th{k}_fc"] - centre) > REFERENCE_SPAN_FC:
+                raise ModelError(f"channel {index}, threshold {k}: the dense S-curve's "
+                                 f"50 % point, {reference[f'th{k}_fc']:.4f} fC, lies outside "
+                                 f"its span around the tester's {centre:.4f} fC")
+        references.append(reference)
+    return references
 
 
 def static_thresholds(params):
@@ -710,72 +926,6 @@ def test_gain(params):
     grid = np.fft.rfftfreq(PULSE_POINTS, PULSE_STEP)
     pulse = unit_pulse(csa_transfer(grid, params) * shaper_transfer(grid, params))
     return float(np.abs(pulse).max()) * params["injection_cap"] / INJECTION_CAP
-
-
-NOISELESS_STEP_FC = 0.01
-NOISELESS_RANGE_FC = (-0.1, 0.5)
-
-
-def noiseless_thresholds(env, params):
-    """Smallest test charge that trips each comparator with the noise off.
-
-    A pulse must stay past the trip point for about one comparator time
-    constant, so each threshold lies above its DC trip point.
-    """
-    offsets = np.arange(*NOISELESS_RANGE_FC, NOISELESS_STEP_FC)
-    charges = [(k, start + offset) for k, start in enumerate(static_thresholds(params), 1)
-               for offset in offsets]
-    strobes, measures = ["0 0"], []
-    for index, (k, charge) in enumerate(charges):
-        at = 2 + index
-        strobes.append(f"{at}u 0 {at + 0.001:.3f}u {env['vdd']} {at + 0.3:.3f}u "
-                       f"{env['vdd']} {at + 0.301:.3f}u 0")
-        measures += [f"meas tran top{index} max v(hit{k}) from={at}u to={at + 0.3:.3f}u",
-                     f"print top{index}"]
-    levels = level_steps([1.5 + index for index in range(len(charges))],
-                         [TEST_HI - charge * 1e-15 / INJECTION_CAP for _, charge in charges])
-    sources = "\n".join([
-        f"vtstlo    tstlo_s 0       pwl({levels})",
-        "rtstlo    tstlo_s test_lo 100",
-        f"vinject   inject_s 0      pwl({' '.join(strobes)})",
-        "rinject   inject_s inject  100",
-        "isensor   in      0       dc 0",
-    ])
-    log = run_model(env, "noiseless", sources, "\n".join(measures),
-                    f"{2 + len(charges)}u", params, save="v(hit1) v(hit2) v(hit3) v(hit4)")
-    tops = printed(log, [f"top{index}" for index in range(len(charges))])
-    thresholds = []
-    for k in range(1, 5):
-        tripped = [(charge, tops[f"top{index}"] > 0.5 * env["vdd"])
-                   for index, (bin_, charge) in enumerate(charges) if bin_ == k]
-        if tripped[0][1] or not tripped[-1][1]:
-            raise ModelError(f"comparator {k} does not trip inside its search range")
-        first = next(index for index, (_, hit) in enumerate(tripped) if hit)
-        thresholds.append(0.5 * (tripped[first - 1][0] + tripped[first][0]))
-    return thresholds
-
-
-def scurve_run(env, params):
-    thresholds = noiseless_thresholds(env, params)
-    gain = 1e3 * test_gain(params)
-    noise = ELECTRONS_PER_FC * 1e3 * params["noise_rms"] / gain
-    rows = tester.plan([gain * value for value in thresholds], gain=gain,
-                       injections=SCURVE_PULSES, step=SCURVE_STEP_FC,
-                       span=SCURVE_SPAN_FC, noise_e=noise)
-    compile_harness(env, len(rows))
-    end = step_start_us(len(rows)) + 1
-    log = run_model(env, "scurves", scurve_sources(env["vdd"], [row[1] for row in rows]),
-                    "", f"{end:.4f}u", params, noise=noise_source(params, SCURVE_SEED),
-                    save="v(test_lo)")
-    steps = re.findall(r"^scurve_step (\d+) (\d+) (\d+) (\d+) (\d+)\s*$", log, re.M)
-    if [int(step[0]) for step in steps] != list(range(len(rows))):
-        raise ModelError(f"the sequencer reported {len(steps)} of {len(rows)} steps")
-    table = Path(env["data"]) / "scurves.csv"
-    lines = ["charge_fc,injections,count1,count2,count3,count4"]
-    for row, step in zip(rows, steps):
-        lines.append(f"{row[0]:.4f},{row[2]}," + ",".join(step[1:]))
-    table.write_text("\n".join(lines) + "\n")
-    return table, thresholds, gain, noise
 
 
 # ----------------------------------------------------------------------------
@@ -852,22 +1002,36 @@ def command_scurves(args):
     env = environment()
     params = extract(env)
     params["injection_cap"] = measured_injection_cap(hits_run(env))
-    table, thresholds, gain, noise = scurve_run(env, params)
-    print(table.read_text(), end="")
+    channels, offsets = model_channels(params)
+    depths = tester.depths_mv()
+    data = Path(env["data"])
+
+    results = tester_scan(env, channels, SCURVE_SEED)
+    write_table(data / "scurves.csv", read_rows(data / "fine_0.csv"))
+    centres = [[result[f"th{k}_fc"] for k in range(1, 5)] for result in results]
+    references = reference_scan(env, channels, centres, SCURVE_SEED + 2)
 
     # The tester knows only the string's nominal depths, so its gain is the
-    # slope of those depths against the thresholds it finds. The model's own
-    # figure for that gain is the same slope through its noiseless thresholds.
-    depths = tester.depths_mv()
-    results = tester.analyse(table, depths)
-    print(tester.results_text(results), end="")
-    slope, _ = tester.line_fit(thresholds, depths)
-    expected = {f"th{k + 1}_fc": value for k, value in enumerate(thresholds)}
-    expected.update(gain_mv_fc=slope, noise_worst_e=noise)
-    rows = tester.compare(results, expected)
-    print(tester.compare_text(rows), end="")
-    print(f"model_peak_gain_mv_fc = {gain:.5g}")
-    print(f"tester_misses = {sum(1 for row in rows if not row[-1])}")
+    # slope of those depths against the thresholds it finds, and the same
+    # slope through the dense S-curves is the gain it is judged against.
+    noise = ELECTRONS_PER_FC * params["noise_rms"] / test_gain(params)
+    worst, misses = 0.0, {"threshold": 0, "gain": 0, "noise": 0}
+    for index, (result, reference) in enumerate(zip(results, references)):
+        drawn = " ".join(f"{offset:+.3f}" for offset in offsets[index])
+        print(f"---- channel {index}, offsets {drawn} fC")
+        expected = {f"th{k}_fc": reference[f"th{k}_fc"] for k in range(1, 5)}
+        expected.update(gain_mv_fc=reference["gain_mv_fc"], noise_worst_e=noise)
+        rows = tester.compare(result, expected)
+        print(tester.compare_text(rows), end="")
+        for name, measured, wanted, difference, _, _, within in rows:
+            if tester.kind(name) == "threshold":
+                worst = max(worst, abs(difference))
+            misses[tester.kind(name)] += not within
+    print(f"model_peak_gain_mv_fc = {1e3 * test_gain(params):.5g}")
+    print(f"tester_worst_fc = {worst:.5f}")
+    print(f"tester_misses = {misses['threshold']}")
+    print(f"gain_misses = {misses['gain']}")
+    print(f"noise_misses = {misses['noise']}")
 
 
 def main(argv=None):

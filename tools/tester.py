@@ -33,6 +33,17 @@ SPAN_FC    = 1.5
 NOISE_E    = 170
 MAX_STEPS  = 20000
 
+# ------------------------------------------------------------------ two passes
+# The coarse pass finds each threshold from nominal alone, over the whole
+# span. Its steps are coarser than the noise, so each curve is close to a
+# step and gives its 50 % point to about half a step. The fine pass then
+# resolves each edge around that point.
+COARSE_STEP_FC    = 0.1
+COARSE_INJECTIONS = 5
+FINE_STEP_FC      = 0.01
+FINE_SPAN_FC      = 0.1
+FINE_INJECTIONS   = 25
+
 # ------------------------------------------------------------------ tolerances
 # At the plan defaults one S-curve gives its 50 % point to 0.0013 fC and its
 # width to 4 % (one standard error), and the ENC runs from 170 to 182 e- over
@@ -99,21 +110,55 @@ def test_lo_v(charge_fc, c_inj_ff=C_INJ_FF, test_hi_v=TEST_HI_V):
 def plan(depths, gain=GAIN_MV_FC, injections=INJECTIONS, step=STEP_FC,
          span=SPAN_FC, noise_e=NOISE_E, c_inj_ff=C_INJ_FF, test_hi_v=TEST_HI_V):
     check_depths(depths)
-    for name, value in (("gain", gain), ("step", step), ("span", span),
-                        ("noise", noise_e), ("C_inj", c_inj_ff), ("test_hi", test_hi_v)):
-        finite(name, value)
-    if injections < 1:
-        raise ValueError(f"injections must be at least 1, not {injections}")
-
+    finite("gain", gain)
+    finite("noise", noise_e)
+    finite("step", step)
     sigma_fc = noise_e / ELECTRONS_PER_FC
     if step > sigma_fc:
         raise ValueError(f"step {step} fC is coarser than the noise of {noise_e} e- "
                          f"({sigma_fc:.4f} fC), so the edge would not be resolved")
+    return grid_rows([depth / gain for depth in depths], injections, step, span,
+                     c_inj_ff, test_hi_v)
+
+
+def fine_plan(centres, injections=FINE_INJECTIONS, step=FINE_STEP_FC,
+              span=FINE_SPAN_FC, noise_e=NOISE_E, c_inj_ff=C_INJ_FF,
+              test_hi_v=TEST_HI_V):
+    """Steps around the grid point nearest each centre, no coarser than the noise."""
+    finite("noise", noise_e)
+    finite("step", step)
+    sigma_fc = noise_e / ELECTRONS_PER_FC
+    if step > sigma_fc:
+        raise ValueError(f"step {step} fC is coarser than the noise of {noise_e} e- "
+                         f"({sigma_fc:.4f} fC), so the edge would not be resolved")
+    snapped = [step * round(centre / step) for centre in centres]
+    return grid_rows(snapped, injections, step, span, c_inj_ff, test_hi_v)
+
+
+def coarse_plan(depths, gain=GAIN_MV_FC, injections=COARSE_INJECTIONS,
+                step=COARSE_STEP_FC, span=SPAN_FC, c_inj_ff=C_INJ_FF,
+                test_hi_v=TEST_HI_V):
+    """Steps over the span around each nominal threshold."""
+    check_depths(depths)
+    finite("gain", gain)
+    return grid_rows([depth / gain for depth in depths], injections, step, span,
+                     c_inj_ff, test_hi_v)
+
+
+def grid_rows(centres, injections, step, span, c_inj_ff=C_INJ_FF, test_hi_v=TEST_HI_V):
+    if len(centres) != THRESHOLDS:
+        raise ValueError(f"{THRESHOLDS} thresholds needed, not {len(centres)}")
+    for name, value in (("step", step), ("span", span), ("C_inj", c_inj_ff),
+                        ("test_hi", test_hi_v)):
+        finite(name, value)
+    for centre in centres:
+        finite("a threshold", centre)
+    if injections < 1:
+        raise ValueError(f"injections must be at least 1, not {injections}")
 
     # charges on one grid of whole steps, so overlapping spans share points
     indices = set()
-    for depth in depths:
-        centre = depth / gain
+    for centre in centres:
         first = max(1, math.ceil((centre - span) / step - 1e-9))
         last = math.floor((centre + span) / step + 1e-9)
         if last - first + 1 + len(indices) > MAX_STEPS:
@@ -134,9 +179,12 @@ def plan(depths, gain=GAIN_MV_FC, injections=INJECTIONS, step=STEP_FC,
 
 def plan_text(rows, depths, gain, c_inj_ff=C_INJ_FF, test_hi_v=TEST_HI_V):
     centres = " ".join(f"{depth / gain:.3f}" for depth in depths)
-    lines = [f"# C_inj {c_inj_ff} fF, test_hi {test_hi_v} V, gain {gain} mV/fC, "
-             f"expected thresholds {centres} fC",
-             "charge_fc,test_lo_v,injections"]
+    return rows_text(rows, f"C_inj {c_inj_ff} fF, test_hi {test_hi_v} V, gain {gain} mV/fC, "
+                           f"expected thresholds {centres} fC")
+
+
+def rows_text(rows, comment):
+    lines = [f"# {comment}", "charge_fc,test_lo_v,injections"]
     lines += [f"{charge:.10g},{level:.6f},{count}" for charge, level, count in rows]
     return "\n".join(lines) + "\n"
 
@@ -285,6 +333,44 @@ def fit_edge(charges, hits, injections):
     if not charges.min() <= mu <= charges.max():
         raise ValueError(f"the 50 % point {mu:.4f} fC is outside the measured charges")
     return mu, sigma
+
+
+def coarse_edge(charges, hits, injections):
+    """50 % point of a curve whose steps are coarser than its width.
+
+    It is interpolated between the last step below 50 % and the first at or
+    above it.
+    """
+    order = np.argsort(charges, kind="stable")
+    charges, fraction = charges[order], (hits / injections)[order]
+    if fraction.max() < 0.5:
+        raise ValueError("the curve never reaches 50 %")
+    above = int(np.argmax(fraction >= 0.5))
+    if above == 0:
+        raise ValueError(f"the curve is at {100 * fraction[0]:.0f} % at its lowest "
+                         f"charge, {charges[0]:.4g} fC, so its edge lies below the span")
+    low, high = fraction[above - 1], fraction[above]
+    share = (0.5 - low) / (high - low)
+    return float(charges[above - 1] + share * (charges[above] - charges[above - 1]))
+
+
+def coarse_analyse(path, depths, gain=GAIN_MV_FC, span=SPAN_FC):
+    """Each threshold's coarse 50 % point, from the steps of its own span."""
+    check_depths(depths)
+    finite("gain", gain)
+    finite("span", span)
+    charges, injections, counts = read_scurve(path)
+    edges = []
+    for k, depth in enumerate(depths):
+        inside = np.abs(charges - depth / gain) <= span + 1e-9
+        if not inside.any():
+            raise ValueError(f"{path}: threshold {k + 1}: no step within its span")
+        try:
+            edges.append(coarse_edge(charges[inside], counts[inside, k:].sum(axis=1),
+                                     injections[inside]))
+        except ValueError as error:
+            raise ValueError(f"{path}: threshold {k + 1}: {error}") from None
+    return edges
 
 
 def line_fit(thresholds, depths):
@@ -451,6 +537,21 @@ def chosen_depths(arguments):
     return depths_mv(arguments.taps, arguments.vth_hi, arguments.vth_lo)
 
 
+def add_injector_options(parser):
+    parser.add_argument("--c-inj", type=float, default=C_INJ_FF,
+                        help="injection capacitor in fF (default %(default)s)")
+    parser.add_argument("--test-hi", type=float, default=TEST_HI_V,
+                        help="test_hi in V (default %(default)s)")
+    parser.add_argument("--output", help="CSV file to write (default standard output)")
+
+
+def write_output(arguments, text):
+    if arguments.output:
+        Path(arguments.output).write_text(text)
+    else:
+        sys.stdout.write(text)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="tester.py",
                                   description="Production test of one luzbin channel.")
@@ -469,11 +570,39 @@ def parser():
     planning.add_argument("--noise", type=float, default=NOISE_E,
                           help="smallest expected noise in e-, which bounds the step "
                                "(default %(default)s)")
-    planning.add_argument("--c-inj", type=float, default=C_INJ_FF,
-                          help="injection capacitor in fF (default %(default)s)")
-    planning.add_argument("--test-hi", type=float, default=TEST_HI_V,
-                          help="test_hi in V (default %(default)s)")
-    planning.add_argument("--output", help="CSV file to write (default standard output)")
+    add_injector_options(planning)
+
+    coarse = commands.add_parser("coarse", help="write the coarse pass's steps as CSV")
+    add_depth_options(coarse)
+    coarse.add_argument("--gain", type=float, default=GAIN_MV_FC,
+                        help="nominal gain in mV/fC (default %(default)s)")
+    coarse.add_argument("--injections", type=int, default=COARSE_INJECTIONS,
+                        help="injections per step (default %(default)s)")
+    coarse.add_argument("--step", type=float, default=COARSE_STEP_FC,
+                        help="charge step in fC (default %(default)s)")
+    coarse.add_argument("--span", type=float, default=SPAN_FC,
+                        help="span in fC either side of each threshold (default %(default)s)")
+    add_injector_options(coarse)
+
+    fine = commands.add_parser("fine", help="write the fine pass's steps from the coarse "
+                                            "pass's counts")
+    fine.add_argument("scurve", help="S-curve CSV file of the coarse pass")
+    add_depth_options(fine)
+    fine.add_argument("--gain", type=float, default=GAIN_MV_FC,
+                      help="nominal gain in mV/fC (default %(default)s)")
+    fine.add_argument("--coarse-span", type=float, default=SPAN_FC,
+                      help="span of the coarse pass in fC (default %(default)s)")
+    fine.add_argument("--injections", type=int, default=FINE_INJECTIONS,
+                      help="injections per step (default %(default)s)")
+    fine.add_argument("--step", type=float, default=FINE_STEP_FC,
+                      help="charge step in fC (default %(default)s)")
+    fine.add_argument("--span", type=float, default=FINE_SPAN_FC,
+                      help="span in fC either side of each coarse 50 %% point "
+                           "(default %(default)s)")
+    fine.add_argument("--noise", type=float, default=NOISE_E,
+                      help="smallest expected noise in e-, which bounds the step "
+                           "(default %(default)s)")
+    add_injector_options(fine)
 
     analysing = commands.add_parser("analyse", help="fit the four S-curves")
     analysing.add_argument("scurve", help="S-curve CSV file")
@@ -499,11 +628,27 @@ def run(arguments):
         depths = chosen_depths(arguments)
         rows = plan(depths, arguments.gain, arguments.injections, arguments.step,
                     arguments.span, arguments.noise, arguments.c_inj, arguments.test_hi)
-        text = plan_text(rows, depths, arguments.gain, arguments.c_inj, arguments.test_hi)
-        if arguments.output:
-            Path(arguments.output).write_text(text)
-        else:
-            sys.stdout.write(text)
+        write_output(arguments, plan_text(rows, depths, arguments.gain, arguments.c_inj,
+                                          arguments.test_hi))
+        return 0
+
+    if arguments.command == "coarse":
+        depths = chosen_depths(arguments)
+        rows = coarse_plan(depths, arguments.gain, arguments.injections, arguments.step,
+                           arguments.span, arguments.c_inj, arguments.test_hi)
+        write_output(arguments, plan_text(rows, depths, arguments.gain, arguments.c_inj,
+                                          arguments.test_hi))
+        return 0
+
+    if arguments.command == "fine":
+        edges = coarse_analyse(arguments.scurve, chosen_depths(arguments), arguments.gain,
+                               arguments.coarse_span)
+        rows = fine_plan(edges, arguments.injections, arguments.step, arguments.span,
+                         arguments.noise, arguments.c_inj, arguments.test_hi)
+        points = " ".join(f"{edge:.3f}" for edge in edges)
+        write_output(arguments, rows_text(rows, f"C_inj {arguments.c_inj} fF, test_hi "
+                                                f"{arguments.test_hi} V, coarse 50 % points "
+                                                f"{points} fC"))
         return 0
 
     if arguments.command == "analyse":

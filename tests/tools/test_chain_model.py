@@ -4,6 +4,7 @@
 
 import math
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -205,6 +206,60 @@ class PileupGap(unittest.TestCase):
         delays = np.diff(times)[0::2]
         self.assertTrue(np.all((delays >= 100e-9 - 1e-15) & (delays <= 300e-9 + 1e-15)))
         self.assertTrue(all(charges[k] > charges[k + 1] for k in range(0, len(charges), 2)))
+
+
+class ScanPieces(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_hit_words_pack_channel_zero_lowest(self):
+        path = Path(self.folder.name) / "words.txt"
+        path.write_text(" 0.0 1.0 0.0\n 1e-08 15.0 3.0\n 2e-08 0.0 8.0\n")
+        self.assertEqual(model.hit_words(path, 2), "01\n3f\n80\n")
+
+    def test_hit_words_off_the_clock_fail(self):
+        path = Path(self.folder.name) / "words.txt"
+        path.write_text(" 0.0 1.0\n 1.5e-08 1.0\n")
+        with self.assertRaisesRegex(model.ModelError, "once a clock cycle"):
+            model.hit_words(path, 1)
+        path.write_text(" 0.0 16.0\n")
+        with self.assertRaisesRegex(model.ModelError, "outside 0 to 15"):
+            model.hit_words(path, 1)
+
+    def test_strobe_pattern_checked_edge_by_edge(self):
+        spacing = model.CLOCK_NS * model.SCURVE_SPACING
+        width = model.CLOCK_NS * model.SCURVE_WIDTH
+        period = model.CLOCK_NS * model.scurve_period(2)
+        edges = []
+        for step in range(3):
+            for pulse in range(2):
+                rise = 305 + step * period + pulse * spacing
+                edges += [(rise, 1), (rise + width, 0)]
+        self.assertEqual(model.strobe_pattern(edges, 3, 2), 305)
+        edges[5] = (edges[5][0] + 10, 0)
+        with self.assertRaisesRegex(model.ModelError, "periodic pattern"):
+            model.strobe_pattern(edges, 3, 2)
+
+    def test_padded_plans_repeat_their_last_charge(self):
+        self.assertEqual(model.padded([[1.0, 2.0], [3.0]]), [[1.0, 2.0], [3.0, 3.0]])
+
+    def test_offsets_seeded_and_referred_through_the_gain(self):
+        params = dict(CSA, **SHAPER)
+        first, drawn = model.model_channels(params, count=3, seed=5)
+        again, _ = model.model_channels(params, count=3, seed=5)
+        self.assertEqual(first, again)
+        gain = model.sensor_gain(params)
+        for channel, offsets in zip(first, drawn):
+            for k, offset in enumerate(offsets, 1):
+                self.assertAlmostEqual(channel[f"offset{k}"], -offset * gain, 12)
+        spread = np.std([offsets for offsets in
+                         model.model_channels(params, count=400, seed=5)[1]], axis=0)
+        for got, want in zip(spread, model.OFFSET_SIGMA_FC):
+            self.assertAlmostEqual(got / want, 1.0, delta=0.15)
 
 
 class Logs(unittest.TestCase):

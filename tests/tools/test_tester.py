@@ -114,6 +114,124 @@ class Plan(unittest.TestCase):
         self.assertIn("1.5,1.171725,100", lines)
 
 
+class TwoPasses(unittest.TestCase):
+    """Coarse pass from nominal, fine pass from its counts, on seeded channels."""
+
+    # thresholds 0.3 to 0.5 fC from nominal, a two-sigma offset and more
+    NOMINAL = [depth / tester.GAIN_MV_FC for depth in tester.depths_mv()]
+    OFFSETS = [0.45, -0.38, 0.31, -0.5]
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.mus = [centre + offset for centre, offset in zip(self.NOMINAL, self.OFFSETS)]
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def counts(self, rows, rng, sigma=0.027):
+        lines = [",".join(tester.HEADER)]
+        for charge, _, injections in rows:
+            hits = [rng.binomial(injections, phi((charge - mu) / sigma))
+                    for mu in self.mus] + [0]
+            for k in range(1, 4):
+                hits[k] = min(hits[k], hits[k - 1])
+            counts = [hits[k] - hits[k + 1] for k in range(4)]
+            lines.append(f"{charge:.10g},{injections}," + ",".join(map(str, counts)))
+        return lines
+
+    def write(self, name, lines):
+        path = Path(self.folder.name) / name
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def test_coarse_steps(self):
+        rows = tester.coarse_plan(tester.depths_mv())
+        charges = [row[0] for row in rows]
+        self.assertEqual(charges, sorted(set(charges)))
+        self.assertEqual(charges[0], 0.1)
+        self.assertTrue(all(row[2] == tester.COARSE_INJECTIONS for row in rows))
+        for centre in self.NOMINAL:
+            near = [c for c in charges if abs(c - centre) <= tester.SPAN_FC + 1e-9]
+            self.assertLessEqual(near[0], max(0.1, centre - tester.SPAN_FC + 0.1))
+            self.assertGreaterEqual(near[-1], centre + tester.SPAN_FC - 0.1)
+            self.assertTrue(all(abs(b - a - 0.1) < 1e-9 for a, b in zip(near, near[1:])))
+
+    def test_coarse_step_is_not_held_to_the_noise(self):
+        with self.assertRaisesRegex(ValueError, "coarser than the noise"):
+            tester.fine_plan(self.NOMINAL, step=0.1)
+        self.assertTrue(tester.coarse_plan(tester.depths_mv(), step=0.1))
+
+    def test_fine_steps_around_each_point(self):
+        rows = tester.fine_plan([1.234, 4.0, 8.006, 12.5], injections=25, span=0.05)
+        charges = [row[0] for row in rows]
+        self.assertEqual(charges[:11], [1.18, 1.19, 1.2, 1.21, 1.22, 1.23, 1.24, 1.25,
+                                        1.26, 1.27, 1.28])
+        self.assertEqual(len(charges), 4 * 11)
+        self.assertEqual(charges[22], 7.96)
+        self.assertEqual(charges[32], 8.06)
+        self.assertTrue(all(row[2] == 25 for row in rows))
+
+    def test_coarse_edge_of_a_step(self):
+        charges = np.array([1.0, 1.1, 1.2, 1.3])
+        injections = np.full(4, 5.0)
+        self.assertAlmostEqual(tester.coarse_edge(charges, np.array([0, 0, 5, 5.0]),
+                                                  injections), 1.15)
+        self.assertAlmostEqual(tester.coarse_edge(charges, np.array([0, 1, 4, 5.0]),
+                                                  injections), 1.15)
+        self.assertAlmostEqual(tester.coarse_edge(charges[::-1], np.array([5, 5, 0, 0.0]),
+                                                  injections), 1.15)
+
+    def test_curve_that_never_crosses_fails(self):
+        charges = np.array([1.0, 1.1, 1.2])
+        with self.assertRaisesRegex(ValueError, "never reaches 50 %"):
+            tester.coarse_edge(charges, np.array([0, 1, 2.0]), np.full(3, 5.0))
+
+    def test_curve_full_everywhere_fails(self):
+        charges = np.array([1.0, 1.1, 1.2])
+        with self.assertRaisesRegex(ValueError, "at 100 % at its lowest charge"):
+            tester.coarse_edge(charges, np.full(3, 5.0), np.full(3, 5.0))
+
+    def test_threshold_outside_its_span_fails(self):
+        self.mus[2] = self.NOMINAL[2] + 1.7
+        rng = np.random.default_rng(3)
+        path = self.write("coarse.csv", self.counts(tester.coarse_plan(tester.depths_mv()),
+                                                    rng))
+        with self.assertRaisesRegex(ValueError, "threshold 3: the curve never reaches"):
+            tester.coarse_analyse(path, tester.depths_mv())
+        self.mus[2] = self.NOMINAL[2] - 1.7
+        path = self.write("coarse.csv", self.counts(tester.coarse_plan(tester.depths_mv()),
+                                                    rng))
+        with self.assertRaisesRegex(ValueError, "threshold 3: the curve is at 100 %"):
+            tester.coarse_analyse(path, tester.depths_mv())
+
+    def test_both_passes_find_offset_thresholds(self):
+        rng = np.random.default_rng(11)
+        depths = tester.depths_mv()
+        coarse = self.write("coarse.csv", self.counts(tester.coarse_plan(depths), rng))
+        edges = tester.coarse_analyse(coarse, depths)
+        for edge, mu in zip(edges, self.mus):
+            self.assertLess(abs(edge - mu), 0.06)
+        fine = self.write("fine.csv", self.counts(tester.fine_plan(edges), rng))
+        results = tester.analyse(fine, depths)
+        for k, mu in enumerate(self.mus, 1):
+            self.assertAlmostEqual(results[f"th{k}_fc"], mu, delta=0.01)
+
+    def test_main_plans_both_passes(self):
+        coarse = Path(self.folder.name) / "coarse_plan.csv"
+        status, _, _ = run_main("coarse", "--output", str(coarse))
+        self.assertEqual(status, 0)
+        rows = [line.split(",") for line in coarse.read_text().splitlines()[2:]]
+        plan = [(float(charge), float(level), int(count)) for charge, level, count in rows]
+        counts = self.write("coarse.csv", self.counts(plan, np.random.default_rng(5)))
+        status, output, error = run_main("fine", str(counts))
+        self.assertEqual((status, error), (0, ""))
+        self.assertTrue(output.startswith("# C_inj 53.05 fF, test_hi 1.2 V, coarse 50 % "))
+        self.assertEqual(len(output.splitlines()), 2 + 4 * 21)
+        status, _, error = run_main("fine", str(coarse))
+        self.assertEqual(status, 1)
+        self.assertIn("header", error)
+
+
 class Analyse(unittest.TestCase):
 
     def setUp(self):
