@@ -55,6 +55,16 @@ THRESHOLD_TOLERANCE_FC = 0.05
 GAIN_TOLERANCE_PCT     = 2.0
 NOISE_TOLERANCE_PCT    = 20.0
 
+# ------------------------------------------------------------------ trim
+# Offset-binary 5-bit codes, 16 for no trim. The slope of each threshold
+# against its code is measured between code 16 and TRIM_PROBE. The codes
+# reach the register as one frame, most significant bit first: fast, then
+# trim4 down to trim1.
+TRIM_CODES = 32
+TRIM_NONE  = 16
+TRIM_PROBE = 24
+FRAME_BITS = 21
+
 # ------------------------------------------------------------------ file formats
 HEADER = ["charge_fc", "injections", "count1", "count2", "count3", "count4"]
 THRESHOLDS = 4
@@ -402,6 +412,64 @@ def analyse(path, depths):
 
 def results_text(results):
     return "".join(f"{name} = {results[name]:.6g}\n" for name in RESULT_NAMES)
+
+
+# ----------------------------------------------------------------------------
+# Trim
+# ----------------------------------------------------------------------------
+# The trim equalises. Each threshold is aimed at its mean over the die's
+# channels, and absolute placement is left to the threshold reference.
+
+def trim_targets(thresholds):
+    """Each threshold's mean over the channels, from their untrimmed results."""
+    table = np.asarray(thresholds, dtype=float)
+    if table.ndim != 2 or table.shape[1] != THRESHOLDS or table.shape[0] < 2:
+        raise ValueError(f"the targets need {THRESHOLDS} thresholds of two or more channels")
+    if not np.all(np.isfinite(table)):
+        raise ValueError("a threshold is not a finite number")
+    return [float(value) for value in table.mean(axis=0)]
+
+
+def trim_codes(untrimmed, probed, targets, probe=TRIM_PROBE, base=TRIM_NONE):
+    """Codes that put each threshold on its target, and the codes at an end.
+
+    untrimmed and probed hold each channel's thresholds at codes base and
+    probe. Each code is computed from that channel's own slope, rounded, and
+    held inside 0 to 31. A code at 0 or 31 is flagged as (channel, threshold,
+    code before it was held).
+    """
+    if probe == base:
+        raise ValueError("the probe code must differ from the base code")
+    if len(untrimmed) != len(probed):
+        raise ValueError("every channel needs thresholds at both codes")
+    codes, ends = [], []
+    for channel, (before, after) in enumerate(zip(untrimmed, probed)):
+        row = []
+        for k in range(THRESHOLDS):
+            slope = (after[k] - before[k]) / (probe - base)
+            if not math.isfinite(slope) or abs(slope) < 1e-6:
+                raise ValueError(f"channel {channel}, threshold {k + 1}: the trim does "
+                                 "not move the threshold")
+            wanted = base + round((targets[k] - before[k]) / slope)
+            code = min(max(wanted, 0), TRIM_CODES - 1)
+            if code in (0, TRIM_CODES - 1):
+                ends.append((channel, k + 1, wanted))
+            row.append(code)
+        codes.append(row)
+    return codes, ends
+
+
+def config_frame(codes, fast=0):
+    """The register's frame for trim codes 1 to 4 and the mode bit."""
+    if len(codes) != THRESHOLDS:
+        raise ValueError(f"{THRESHOLDS} trim codes needed, not {len(codes)}")
+    frame = int(bool(fast)) << (FRAME_BITS - 1)
+    for k, code in enumerate(codes):
+        if code != int(code) or not 0 <= code < TRIM_CODES:
+            raise ValueError(f"trim code {code} is not a whole number from 0 to "
+                             f"{TRIM_CODES - 1}")
+        frame |= int(code) << (5 * k)
+    return frame
 
 
 # ----------------------------------------------------------------------------

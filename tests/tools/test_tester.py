@@ -232,6 +232,48 @@ class TwoPasses(unittest.TestCase):
         self.assertIn("header", error)
 
 
+class Trim(unittest.TestCase):
+
+    def test_targets_are_the_channel_means(self):
+        targets = tester.trim_targets([[1.0, 4.0, 8.0, 12.0], [1.2, 4.4, 7.8, 12.6]])
+        for got, want in zip(targets, [1.1, 4.2, 7.9, 12.3]):
+            self.assertAlmostEqual(got, want, 12)
+
+    def test_targets_need_two_channels(self):
+        with self.assertRaises(ValueError):
+            tester.trim_targets([[1.0, 4.0, 8.0, 12.0]])
+        with self.assertRaises(ValueError):
+            tester.trim_targets([[1.0, 4.0, 8.0], [1.0, 4.0, 8.0]])
+
+    def test_codes_from_each_channel_slope(self):
+        # -0.05 fC a code on channel 0, +0.04 on channel 1
+        before = [[1.2, 4.0, 8.0, 12.0], [1.41, 4.21, 7.6, 12.3]]
+        after = [[value - 0.4 for value in before[0]], [value + 0.32 for value in before[1]]]
+        targets = [1.3, 4.1, 7.8, 12.15]
+        codes, ends = tester.trim_codes(before, after, targets)
+        self.assertEqual(codes, [[14, 14, 20, 13], [13, 13, 21, 12]])
+        self.assertEqual(ends, [])
+
+    def test_codes_at_either_end_flagged(self):
+        before = [[1.2, 4.0, 8.0, 12.0]]
+        after = [[value - 0.4 for value in before[0]]]
+        codes, ends = tester.trim_codes(before, after, [0.2, 4.0, 9.0, 12.0])
+        self.assertEqual(codes, [[31, 16, 0, 16]])
+        self.assertEqual(ends, [(0, 1, 36), (0, 3, -4)])
+
+    def test_a_trim_that_does_not_move_fails(self):
+        with self.assertRaisesRegex(ValueError, "channel 0, threshold 2: the trim does not"):
+            tester.trim_codes([[1.0, 4.0, 8.0, 12.0]], [[0.6, 4.0, 7.6, 11.6]],
+                              [1.0, 4.0, 8.0, 12.0])
+
+    def test_frame_most_significant_first(self):
+        self.assertEqual(tester.config_frame([16, 16, 16, 16]), 0x084210)
+        self.assertEqual(tester.config_frame([1, 2, 3, 31], fast=1), 0x1F8C41)
+        for codes in ([16, 16, 16], [32, 0, 0, 0], [-1, 0, 0, 0], [1.5, 0, 0, 0]):
+            with self.subTest(codes=codes), self.assertRaises(ValueError):
+                tester.config_frame(codes)
+
+
 class Analyse(unittest.TestCase):
 
     def setUp(self):
