@@ -21,7 +21,7 @@ REVIEW_DIR     := build/review
 
 .PHONY: all build logic clean typical check review review-op review-leakage
 .PHONY: review-noise review-logic noise-budget loop inject review-corners crossings
-.PHONY: review-headroom scurves rate-curves model-corners plots
+.PHONY: review-headroom scurves threshold4 rate-curves model-corners plots
 .PHONY: measure layout layout-png flow testmode-step
 
 all: build
@@ -230,13 +230,21 @@ crossings: $(CHANNEL)
 	    done; \
 	done
 
-# threshold S-curves on the chain model through the self-test sequencer, and
-# the tester procedure on them, at every corner
+# the tester's two passes and the dense reference S-curves on eight offset
+# model channels, at every corner
 scurves: $(CHANNEL)
 	mkdir -p $(REVIEW_DIR)
-	$(SIGNOFF) sim $(CONFIG) scurves --corner tt,ss_cold,ss_hot,ff_cold \
+	$(SIGNOFF) sim $(CONFIG) scurves --corner tt,ss_cold,ss_hot,ff_cold -j 2 \
 	    --out $(REVIEW_DIR)/scurves > $(REVIEW_DIR)/scurves.log
 	@cat $(REVIEW_DIR)/scurves.log
+
+# threshold 4's dense S-curve at tt with the noise on and off, and on a copy
+# of the model with half the comparator's lag (R37)
+threshold4: $(CHANNEL)
+	mkdir -p $(REVIEW_DIR)
+	$(SIGNOFF) sim $(CONFIG) threshold4 --corner tt \
+	    --out $(REVIEW_DIR)/threshold4 > $(REVIEW_DIR)/threshold4.log
+	@cat $(REVIEW_DIR)/threshold4.log
 
 # counts per bin against the input rate on the chain model at tt, with the
 # dead-time fits

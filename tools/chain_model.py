@@ -665,9 +665,11 @@ OFFSET_SIGMA_FC = (0.22, 0.23, 0.18, 0.18)
 OFFSET_SEED     = 20261227
 CHANNELS        = 8
 
-# Trim step at the comparator input in volts per code. Zero until the
+# Trim step at the comparator input in volts per code. This is the trim's
+# design value (16 mV at the shaper output over 16 codes), used until the
 # comparator's trim bench measures the LSB on the transistors.
-TRIM_LSB_V = 0.0
+TRIM_LSB_V = 1.0e-3
+CONFIG_HARNESS = ROOT / "benches" / "model" / "config_load.sv"
 
 
 def scurve_period(pulses):
@@ -753,7 +755,8 @@ def hit_words(path, channels):
     return "".join(f"{word:0{channels}x}\n" for word in packed)
 
 
-def scurve_pass(env, name, channels, plans, pulses, seed, noise=True):
+def scurve_pass(env, name, channels, plans, pulses, seed, noise=True,
+                step=SCURVE_MAX_STEP):
     """Counts of every channel at each of its own test charges.
 
     plans holds one list of charges in fC for each channel, each as long as
@@ -806,7 +809,7 @@ def scurve_pass(env, name, channels, plans, pulses, seed, noise=True):
              channels="\n".join(channel_instance(index, params)
                                 for index, params in enumerate(channels)),
              sources="\n".join(lines), save=" ".join(saved), sample=f"{CLOCK_NS}n",
-             tend=f"{CLOCK_NS * (end // CLOCK_NS + 2)}n", step=SCURVE_MAX_STEP, measures=measures)
+             tend=f"{CLOCK_NS * (end // CLOCK_NS + 2)}n", step=step, measures=measures)
 
     hex_path = samples.with_suffix(".hex")
     hex_path.write_text(hit_words(samples, len(channels)))
@@ -890,7 +893,7 @@ def tester_scan(env, channels, seed, prefix=""):
 # The reference is a dense S-curve of the same channel. It is placed around
 # the tester's answer only to save steps, and its own fit must fall inside
 # its span, so a tester far off fails the run instead of passing.
-REFERENCE_SPAN_FC    = 0.08
+REFERENCE_SPAN_FC    = 0.06
 REFERENCE_INJECTIONS = 40
 
 
@@ -914,6 +917,51 @@ def reference_scan(env, channels, centres, seed, prefix=""):
     return references
 
 
+def load_codes(env, channels, codes, name="config"):
+    """Channels with the trim codes that their registers hold after a load."""
+    data = Path(env["data"])
+    frames = [tester.config_frame(row) for row in codes]
+    (data / f"{name}_frames.hex").write_text("".join(f"{frame:06x}\n" for frame in frames))
+    image = data / f"{name}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-s", "config_load",
+                             f"-Pconfig_load.CHANNELS={len(channels)}", "-o", str(image),
+                             "-c", str(RTL_LIST), str(CONFIG_HARNESS)],
+                            capture_output=True, text=True, cwd=ROOT)
+    if result.returncode != 0:
+        raise ModelError("iverilog failed: " + (result.stdout + result.stderr)[-400:])
+    result = subprocess.run(["vvp", "-n", str(image), f"+frames={name}_frames.hex"],
+                            capture_output=True, text=True, cwd=data)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^error", text, re.M):
+        raise ModelError(f"{image.name}: " + text[-400:])
+    held = {int(fields[0]): [int(field) for field in fields[1:5]] for fields in
+            (line.split() for line in re.findall(r"^trims ([\d ]+)$", text, re.M))}
+    read = {int(channel): int(frame, 16) for channel, frame in
+            re.findall(r"^read_back (\d+) ([0-9a-fA-F]+)\s*$", text, re.M)}
+    loaded = []
+    for index, (channel, frame) in enumerate(zip(channels, frames)):
+        if index not in held or read.get(index) != frame:
+            raise ModelError(f"channel {index}: the register did not read back its frame")
+        loaded.append(dict(channel, **{f"trim{k}": code
+                                       for k, code in enumerate(held[index], 1)}))
+    return loaded
+
+
+def trim_step(env, channels, untrimmed, seed):
+    """The tester's trim on every channel: probe, codes, load and check."""
+    count = len(channels)
+    probe = load_codes(env, channels, [[tester.TRIM_PROBE] * 4] * count, "probe_config")
+    probed = tester_scan(env, probe, seed, prefix="probe_")
+    before = [[result[f"th{k}_fc"] for k in range(1, 5)] for result in untrimmed]
+    after = [[result[f"th{k}_fc"] for k in range(1, 5)] for result in probed]
+    targets = tester.trim_targets(before)
+    codes, ends = tester.trim_codes(before, after, targets)
+    trimmed = tester_scan(env, load_codes(env, channels, codes), seed + 2,
+                          prefix="trimmed_")
+    return targets, codes, ends, [[result[f"th{k}_fc"] for k in range(1, 5)]
+                                  for result in trimmed]
+
+
 def static_thresholds(params):
     """Rising trip points of the model, in fC of test charge, at DC."""
     gain = test_gain(params)
@@ -926,6 +974,117 @@ def test_gain(params):
     grid = np.fft.rfftfreq(PULSE_POINTS, PULSE_STEP)
     pulse = unit_pulse(csa_transfer(grid, params) * shaper_transfer(grid, params))
     return float(np.abs(pulse).max()) * params["injection_cap"] / INJECTION_CAP
+
+
+# ----------------------------------------------------------------------------
+# Threshold 4 under noise and comparator lag
+# ----------------------------------------------------------------------------
+# The same dense S-curve of threshold 4 with the noise on and off, on the
+# model and on a copy with half the comparator's lag, with the noiseless
+# trip charge of a single injection. Each runs through the sequencer as the
+# tester's S-curves do.
+
+TRIP_STEP_FC       = 0.002
+TRIP_RANGE_FC      = (-0.06, 0.34)
+DENSE_INJECTIONS   = 100
+NOISE_OFF_SPAN_FC  = 0.02
+NOISE_ON_RANGE_FC  = (-0.1, 0.2)
+
+
+def grid(centre, low, high, step):
+    first = math.ceil((centre + low) / step - 1e-9)
+    last = math.floor((centre + high) / step + 1e-9)
+    return [round(index * step, 9) for index in range(first, last + 1)]
+
+
+def threshold4_edges(env, channels, name, plans, pulses, noise, fit):
+    tables = scurve_pass(env, name, channels, padded(plans), pulses, SCURVE_SEED + 3,
+                         noise=noise)
+    edges = []
+    for index, (plan, rows) in enumerate(zip(plans, tables)):
+        path = write_table(Path(env["data"]) / f"{name}_{index}.csv", rows[:len(plan)])
+        rows = np.array(rows[:len(plan)], dtype=float)
+        try:
+            edges.append(fit(rows[:, 0], rows[:, 5], rows[:, 1]))
+        except ValueError as error:
+            raise ModelError(f"{path.name}: {error}") from None
+    return edges
+
+
+def threshold4_study(env, params):
+    channels = [params, dict(params, comparator_tau=0.5 * params["comparator_tau"])]
+    start = static_thresholds(params)[3]
+
+    # single injections, noise off, for the first charge that trips
+    plan = grid(start, *TRIP_RANGE_FC, TRIP_STEP_FC)
+    trips = threshold4_edges(env, channels, "trip", [plan, plan], 1, False,
+                             tester.coarse_edge)
+    off = threshold4_edges(
+        env, channels, "noise_off",
+        [grid(trip, -NOISE_OFF_SPAN_FC, NOISE_OFF_SPAN_FC, TRIP_STEP_FC) for trip in trips],
+        DENSE_INJECTIONS, False, tester.coarse_edge)
+    on = threshold4_edges(
+        env, channels, "noise_on",
+        [grid(trip, *NOISE_ON_RANGE_FC, tester.FINE_STEP_FC) for trip in trips],
+        DENSE_INJECTIONS, True, lambda *curve: tester.fit_edge(*curve)[0])
+    return trips, off, on
+
+
+def command_threshold4(args):
+    env = environment()
+    params = extract(env)
+    params["injection_cap"] = measured_injection_cap(hits_run(env))
+    trips, off, on = threshold4_study(env, params)
+    for label, index in (("model", 0), ("lag_half", 1)):
+        print(f"{label}_noiseless_trip_fc = {trips[index]:.4f}")
+        print(f"{label}_noise_off_fc = {off[index]:.4f}")
+        print(f"{label}_noise_on_fc = {on[index]:.4f}")
+        print(f"{label}_noise_shift_fc = {on[index] - trips[index]:.4f}")
+    print(f"comparator_delay_ns = {1e9 * params['comparator_tau'] * math.log(2):.4g}")
+
+
+# ----------------------------------------------------------------------------
+# Time step of the S-curve runs
+# ----------------------------------------------------------------------------
+# Each threshold's noiseless S-curve at the run's step, at half of it and at
+# twice it, with the strobes of the S-curve runs. The charge at which half
+# the injections are counted must not move by more than a small part of the
+# fine pass's 0.01 fC step.
+
+STEP_CHECK_STEPS      = ("0.5n", "1n", "2n")
+STEP_CHECK_INJECTIONS = 5
+
+
+def command_scan_step(args):
+    env = environment()
+    params = extract(env)
+    params["injection_cap"] = measured_injection_cap(hits_run(env))
+    starts = static_thresholds(params)
+    plan = [charge for start in starts for charge in grid(start, *TRIP_RANGE_FC, 0.01)]
+    rows = scurve_pass(env, "step_coarse", [params], [plan], 1, SCURVE_SEED, noise=False)[0]
+    table = np.array(rows, dtype=float)
+    trips = []
+    for k in range(4):
+        near = np.abs(table[:, 0] - starts[k] - 0.14) <= 0.2 + 1e-9
+        trips.append(tester.coarse_edge(table[near, 0], table[near, 2 + k:].sum(axis=1),
+                                        table[near, 1]))
+    plan = [charge for trip in trips for charge in grid(trip, -0.02, 0.02, 0.001)]
+    points = {}
+    for step in STEP_CHECK_STEPS:
+        rows = scurve_pass(env, f"step_{step}", [params], [plan], STEP_CHECK_INJECTIONS,
+                           SCURVE_SEED, noise=False, step=step)[0]
+        table = np.array(rows, dtype=float)
+        points[step] = []
+        for k, trip in enumerate(trips):
+            near = np.abs(table[:, 0] - trip) <= 0.02 + 1e-9
+            points[step].append(tester.coarse_edge(
+                table[near, 0], table[near, 2 + k:].sum(axis=1), table[near, 1]))
+    for step in STEP_CHECK_STEPS:
+        print(f"step {step}: " + " ".join(f"{point:.4f}" for point in points[step]) + " fC")
+    for step in STEP_CHECK_STEPS:
+        if step != SCURVE_MAX_STEP:
+            shift = max(abs(a - b) for a, b in zip(points[step], points[SCURVE_MAX_STEP]))
+            print(f"shift_{step.rstrip('n')}ns_fc = {shift:.4f}")
 
 
 # ----------------------------------------------------------------------------
@@ -1028,6 +1187,24 @@ def command_scurves(args):
                 worst = max(worst, abs(difference))
             misses[tester.kind(name)] += not within
     print(f"model_peak_gain_mv_fc = {1e3 * test_gain(params):.5g}")
+
+    targets, codes, ends, trimmed = trim_step(env, channels, results, SCURVE_SEED + 4)
+    print("---- trim, codes and trimmed thresholds (fC)")
+    for index, (row, values) in enumerate(zip(codes, trimmed)):
+        print(f"channel {index}: codes " + " ".join(f"{code:2d}" for code in row) + "  "
+              + " ".join(f"{value:8.4f}" for value in values))
+    print("target:   " + " " * 12 + "  " + " ".join(f"{value:8.4f}" for value in targets))
+    table = np.array(trimmed)
+    spread = np.abs(table - np.array(targets))
+    for k in range(4):
+        print(f"trim_sigma{k + 1}_fc = {np.std(table[:, k], ddof=1):.5f}")
+        print(f"untrimmed_sigma{k + 1}_fc = "
+              f"{np.std([result[f'th{k + 1}_fc'] for result in results], ddof=1):.5f}")
+    for channel, threshold, wanted in ends:
+        print(f"channel {channel}, threshold {threshold}: code {wanted} is held at the end "
+              "of the range")
+    print(f"trim_worst_fc = {spread.max():.5f}")
+    print(f"trim_codes_at_end = {len(ends)}")
     print(f"tester_worst_fc = {worst:.5f}")
     print(f"tester_misses = {misses['threshold']}")
     print(f"gain_misses = {misses['gain']}")
@@ -1041,11 +1218,16 @@ def main(argv=None):
     commands.add_parser("rate", help="double counts at 5 Mcps on the model")
     commands.add_parser("rate-curves", help="counts per bin against the input rate")
     commands.add_parser("scurves", help="threshold S-curves through the sequencer")
+    commands.add_parser("scan-step", help="noiseless S-curves at three time steps")
+    commands.add_parser("threshold4", help="threshold 4 with noise on and off, and "
+                                           "half the comparator's lag")
     args = parser.parse_args(argv)
     try:
         {"model": command_model, "rate": command_rate,
          "rate-curves": command_rate_curves,
-         "scurves": command_scurves}[args.command](args)
+         "scurves": command_scurves,
+         "scan-step": command_scan_step,
+         "threshold4": command_threshold4}[args.command](args)
     except (ModelError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
