@@ -995,17 +995,25 @@ of each channel through the charge injector, with tools/tester.py. Each step
 of the test sets test_lo to test_hi - Q/C_inj (test_hi = 1.2 V,
 C_inj = 53.05 fF) and fires N injections, and the tester reads the four bin
 counts. The fraction of injections at or above threshold k,
-(count_k + ... + count_4)/N, is fitted by binomial maximum likelihood to
-Phi((Q - mu)/sigma). The 50 % point mu is the threshold in fC, and sigma,
-converted to electrons, is its noise. The gain and offset are the straight
-line depth = gain x threshold + offset through the four thresholds, where
-the depths are (vth_hi - vth_lo) x tap / 32, that is 30, 90, 160 and 250 mV.
+(count_k + ... + count_4)/N, is threshold k's S-curve.
 
+The tester knows only the nominal depths and its test gain, and finds each
+threshold in two passes. The coarse pass spans 1.5 fC either side of each
+nominal threshold in 0.1 fC steps with N = 5. Its steps are coarser than the
+noise, so each curve is close to a step, and its 50 % point is interpolated
+between the last step below 50 % and the first at or above it. The fine pass
+is planned from those counts, with 0.01 fC steps over 0.1 fC either side of
+each coarse 50 % point and N = 25. Its fractions are fitted by binomial
+maximum likelihood to Phi((Q - mu)/sigma). The 50 % point mu is the
+threshold in fC, and sigma, converted to electrons, is its noise. The gain
+and offset are the straight line depth = gain x threshold + offset through
+the four thresholds, where the depths are (vth_hi - vth_lo) x tap / 32, that
+is 30, 90, 160 and 250 mV.
 
 9.3 Tester commands
 ^^^^^^^^^^^^^^^^^^^
 
-The three commands of tools/tester.py are listed below. Every command exits
+The commands of tools/tester.py are listed below. Every command exits
 with status 1 and a message on an input it cannot use, for example a
 missing file, a wrong header, a non-numeric field or a count above N.
 
@@ -1018,6 +1026,12 @@ missing file, a wrong header, a non-numeric field or a count above N.
    * - ``plan [--gain 20.37] [--injections 100] [--step 0.01] [--span 1.5] [--output FILE]``
      - the taps and references (``--taps``, ``--vth-hi``, ``--vth-lo``) or the depths (``--depths``)
      - the steps as CSV, ``charge_fc,test_lo_v,injections``
+   * - ``coarse [--gain 20.37] [--injections 5] [--step 0.1] [--span 1.5] [--output FILE]``
+     - the taps and references or the depths, as for plan
+     - the coarse pass's steps as CSV, ``charge_fc,test_lo_v,injections``
+   * - ``fine SCURVE [--injections 25] [--step 0.01] [--span 0.1] [--output FILE]``
+     - the coarse pass's counts, in the S-curve CSV below, with the depths and gain of its plan
+     - the fine pass's steps as CSV, with the coarse 50 % points in its comment line
    * - ``analyse SCURVE``
      - CSV with the header ``charge_fc,injections,count1,count2,count3,count4``, where lines starting with # are comments
      - ``name = number`` lines for th1_fc, noise1_e to th4_fc, noise4_e, noise_worst_e, gain_mv_fc and offset_mv
@@ -1025,11 +1039,14 @@ missing file, a wrong header, a non-numeric field or a count above N.
      - the output of analyse, and expected values by result name from a JSON object or the command line
      - each difference, with exit status 1 when one is outside its tolerance
 
-The plan spans 1.5 fC either side of each expected threshold, which holds
-threshold 4 over the corner spread of the test gain (19.5 to 21.3 mV/fC,
-section 6) with
-four sigma of an untrimmed threshold offset. Its step must not exceed the
-width of the quietest channel (170 e-, 0.027 fC). The analysis refuses a
+The coarse pass spans 1.5 fC either side of each nominal threshold, which
+holds threshold 4 over the corner spread of the test gain (19.5 to
+21.3 mV/fC, section 6) with four sigma of an untrimmed threshold offset. The
+plan command gives a single pass of fine steps around nominal thresholds, for
+a channel whose thresholds are already known to that span. A fine step must
+not exceed the width of the quietest channel (170 e-, 0.027 fC). The coarse
+estimate refuses a curve that never reaches 50 % within its threshold's span
+and one that is at 50 % or more at its lowest charge. The analysis refuses a
 curve that never crosses 50 %, a curve with fewer than two charges strictly
 between 0 and 100 % (a step too coarse to resolve the width) and a curve that
 falls with charge.
@@ -1067,88 +1084,238 @@ expected of the same channel and corner, not against nominal values.
 9.5 S-curves on the chain model
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``make scurves`` runs the tester procedure on the chain model at each corner
-through the self-test sequencer, which runs in Icarus inside ngspice through
-d_cosim (benches/model/scurve_harness.sv). The steps are 0.01 fC apart and
-span 0.1 fC either side of each threshold, with N = 25 injections a step,
-S = 1 us and W = 300 ns. The model's CSA is linear and returns within 1 us
-of an injection and of its release edge, where the transistor channel needs
-the 6 to 9 us of the testmode bench. Before the S-curves, each run finds the
-smallest test charge that trips each comparator with the noise off, in
-0.01 fC steps, and the tester's results are compared with those thresholds,
-with the slope of the nominal depths through them, and with the noise of
-.noise referred through the test gain. The table gives the tester's results
-from ``signoff sim signoff/luzbin.toml scurves --schematic`` at the four
-corners (commit cce664d, the CSA's schematic), with the model's figure after
-each.
+``make scurves`` runs the tester procedure of section 9.2 on eight copies of
+the chain model at each corner. Each copy carries its own comparator
+offsets, drawn with a fixed seed from the offset rows' sigma at tt (0.22,
+0.23, 0.18 and 0.18 fC, section 4), and the same charges are used at every
+corner. The copies share one deck, each with its own test_lo and its own
+noise source.
+
+The self-test sequencer's strobes do not depend on the hits, so its RTL runs
+in Icarus outside ngspice. A first run gives the strobe times, which the
+deck applies as a periodic strobe gated to each sequence. ngspice writes
+every channel's four hits at each rising clock edge, and a second Icarus run
+of the same sequencer and binning logic counts the events from those
+samples. The strobes of the two runs are compared edge by edge. The
+sequencer runs with S = 700 ns and W = 250 ns, against 6 to 9 us on the
+transistor channel, because the model's CSA is linear. W leaves the pulse
+time to peak and the comparators time to return before the release edge,
+and S - W leaves the release edge's own pulse 450 ns to settle before the
+next strobe, since a shorter time moves the later injections of a sequence
+off the first one's trip charge. The deck's largest time step is 1 ns
+(section 9.6).
+
+Each channel's tester results are compared with that channel's dense
+S-curve, with 0.01 fC steps over 0.06 fC either side of each threshold and
+N = 40. The dense curve is placed around the tester's answer only to save
+steps. Its fit must fall inside its own span, or the run fails. Its gain is
+the slope of the nominal depths through its thresholds, and the noise
+expected is that of .noise at the corner referred through the test gain.
+The table gives the tester's results over the eight channels from ``make
+scurves`` at commit 2b40db2 (extracted CSA), with the largest difference
+from the dense S-curves.
 
 .. list-table::
    :header-rows: 1
    :widths: 24 19 19 19 19
 
-   * - result
+   * - result over the eight channels
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
    * - threshold 1 (fC)
-     - 1.483 / 1.479
-     - 1.427 / 1.427
-     - 1.450 / 1.451
-     - 1.529 / 1.523
+     - 1.206 to 1.788
+     - 1.178 to 1.688
+     - 1.205 to 1.709
+     - 1.225 to 1.902
    * - threshold 2 (fC)
-     - 4.364 / 4.362
-     - 4.167 / 4.170
-     - 4.245 / 4.244
-     - 4.559 / 4.560
+     - 4.139 to 4.723
+     - 3.949 to 4.451
+     - 4.034 to 4.535
+     - 4.338 to 5.013
    * - threshold 3 (fC)
-     - 7.740 / 7.739
-     - 7.374 / 7.378
-     - 7.549 / 7.524
-     - 8.143 / 8.116
+     - 7.563 to 7.910
+     - 7.174 to 7.471
+     - 7.297 to 7.596
+     - 7.899 to 8.301
    * - threshold 4 (fC)
-     - 12.116 / 12.089
-     - 11.541 / 11.507
-     - 11.756 / 11.740
-     - 12.775 / 12.700
-   * - worst noise (e- rms)
-     - 167.0 / 161.6
-     - 135.1 / 137.5
-     - 166.7 / 150.2
-     - 203.2 / 180.5
+     - 11.784 to 12.211
+     - 11.174 to 11.545
+     - 11.413 to 11.787
+     - 12.354 to 12.847
+   * - largest threshold difference (fC)
+     - 0.0075
+     - 0.0088
+     - 0.0079
+     - 0.0071
    * - gain (mV/fC)
-     - 20.69 / 20.73
-     - 21.75 / 21.82
-     - 21.33 / 21.38
-     - 19.55 / 19.68
+     - 19.99 to 21.22
+     - 21.23 to 22.43
+     - 20.81 to 21.94
+     - 18.94 to 20.22
+   * - largest gain difference
+     - 0.07 %
+     - 0.08 %
+     - 0.08 %
+     - 0.08 %
+   * - worst noise (e- rms)
+     - 160.9 to 192.8
+     - 139.1 to 153.2
+     - 142.9 to 167.1
+     - 167.1 to 193.9
+   * - largest noise difference
+     - 17.3 %
+     - 9.3 %
+     - 9.1 %
+     - 8.7 %
 
-With the default tolerances of section 9.4 the tester recovered 23 of the 24
-thresholds, every gain (within 0.66 %) and every worst noise (within 12.6 %).
-Threshold 4 came 0.076 fC above the model's at ff_cold, outside the 0.05 fC
-tolerance. This is a listed miss, and stands in signoff/pending with the
-later run below. The fit
-itself is unbiased on curves with a known answer (tests/tools), and
-threshold 4 has the largest excess over its DC trip point (*Design
-failures*, note 26), so the likely cause is the noise acting on a trip that
-needs the pulse to stay past it for about 21 ns. That was not confirmed by a
-separate run.
-
-With R_i lengthened to 540 squares and the CSA extracted (``make scurves``
-at commit 2d0e76d), threshold 4 moved further from the model's. At ss_cold
-the tester found it 0.051 fC above, and at tt and ff_cold its S-curve was
-still under 50 % at the top of the scan, 0.1 fC above the model's noiseless
-threshold, so the bench stopped there. Thresholds 1 to 3, the gains and the
-noise stayed within tolerance at ss_cold and ss_hot. The table above is
-therefore the last complete run.
-
-The tester's gain is the slope of the nominal depths (30, 90, 160 and
-250 mV) through the thresholds it finds, and it is 1.0 to 3.1 % below the
-model's peak gain (21.02, 21.96, 21.54 and 20.18 mV/fC), because the
-comparator's lag raises the larger thresholds by more. The offset term of
-the same line is under 1 mV at every corner.
+The tester found all 32 thresholds at every corner from nominal alone,
+each within 0.009 fC of the channel's dense S-curve, with every gain and
+worst noise inside its tolerance. The worst noise is the largest of four
+fits of 25 injections a step, so it lies above the .noise figure on most
+channels. The gain spreads with the offsets, because it is the slope through
+the channel's own thresholds. ``make scurves`` took 26.9 min of CPU for the
+four corners (1525 s user, 86 s system), about 2.3 min of it at each corner
+for the transistor runs that the model is fitted to. Project row
+tester_thresholds holds the largest threshold difference at tt to 0.05 fC
+in CI, and prints the count of misses beside it.
 
 .. image:: scurves.png
    :alt: S-curves of the four thresholds at the four corners, with their fits
+
+9.6 Time step of the S-curve runs
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The S-curve decks take at most 1 ns a time step. The table gives each
+threshold's noiseless 50 % point from 0.001 fC steps with N = 5 at three
+largest steps, from ``signoff sim signoff/luzbin.toml scan_step --corner
+tt`` at commit 3d77318 (extracted CSA). At 1 ns every point lies within
+0.0015 fC of the 0.5 ns run, which is under a sixth of the fine pass's
+0.01 fC step. At 2 ns threshold 4 moves by 0.0058 fC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - largest step
+     - threshold 1 (fC)
+     - threshold 2 (fC)
+     - threshold 3 (fC)
+     - threshold 4 (fC)
+   * - 0.5 ns
+     - 1.4532
+     - 4.3373
+     - 7.7385
+     - 12.0628
+   * - 1 ns
+     - 1.4532
+     - 4.3378
+     - 7.7375
+     - 12.0612
+   * - 2 ns
+     - 1.4525
+     - 4.3364
+     - 7.7332
+     - 12.0555
+
+9.7 Threshold 4 under noise and comparator lag
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Earlier S-curve runs put threshold 4 0.05 to more than 0.1 fC above the
+model's noiseless trip charge (*Design failures*, note 34). ``make
+threshold4`` runs threshold 4 alone at tt through the sequencer as the
+S-curves do: single injections with the noise off for the smallest charge
+that is counted, a dense S-curve with the noise off (0.002 fC steps,
+N = 100) and one with it on (0.01 fC steps, N = 100). It runs the same three
+on a copy of the model with half the comparator's lag. The results below
+are from ``make threshold4`` at commit 3d77318 (extracted CSA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - threshold 4
+     - model
+     - half the lag
+   * - smallest charge counted, noise off (fC)
+     - 12.059
+     - 11.923
+   * - 50 % point, noise off (fC)
+     - 12.051
+     - 11.915
+   * - 50 % point, noise on (fC)
+     - 12.066
+     - 11.927
+   * - noise on less smallest charge counted (fC)
+     - 0.0066
+     - 0.0042
+
+The noise moves threshold 4's 50 % point by 0.007 fC, and less with half the
+lag, so the lag under noise is a small part of the gap seen before. The lag
+itself raises the trip charge by 0.136 fC, which every run includes. The
+sequence's injections share a slow pole-zero tail, so with the noise off
+most injections are counted 0.008 fC below the charge that a single
+injection needs. The tester is judged against each channel's dense S-curve
+through the same binning (section 9.5), which is the threshold the channel
+bins with.
+
+9.8 Tester's trim step
+^^^^^^^^^^^^^^^^^^^^^^
+
+The trim equalises the thresholds across a die. Each threshold's target is
+its mean over the die's channels, from their untrimmed S-curves, and the
+absolute placement of the bins is left to the threshold reference. The
+tester measures every channel with all four codes at 16 (no trim) and at
+24, each with the two passes of section 9.2, and takes each threshold's
+slope in fC per code from the two. The code that puts the threshold on its
+target is rounded and held inside 0 to 31, and a code at 0 or 31 is
+flagged. The codes are shifted into each channel's configuration register
+(rtl/luzbin_config.sv) in Icarus, the frame read back is checked, and the
+model takes its trim codes from the register's outputs. The tester then
+checks the trimmed S-curves with the same two passes.
+
+The model's trim moves each comparator's trip point by the code less 16
+times the LSB, and the LSB is its design value, 1 mV at the comparator input
+(about 0.05 fC), until the comparator's trim bench measures it on the
+transistors. The table gives the spread over the eight model channels from
+``signoff sim signoff/luzbin.toml scurves --corner tt`` at commit 3d77318
+(extracted CSA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - threshold
+     - target (fC)
+     - sigma untrimmed (fC)
+     - sigma trimmed (fC)
+     - codes
+   * - 1
+     - 1.4418
+     - 0.228
+     - 0.011
+     - 11 to 23
+   * - 2
+     - 4.3831
+     - 0.191
+     - 0.011
+     - 11 to 23
+   * - 3
+     - 7.7663
+     - 0.110
+     - 0.015
+     - 12 to 19
+   * - 4
+     - 12.0820
+     - 0.159
+     - 0.015
+     - 10 to 19
+
+Every trimmed threshold lay within 0.029 fC of its target, and no code
+reached either end of its range. The untrimmed sigma is that of eight
+channels, so it differs from the offsets' sigma that they are drawn from.
+Project row trim_thresholds holds the largest distance from the target at
+tt to 0.05 fC in CI. That run took 9.7 min of CPU (562 s user, 18 s system)
+for the transistor runs, the tester's two passes, the dense S-curves and
+the trim step.
 
 10. Logic implementation
 ------------------------

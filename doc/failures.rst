@@ -364,3 +364,26 @@ instead of 490. On the ss_hot sort deck of that CI run, with the extracted
 CSA, the hit then peaks at 174.8 mV and all ten hits are binned (515 squares
 gave 170.8 mV, a margin too thin to keep). The CI run of section 2.11 of the
 design review holds the sort row at every corner with it.
+
+34. Threshold 4 found above its trip charge by the tester
+---------------------------------------------------------
+
+The tester's S-curves on the chain model put threshold 4 0.051 fC or more
+above the model's noiseless trip charge (``make scurves`` at commit
+2d0e76d), while thresholds 1 to 3 agreed within 0.05 fC. Two causes were
+found, and neither is in the model. The noiseless trip charge was the
+smallest charge at which hit 4 crossed half the supply, however briefly,
+where the binning counts a hit only if it is high across a rising clock
+edge. On the tt parameters of ``signoff sim signoff/luzbin.toml model`` at
+commit eac2e4f that definition gave 12.031 fC, and the smallest charge
+counted by the binning is 12.059 fC (``make threshold4``, commit 3d77318).
+The second cause is the co-simulation of the sequencer inside ngspice. On
+the same parameters, the S-curve code of commit eac2e4f, limited to
+threshold 4 (0.01 fC steps, N = 25), put its 50 % point at 12.150 fC. With
+the logic run in Icarus on the sampled hits, the same curve lies at
+12.066 fC with the noise on and at 12.051 fC with it off, and half the
+comparator's lag moves the noise's share from 0.007 to 0.004 fC. The part
+of d_cosim that lost the hits was not found. The S-curves now run the logic
+outside ngspice, and the tester is judged against each channel's dense
+S-curve through the same binning, not against a trip charge
+(datasheet, section 9.7).

@@ -186,7 +186,8 @@ bench itself.
 | inject | each test charge once at tt over 30 mismatch samples |
 | crossings | each block's shortest bench at four crossing corners, from benches/crossings.toml |
 | model-corners | the chain model against the transistors at every corner, with the pulse waveforms |
-| scurves | the threshold S-curves through the self-test sequencer on the chain model, and the tester procedure on them, at every corner |
+| scurves | the tester's two passes, the dense reference S-curves and the trim step on eight model channels with offsets, at every corner |
+| threshold4 | threshold 4's dense S-curve at tt with the noise on and off, and with half the comparator's lag |
 | rate-curves | counts per bin against the input rate on the chain model at tt, with the dead-time fits |
 | flow | the stock OpenROAD flow on the channel logic and on the sequencer, with the channel logic's die area and its power idle and at 5 Mcps, as the flow bench runs it |
 | testmode-step | the testmode bench at ss_cold at its 2 ns step and at 1 ns, the record that sets its step (schematic) |
