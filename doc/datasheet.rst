@@ -1112,7 +1112,7 @@ steps. Its fit must fall inside its own span, or the run fails. Its gain is
 the slope of the nominal depths through its thresholds, and the noise
 expected is that of .noise at the corner referred through the test gain.
 The table gives the tester's results over the eight channels from ``make
-scurves`` at commit 2b40db2 (extracted CSA), with the largest difference
+scurves`` at commit 811756f (extracted CSA), with the largest difference
 from the dense S-curves.
 
 .. list-table::
@@ -1145,20 +1145,20 @@ from the dense S-curves.
      - 11.413 to 11.787
      - 12.354 to 12.847
    * - largest threshold difference (fC)
-     - 0.0075
-     - 0.0088
-     - 0.0079
-     - 0.0071
+     - 0.0076
+     - 0.0093
+     - 0.0078
+     - 0.0056
    * - gain (mV/fC)
      - 19.99 to 21.22
      - 21.23 to 22.43
      - 20.81 to 21.94
      - 18.94 to 20.22
    * - largest gain difference
+     - 0.09 %
+     - 0.10 %
      - 0.07 %
-     - 0.08 %
-     - 0.08 %
-     - 0.08 %
+     - 0.07 %
    * - worst noise (e- rms)
      - 160.9 to 192.8
      - 139.1 to 153.2
@@ -1171,13 +1171,14 @@ from the dense S-curves.
      - 8.7 %
 
 The tester found all 32 thresholds at every corner from nominal alone,
-each within 0.009 fC of the channel's dense S-curve, with every gain and
+each within 0.0093 fC of the channel's dense S-curve, with every gain and
 worst noise inside its tolerance. The worst noise is the largest of four
 fits of 25 injections a step, so it lies above the .noise figure on most
 channels. The gain spreads with the offsets, because it is the slope through
-the channel's own thresholds. ``make scurves`` took 26.9 min of CPU for the
-four corners (1525 s user, 86 s system), about 2.3 min of it at each corner
-for the transistor runs that the model is fitted to. Project row
+the channel's own thresholds. ``make scurves`` took 42.4 min of CPU for the
+four corners with the trim step of section 9.8 (2422 s user, 123 s system,
+21.3 min of wall time at two corners at once), about 2.3 min of it at each
+corner for the transistor runs that the model is fitted to. Project row
 tester_thresholds holds the largest threshold difference at tt to 0.05 fC
 in CI, and prints the count of misses beside it.
 
@@ -1276,46 +1277,58 @@ checks the trimmed S-curves with the same two passes.
 The model's trim moves each comparator's trip point by the code less 16
 times the LSB, and the LSB is its design value, 1 mV at the comparator input
 (about 0.05 fC), until the comparator's trim bench measures it on the
-transistors. The table gives the spread over the eight model channels from
-``signoff sim signoff/luzbin.toml scurves --corner tt`` at commit 3d77318
-(extracted CSA).
+transistors. The table gives each threshold's sigma over the eight model
+channels before and after the trim, and the codes found, from ``make
+scurves`` at commit 811756f (extracted CSA).
 
 .. list-table::
    :header-rows: 1
+   :widths: 28 18 18 18 18
 
-   * - threshold
-     - target (fC)
-     - sigma untrimmed (fC)
-     - sigma trimmed (fC)
-     - codes
-   * - 1
-     - 1.4418
-     - 0.228
-     - 0.011
-     - 11 to 23
-   * - 2
-     - 4.3831
-     - 0.191
-     - 0.011
-     - 11 to 23
-   * - 3
-     - 7.7663
-     - 0.110
-     - 0.015
-     - 12 to 19
-   * - 4
-     - 12.0820
-     - 0.159
-     - 0.015
-     - 10 to 19
+   * - result over the eight channels
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - threshold 1 sigma (fC)
+     - 0.228 / 0.011
+     - 0.199 / 0.019
+     - 0.198 / 0.021
+     - 0.266 / 0.013
+   * - threshold 2 sigma (fC)
+     - 0.191 / 0.011
+     - 0.164 / 0.012
+     - 0.164 / 0.010
+     - 0.220 / 0.017
+   * - threshold 3 sigma (fC)
+     - 0.110 / 0.015
+     - 0.094 / 0.012
+     - 0.095 / 0.014
+     - 0.128 / 0.014
+   * - threshold 4 sigma (fC)
+     - 0.159 / 0.015
+     - 0.139 / 0.013
+     - 0.141 / 0.015
+     - 0.187 / 0.014
+   * - largest distance from the target (fC)
+     - 0.029
+     - 0.027
+     - 0.025
+     - 0.026
+   * - codes, thresholds 1 to 4
+     - 11-23, 11-23, 12-19, 10-19
+     - 11-23, 11-22, 12-19, 10-18
+     - 12-23, 12-22, 12-19, 10-18
+     - 11-24, 10-24, 11-19, 9-19
 
-Every trimmed threshold lay within 0.029 fC of its target, and no code
-reached either end of its range. The untrimmed sigma is that of eight
-channels, so it differs from the offsets' sigma that they are drawn from.
-Project row trim_thresholds holds the largest distance from the target at
-tt to 0.05 fC in CI. That run took 9.7 min of CPU (562 s user, 18 s system)
-for the transistor runs, the tester's two passes, the dense S-curves and
-the trim step.
+Every trimmed threshold lay within 0.029 fC of its target at every corner,
+and no code reached either end of its range. The untrimmed sigma is that of
+eight channels, so it differs from the offsets' sigma that they are drawn
+from. Project row trim_thresholds holds the largest distance from the
+target at tt to 0.05 fC in CI. ``signoff sim signoff/luzbin.toml scurves
+--corner tt`` at commit 3d77318 took 9.7 min of CPU (562 s user, 18 s
+system) for the transistor runs, the tester's two passes, the dense
+S-curves and the trim step, with the same figures at tt.
 
 10. Logic implementation
 ------------------------
