@@ -379,11 +379,12 @@ commit eac2e4f that definition gave 12.031 fC, and the smallest charge
 counted by the binning is 12.059 fC (``make threshold4``, commit 3d77318).
 The second cause is the co-simulation of the sequencer inside ngspice. On
 the same parameters, the S-curve code of commit eac2e4f, limited to
-threshold 4 (0.01 fC steps, N = 25), put its 50 % point at 12.150 fC. With
-the logic run in Icarus on the sampled hits, the same curve lies at
-12.066 fC with the noise on and at 12.051 fC with it off, and half the
-comparator's lag moves the noise's share from 0.007 to 0.004 fC. The part
-of d_cosim that lost the hits was not found. The S-curves now run the logic
+threshold 4 (0.01 fC steps, N = 25), put its 50 % point at 12.150 fC, and
+with the noise off it counted no hit 4 from 12.04 to 12.11 fC. With the
+logic run in Icarus on the sampled hits, the same curve lies at 12.066 fC
+with the noise on and at 12.051 fC with it off, and half the comparator's
+lag moves the noise's share from 0.007 to 0.004 fC. The part of d_cosim
+that lost the hits was not found. The S-curves now run the logic
 outside ngspice, and the tester is judged against each channel's dense
 S-curve through the same binning, not against a trip charge
 (datasheet, section 9.7).
