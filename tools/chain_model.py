@@ -756,19 +756,20 @@ def hit_words(path, channels):
 
 
 def scurve_pass(env, name, channels, plans, pulses, seed, noise=True,
-                step=SCURVE_MAX_STEP):
+                step=SCURVE_MAX_STEP, delay_ns=0):
     """Counts of every channel at each of its own test charges.
 
     plans holds one list of charges in fC for each channel, each as long as
-    the others. Returns one list of (charge, pulses, count1..count4) rows for
-    each channel.
+    the others. delay_ns moves the strobes later against the clock edges
+    that sample the hits. Returns one list of (charge, pulses,
+    count1..count4) rows for each channel.
     """
     steps = len(plans[0])
     if any(len(plan) != steps for plan in plans) or steps == 0:
         raise ModelError("every channel needs the same, non-zero number of steps")
     image = harness_image(env, name, len(channels), steps, pulses)
     edges, end, _ = run_harness(image)
-    first = strobe_pattern(edges, steps, pulses) - EDGE_NS
+    first = strobe_pattern(edges, steps, pulses) - EDGE_NS + delay_ns
     vdd = env["vdd"]
 
     # strobes, gated to each sequence, and test_lo moved between sequences
@@ -982,9 +983,12 @@ def test_gain(params):
 # The same dense S-curve of threshold 4 with the noise on and off, on the
 # model and on a copy with half the comparator's lag, with the noiseless
 # trip charge of a single injection. Each runs through the sequencer as the
-# tester's S-curves do.
+# tester's S-curves do. Near its trip, hit 4 is high for less than a clock
+# period, so the trip charge is also found with the strobes moved against
+# the clock edges that sample the hits.
 
 TRIP_STEP_FC       = 0.002
+TRIP_DELAYS_NS     = (0, 2, 4, 6, 8)
 TRIP_RANGE_FC      = (-0.06, 0.34)
 DENSE_INJECTIONS   = 100
 NOISE_OFF_SPAN_FC  = 0.02
@@ -997,9 +1001,9 @@ def grid(centre, low, high, step):
     return [round(index * step, 9) for index in range(first, last + 1)]
 
 
-def threshold4_edges(env, channels, name, plans, pulses, noise, fit):
+def threshold4_edges(env, channels, name, plans, pulses, noise, fit, delay_ns=0):
     tables = scurve_pass(env, name, channels, padded(plans), pulses, SCURVE_SEED + 3,
-                         noise=noise)
+                         noise=noise, delay_ns=delay_ns)
     edges = []
     for index, (plan, rows) in enumerate(zip(plans, tables)):
         path = write_table(Path(env["data"]) / f"{name}_{index}.csv", rows[:len(plan)])
@@ -1027,19 +1031,28 @@ def threshold4_study(env, params):
         env, channels, "noise_on",
         [grid(trip, *NOISE_ON_RANGE_FC, tester.FINE_STEP_FC) for trip in trips],
         DENSE_INJECTIONS, True, lambda *curve: tester.fit_edge(*curve)[0])
-    return trips, off, on
+
+    # the first charge counted as the strobes move against the sampling clock
+    phases = []
+    for delay in TRIP_DELAYS_NS:
+        phases.append(threshold4_edges(env, channels[:1], f"trip_{delay}ns", [plan], 1,
+                                       False, tester.coarse_edge, delay)[0])
+    return trips, off, on, phases
 
 
 def command_threshold4(args):
     env = environment()
     params = extract(env)
     params["injection_cap"] = measured_injection_cap(hits_run(env))
-    trips, off, on = threshold4_study(env, params)
+    trips, off, on, phases = threshold4_study(env, params)
     for label, index in (("model", 0), ("lag_half", 1)):
         print(f"{label}_noiseless_trip_fc = {trips[index]:.4f}")
         print(f"{label}_noise_off_fc = {off[index]:.4f}")
         print(f"{label}_noise_on_fc = {on[index]:.4f}")
         print(f"{label}_noise_shift_fc = {on[index] - trips[index]:.4f}")
+    for delay, trip in zip(TRIP_DELAYS_NS, phases):
+        print(f"model_trip_{delay}ns_fc = {trip:.4f}")
+    print(f"model_trip_phase_span_fc = {max(phases) - min(phases):.4f}")
     print(f"comparator_delay_ns = {1e9 * params['comparator_tau'] * math.log(2):.4g}")
 
 
