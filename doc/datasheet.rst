@@ -1219,8 +1219,8 @@ tt`` at commit 3d77318 (extracted CSA). At 1 ns every point lies within
      - 7.7332
      - 12.0555
 
-9.7 Threshold 4 under noise and comparator lag
-^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+9.7 Threshold 4 under noise, comparator lag and clock phase
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Earlier S-curve runs put threshold 4 0.05 to more than 0.1 fC above the
 model's noiseless trip charge (*Design failures*, note 34). ``make
@@ -1229,7 +1229,7 @@ S-curves do: single injections with the noise off for the smallest charge
 that is counted, a dense S-curve with the noise off (0.002 fC steps,
 N = 100) and one with it on (0.01 fC steps, N = 100). It runs the same three
 on a copy of the model with half the comparator's lag. The results below
-are from ``make threshold4`` at commit 3d77318 (extracted CSA).
+are from ``make threshold4`` at commit a66c2d1 (extracted CSA).
 
 .. list-table::
    :header-rows: 1
@@ -1255,9 +1255,36 @@ lag, so the lag under noise is a small part of the gap seen before. The lag
 itself raises the trip charge by 0.136 fC, which every run includes. The
 sequence's injections share a slow pole-zero tail, so with the noise off
 most injections are counted 0.008 fC below the charge that a single
-injection needs. The tester is judged against each channel's dense S-curve
-through the same binning (section 9.5), which is the threshold the channel
-bins with.
+injection needs.
+
+Near its trip, hit 4 is high for less than one clock period, and the binning
+counts it only if it is high across a rising clock edge. The injections are
+synchronous with the clock, so the smallest charge counted depends on the
+phase of the strobes against the edges that sample the hits, as the table
+below gives for the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - strobes delayed against the clock
+     - 0 ns
+     - 2 ns
+     - 4 ns
+     - 6 ns
+     - 8 ns
+   * - smallest charge counted, noise off (fC)
+     - 12.059
+     - 12.145
+     - 12.101
+     - 12.063
+     - 12.039
+
+This span of 0.106 fC is the gap seen before, where the sequencer ran
+inside ngspice at a phase of its own. For its injections the channel bins
+with the threshold at its own phase, so the tester is judged against each
+channel's dense S-curve through the same binning at the same phase
+(section 9.5). Sensor hits arrive at any phase, so threshold 4 for them lies
+within that span rather than at the tester's figure.
 
 9.8 Tester's trim step
 ^^^^^^^^^^^^^^^^^^^^^^

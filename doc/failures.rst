@@ -370,21 +370,27 @@ design review holds the sort row at every corner with it.
 
 The tester's S-curves on the chain model put threshold 4 0.051 fC or more
 above the model's noiseless trip charge (``make scurves`` at commit
-2d0e76d), while thresholds 1 to 3 agreed within 0.05 fC. Two causes were
-found, and neither is in the model. The noiseless trip charge was the
+2d0e76d), while thresholds 1 to 3 agreed within 0.05 fC. The cause is the
+phase of the strobes against the clock that samples the hits, not the
+model. Near its trip, hit 4 is high for less than one clock period, and the
+binning counts a hit only if it is high across a rising clock edge. The
+injections are synchronous with that clock, so the charge at which
+threshold 4 is first counted depends on where the edges fall within its
+pulse. With the noise off it lies between 12.039 and 12.145 fC as the
+strobes move by 0 to 8 ns against the edges (``make threshold4`` at commit
+a66c2d1, tt).
+
+Two things hid this. The noiseless trip charge of the earlier runs was the
 smallest charge at which hit 4 crossed half the supply, however briefly,
-where the binning counts a hit only if it is high across a rising clock
-edge. On the tt parameters of ``signoff sim signoff/luzbin.toml model`` at
-commit eac2e4f that definition gave 12.031 fC, and the smallest charge
-counted by the binning is 12.059 fC (``make threshold4``, commit 3d77318).
-The second cause is the co-simulation of the sequencer inside ngspice. On
-the same parameters, the S-curve code of commit eac2e4f, limited to
-threshold 4 (0.01 fC steps, N = 25), put its 50 % point at 12.150 fC, and
-with the noise off it counted no hit 4 from 12.04 to 12.11 fC. With the
-logic run in Icarus on the sampled hits, the same curve lies at 12.066 fC
-with the noise on and at 12.051 fC with it off, and half the comparator's
-lag moves the noise's share from 0.007 to 0.004 fC. The part of d_cosim
-that lost the hits was not found. The S-curves now run the logic
-outside ngspice, and the tester is judged against each channel's dense
-S-curve through the same binning, not against a trip charge
-(datasheet, section 9.7).
+which the binning does not count. On the tt parameters of ``signoff sim
+signoff/luzbin.toml model`` at commit eac2e4f it gave 12.031 fC. And the
+sequencer ran inside ngspice through d_cosim, at a phase of its own. On the
+same parameters, the S-curve code of commit eac2e4f, limited to threshold 4
+(0.01 fC steps, N = 25), put the 50 % point at 12.150 fC, and with the
+noise off it counted no hit 4 from 12.04 to 12.11 fC, as the new runs do
+with the strobes 2 ns later (12.145 fC). The noise and the comparator's lag
+under noise move the 50 % point by 0.007 fC only. The S-curves now run the
+logic in Icarus on the sampled hits, and the tester is judged against each
+channel's dense S-curve through the same binning at the same phase, which
+is the threshold the channel bins with for its injections (datasheet,
+section 9.7).
