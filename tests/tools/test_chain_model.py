@@ -261,6 +261,14 @@ class ScanPieces(unittest.TestCase):
         for got, want in zip(spread, model.OFFSET_SIGMA_FC):
             self.assertAlmostEqual(got / want, 1.0, delta=0.15)
 
+    def test_codes_reach_the_model_through_the_register(self):
+        env = {"data": self.folder.name}
+        codes = [[0, 31, 16, 5], [23, 8, 12, 19]]
+        channels = model.load_codes(env, [{"name": 0}, {"name": 1}], codes)
+        for channel, row in zip(channels, codes):
+            self.assertEqual([channel[f"trim{k}"] for k in range(1, 5)], row)
+        self.assertEqual([channel["name"] for channel in channels], [0, 1])
+
 
 class Logs(unittest.TestCase):
 
