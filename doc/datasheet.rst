@@ -1180,10 +1180,11 @@ four corners with the trim step of section 9.8 (2422 s user, 123 s system,
 21.3 min of wall time at two corners at once), about 2.3 min of it at each
 corner for the transistor runs that the model is fitted to. Project row
 tester_thresholds holds the largest threshold difference at tt to 0.05 fC
-in CI, and prints the count of misses beside it.
+in CI, and prints the count of misses beside it. The plot gives channel 0's
+fine pass at each corner from the same run.
 
 .. image:: scurves.png
-   :alt: S-curves of the four thresholds at the four corners, with their fits
+   :alt: S-curves of channel 0's four thresholds at the four corners, with their fits
 
 9.6 Time step of the S-curve runs
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
