@@ -972,9 +972,7 @@ def static_thresholds(params):
 
 def test_gain(params):
     """Peak volts per fC of test charge, from the model's own unit pulse."""
-    grid = np.fft.rfftfreq(PULSE_POINTS, PULSE_STEP)
-    pulse = unit_pulse(csa_transfer(grid, params) * shaper_transfer(grid, params))
-    return float(np.abs(pulse).max()) * params["injection_cap"] / INJECTION_CAP
+    return sensor_gain(params) * params["injection_cap"] / INJECTION_CAP
 
 
 # ----------------------------------------------------------------------------
