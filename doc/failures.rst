@@ -388,3 +388,33 @@ at time zero, so the register never left its unknown state. Every d_cosim
 deck now takes rst_n high for 0.1 us at the start and low again before the
 supply has settled, as a power-on reset would, and the trim_load bench reads
 the loaded codes back from the bridges.
+
+36. Threshold 4 found above its trip charge by the tester
+---------------------------------------------------------
+
+The tester's S-curves on the chain model put threshold 4 0.051 fC or more
+above the model's noiseless trip charge (``make scurves`` at commit
+2d0e76d), while thresholds 1 to 3 agreed within 0.05 fC. The cause is the
+phase of the strobes against the clock that samples the hits, not the
+model. Near its trip, hit 4 is high for less than one clock period, and the
+binning counts a hit only if it is high across a rising clock edge. The
+injections are synchronous with that clock, so the charge at which
+threshold 4 is first counted depends on where the edges fall within its
+pulse. With the noise off it lies between 12.039 and 12.145 fC as the
+strobes move by 0 to 8 ns against the edges (``make threshold4`` at commit
+a66c2d1, tt).
+
+Two things hid this. The noiseless trip charge of the earlier runs was the
+smallest charge at which hit 4 crossed half the supply, however briefly,
+which the binning does not count. On the tt parameters of ``signoff sim
+signoff/luzbin.toml model`` at commit eac2e4f it gave 12.031 fC. And the
+sequencer ran inside ngspice through d_cosim, at a phase of its own. On the
+same parameters, the S-curve code of commit eac2e4f, limited to threshold 4
+(0.01 fC steps, N = 25), put the 50 % point at 12.150 fC, and with the
+noise off it counted no hit 4 from 12.04 to 12.11 fC, as the new runs do
+with the strobes 2 ns later (12.145 fC). The noise and the comparator's lag
+under noise move the 50 % point by 0.007 fC only. The S-curves now run the
+logic in Icarus on the sampled hits, and the tester is judged against each
+channel's dense S-curve through the same binning at the same phase, which
+is the threshold the channel bins with for its injections (datasheet,
+section 9.7).
