@@ -665,10 +665,18 @@ OFFSET_SIGMA_FC = (0.22, 0.23, 0.18, 0.18)
 OFFSET_SEED     = 20261227
 CHANNELS        = 8
 
-# Trim step at the comparator input in volts per code. This is the trim's
-# design value (16 mV at the shaper output over 16 codes), used until the
-# comparator's trim bench measures the LSB on the transistors.
-TRIM_LSB_V = 1.0e-3
+# Trim step at the comparator input in volts per code at each corner: the
+# mean end-to-end slope of the four comparators in the trim_sweep bench
+# (figure trim_lsb_mv, signoff sim at every corner, commit 5dcecc8).
+TRIM_LSB_V = {"tt": 1.456e-3, "ss_cold": 1.423e-3, "ss_hot": 1.614e-3,
+              "ff_cold": 1.318e-3}
+
+
+def trim_lsb():
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in TRIM_LSB_V:
+        raise ModelError(f"no trim LSB measured at corner '{corner}'")
+    return TRIM_LSB_V[corner]
 CONFIG_HARNESS = ROOT / "benches" / "model" / "config_load.sv"
 
 
@@ -735,7 +743,7 @@ def channel_instance(index, params):
     return (f"nchain{index} in{index} test_hi test_lo{index} inject noise{index} "
             f"csa{index} sh{index} hit1_{index} hit2_{index} hit3_{index} hit4_{index} "
             f"chain{index}\n.model chain{index} luzbin_chain\n{values}\n"
-            f"+ {offsets}\n+ {trims} trim_lsb={params.get('trim_lsb', TRIM_LSB_V):.6g}")
+            f"+ {offsets}\n+ {trims} trim_lsb={params.get('trim_lsb', 0.0):.6g}")
 
 
 def hit_words(path, channels):
@@ -854,14 +862,14 @@ def sensor_gain(params):
                                    * shaper_transfer(grid, params))).max())
 
 
-def model_channels(params, count=CHANNELS, seed=OFFSET_SEED):
+def model_channels(params, lsb=0.0, count=CHANNELS, seed=OFFSET_SEED):
     """Copies of the model with offsets drawn from the measured sigma, in fC."""
     generator = np.random.default_rng(seed)
     gain = sensor_gain(params)
     channels, offsets = [], []
     for _ in range(count):
         drawn = [float(generator.normal(0.0, sigma)) for sigma in OFFSET_SIGMA_FC]
-        channel = dict(params, trim_lsb=TRIM_LSB_V)
+        channel = dict(params, trim_lsb=lsb)
         for k, offset in enumerate(drawn, 1):
             # a threshold that needs more charge trips at a lower voltage
             channel[f"offset{k}"] = -offset * gain
@@ -1172,7 +1180,7 @@ def command_scurves(args):
     env = environment()
     params = extract(env)
     params["injection_cap"] = measured_injection_cap(hits_run(env))
-    channels, offsets = model_channels(params)
+    channels, offsets = model_channels(params, trim_lsb())
     depths = tester.depths_mv()
     data = Path(env["data"])
 
