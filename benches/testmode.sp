@@ -37,9 +37,8 @@
 
 * ------------------------------------------------------------------ time step
 * At ss_cold a 1 ns step gave the same counts, moved the smallest test
-* distance by 0.0006 fC and each crossing time by at most 0.23 ns, so the
-* bench keeps 2 ns (`make testmode-step`). The clock's edges bound the step
-* as well, so 1 ns took only about a tenth longer.
+* distance by 0.003 fC and each crossing time by at most 0.34 ns, and took
+* twice as long, so the bench keeps 2 ns (`make testmode-step`).
 .param tstep=2n
 .csparam tstep={tstep}
 

@@ -15,8 +15,13 @@ revision"). The review of the channel with its CSA drawn raised R22 to R29,
 the review of the plan beyond the specification R30 to R34, and a run as a
 new user R35 ("luzbin plan review", sections "Review of the whole channel",
 "Review of the plan beyond the specification" and "Tried as a new user
-would"). R32 and R34 belong to the high-rate mode, which is later work. The table below gives each finding's severity, the fix as built
-and the run that covers it. The runs themselves are recorded in section 2.
+would"). The review of the channel with its pole-zero network drawn raised
+R36 to R38, and the review of the plan for the trim, the drawn quantizer and
+the fast mode R39 to R45 (sections of the same names). R32, R34, R41 and
+R44 belong to the high-rate mode, and R39 and R45 to the drawn quantizer,
+which are later work. The table below gives each finding's severity, the
+fix as built and the run that covers it. The runs themselves are recorded
+in section 2.
 
 .. list-table::
    :header-rows: 1
@@ -238,6 +243,67 @@ and the run that covers it. The runs themselves are recorded in section 2.
      - every target that simulates the channel makes the logic and the
        layout first
      - ``make typical`` in CI and on a fresh clone (section 2.11)
+   * - R36
+     - the S-curve run tells the tester where each threshold is
+     - serious
+     - the tester plans a coarse pass over nominal +-1.5 fC and a fine pass
+       from its counts, on eight model channels with drawn offsets, each
+       judged against its own dense S-curve
+     - row tester_thresholds at tt, ``make scurves`` at every corner
+       (section 2.17)
+   * - R37
+     - threshold 4 bins above its noiseless trip charge
+     - serious
+     - the cause found: the strobes are synchronous with the sampling
+       clock, so the counted threshold depends on the strobe's phase, and
+       the tester's reference is the channel's own dense S-curve
+     - ``make threshold4`` (section 2.17)
+   * - R38
+     - review records predate the current channel
+     - moderate
+     - the review targets run again on the final commit of this release
+     - section 2.1 to 2.5 name that run
+   * - R39
+     - four more layout scripts would copy the CSA's
+     - moderate
+     - planned with the drawn quantizer
+     - not built yet (pending rows shaper_drawn to injector_drawn)
+   * - R40
+     - CI time with every quantizer block extracted
+     - moderate
+     - the d_cosim benches make their clock inside Icarus, so the testmode
+       bench at tt took 228 s with the trim against 951 s before either
+       change; the extraction itself is planned with the drawn quantizer
+     - CI time (section 2.11)
+   * - R41
+     - the fast mode moves the thresholds beyond the trim's reach
+     - serious
+     - planned with the high-rate mode
+     - not built yet (pending row high_rate_mode)
+   * - R42
+     - the CPU of the new rows does not fit in 30 minutes
+     - serious
+     - each trim code is computed from the measured LSB and one untrimmed
+       trip and checked by one trimmed trip; the tester's row runs at tt
+       only, ``make scurves`` at every corner
+     - CI time (section 2.11)
+   * - R43
+     - the trim's target is not stated
+     - serious
+     - the tester's trim step aims each threshold at its mean over the
+       die's channels and flags a code at 0 or 31
+     - row trim_thresholds at tt, ``make scurves`` at every corner
+       (section 2.17)
+   * - R44
+     - the switched load capacitor floats in fast mode
+     - moderate
+     - planned with the high-rate mode
+     - not built yet (pending row high_rate_mode)
+   * - R45
+     - the shaper does not fit its area budget as drawn today
+     - moderate
+     - planned with the drawn shaper
+     - not built yet (pending row shaper_drawn)
 
 2. Recorded runs
 ----------------
@@ -876,8 +942,8 @@ of section 2.11 every injection is counted in its bin at every corner, and
 the nearest test charge is 1.15 fC from a threshold (ss_cold).
 
 ``make testmode-step`` runs the bench at ss_cold, its slowest corner, at its
-2 ns step and at 1 ns (schematic CSA, commit 891c307). The results are
-listed below.
+2 ns step and at 1 ns (schematic CSA, commit 0699495, with the clock made
+inside Icarus). The results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -890,18 +956,25 @@ listed below.
      - run time
    * - 2 ns
      - 4, 4, 4, 4, none misbinned
-     - 1.16421 fC
-     - 34.69, 48.17, 49.10, 49.50
-     - 674 s
+     - 0.73709 fC
+     - 34.24, 46.78, 47.80, 47.80
+     - 172 s
    * - 1 ns
      - 4, 4, 4, 4, none misbinned
-     - 1.16359 fC
-     - 34.92, 48.09, 49.30, 49.60
-     - 756 s
+     - 0.74004 fC
+     - 34.58, 46.91, 47.90, 47.90
+     - 351 s
 
-The halved step moves the nearest distance by 0.0006 fC and each crossing by
-at most 0.23 ns, so the bench keeps its 2 ns step. The 10 ns clock's edges
-bound the step as well, which is why 1 ns costs only about a tenth more.
+On the schematic CSA at ss_cold the nearest test charge is 0.74 fC from a
+threshold, under the 1 fC that the specification asks of each test charge.
+The commit before the trim and the clock change gives the same 0.7396 fC
+(``signoff sim`` of testmode at ss_cold on the schematic, commit 6185513),
+so neither change moved it. The test_mode row simulates the extracted CSA,
+and its distances are those of the CI run of section 2.11. The gap between
+the two views was not followed further in this release.
+
+The halved step moves the nearest distance by 0.003 fC and each crossing by
+at most 0.34 ns and doubles the run time, so the bench keeps its 2 ns step.
 The sort bench keeps its 1 ns step and has no record of its own.
 
 2.14 The CSA with its pole-zero network (R25, R26, R27, R33)
