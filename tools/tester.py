@@ -620,57 +620,47 @@ def write_output(arguments, text):
         sys.stdout.write(text)
 
 
+def add_scan_options(command, injections, step, span, span_help):
+    add_depth_options(command)
+    command.add_argument("--gain", type=float, default=GAIN_MV_FC,
+                         help="nominal gain in mV/fC (default %(default)s)")
+    command.add_argument("--injections", type=int, default=injections,
+                         help="injections per step (default %(default)s)")
+    command.add_argument("--step", type=float, default=step,
+                         help="charge step in fC (default %(default)s)")
+    command.add_argument("--span", type=float, default=span,
+                         help=span_help + " (default %(default)s)")
+    add_injector_options(command)
+
+
+def add_noise_option(command):
+    command.add_argument("--noise", type=float, default=NOISE_E,
+                         help="smallest expected noise in e-, which bounds the step "
+                              "(default %(default)s)")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="tester.py",
                                   description="Production test of one luzbin channel.")
     commands = top.add_subparsers(dest="command", required=True)
 
     planning = commands.add_parser("plan", help="write the injection steps as CSV")
-    add_depth_options(planning)
-    planning.add_argument("--gain", type=float, default=GAIN_MV_FC,
-                          help="nominal gain in mV/fC (default %(default)s)")
-    planning.add_argument("--injections", type=int, default=INJECTIONS,
-                          help="injections per step (default %(default)s)")
-    planning.add_argument("--step", type=float, default=STEP_FC,
-                          help="charge step in fC (default %(default)s)")
-    planning.add_argument("--span", type=float, default=SPAN_FC,
-                          help="span in fC either side of each threshold (default %(default)s)")
-    planning.add_argument("--noise", type=float, default=NOISE_E,
-                          help="smallest expected noise in e-, which bounds the step "
-                               "(default %(default)s)")
-    add_injector_options(planning)
+    add_scan_options(planning, INJECTIONS, STEP_FC, SPAN_FC,
+                     "span in fC either side of each threshold")
+    add_noise_option(planning)
 
     coarse = commands.add_parser("coarse", help="write the coarse pass's steps as CSV")
-    add_depth_options(coarse)
-    coarse.add_argument("--gain", type=float, default=GAIN_MV_FC,
-                        help="nominal gain in mV/fC (default %(default)s)")
-    coarse.add_argument("--injections", type=int, default=COARSE_INJECTIONS,
-                        help="injections per step (default %(default)s)")
-    coarse.add_argument("--step", type=float, default=COARSE_STEP_FC,
-                        help="charge step in fC (default %(default)s)")
-    coarse.add_argument("--span", type=float, default=SPAN_FC,
-                        help="span in fC either side of each threshold (default %(default)s)")
-    add_injector_options(coarse)
+    add_scan_options(coarse, COARSE_INJECTIONS, COARSE_STEP_FC, SPAN_FC,
+                     "span in fC either side of each threshold")
 
     fine = commands.add_parser("fine", help="write the fine pass's steps from the coarse "
                                             "pass's counts")
     fine.add_argument("scurve", help="S-curve CSV file of the coarse pass")
-    add_depth_options(fine)
-    fine.add_argument("--gain", type=float, default=GAIN_MV_FC,
-                      help="nominal gain in mV/fC (default %(default)s)")
     fine.add_argument("--coarse-span", type=float, default=SPAN_FC,
                       help="span of the coarse pass in fC (default %(default)s)")
-    fine.add_argument("--injections", type=int, default=FINE_INJECTIONS,
-                      help="injections per step (default %(default)s)")
-    fine.add_argument("--step", type=float, default=FINE_STEP_FC,
-                      help="charge step in fC (default %(default)s)")
-    fine.add_argument("--span", type=float, default=FINE_SPAN_FC,
-                      help="span in fC either side of each coarse 50 %% point "
-                           "(default %(default)s)")
-    fine.add_argument("--noise", type=float, default=NOISE_E,
-                      help="smallest expected noise in e-, which bounds the step "
-                           "(default %(default)s)")
-    add_injector_options(fine)
+    add_scan_options(fine, FINE_INJECTIONS, FINE_STEP_FC, FINE_SPAN_FC,
+                     "span in fC either side of each coarse 50 %% point")
+    add_noise_option(fine)
 
     analysing = commands.add_parser("analyse", help="fit the four S-curves")
     analysing.add_argument("scurve", help="S-curve CSV file")
