@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 * The channel and shift sources are those of the trim sweep bench. Each
 * code comes from one untrimmed and one full-scale measurement, never from
-* a search, and one more measurement checks it. With apply=1 the codes are
+* a search, and one more measurement checks it. The step at the carry from
+* code 15 to 16 is measured on the way. With apply=1 the codes are
 * not computed but taken for this sample's seed from build/trim/codes.raw,
 * which `make trim-corners` writes from a run at tt.
 
@@ -152,6 +153,46 @@ set raw2 = "$&cross2"
 set raw3 = "$&cross3"
 set raw4 = "$&cross4"
 
+* ------------------------------------------------------------------ carry, code 15
+* The step from code 15 to 16 is the one that mismatch can close. The
+* window runs from 4.5 mV short of the untrimmed trip to 1.5 mV past it.
+alterparam trim_drive code1 = 15
+alterparam trim_drive code2 = 15
+alterparam trim_drive code3 = 15
+alterparam trim_drive code4 = 15
+alterparam span = 0.006
+let start1 = $raw1 - 0.0045
+let start2 = $raw2 - 0.0045
+let start3 = $raw3 - 0.0045
+let start4 = $raw4 - 0.0045
+alterparam from1 = $&start1
+alterparam from2 = $&start2
+alterparam from3 = $&start3
+alterparam from4 = $&start4
+reset
+tran 10n 6u 0 50n
+let half = 0.5*v(vdd)[0]
+let drop1 = v(sh) - v(sh1)
+let drop2 = v(sh) - v(sh2)
+let drop3 = v(sh) - v(sh3)
+let drop4 = v(sh) - v(sh4)
+let cross1 = 1e9
+let cross2 = 1e9
+let cross3 = 1e9
+let cross4 = 1e9
+meas tran cross1 find drop1 when v(hit1)=half rise=1 td=2.5u
+meas tran cross2 find drop2 when v(hit2)=half rise=1 td=2.5u
+meas tran cross3 find drop3 when v(hit3)=half rise=1 td=2.5u
+meas tran cross4 find drop4 when v(hit4)=half rise=1 td=2.5u
+if (cross1 > 1e8) | (cross2 > 1e8) | (cross3 > 1e8) | (cross4 > 1e8)
+  echo "Error: a comparator did not trip at code 15"
+  quit 1
+end
+set below1 = "$&cross1"
+set below2 = "$&cross2"
+set below3 = "$&cross3"
+set below4 = "$&cross4"
+
 * ------------------------------------------------------------------ full scale, code 31
 * From 10 to 40 mV past the untrimmed trip, for an LSB of 0.7 to 2.6 mV.
 alterparam trim_drive code1 = 31
@@ -271,12 +312,18 @@ let miss2_fc = abs(th2_fc - aim2)
 let miss3_fc = abs(th3_fc - aim3)
 let miss4_fc = abs(th4_fc - aim4)
 let lsb_mv = 250*($lsb1 + $lsb2 + $lsb3 + $lsb4)
+let carry = vector(4)
+let carry[0] = ($raw1 - $below1)/$lsb1
+let carry[1] = ($raw2 - $below2)/$lsb2
+let carry[2] = ($raw3 - $below3)/$lsb3
+let carry[3] = ($raw4 - $below4)/$lsb4
+let carry_lsb = vecmin(carry)
 echo gain_mv_fc = $gain
 echo code1 = $code1
 echo code2 = $code2
 echo code3 = $code3
 echo code4 = $code4
-print lsb_mv
+print lsb_mv carry_lsb
 print untrimmed1_fc untrimmed2_fc untrimmed3_fc untrimmed4_fc
 print th1_fc th2_fc th3_fc th4_fc
 print miss1_fc miss2_fc miss3_fc miss4_fc

@@ -51,7 +51,10 @@ xmxth     amp_th amp_sh vss vss   sky130_fd_pr__nfet_01v8     w=1    l=3    nf=1
 * another of the kit's length bins (the unit sits in 4 to 8 um) and lose
 * the ratio. A unit's 26.6 um2 gives sigma(V_T) 1.14 mV and, at a g_m/I of
 * about 14, 1.6 % of its current. With the mirror's 0.7 %, the 15 to 16
-* step spreads by 0.20 LSB, 5 sigma from a missing code.
+* step spreads by 0.20 LSB. The mirror's output is 1.5 % wider than its
+* diode, which lifts that step by 0.24 LSB, because on the nominal channel
+* every carry comes out about 0.1 LSB short. A missing code then lies
+* about 5 sigma away instead of 4.
 xmtr0a    tr0a  pbias vdd   vdd   sky130_fd_pr__pfet_01v8     w=3.8  l=7    nf=1
 + ad=1.10 as=1.10 pd=8.18 ps=8.18                          $ 4 LSB a unit, long for matching
 xmtr0b    tr0b  pbias tr0a  vdd   sky130_fd_pr__pfet_01v8     w=3.8  l=7    nf=1
@@ -94,8 +97,8 @@ xmsw4     trn   trim4 tr4   vdd   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5  nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmtnd     trn   trn   vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=16   nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ 32 um2 a side, 0.7 % at a g_m/I of 8
-xmtns     amp_th trn  vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=16   nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtns     amp_th trn  vss   vss   sky130_fd_pr__nfet_01v8     w=2.03 l=16   nf=1
++ ad=0.59 as=0.59 pd=4.64 ps=4.64                          $ 16.24 LSB, same model bin as the diode
 
 * ------------------------------------------------------------------ hysteresis stage
 xmlsh     latch_sh amp_sh source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
