@@ -4,9 +4,9 @@
 * The channel and shift sources are those of the trim sweep bench. Each
 * code comes from one untrimmed and one full-scale measurement, never from
 * a search, and one more measurement checks it. The step at the carry from
-* code 15 to 16 is measured on the way. With apply=1 the codes are
-* not computed but taken for this sample's seed from build/trim/codes.raw,
-* which `make trim-corners` writes from a run at tt.
+* code 15 to 16 is measured on the way. With apply=1 the codes are not
+* computed but taken for this sample's seed from build/trim/codes.raw, which
+* `make trim-corners` writes from a run at tt.
 
 .include $ROOT/benches/fixture.spice
 .param q=5.8f
@@ -39,11 +39,13 @@ xstring   vdd 0 vth_hi vth_lo th1 th2 th3 th4             thresholds
 * Each shift source first lifts its comparator's input 60 mV above the
 * shaper output, so that a trip point moved close to the rest level cannot
 * stay latched from the operating point. It then moves to its window's
-* start, rests 1 us, and ramps down at 2 mV/us from 3 us on.
-vshift1   sh1     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from1} 3u {-from1} {3u + span/rate} {-from1 - span})
-vshift2   sh2     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from2} 3u {-from2} {3u + span/rate} {-from2 - span})
-vshift3   sh3     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from3} 3u {-from3} {3u + span/rate} {-from3 - span})
-vshift4   sh4     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from4} 3u {-from4} {3u + span/rate} {-from4 - span})
+* start, rests 3 us, and ramps down at 2 mV/us from 5 us on. A rest of 1 us
+* was too short at ss_hot, where the trim units recover slowly from the
+* lift, and moved a trip point by up to 1.3 mV.
+vshift1   sh1     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from1} 5u {-from1} {5u + span/rate} {-from1 - span})
+vshift2   sh2     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from2} 5u {-from2} {5u + span/rate} {-from2 - span})
+vshift3   sh3     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from3} 5u {-from3} {5u + span/rate} {-from3 - span})
+vshift4   sh4     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from4} 5u {-from4} {5u + span/rate} {-from4 - span})
 xmbias    ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmp1     vdd 0 th1 sh1 hit1 ib_cmp trim1_0 trim1_1 trim1_2 trim1_3 trim1_4
@@ -116,8 +118,8 @@ set tap4 = "$&tap4"
 
 * ------------------------------------------------------------------ untrimmed, code 16
 * 25 mV either side of the tap's depth plus 6 mV, the nominal comparator's
-* own shift. Ramps take 50 ns steps. At the usual 200 ns, where the trip
-* falls inside a step moved single trip points by up to 0.7 mV.
+* own shift. Ramps take 50 ns steps, because with the usual 200 ns single
+* trip points came out up to 0.7 mV off.
 alterparam thit = 1
 save hit1 hit2 hit3 hit4 sh sh1 sh2 sh3 sh4 vdd
 alterparam span = 0.05
@@ -130,7 +132,7 @@ alterparam from2 = $&start2
 alterparam from3 = $&start3
 alterparam from4 = $&start4
 reset
-tran 10n 28u 0 50n
+tran 10n 30u 0 50n
 let half = 0.5*v(vdd)[0]
 let drop1 = v(sh) - v(sh1)
 let drop2 = v(sh) - v(sh2)
@@ -140,10 +142,10 @@ let cross1 = 1e9
 let cross2 = 1e9
 let cross3 = 1e9
 let cross4 = 1e9
-meas tran cross1 find drop1 when v(hit1)=half rise=1 td=2.5u
-meas tran cross2 find drop2 when v(hit2)=half rise=1 td=2.5u
-meas tran cross3 find drop3 when v(hit3)=half rise=1 td=2.5u
-meas tran cross4 find drop4 when v(hit4)=half rise=1 td=2.5u
+meas tran cross1 find drop1 when v(hit1)=half rise=1 td=4.5u
+meas tran cross2 find drop2 when v(hit2)=half rise=1 td=4.5u
+meas tran cross3 find drop3 when v(hit3)=half rise=1 td=4.5u
+meas tran cross4 find drop4 when v(hit4)=half rise=1 td=4.5u
 if (cross1 > 1e8) | (cross2 > 1e8) | (cross3 > 1e8) | (cross4 > 1e8)
   echo "Error: a comparator did not trip at code 16"
   quit 1
@@ -170,7 +172,7 @@ alterparam from2 = $&start2
 alterparam from3 = $&start3
 alterparam from4 = $&start4
 reset
-tran 10n 6u 0 50n
+tran 10n 8u 0 50n
 let half = 0.5*v(vdd)[0]
 let drop1 = v(sh) - v(sh1)
 let drop2 = v(sh) - v(sh2)
@@ -180,10 +182,10 @@ let cross1 = 1e9
 let cross2 = 1e9
 let cross3 = 1e9
 let cross4 = 1e9
-meas tran cross1 find drop1 when v(hit1)=half rise=1 td=2.5u
-meas tran cross2 find drop2 when v(hit2)=half rise=1 td=2.5u
-meas tran cross3 find drop3 when v(hit3)=half rise=1 td=2.5u
-meas tran cross4 find drop4 when v(hit4)=half rise=1 td=2.5u
+meas tran cross1 find drop1 when v(hit1)=half rise=1 td=4.5u
+meas tran cross2 find drop2 when v(hit2)=half rise=1 td=4.5u
+meas tran cross3 find drop3 when v(hit3)=half rise=1 td=4.5u
+meas tran cross4 find drop4 when v(hit4)=half rise=1 td=4.5u
 if (cross1 > 1e8) | (cross2 > 1e8) | (cross3 > 1e8) | (cross4 > 1e8)
   echo "Error: a comparator did not trip at code 15"
   quit 1
@@ -209,7 +211,7 @@ alterparam from2 = $&start2
 alterparam from3 = $&start3
 alterparam from4 = $&start4
 reset
-tran 10n 18u 0 50n
+tran 10n 20u 0 50n
 let half = 0.5*v(vdd)[0]
 let drop1 = v(sh) - v(sh1)
 let drop2 = v(sh) - v(sh2)
@@ -219,10 +221,10 @@ let cross1 = 1e9
 let cross2 = 1e9
 let cross3 = 1e9
 let cross4 = 1e9
-meas tran cross1 find drop1 when v(hit1)=half rise=1 td=2.5u
-meas tran cross2 find drop2 when v(hit2)=half rise=1 td=2.5u
-meas tran cross3 find drop3 when v(hit3)=half rise=1 td=2.5u
-meas tran cross4 find drop4 when v(hit4)=half rise=1 td=2.5u
+meas tran cross1 find drop1 when v(hit1)=half rise=1 td=4.5u
+meas tran cross2 find drop2 when v(hit2)=half rise=1 td=4.5u
+meas tran cross3 find drop3 when v(hit3)=half rise=1 td=4.5u
+meas tran cross4 find drop4 when v(hit4)=half rise=1 td=4.5u
 if (cross1 > 1e8) | (cross2 > 1e8) | (cross3 > 1e8) | (cross4 > 1e8)
   echo "Error: a comparator did not trip at code 31"
   quit 1
@@ -279,7 +281,7 @@ alterparam from2 = $&start2
 alterparam from3 = $&start3
 alterparam from4 = $&start4
 reset
-tran 10n 8u 0 50n
+tran 10n 10u 0 50n
 let half = 0.5*v(vdd)[0]
 let drop1 = v(sh) - v(sh1)
 let drop2 = v(sh) - v(sh2)
@@ -289,10 +291,10 @@ let cross1 = 1e9
 let cross2 = 1e9
 let cross3 = 1e9
 let cross4 = 1e9
-meas tran cross1 find drop1 when v(hit1)=half rise=1 td=2.5u
-meas tran cross2 find drop2 when v(hit2)=half rise=1 td=2.5u
-meas tran cross3 find drop3 when v(hit3)=half rise=1 td=2.5u
-meas tran cross4 find drop4 when v(hit4)=half rise=1 td=2.5u
+meas tran cross1 find drop1 when v(hit1)=half rise=1 td=4.5u
+meas tran cross2 find drop2 when v(hit2)=half rise=1 td=4.5u
+meas tran cross3 find drop3 when v(hit3)=half rise=1 td=4.5u
+meas tran cross4 find drop4 when v(hit4)=half rise=1 td=4.5u
 if (cross1 > 1e8) | (cross2 > 1e8) | (cross3 > 1e8) | (cross4 > 1e8)
   echo "Error: a trimmed comparator did not trip within 5 mV of its prediction"
   quit 1

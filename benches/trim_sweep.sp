@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------------------
 * As the offset bench, with each comparator on its own shift source, so
 * that it can be ramped through a short window around its own trip point.
-* The ramps take 50 ns steps. At the usual 200 ns, where the trip falls
-* inside a step moved single trip points by up to 0.7 mV (half an LSB).
+* Ramps take 50 ns steps, because with the usual 200 ns single trip points
+* came out up to 0.7 mV (half an LSB) off.
 
 .include $ROOT/benches/fixture.spice
 .param q=5.8f
@@ -26,11 +26,13 @@ xstring   vdd 0 vth_hi vth_lo th1 th2 th3 th4             thresholds
 * Each shift source first lifts its comparator's input 60 mV above the
 * shaper output, so that a trip point moved close to the rest level cannot
 * stay latched from the operating point. It then moves to its window's
-* start, rests 1 us, and ramps down at 2 mV/us from 3 us on.
-vshift1   sh1     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from1} 3u {-from1} {3u + span/rate} {-from1 - span})
-vshift2   sh2     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from2} 3u {-from2} {3u + span/rate} {-from2 - span})
-vshift3   sh3     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from3} 3u {-from3} {3u + span/rate} {-from3 - span})
-vshift4   sh4     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from4} 3u {-from4} {3u + span/rate} {-from4 - span})
+* start, rests 3 us, and ramps down at 2 mV/us from 5 us on. A rest of 1 us
+* was too short at ss_hot, where the trim units recover slowly from the
+* lift, and moved a trip point by up to 1.3 mV.
+vshift1   sh1     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from1} 5u {-from1} {5u + span/rate} {-from1 - span})
+vshift2   sh2     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from2} 5u {-from2} {5u + span/rate} {-from2 - span})
+vshift3   sh3     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from3} 5u {-from3} {5u + span/rate} {-from3 - span})
+vshift4   sh4     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from4} 5u {-from4} {5u + span/rate} {-from4 - span})
 xmbias    ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmp1     vdd 0 th1 sh1 hit1 ib_cmp trim1_0 trim1_1 trim1_2 trim1_3 trim1_4
@@ -73,7 +75,7 @@ save hit1 hit2 hit3 hit4 sh sh1 sh2 sh3 sh4 vdd
 * ------------------------------------------------------------------ code 16 over the whole span
 * Only a first estimate, so the usual step will do.
 reset
-tran 10n 155u 0 200n
+tran 10n 157u 0 200n
 let half = 0.5*v(vdd)[0]
 let drop1 = v(sh) - v(sh1)
 let drop2 = v(sh) - v(sh2)
@@ -83,10 +85,10 @@ let cross1 = 1e9
 let cross2 = 1e9
 let cross3 = 1e9
 let cross4 = 1e9
-meas tran cross1 find drop1 when v(hit1)=half rise=1 td=2.5u
-meas tran cross2 find drop2 when v(hit2)=half rise=1 td=2.5u
-meas tran cross3 find drop3 when v(hit3)=half rise=1 td=2.5u
-meas tran cross4 find drop4 when v(hit4)=half rise=1 td=2.5u
+meas tran cross1 find drop1 when v(hit1)=half rise=1 td=4.5u
+meas tran cross2 find drop2 when v(hit2)=half rise=1 td=4.5u
+meas tran cross3 find drop3 when v(hit3)=half rise=1 td=4.5u
+meas tran cross4 find drop4 when v(hit4)=half rise=1 td=4.5u
 if (cross1 > 1e8) | (cross2 > 1e8) | (cross3 > 1e8) | (cross4 > 1e8)
   echo "Error: a comparator did not trip at code 16"
   quit 1
@@ -112,7 +114,7 @@ alterparam from2 = $&start2
 alterparam from3 = $&start3
 alterparam from4 = $&start4
 reset
-tran 10n 18u 0 50n
+tran 10n 20u 0 50n
 let half = 0.5*v(vdd)[0]
 let drop1 = v(sh) - v(sh1)
 let drop2 = v(sh) - v(sh2)
@@ -122,10 +124,10 @@ let cross1 = 1e9
 let cross2 = 1e9
 let cross3 = 1e9
 let cross4 = 1e9
-meas tran cross1 find drop1 when v(hit1)=half rise=1 td=2.5u
-meas tran cross2 find drop2 when v(hit2)=half rise=1 td=2.5u
-meas tran cross3 find drop3 when v(hit3)=half rise=1 td=2.5u
-meas tran cross4 find drop4 when v(hit4)=half rise=1 td=2.5u
+meas tran cross1 find drop1 when v(hit1)=half rise=1 td=4.5u
+meas tran cross2 find drop2 when v(hit2)=half rise=1 td=4.5u
+meas tran cross3 find drop3 when v(hit3)=half rise=1 td=4.5u
+meas tran cross4 find drop4 when v(hit4)=half rise=1 td=4.5u
 if (cross1 > 1e8) | (cross2 > 1e8) | (cross3 > 1e8) | (cross4 > 1e8)
   echo "Error: a comparator did not trip at code 0"
   quit 1
@@ -148,7 +150,7 @@ alterparam from2 = $&start2
 alterparam from3 = $&start3
 alterparam from4 = $&start4
 reset
-tran 10n 18u 0 50n
+tran 10n 20u 0 50n
 let half = 0.5*v(vdd)[0]
 let drop1 = v(sh) - v(sh1)
 let drop2 = v(sh) - v(sh2)
@@ -158,10 +160,10 @@ let cross1 = 1e9
 let cross2 = 1e9
 let cross3 = 1e9
 let cross4 = 1e9
-meas tran cross1 find drop1 when v(hit1)=half rise=1 td=2.5u
-meas tran cross2 find drop2 when v(hit2)=half rise=1 td=2.5u
-meas tran cross3 find drop3 when v(hit3)=half rise=1 td=2.5u
-meas tran cross4 find drop4 when v(hit4)=half rise=1 td=2.5u
+meas tran cross1 find drop1 when v(hit1)=half rise=1 td=4.5u
+meas tran cross2 find drop2 when v(hit2)=half rise=1 td=4.5u
+meas tran cross3 find drop3 when v(hit3)=half rise=1 td=4.5u
+meas tran cross4 find drop4 when v(hit4)=half rise=1 td=4.5u
 if (cross1 > 1e8) | (cross2 > 1e8) | (cross3 > 1e8) | (cross4 > 1e8)
   echo "Error: a comparator did not trip at code 31"
   quit 1
@@ -188,7 +190,7 @@ while code < 32
   alterparam from3 = $&start3
   alterparam from4 = $&start4
   reset
-  tran 10n 7u 0 50n
+  tran 10n 9u 0 50n
   let half = 0.5*v(vdd)[0]
   let drop1 = v(sh) - v(sh1)
   let drop2 = v(sh) - v(sh2)
@@ -198,10 +200,10 @@ while code < 32
   let cross2 = 1e9
   let cross3 = 1e9
   let cross4 = 1e9
-  meas tran cross1 find drop1 when v(hit1)=half rise=1 td=2.5u
-  meas tran cross2 find drop2 when v(hit2)=half rise=1 td=2.5u
-  meas tran cross3 find drop3 when v(hit3)=half rise=1 td=2.5u
-  meas tran cross4 find drop4 when v(hit4)=half rise=1 td=2.5u
+  meas tran cross1 find drop1 when v(hit1)=half rise=1 td=4.5u
+  meas tran cross2 find drop2 when v(hit2)=half rise=1 td=4.5u
+  meas tran cross3 find drop3 when v(hit3)=half rise=1 td=4.5u
+  meas tran cross4 find drop4 when v(hit4)=half rise=1 td=4.5u
   if (cross1 > 1e8) | (cross2 > 1e8) | (cross3 > 1e8) | (cross4 > 1e8)
     echo "Error: a comparator did not trip within 4 mV of its line"
     quit 1
