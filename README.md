@@ -99,10 +99,9 @@ fault_cap_array by lvs of the drawn CSA.
 
 The chain model, its S-curves and count-rate curves, the tester procedure's
 results on them and the gain over the corners are in the datasheet.
-signoff/pending, which .ci/run prints, holds the tester's threshold-4 misses
-on the model (datasheet, section 9.5), which gate no specification row, and
-the blocks and modes not built yet: the shaper, comparator, threshold string
-and injector layouts, the threshold trim and the high-rate mode.
+signoff/pending, which .ci/run prints, holds the blocks and modes not built
+yet: the shaper, comparator, threshold string and injector layouts and the
+high-rate mode.
 
 ### 2.1 CI time
 
