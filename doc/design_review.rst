@@ -311,18 +311,19 @@ in section 2.
 The sensor is 0.5 pF with 1 nA of leakage unless stated. Runs marked
 schematic use the CSA's schematic, because they probe its devices by name,
 which the flat extracted netlist does not keep. All other runs simulate the
-extracted CSA. The CI run of section 2.11 is that of commit ad46db7, whose
-circuits and benches are those of this release. Every other run names its
-commit, and a run that names none was made on commit c0f1016, before the
-input device of R22, the redrawn CSA and R_i of 540 squares, and was not
-repeated since (sections 2.1, 2.2, 2.4 to 2.6). The first-cut figures quoted
-for comparison are from commit b09f03a.
+extracted CSA. The review targets of sections 2.1 to 2.6 (``make
+review-op``, ``review-leakage``, ``noise-budget``, ``review-headroom`` and
+``review-corners``) were run at commit 9150ee3, whose circuits are the final
+ones of this release, with the comparator's 5-bit trim. The CI run of section
+2.11 is that of commit ad46db7, whose CSA and shaper are those of this
+release but whose comparators predate the trim. Every other run names its
+commit. The first-cut figures quoted for comparison are from commit b09f03a.
 
 2.1 Operating point (R2, R10, R14, R16)
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``make review-op`` prints the operating point of the whole channel at rest
-(schematic). The values are listed below.
+``make review-op`` at commit 9150ee3 prints the operating point of the whole
+channel at rest (schematic). The values are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -332,9 +333,9 @@ for comparison are from commit b09f03a.
      - ss_cold
      - ff_cold
    * - input device I_d, g_m/I_d
-     - 208 uA, 15.9 /V
-     - 203 uA, 16.8 /V
-     - 208 uA, 16.9 /V
+     - 208 uA, 18.0 /V
+     - 203 uA, 18.9 /V
+     - 208 uA, 19.2 /V
    * - CSA source mirror V_SD, margin over V_DSsat
      - 0.369 V, 0.186 V
      - 0.304 V, 0.127 V
@@ -349,7 +350,7 @@ for comparison are from commit b09f03a.
      - 0.684 V, 0.515 V
    * - comparator tails V_SD, thresholds 1 to 4
      - 0.655 to 0.833 V
-     - 0.420 to 0.604 V
+     - 0.421 to 0.604 V
      - 0.788 to 0.967 V
    * - vgf, which is also the bias sink's V_DS
      - 0.387 V
@@ -375,8 +376,9 @@ over its V_DSsat at ss_cold, against 3 mV on the first cut.
 2.2 Leakage (R4)
 ^^^^^^^^^^^^^^^^
 
-``make review-leakage`` sweeps a DC leakage from 0 to 10 nA at tt and runs
-the testmode bench with no leakage and C_det 0.2 pF at tt and ss_hot.
+``make review-leakage`` at commit 9150ee3 sweeps a DC leakage from 0 to 10 nA
+at tt and runs the testmode bench with no leakage and C_det 0.2 pF at tt and
+ss_hot.
 The sweep gives the levels below.
 
 .. list-table::
@@ -388,34 +390,34 @@ The sweep gives the levels below.
      - shaper baseline
    * - 0
      - 1.000 V
-     - 0.694 V
-     - 0.698 V
+     - 0.693 V
+     - 0.697 V
    * - 1 nA
      - 1.020 V
-     - 0.694 V
-     - 0.696 V
+     - 0.693 V
+     - 0.695 V
    * - 5 nA
      - 1.058 V
-     - 0.694 V
-     - 0.688 V
+     - 0.693 V
+     - 0.687 V
    * - 10 nA
      - 1.081 V
-     - 0.694 V
-     - 0.679 V
+     - 0.693 V
+     - 0.677 V
 
 With no leakage the CSA holds its operating point, and all sixteen test
 injections are counted in their bins at tt and at ss_hot (0 misbinned). The
-nearest test peak is 1.36 fC from a threshold at tt and 1.44 fC at ss_hot.
-The shaper baseline falls 1.9 mV per nA of leakage, because the twelve PZ
+nearest test peak is 1.21 fC from a threshold at tt and 1.27 fC at ss_hot.
+The shaper baseline falls 2.1 mV per nA of leakage, because the twelve PZ
 copies pass twelve times the leakage through R_i. At 10 nA the thresholds
-move by about 0.9 fC.
+move by about 1.0 fC.
 
 2.3 Noise (R9, R12, R19)
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
 ``make noise-budget`` splits the ENC by device group at tt and ss_hot on the
-schematic. The split before the rework is the first cut's (commit b09f03a),
-and the split now is that of the input device of R22 (commit 21b2537).
+schematic. The first-cut columns are from commit b09f03a, and the columns
+now are from ``make noise-budget`` at commit 9150ee3.
 
 .. list-table::
    :header-rows: 1
@@ -428,80 +430,80 @@ and the split now is that of the input device of R22 (commit 21b2537).
    * - input device, 1/f
      - 115
      - 117
-     - 101.5
-     - 103.4
+     - 101.3
+     - 103.1
    * - input device, white
      - 104
      - 109
-     - 64.0
-     - 67.7
+     - 62.7
+     - 66.2
    * - R_s
      - 65
      - 76
-     - 55.4
-     - 65.4
+     - 54.3
+     - 64.0
    * - CSA fold source
      - 68
      - 70
-     - 37.6
-     - 38.8
+     - 36.9
+     - 38.0
    * - M_f, keeper and leakage shot
      - 45
      - 51
-     - 46.8
-     - 53.0
+     - 48.1
+     - 54.4
    * - R_i
      - 42
      - 48
-     - 37.7
-     - 43.1
+     - 36.3
+     - 41.4
    * - shaper OTA load mirror
      - 128
      - 146
-     - 37.7
-     - 41.8
+     - 36.5
+     - 40.4
    * - shaper OTA pair
      - 71
      - 81
-     - 34.1
-     - 38.3
+     - 33.1
+     - 37.0
    * - CSA output sink and cascodes
      - 62
      - 67
-     - 15.5
-     - 16.6
+     - 15.2
+     - 16.3
    * - CSA bias lines
      - (in bias lines)
      - (in bias lines)
-     - 14.4
-     - 16.6
+     - 14.8
+     - 17.0
    * - comparators, injector, rest
      - 41
      - 46
-     - 12.6
-     - 14.9
+     - 11.3
+     - 13.6
    * - bias lines (shaper and fixture)
      - 108
      - 115
-     - 11.8
-     - 12.8
+     - 11.4
+     - 12.3
    * - PZ copies
      - 8
      - 10
-     - 8.7
-     - 10.2
+     - 8.9
+     - 10.4
    * - total
      - 274.5
      - 297.8
-     - 161.0
-     - 173.2
+     - 159.2
+     - 170.9
 
 The input device is now 56% of the noise power at tt, against 32% on the
 first cut. With the CSA extracted, the noise bench gives 161.0 to 180.8 e-
 over the corners, 168.4 e- at tt and 180.8 e- at ss_hot (CI run of section
-2.11, with R_i of 540 squares). The extracted CSA adds about 7 e-, through
-the wiring at ``in`` and the feedback capacitance that the layout adds to
-Cf.
+2.11, with R_i of 540 squares). The extracted CSA adds about 9 e- at tt and
+10 e- at ss_hot to the split above, through the wiring at ``in`` and the
+feedback capacitance that the layout adds to Cf.
 
 The stretch figure of 180 e- at tt was tried five times, each recorded
 here. The stretch row is judged at tt.
@@ -614,17 +616,21 @@ schematic, commit 5687b6f).
 ^^^^^^^^^^^^^^^^^^
 
 The pulse bench prints the tail and the shaper output 250 and 300 ns after a
-16 fC hit. At ss_hot with C_det 1 pF (``make review-corners``) the tail is
-0.40 % and the output is 1.1 mV from its baseline 300 ns after the hit,
-against 5.7 mV at 0.5 pF on the first cut. The tail at every corner is in
-the results table of the README.
+16 fC hit. At ss_hot with C_det 1 pF (``make review-corners`` at commit
+9150ee3) the tail is 1.53 % and the output is 4.4 mV from its baseline
+300 ns after the hit, against 5.7 mV at 0.5 pF on the first cut. Over 30
+fixed-seed mismatch samples in the same run the tail reaches 1.97 %
+(sample 11, sigma 0.26 %). The tail row is judged at 0.5 pF, but at 1 pF
+the worst sample is only 0.03 % of the peak under the row's 2 % limit, a
+margin of 1.5 %. The tail at every corner is in the results table of the
+README.
 
 2.5 CSA headroom (R14, R18)
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``make review-headroom`` runs the sort sequence on the schematic and takes
-the CSA's margins at its highest output, the 16 fC hit on the pile-up. The
-figures are listed below.
+``make review-headroom`` at commit 9150ee3 runs the sort sequence on the
+schematic and takes the CSA's margins at its highest output, the 16 fC hit
+on the pile-up. The figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -633,20 +639,24 @@ figures are listed below.
      - ss_cold
      - ss_hot
    * - CSA output at rest
-     - 1.028 V
-     - 1.020 V
+     - 1.027 V
+     - 1.019 V
    * - CSA output peak
-     - 1.313 V
-     - 1.310 V
+     - 1.326 V
+     - 1.326 V
    * - fold source V_SD at the peak, margin over V_DSsat
-     - 0.278 V, 104 mV
-     - 0.267 V, 70 mV
+     - 0.276 V, 101 mV
+     - 0.264 V, 67 mV
    * - PMOS cascode V_SD at the peak, margin over V_DSsat
-     - 0.109 V, 29 mV
-     - 0.123 V, 25 mV
+     - 0.098 V, 16 mV
+     - 0.110 V, 10 mV
    * - hits misbinned
      - 0
      - 0
+
+The PMOS cascode is left only 16 mV (ss_cold) and 10 mV (ss_hot) over its
+V_DSsat at the peak, down from 29 and 25 mV in the run of commit c0f1016, so
+its margin is thin.
 
 On the extracted CSA the sort bench prints peaks of 1.275 to 1.300 V over the
 corners, with at least 0.272 V across the fold source and 0.140 V across the
@@ -656,8 +666,9 @@ schematic because the layout adds to the feedback capacitance.
 2.6 Corners (R1, R7, R8, R20)
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``make review-corners`` runs the inject bench at the four corners and the
-linearity bench at ff_cold. The gains are listed below.
+``make review-corners`` at commit 9150ee3 runs the inject bench at the four
+corners and the linearity bench at ff_cold (schematic). The gains are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -668,41 +679,42 @@ linearity bench at ff_cold. The gains are listed below.
      - ss_hot
      - ff_cold
    * - sensor gain
-     - 19.82 mV/fC
-     - 18.02 mV/fC
-     - 17.67 mV/fC
-     - 22.04 mV/fC
+     - 20.54 mV/fC
+     - 18.69 mV/fC
+     - 18.33 mV/fC
+     - 22.84 mV/fC
    * - test gain
-     - 20.37 mV/fC
-     - 21.33 mV/fC
-     - 20.89 mV/fC
-     - 19.51 mV/fC
+     - 21.07 mV/fC
+     - 22.10 mV/fC
+     - 21.64 mV/fC
+     - 20.18 mV/fC
    * - test gain over sensor gain
-     - 1.028
-     - 1.183
+     - 1.026
      - 1.182
-     - 0.885
+     - 1.180
+     - 0.884
    * - nearest test charge to a threshold
-     - 1.35 fC
-     - 1.34 fC
-     - 1.41 fC
-     - 1.34 fC
+     - 1.19 fC
+     - 1.15 fC
+     - 1.22 fC
+     - 1.19 fC
    * - CSA return after 2.9, 6.0, 10.0, 15.0 fC
-     - 3.6, 4.5, 5.3, 6.3 us
-     - 4.0, 5.0, 6.0, 7.2 us
-     - 4.1, 5.0, 6.0, 7.2 us
-     - 3.1, 3.8, 4.3, 4.9 us
+     - 3.7, 4.6, 5.4, 6.2 us
+     - 4.0, 5.0, 6.0, 7.1 us
+     - 4.1, 5.0, 6.0, 7.1 us
+     - 3.3, 3.9, 4.4, 4.9 us
 
-Over the corners the sensor gain runs from 10.9% under to 11.2% over its
-typical value and the test gain from 4.2% under to 4.7% over.
+Over the corners the sensor gain runs from 10.7% under to 11.2% over its
+typical value and the test gain from 4.2% under to 4.9% over.
 
 The sensor gain moves with the MIM corner of Cf, while a test peak in volts
 does not, because C_inj and Cf are the same unit. A test charge is therefore
-worth about 18% more sensor charge at ss and 11% less at ff_cold, and each
+worth about 18% more sensor charge at ss and 12% less at ff_cold, and each
 distance is referred to the input through the sensor gain of the same run.
 
 At ff_cold the linearity bench gives, at the 16 fC peak, an OTA output
-margin of 93 mV and a PZ copy V_SD of 0.320 V, 0.281 V over its V_DSsat.
+margin of 53 mV, down from 93 mV in the run of commit c0f1016, and a PZ copy
+V_SD of 0.320 V, 0.280 V over its V_DSsat.
 
 2.7 Test charges (R15, R20)
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
