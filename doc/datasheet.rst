@@ -473,10 +473,9 @@ The testmode bench remains the longest, 4360 s of CPU over four corners and
 The ENC is estimated from ngspice's .noise at the shaper output, referred to
 the input through the gain of a 4 fC hit in the same run. It includes the
 leakage's shot noise. Its split by device group is given below from
-``make noise-budget`` at commit edb48c9, run on the schematic CSA so that the
-device paths are the circuits' own, with R_i of 490 squares, before it was
-lengthened to 540. The extracted CSA of the CI run of section 4, with R_i of
-540 squares, gives 168.4 e- at tt and 180.8 e- at ss_hot (row enc).
+``make noise-budget`` at commit 9150ee3, run on the schematic CSA so that the
+device paths are the circuits' own. The extracted CSA of the CI run of
+section 4 gives 168.4 e- at tt and 180.8 e- at ss_hot (row enc).
 
 .. list-table::
    :header-rows: 1
@@ -486,47 +485,47 @@ lengthened to 540. The extracted CSA of the CI run of section 4, with R_i of
      - tt (e- rms)
      - ss_hot (e- rms)
    * - input device, 1/f
-     - 101.5
-     - 103.4
+     - 101.3
+     - 103.1
    * - input device, white
-     - 64.0
-     - 67.7
+     - 62.7
+     - 66.2
    * - R_s
-     - 55.4
-     - 65.4
+     - 54.3
+     - 64.0
    * - M_f, keeper and leakage shot
-     - 46.8
-     - 53.0
+     - 48.1
+     - 54.4
    * - R_i
-     - 37.7
-     - 43.1
+     - 36.3
+     - 41.4
    * - shaper OTA load mirror
-     - 37.7
-     - 41.8
+     - 36.5
+     - 40.4
    * - CSA fold source
-     - 37.6
-     - 38.8
+     - 36.9
+     - 38.0
    * - shaper OTA pair
-     - 34.1
-     - 38.3
+     - 33.1
+     - 37.0
    * - CSA output sink and cascodes
-     - 15.5
-     - 16.6
+     - 15.2
+     - 16.3
    * - CSA bias lines
-     - 14.4
-     - 16.6
+     - 14.8
+     - 17.0
    * - comparators, injector, rest
-     - 12.6
-     - 14.9
+     - 11.3
+     - 13.6
    * - bias lines
-     - 11.8
-     - 12.8
+     - 11.4
+     - 12.3
    * - PZ copies
-     - 8.7
-     - 10.2
+     - 8.9
+     - 10.4
    * - total
-     - 161.0
-     - 173.2
+     - 159.2
+     - 170.9
 
 .. image:: noise_split.png
    :alt: ENC split by device group at tt and ss_hot
