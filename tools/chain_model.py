@@ -673,10 +673,11 @@ TRIM_LSB_V = {"tt": 1.456e-3, "ss_cold": 1.423e-3, "ss_hot": 1.614e-3,
 
 
 def trim_lsb():
+    # a higher code deepens the trip point, which lowers the model's trip voltage
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner not in TRIM_LSB_V:
         raise ModelError(f"no trim LSB measured at corner '{corner}'")
-    return TRIM_LSB_V[corner]
+    return -TRIM_LSB_V[corner]
 CONFIG_HARNESS = ROOT / "benches" / "model" / "config_load.sv"
 
 
