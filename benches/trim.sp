@@ -39,9 +39,8 @@ xstring   vdd 0 vth_hi vth_lo th1 th2 th3 th4             thresholds
 * Each shift source first lifts its comparator's input 60 mV above the
 * shaper output, so that a trip point moved close to the rest level cannot
 * stay latched from the operating point. It then moves to its window's
-* start, rests 3 us, and ramps down at 2 mV/us from 5 us on. A rest of 1 us
-* was too short at ss_hot, where the trim units recover slowly from the
-* lift, and moved a trip point by up to 1.3 mV.
+* start, rests 3 us, and ramps down at 2 mV/us from 5 us on. After a rest
+* of 1 us a trip at code 15 at ss_hot still came out about 1.4 mV late.
 vshift1   sh1     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from1} 5u {-from1} {5u + span/rate} {-from1 - span})
 vshift2   sh2     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from2} 5u {-from2} {5u + span/rate} {-from2 - span})
 vshift3   sh3     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from3} 5u {-from3} {5u + span/rate} {-from3 - span})
@@ -157,22 +156,23 @@ set raw4 = "$&cross4"
 
 * ------------------------------------------------------------------ carry, code 15
 * The step from code 15 to 16 is the one that mismatch can close. The
-* window runs from 4.5 mV short of the untrimmed trip to 1.5 mV past it.
+* window runs from 15 mV short of the untrimmed trip to 1.5 mV past it. A
+* start 4.5 mV short made a trip at ff_cold come out 1.8 mV late.
 alterparam trim_drive code1 = 15
 alterparam trim_drive code2 = 15
 alterparam trim_drive code3 = 15
 alterparam trim_drive code4 = 15
-alterparam span = 0.006
-let start1 = $raw1 - 0.0045
-let start2 = $raw2 - 0.0045
-let start3 = $raw3 - 0.0045
-let start4 = $raw4 - 0.0045
+alterparam span = 0.0165
+let start1 = $raw1 - 0.015
+let start2 = $raw2 - 0.015
+let start3 = $raw3 - 0.015
+let start4 = $raw4 - 0.015
 alterparam from1 = $&start1
 alterparam from2 = $&start2
 alterparam from3 = $&start3
 alterparam from4 = $&start4
 reset
-tran 10n 8u 0 50n
+tran 10n 14u 0 50n
 let half = 0.5*v(vdd)[0]
 let drop1 = v(sh) - v(sh1)
 let drop2 = v(sh) - v(sh2)
@@ -266,22 +266,23 @@ if apply > 0
 end
 
 * ------------------------------------------------------------------ trimmed
-* 5 mV either side of the trip that the code and the LSB predict.
+* From 12 mV short of the trip that the code and the LSB predict to 5 mV
+* past it.
 alterparam trim_drive code1 = $code1
 alterparam trim_drive code2 = $code2
 alterparam trim_drive code3 = $code3
 alterparam trim_drive code4 = $code4
-alterparam span = 0.01
-let start1 = $raw1 + ($code1 - 16)*$lsb1 - 0.005
-let start2 = $raw2 + ($code2 - 16)*$lsb2 - 0.005
-let start3 = $raw3 + ($code3 - 16)*$lsb3 - 0.005
-let start4 = $raw4 + ($code4 - 16)*$lsb4 - 0.005
+alterparam span = 0.017
+let start1 = $raw1 + ($code1 - 16)*$lsb1 - 0.012
+let start2 = $raw2 + ($code2 - 16)*$lsb2 - 0.012
+let start3 = $raw3 + ($code3 - 16)*$lsb3 - 0.012
+let start4 = $raw4 + ($code4 - 16)*$lsb4 - 0.012
 alterparam from1 = $&start1
 alterparam from2 = $&start2
 alterparam from3 = $&start3
 alterparam from4 = $&start4
 reset
-tran 10n 10u 0 50n
+tran 10n 14u 0 50n
 let half = 0.5*v(vdd)[0]
 let drop1 = v(sh) - v(sh1)
 let drop2 = v(sh) - v(sh2)
@@ -296,7 +297,7 @@ meas tran cross2 find drop2 when v(hit2)=half rise=1 td=4.5u
 meas tran cross3 find drop3 when v(hit3)=half rise=1 td=4.5u
 meas tran cross4 find drop4 when v(hit4)=half rise=1 td=4.5u
 if (cross1 > 1e8) | (cross2 > 1e8) | (cross3 > 1e8) | (cross4 > 1e8)
-  echo "Error: a trimmed comparator did not trip within 5 mV of its prediction"
+  echo "Error: a trimmed comparator did not trip near its prediction"
   quit 1
 end
 

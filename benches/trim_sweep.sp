@@ -26,9 +26,8 @@ xstring   vdd 0 vth_hi vth_lo th1 th2 th3 th4             thresholds
 * Each shift source first lifts its comparator's input 60 mV above the
 * shaper output, so that a trip point moved close to the rest level cannot
 * stay latched from the operating point. It then moves to its window's
-* start, rests 3 us, and ramps down at 2 mV/us from 5 us on. A rest of 1 us
-* was too short at ss_hot, where the trim units recover slowly from the
-* lift, and moved a trip point by up to 1.3 mV.
+* start, rests 3 us, and ramps down at 2 mV/us from 5 us on. After a rest
+* of 1 us a trip at code 15 at ss_hot still came out about 1.4 mV late.
 vshift1   sh1     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from1} 5u {-from1} {5u + span/rate} {-from1 - span})
 vshift2   sh2     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from2} 5u {-from2} {5u + span/rate} {-from2 - span})
 vshift3   sh3     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from3} 5u {-from3} {5u + span/rate} {-from3 - span})
