@@ -1300,3 +1300,190 @@ in section 10.
 
 .. image:: csa_layout.png
    :alt: layout of the CSA
+
+12. Threshold trim
+------------------
+
+Each comparator carries a 5-bit offset-binary trim on its ports trim0 to
+trim4 (trim4 the MSB). Bits 0 to 3 add current from the comparator's own
+pbias into the preamplifier's amp_th load, as a lower tap would, and a low
+trim4 draws 16 LSB out of amp_th through an NMOS mirror. Code 16 adds no
+current, and each code above it deepens the trip point by one LSB, so a
+higher code raises the trip charge. Every bit is built from one PMOS unit
+(w=3.8 um, l=7 um) of 4 LSB: bits 0 and 1 are four and two units in series,
+bits 2, 3 and 4 are one, two and four units in parallel, so every trim PMOS
+shares the unit's model bin. The mirror's output is 1.5 % wider than its
+diode (section 12.2). In every bench that does not trim, the fixture's
+trim_drive holds all four codes at 16. The trim adds 20 devices to each
+comparator, and every channel bench runs about 27 % longer for them. The
+pulse bench's deck at tt without mismatch took 18.4 s of CPU at commit
+ccdd349 and 23.4 s at commit 5dcecc8 (ngspice on the run decks of ``signoff
+sim signoff/luzbin.toml pulse --corner tt --samples 0``, the mean of two
+runs each).
+
+12.1 Range and LSB
+^^^^^^^^^^^^^^^^^^
+
+The trim sweep bench ramps each comparator through a short window around its
+trip point at every one of the 32 codes on the nominal channel, with the
+sensor's 1 nA flowing. The LSB is the end-to-end slope, the reach is the
+smaller side of the range from code 16, and the DNL is the smallest step
+against the LSB, each the worst of the four comparators. The table below
+comes from ``signoff sim signoff/luzbin.toml trim_sweep --corner
+tt,ss_cold,ss_hot,ff_cold -j 1`` at commit 778557d. The bench took about
+5 min of CPU for the four corners. Its windows start 4 mV short of each
+code's line, which note 37 of *Design failures* found can leave a trip
+late, so a single step of the DNL row can read low or high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - LSB (mV at sh)
+     - 1.463
+     - 1.443
+     - 1.631
+     - 1.328
+   * - LSB (fC)
+     - 0.071
+     - 0.077
+     - 0.089
+     - 0.058
+   * - reach (fC)
+     - 1.067
+     - 1.142
+     - 1.333
+     - 0.865
+   * - worst DNL (LSB)
+     - -0.18
+     - -0.31
+     - -0.23
+     - -0.13
+
+The LSB in fC is smallest at ff_cold, where the preamplifier's g_m per
+current and the channel's gain are both highest, so ff_cold sets the unit
+size. The reach must cover 3.6 sigma of the untrimmed offset. The untrimmed
+sigma of the 30 samples of section 12.3 is at most 0.227 fC at tt, 0.251 fC
+at ss_hot and 0.204 fC at ff_cold, which asks for 0.82, 0.90 and 0.73 fC.
+Row trim_reach holds the reach to 0.83 fC at every corner, and row trim_dnl
+holds the DNL of the nominal channel above -0.5 LSB.
+
+Note that threshold 1 at code 0 trips only 5.6 mV below the baseline at
+ss_hot and 7.9 mV at tt, less than the comparator's hysteresis. An early
+version of the trim sweep bench, which started its ramp from the baseline,
+found hit1 already high at rest at code 0 at tt and ss_hot, so the bench now
+lifts each comparator input 60 mV first. Such a low code is only loaded into
+a comparator whose offset is well above its target, and the trim search at
+tt used codes 8 to 23.
+
+12.2 Monotonicity
+^^^^^^^^^^^^^^^^^
+
+The largest step error under mismatch is at the carry from code 15 to code
+16, where the four MSB units and the mirror replace the 15 LSB of bits 0 to
+3. A unit's 26.6 um² gives sigma(V_T) 1.14 mV and about 1.6 % of its
+current, and the mirror's two 32 um² halves give 0.7 %, so that step
+spreads by about 0.20 LSB. On the nominal channel every carry comes out
+short, by up to 0.16 LSB at code 16 (*Design failures*, note 35), so the
+mirror's output is 1.5 % wider than its diode. That lifts the step at
+code 16 to 1.09 to 1.23 LSB in the trim sweep of section 12.1, and a
+missing code (a step of zero) lies about 5 sigma away. Row trim_carry
+measures that step on every comparator of the 30 samples of section 12.3.
+The smallest of the 120 steps was 0.38 LSB.
+
+12.3 Trimmed offset
+^^^^^^^^^^^^^^^^^^^
+
+The trim bench finds the four codes of one mismatch sample within one run.
+It measures each threshold untrimmed at code 16 and once more at code 31,
+computes code = 16 + (target - untrimmed trip) / LSB with the LSB from
+those two measurements, loads the codes and measures once more. It also
+measures code 15 for row trim_carry. The targets are the nominal channel's
+thresholds at tt (1.53, 4.45, 7.86 and 12.24 fC), common to every sample,
+and the rows judge the spread about the mean of the 30 samples. The table
+below comes from ``signoff sim signoff/luzbin.toml trim --corner tt -j 2``
+at commit 2eb8e20, which took 12.4 min of CPU for the 30 samples of row
+trimmed_th1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure at tt, 30 samples
+     - threshold 1
+     - threshold 2
+     - threshold 3
+     - threshold 4
+   * - untrimmed sigma (fC)
+     - 0.227
+     - 0.217
+     - 0.199
+     - 0.216
+   * - trimmed sigma (fC)
+     - 0.024
+     - 0.031
+     - 0.027
+     - 0.018
+   * - largest distance from target (fC)
+     - 0.047
+     - 0.064
+     - 0.061
+     - 0.046
+   * - codes
+     - 10 to 22
+     - 8 to 22
+     - 11 to 23
+     - 12 to 21
+
+The code is computed from a straight line through codes 16 and 31, so the
+wider mirror leaves codes below 16 about 0.24 LSB (0.017 fC) off that line.
+At commit 5dcecc8, before the mirror was widened and with 1 us rests in the
+windows, the same samples trimmed to 0.022, 0.028, 0.025 and 0.017 fC.
+
+``make trim-corners`` finds the codes at tt in the same way, then loads them
+on the same 30 samples at ss_hot and ff_cold (``apply=1``, which reads them
+by seed from build/trim/codes.raw) and prints each threshold's spread about
+its mean there. Its three steps were run with ``-j 1`` at commit 778557d.
+The table below gives the trimmed sigma and the largest residual from the
+mean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - tt codes applied
+     - threshold 1
+     - threshold 2
+     - threshold 3
+     - threshold 4
+   * - ss_hot sigma (fC)
+     - 0.045
+     - 0.053
+     - 0.049
+     - 0.044
+   * - ss_hot largest (fC)
+     - 0.095
+     - 0.101
+     - 0.089
+     - 0.091
+   * - ff_cold sigma (fC)
+     - 0.026
+     - 0.027
+     - 0.026
+     - 0.026
+   * - ff_cold largest (fC)
+     - 0.055
+     - 0.051
+     - 0.066
+     - 0.066
+
+That commit's code 15 and trimmed windows started closer to the trip
+(*Design failures*, note 37), and its codes at tt were the same as those of
+the table above. At ss_hot the codes found at tt leave threshold 2 at 0.053
+fC, over the 0.05 fC of the tt rows, where the LSB in mV is 11 % larger than
+at tt. Codes are best found at the operating temperature.

@@ -376,3 +376,44 @@ other model parameters than the unit and its ratio to the unit is not held,
 and 28 um lies beyond the last bin, where ngspice stops with "could not
 find a valid modelname". The stacked units are kept, because every trim
 device then shares the unit's bin.
+
+35. The trim's carry from code 15 to 16 closer to a missing code than sized
+----------------------------------------------------------------------------
+
+The units of the trim were sized for a 0.20 LSB spread of the step from
+code 15 to 16, 5 sigma from a missing code. On the nominal channel every
+carry of the trim sweep came out short, the MSB's by 0.02 to 0.16 LSB over
+the four comparators and corners (commit 5dcecc8), so the margin was
+nearer 4 sigma. The step was then measured on 26 mismatch samples at tt
+with a copy of the trim deck that loads codes 16 and 15 alone: its spread
+was 0.21 LSB as sized, but its mean was 0.88 LSB and its smallest 0.13 LSB
+of the 104 comparators. The output of the trim's NMOS mirror is now 1.5 %
+wider than its diode (w=2.03 um against 2 um, in the same model bin),
+which lifts that step by 0.24 LSB, and the trim bench measures the step on
+every sample (row trim_carry).
+
+36. A trim window too short to settle at ss_hot
+-----------------------------------------------
+
+The codes found at tt, loaded at ss_hot (commit 3cd0da4), gave one sample
+whose step from code 15 to 16 came out at -0.04 LSB, a missing code, where
+the same sample gave 0.89 LSB at tt and 0.69 LSB at ff_cold. Each window of
+the trim benches lifted the comparator input 60 mV, moved it to the window's
+start and rested only 1 us before its ramp, and the code 15 window started
+4.5 mV short of the trip. With the rest lengthened to 3 us, or the window
+started 15 mV short, that step is 0.82 or 0.78 LSB, so the trip had come
+out about 1.4 mV late. Every window now rests 3 us. The comparator thus
+recovers slowly at ss_hot from an overdrive towards release, at least with
+bits 0 to 3 on. No hit train has been run on a trimmed channel yet.
+
+37. A trim window that started too close to the trip
+----------------------------------------------------
+
+With the 3 us rest of note 36 (commit 778557d), the codes found at tt,
+loaded at ff_cold, gave one sample whose step from code 15 to 16 came out
+at -0.23 LSB. The same sample gave 0.91 LSB at tt and 0.85 LSB at ss_hot,
+and with its code 15 window started 15 mV short of the trip instead of
+4.5 mV, its smallest step at ff_cold is 1.09 LSB, so that trip had come out
+about 1.8 mV late. The code 15 window now starts 15 mV short of the trip
+and the trimmed window 12 mV short of its prediction. The trim sweep's
+windows still start 4 mV short of each code's line and were not run again.
