@@ -10,8 +10,8 @@
 .param code1=31 code2=0 code3=21 code4=10
 
 * The trim LSB at sh, the mean of the four comparators' end-to-end slopes in
-* the trim_sweep bench at tt (1.456 mV, commit 5dcecc8).
-.param lsb_mv=1.456
+* the trim_sweep bench at tt (1.463 mV, commit 778557d).
+.param lsb_mv=1.463
 .csparam code1={code1}
 .csparam code2={code2}
 .csparam code3={code3}

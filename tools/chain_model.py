@@ -667,9 +667,9 @@ CHANNELS        = 8
 
 # Trim step at the comparator input in volts per code at each corner: the
 # mean end-to-end slope of the four comparators in the trim_sweep bench
-# (figure trim_lsb_mv, signoff sim at every corner, commit 5dcecc8).
-TRIM_LSB_V = {"tt": 1.456e-3, "ss_cold": 1.423e-3, "ss_hot": 1.614e-3,
-              "ff_cold": 1.318e-3}
+# (figure trim_lsb_mv, signoff sim at every corner, commit 778557d).
+TRIM_LSB_V = {"tt": 1.463e-3, "ss_cold": 1.443e-3, "ss_hot": 1.631e-3,
+              "ff_cold": 1.328e-3}
 
 
 def trim_lsb():
