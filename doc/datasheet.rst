@@ -1308,9 +1308,10 @@ model takes its trim codes from the register's outputs. The tester then
 checks the trimmed S-curves with the same two passes.
 
 The model's trim moves each comparator's trip point by the code less 16
-times the LSB, and the LSB is its design value, 1 mV at the comparator input
-(about 0.05 fC), until the comparator's trim bench measures it on the
-transistors. The table gives each threshold's sigma over the eight model
+times the LSB that the trim_sweep bench measures on the transistors at the
+same corner (1.463, 1.443, 1.631 and 1.328 mV at the comparator input at tt,
+ss_cold, ss_hot and ff_cold, section 12.1), in the direction of the
+circuit, where a higher code raises the trip charge. The table gives each threshold's sigma over the eight model
 channels before and after the trim, and the codes found, from ``make
 scurves`` at commit 811756f (extracted CSA).
 
@@ -1562,8 +1563,10 @@ higher code raises the trip charge. Every bit is built from one PMOS unit
 (w=3.8 um, l=7 um) of 4 LSB: bits 0 and 1 are four and two units in series,
 bits 2, 3 and 4 are one, two and four units in parallel, so every trim PMOS
 shares the unit's model bin. The mirror's output is 1.5 % wider than its
-diode (section 12.2). In every bench that does not trim, the fixture's
-trim_drive holds all four codes at 16. The trim adds 20 devices to each
+diode (section 12.2). The sort and testmode benches take the codes from the
+configuration register (section 10) in Icarus, at code 16 from reset, and
+in every other bench that does not trim the fixture's trim_drive holds all
+four codes at 16. The trim adds 20 devices to each
 comparator, and every channel bench runs about 27 % longer for them. The
 pulse bench's deck at tt without mismatch took 18.4 s of CPU at commit
 ccdd349 and 23.4 s at commit 5dcecc8 (ngspice on the run decks of ``signoff
