@@ -1116,9 +1116,10 @@ N = 40. The dense curve is placed around the tester's answer only to save
 steps. Its fit must fall inside its own span, or the run fails. Its gain is
 the slope of the nominal depths through its thresholds, and the noise
 expected is that of .noise at the corner referred through the test gain.
-The table gives the tester's results over the eight channels from ``make
-scurves`` at commit 811756f (extracted CSA), with the largest difference
-from the dense S-curves.
+The table gives the tester's results over the eight channels from ``signoff
+sim signoff/luzbin.toml scurves --corner tt,ss_cold,ss_hot,ff_cold -j 4``
+at commit 964d000 (extracted CSA, the comparators with their trim), with
+the largest difference from the dense S-curves.
 
 .. list-table::
    :header-rows: 1
@@ -1130,60 +1131,59 @@ from the dense S-curves.
      - ss_hot
      - ff_cold
    * - threshold 1 (fC)
-     - 1.206 to 1.788
+     - 1.204 to 1.788
      - 1.178 to 1.688
-     - 1.205 to 1.709
-     - 1.225 to 1.902
+     - 1.204 to 1.707
+     - 1.223 to 1.901
    * - threshold 2 (fC)
-     - 4.139 to 4.723
-     - 3.949 to 4.451
-     - 4.034 to 4.535
-     - 4.338 to 5.013
+     - 4.140 to 4.727
+     - 3.952 to 4.451
+     - 4.037 to 4.537
+     - 4.337 to 5.013
    * - threshold 3 (fC)
-     - 7.563 to 7.910
-     - 7.174 to 7.471
-     - 7.297 to 7.596
-     - 7.899 to 8.301
+     - 7.566 to 7.916
+     - 7.176 to 7.475
+     - 7.294 to 7.591
+     - 7.887 to 8.293
    * - threshold 4 (fC)
-     - 11.784 to 12.211
-     - 11.174 to 11.545
-     - 11.413 to 11.787
-     - 12.354 to 12.847
+     - 11.790 to 12.217
+     - 11.180 to 11.549
+     - 11.410 to 11.784
+     - 12.349 to 12.847
    * - largest threshold difference (fC)
-     - 0.0076
-     - 0.0093
-     - 0.0078
-     - 0.0056
+     - 0.0081
+     - 0.0092
+     - 0.0094
+     - 0.0082
    * - gain (mV/fC)
-     - 19.99 to 21.22
-     - 21.23 to 22.43
-     - 20.81 to 21.94
+     - 19.98 to 21.20
+     - 21.22 to 22.41
+     - 20.82 to 21.94
      - 18.94 to 20.22
    * - largest gain difference
-     - 0.09 %
-     - 0.10 %
      - 0.07 %
-     - 0.07 %
+     - 0.06 %
+     - 0.08 %
+     - 0.05 %
    * - worst noise (e- rms)
-     - 160.9 to 192.8
-     - 139.1 to 153.2
-     - 142.9 to 167.1
-     - 167.1 to 193.9
+     - 162.4 to 187.7
+     - 141.4 to 149.8
+     - 143.7 to 164.9
+     - 175.1 to 195.3
    * - largest noise difference
-     - 17.3 %
-     - 9.3 %
-     - 9.1 %
-     - 8.7 %
+     - 14.2 %
+     - 6.8 %
+     - 7.8 %
+     - 6.8 %
 
 The tester found all 32 thresholds at every corner from nominal alone,
-each within 0.0093 fC of the channel's dense S-curve, with every gain and
+each within 0.0094 fC of the channel's dense S-curve, with every gain and
 worst noise inside its tolerance. The worst noise is the largest of four
 fits of 25 injections a step, so it lies above the .noise figure on most
 channels. The gain spreads with the offsets, because it is the slope through
-the channel's own thresholds. ``make scurves`` took 42.4 min of CPU for the
-four corners with the trim step of section 9.8 (2422 s user, 123 s system,
-21.3 min of wall time at two corners at once), about 2.3 min of it at each
-corner for the transistor runs that the model is fitted to. Project row
+the channel's own thresholds. The run took 44.1 min of CPU for the four
+corners with the trim step of section 9.8 (2527 s user, 122 s system,
+11.4 min of wall time at four corners at once). Project row
 tester_thresholds holds the largest threshold difference at tt to 0.05 fC
 in CI, and prints the count of misses beside it. The plot gives channel 0's
 fine pass at each corner from the same run.
@@ -1311,9 +1311,9 @@ The model's trim moves each comparator's trip point by the code less 16
 times the LSB that the trim_sweep bench measures on the transistors at the
 same corner (1.463, 1.443, 1.631 and 1.328 mV at the comparator input at tt,
 ss_cold, ss_hot and ff_cold, section 12.1), in the direction of the
-circuit, where a higher code raises the trip charge. The table gives each threshold's sigma over the eight model
-channels before and after the trim, and the codes found, from ``make
-scurves`` at commit 811756f (extracted CSA).
+circuit, where a higher code raises the trip charge. The table gives each
+threshold's sigma over the eight model channels before and after the trim,
+and the codes found, from the run of section 9.5 (commit 964d000).
 
 .. list-table::
    :header-rows: 1
@@ -1325,44 +1325,47 @@ scurves`` at commit 811756f (extracted CSA).
      - ss_hot
      - ff_cold
    * - threshold 1 sigma (fC)
-     - 0.228 / 0.011
-     - 0.199 / 0.019
-     - 0.198 / 0.021
-     - 0.266 / 0.013
+     - 0.228 / 0.022
+     - 0.199 / 0.025
+     - 0.198 / 0.020
+     - 0.266 / 0.023
    * - threshold 2 sigma (fC)
-     - 0.191 / 0.011
-     - 0.164 / 0.012
-     - 0.164 / 0.010
-     - 0.220 / 0.017
+     - 0.192 / 0.023
+     - 0.164 / 0.022
+     - 0.163 / 0.018
+     - 0.221 / 0.011
    * - threshold 3 sigma (fC)
-     - 0.110 / 0.015
-     - 0.094 / 0.012
-     - 0.095 / 0.014
-     - 0.128 / 0.014
+     - 0.111 / 0.017
+     - 0.095 / 0.020
+     - 0.094 / 0.024
+     - 0.129 / 0.025
    * - threshold 4 sigma (fC)
-     - 0.159 / 0.015
-     - 0.139 / 0.013
-     - 0.141 / 0.015
-     - 0.187 / 0.014
+     - 0.160 / 0.018
+     - 0.139 / 0.016
+     - 0.140 / 0.021
+     - 0.188 / 0.023
    * - largest distance from the target (fC)
-     - 0.029
-     - 0.027
-     - 0.025
-     - 0.026
+     - 0.039
+     - 0.033
+     - 0.036
+     - 0.036
    * - codes, thresholds 1 to 4
-     - 11-23, 11-23, 12-19, 10-19
-     - 11-23, 11-22, 12-19, 10-18
-     - 12-23, 12-22, 12-19, 10-18
-     - 11-24, 10-24, 11-19, 9-19
+     - 11-19, 11-19, 14-19, 14-20
+     - 11-19, 12-19, 14-19, 14-20
+     - 12-19, 12-19, 14-18, 15-19
+     - 10-20, 10-20, 14-19, 14-21
 
-Every trimmed threshold lay within 0.029 fC of its target at every corner,
-and no code reached either end of its range. The untrimmed sigma is that of
+Every trimmed threshold lay within 0.039 fC of its target at every corner,
+and no code reached either end of its range. The LSB of 0.058 to 0.089 fC
+leaves up to half of it as the rounding of each code, which is most of that
+distance. The untrimmed sigma is that of
 eight channels, so it differs from the offsets' sigma that they are drawn
 from. Project row trim_thresholds holds the largest distance from the
 target at tt to 0.05 fC in CI. ``signoff sim signoff/luzbin.toml scurves
---corner tt`` at commit 3d77318 took 9.7 min of CPU (562 s user, 18 s
-system) for the transistor runs, the tester's two passes, the dense
-S-curves and the trim step, with the same figures at tt.
+--corner tt`` at commit e9953c8, whose model still trimmed in the wrong
+direction, took 10.5 min of CPU (612 s user, 19 s system) for the
+transistor runs, the tester's two passes, the dense S-curves and the trim
+step.
 
 10. Logic implementation
 ------------------------
