@@ -1064,6 +1064,41 @@ The clock network is 61 % of the logic's power at 5 Mcps in the same
 report. The first synchroniser stage of the four hits and the clock gates
 themselves run on the free clock.
 
+2.17 Tester, threshold 4 and trim (R36, R37, R42, R43)
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The tester now plans each channel's scan from the nominal depths and its
+test gain alone, with a coarse pass over nominal +-1.5 fC in 0.1 fC steps
+and a fine pass of 0.01 fC steps around each coarse 50 % point, on eight
+copies of the chain model that carry offsets drawn with a fixed seed from
+the offset rows' sigma. Each threshold is held to the same channel's dense
+S-curve. In ``signoff sim signoff/luzbin.toml scurves --corner
+tt,ss_cold,ss_hot,ff_cold -j 4`` at commit 964d000 the tester found all 32
+thresholds at every corner within 0.0094 fC of the dense S-curves, and the
+trim step put every trimmed threshold within 0.039 fC of its die mean with
+no code at either end (datasheet, sections 9.5 and 9.8).
+
+``make threshold4`` (commit a66c2d1) found the cause of R37. The noise moves
+threshold 4's 50 % point by 0.007 fC only. Near its trip, hit 4 is high for
+less than one clock period, and the strobes are synchronous with the clock
+that samples the hits, so the smallest charge counted moves over 0.106 fC
+with the strobes' phase (datasheet, section 9.7). The tester is therefore
+judged against each channel's own dense S-curve through the same binning.
+Sensor hits arrive at any phase, so for them thresholds 3 and 4 lie within
+that span. A capture that holds a hit for a whole clock period, or strobes
+dithered against the clock, was not built in this release.
+
+The comparator's 5-bit trim (datasheet, section 12) has an LSB of 0.058 to
+0.089 fC over the corners and a reach of 0.865 fC or more, so its LSB is
+larger than the 0.05 fC planned, because ff_cold sets the unit size. The
+trim search computes each code from the LSB and one untrimmed trip and
+checks it with one trimmed trip (R42). The trim_load bench loads four codes
+through the configuration register in d_cosim and reads them back.
+``make trim-corners`` (commit 778557d), which loads the codes found at tt on
+the same samples at ss_hot and ff_cold, left threshold 2 at ss_hot with a
+trimmed sigma of 0.053 fC, over the 0.05 fC that the tt row holds. That run
+gates nothing and is recorded in the datasheet, section 12.3.
+
 3. Open results
 ---------------
 
@@ -1073,19 +1108,16 @@ the project rows and the goals. At ss_hot the ENC stays over the 180 e-
 stretch figure (180.8 e-, section 2.3), where no row judges it. The first CI
 run of this release missed the sort row at ss_hot by one hit, which R_i of
 540 squares repaired (*Design failures*, note 33). The shaper, comparator,
-threshold string and injector are not drawn yet, and the threshold trim and
-the high-rate mode (R32, R34) are not built. Each is listed in
-signoff/pending.
+threshold string and injector are not drawn yet, and the high-rate mode
+(R32, R34, R41, R44) is not built. Each is listed in signoff/pending.
 
-The tester procedure, run on the chain model's S-curves at every corner
-(``signoff sim`` of scurves on the CSA's schematic, commit cce664d),
-recovered 23 of the 24 thresholds within its default 0.05 fC. Threshold 4
-came 0.076 fC above the model's noiseless threshold at ff_cold. With R_i of
-540 squares and the CSA extracted (commit 2d0e76d) threshold 4 came 0.051 fC
-above at ss_cold, and at tt and ff_cold its S-curve did not reach 50 % in
-the scan, so the bench stopped. It stays as a listed miss in the datasheet
-(section 9.5) and in signoff/pending. The cause suggested there, noise acting on a trip
-that needs the pulse to stay past it, was not confirmed by a separate run.
+Earlier S-curve runs left threshold 4 as a listed miss of the tester
+(commits cce664d and 2d0e76d). With the unaided scan and each channel's own
+dense S-curve as its reference, the tester now finds every threshold at
+every corner, and the phase effect behind the old miss is recorded in
+section 2.17. On the schematic CSA at ss_cold the nearest test charge is
+0.74 fC from a threshold (section 2.13), while the extracted CSA that the
+test_mode row simulates keeps more than 1 fC.
 
 The multi-hit transient benches (linearity, sort, testmode, inject) run
 with a 1 or 2 ns step. The model bench found peaks off by up to 5% at 1 ns
