@@ -117,16 +117,20 @@ def test_lo_v(charge_fc, c_inj_ff=C_INJ_FF, test_hi_v=TEST_HI_V):
     return test_hi_v - charge_fc / c_inj_ff
 
 
-def plan(depths, gain=GAIN_MV_FC, injections=INJECTIONS, step=STEP_FC,
-         span=SPAN_FC, noise_e=NOISE_E, c_inj_ff=C_INJ_FF, test_hi_v=TEST_HI_V):
-    check_depths(depths)
-    finite("gain", gain)
+def check_step(step, noise_e):
     finite("noise", noise_e)
     finite("step", step)
     sigma_fc = noise_e / ELECTRONS_PER_FC
     if step > sigma_fc:
         raise ValueError(f"step {step} fC is coarser than the noise of {noise_e} e- "
                          f"({sigma_fc:.4f} fC), so the edge would not be resolved")
+
+
+def plan(depths, gain=GAIN_MV_FC, injections=INJECTIONS, step=STEP_FC,
+         span=SPAN_FC, noise_e=NOISE_E, c_inj_ff=C_INJ_FF, test_hi_v=TEST_HI_V):
+    check_depths(depths)
+    finite("gain", gain)
+    check_step(step, noise_e)
     return grid_rows([depth / gain for depth in depths], injections, step, span,
                      c_inj_ff, test_hi_v)
 
@@ -135,12 +139,7 @@ def fine_plan(centres, injections=FINE_INJECTIONS, step=FINE_STEP_FC,
               span=FINE_SPAN_FC, noise_e=NOISE_E, c_inj_ff=C_INJ_FF,
               test_hi_v=TEST_HI_V):
     """Steps around the grid point nearest each centre, no coarser than the noise."""
-    finite("noise", noise_e)
-    finite("step", step)
-    sigma_fc = noise_e / ELECTRONS_PER_FC
-    if step > sigma_fc:
-        raise ValueError(f"step {step} fC is coarser than the noise of {noise_e} e- "
-                         f"({sigma_fc:.4f} fC), so the edge would not be resolved")
+    check_step(step, noise_e)
     snapped = [step * round(centre / step) for centre in centres]
     return grid_rows(snapped, injections, step, span, c_inj_ff, test_hi_v)
 
