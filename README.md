@@ -45,7 +45,7 @@ The blocks and their files are listed below.
 ## 2 Results
 
 The table gives every row of the specification and every project row, from
-the .ci/run of commit ad46db7 on a clean clone with an empty HOME, in which
+the .ci/run of commit d17d8b7 on a clean clone with an empty HOME, in which
 `signoff run signoff/luzbin.toml` and `signoff run signoff/csa.toml` both
 ended SIGNOFF PASS. The transistor rows simulate the CSA extracted from its
 layout and the other blocks from their schematics. The figure is the worst
@@ -56,11 +56,11 @@ specification asks of each test charge.
 
 | row | limit | worst figure | corner | margin | view | bench |
 |---|---|---|---|---|---|---|
-| enc | at most 300 e- | 180.8 e- | ss_hot | 40 % | extracted CSA | noise |
+| enc | at most 300 e- | 180.5 e- | ss_hot | 40 % | extracted CSA | noise |
 | enc_stretch (stretch) | at most 180 e- | 168.4 e- | tt | 6 % | extracted CSA | noise |
-| tail | at most 2 % | 0.99 % | ss_hot | 50 % | extracted CSA | pulse |
-| inl | at most 2 % | 0.28 % | ff_cold | 86 % | extracted CSA | linearity |
-| offset_th1 to offset_th4 | sigma at most 0.4 fC | 0.22, 0.23, 0.18, 0.18 fC | tt, 30 samples | 43 % | extracted CSA | offset |
+| tail | at most 2 % | 0.97 % | ss_hot | 52 % | extracted CSA | pulse |
+| inl | at most 2 % | 0.32 % | ff_cold | 84 % | extracted CSA | linearity |
+| offset_th1 to offset_th4 | sigma at most 0.4 fC | 0.23, 0.22, 0.20, 0.22 fC | tt, 30 samples | 43 % | extracted CSA | offset |
 | csa_phase_margin | at least 55 deg | 78.5 deg at 0.2 pF | ss_hot | 43 % | extracted CSA | csa_loop, in both configurations |
 | shaper_phase_margin | at least 55 deg | 99.2 deg | ff_cold | 80 % | extracted CSA | shaper_loop |
 | startup | at most 50 us | 26.5 us | ss_hot | 47 % | extracted CSA | startup |
@@ -68,34 +68,52 @@ specification asks of each test charge.
 | sort | 0 hits | 0 hits | every corner | count row | extracted CSA | sort |
 | test_mode | 0 injections | 0 injections, nearest charge 1.15 fC from a threshold | ss_cold | 15 % on the 1 fC distance | extracted CSA | testmode, with the sequencer in d_cosim |
 | power | at most 1 mW | 0.848 mW | tt | 15 % | extracted CSA | power |
-| model_peak | at most 3 % | 0.78 % | ff_cold | 74 % | model against the extracted CSA | model |
+| model_peak | at most 3 % | 0.67 % | ff_cold | 78 % | model against the extracted CSA | model |
 | rate_stretch (stretch) | 0 double counts at 5 Mcps | 0 of 1000 arrivals | tt | count row | model | rate |
 | logic_bench | 0 failures | 0 | no corner | count row | RTL in Icarus | logic |
-| logic_checks | at least 16 checks | 356 | no corner | count row | RTL in Icarus | logic |
+| logic_checks | at least 16 checks | 926 | no corner | count row | RTL in Icarus | logic |
 | logic_reset | 0 unknown outputs | 0 | no corner | count row | RTL in Icarus | logic |
 | flow_violations | 0 | 0 | slow and fast | count row | routed logic | flow |
-| flow_setup | at least 0 ns | +1.349 ns | ss, -40 C, 1.60 V, 5 % derate | 13 % of the 10 ns period | routed channel logic | flow |
+| flow_setup | at least 0 ns | +1.017 ns | ss, -40 C, 1.60 V, 5 % derate | 10 % of the 10 ns period | routed channel logic | flow |
 | flow_hold | at least 0 ns | +0.066 ns | ff, -40 C, 1.95 V, 5 % derate | 0.7 % of the period | routed sequencer | flow |
 | drc, lvs, pex of the CSA | no error | no violation, 97 devices and 12 ports matched, 1522 fF of wiring | | pass or fail | drawn CSA | signoff/csa.toml |
-| tail_mismatch (project) | at most 2 % for every sample | 1.30 % | tt, 30 samples | 35 % | extracted CSA | pulse |
+| tail_mismatch (project) | at most 2 % for every sample | 1.29 % | tt, 30 samples | 36 % | extracted CSA | pulse |
 | csa_rest_phase_margin (project) | at least 55 deg | 64.1 deg | ss_cold | 16 % | extracted CSA | csa_rest_loop |
-| model_pileup (project) | at most 2 % | 0.70 % | ss_hot | 65 % | model against the extracted CSA | model |
+| model_pileup (project) | at most 2 % | 0.62 % | ss_hot | 69 % | model against the extracted CSA | model |
+| trim_reach (project) | at least 0.83 fC each side of code 16 | 0.865 fC | ff_cold | 4.2 % | extracted CSA | trim_sweep |
+| trim_dnl (project) | DNL at least -0.5 LSB | -0.31 LSB | ss_cold | 38 % | extracted CSA | trim_sweep |
+| trim_lsb (stretch) | no limit | 0.071 fC, 0.058 to 0.089 fC over the four comparators | tt | no limit | extracted CSA | trim_sweep |
+| trim_carry (project) | step 15 to 16 at least 0 LSB | +0.38 LSB | tt, 30 samples | 0.38 LSB | extracted CSA | trim |
+| trimmed_th1 to trimmed_th4 (project) | sigma at most 0.05 fC | 0.024, 0.031, 0.027, 0.018 fC | tt, 30 samples | 39 % | extracted CSA | trim |
+| trimmed_th1_miss to trimmed_th4_miss (stretch) | at most 0.1 fC for every sample | 0.047, 0.064, 0.061, 0.046 fC | tt, 30 samples | 36 % | extracted CSA | trim |
+| trim_load (project) | at most 0.5 LSB | 0.18 LSB | tt | 64 % | extracted CSA | trim_load, with the register in d_cosim |
+| trim_load_code (project) | at most 0.1 codes | 0 codes | tt | count row | extracted CSA | trim_load, with the register in d_cosim |
+| tester_thresholds (project) | at most 0.05 fC | 0.0082 fC | tt | 84 % | model | scurves |
+| trim_thresholds (project) | at most 0.05 fC | 0.039 fC | tt | 22 % | model | scurves |
 | csa.area_um2 (goal) | at most 25,000 um² | 23,186 um² | | 7 % | drawn CSA | signoff/csa.toml |
-| logic_die (goal) | at most 12,000 um² | 6,622 um² | | 45 % | routed channel logic | flow |
-| channel power (goal) | at most 1 mW | 0.945 mW: 0.848 mW analog and 0.097 mW logic at 5 Mcps | tt | 5.5 % | extracted CSA and routed logic | power and flow |
+| logic_die (goal) | at most 12,000 um² | 8,931 um² | | 26 % | routed channel logic | flow |
+| channel power (goal) | at most 1 mW | 0.957 mW: 0.848 mW analog and 0.109 mW logic at 5 Mcps | tt | 4.3 % | extracted CSA and routed logic | power and flow |
 
-The one margin under 5 % is hold. The flow repairs hold to its own 0.1 ns
+Three margins are under 5 %. The flow repairs hold to its own 0.1 ns
 margin, and the sequencer's hold paths are left 0.066 ns clear at the fast
 corner in the derated sign-off timing, on top of the 0.05 ns hold
-uncertainty of the constraints. The channel power goal keeps 5.5 %, of
-which the channel logic takes 0.097 mW at 5 Mcps (0.063 mW idle), and the
-enc_stretch figure keeps 6 %.
+uncertainty of the constraints. The trim reaches 0.865 fC at ff_cold, 4.2 %
+over its 0.83 fC row. The channel power goal keeps 4.3 %, because the
+channel logic now takes 0.109 mW at 5 Mcps (0.074 mW idle), against
+0.097 mW in the .ci/run of commit ad46db7, before the configuration register
+was added. The register's two
+clock gates and the clock tree that feeds them run on the free clock, so
+most of the rise is there even idle, with cfg_shift and cfg_load low. The
+clock network is 65 % of the logic's power at 5 Mcps, and the power report
+gives no split by block. The enc_stretch figure keeps 6 %.
 
 The planted faults are caught in the same run: fault_pz_copies (C_pz of 12
 units, drawn from the patched netlist so that lvs still matches) and
-fault_ci_area by the tail row at every corner (2.75 to 3.37 % and 9.6 to
-36.8 % of the peak), fault_binning by logic_bench (11 failed checks), and
-fault_cap_array by lvs of the drawn CSA.
+fault_ci_area by the tail row at every corner (2.75 to 3.37 % and 9.7 to
+36.8 % of the peak), fault_binning by logic_bench (13 failed checks),
+fault_config_swap (trim2[3] and trim2[2] swapped at the register's
+outputs) by logic_bench (12 failed checks), and fault_cap_array by lvs of
+the drawn CSA.
 
 The chain model, its S-curves and count-rate curves, the tester procedure's
 results on them and the gain over the corners are in the datasheet.
@@ -105,27 +123,33 @@ high-rate mode.
 
 ### 2.1 CI time
 
-.ci/run of commit ad46db7 took 26.6 min (1593 s) of wall time on 8 cores and
-156 min of CPU time, 1346 s of it in the luzbin sign-off run. The deck
-benches' times of that run are listed below, as `make check` prints them.
-The command benches (model, rate, logic and flow) keep no run deck, so the
-table leaves them out. The testmode bench at ss_cold, 1123 s, sets the floor
-of the wall time.
+The .ci/run of commit d17d8b7 on a clean clone with an empty HOME took
+25.8 min (1546 s) of wall time on 8 cores and 119 min of CPU time, 1453 s
+of it in the luzbin sign-off run. The deck benches' times of that run are
+listed below, as `make check` prints them. The command benches (model,
+rate, logic, flow and scurves) keep no run deck, so the table leaves them
+out. No deck bench sets the wall time any longer. The times of the run
+folders show that the scurves command started as the last deck benches
+did and ran for 623 s, the last 10 min of it alone, before the faults
+check.
 
 | bench | runs | total (s) | longest (s) |
 |---|---|---|---|
-| testmode | 4 | 4360 | 1123 |
-| sort | 4 | 992 | 254 |
-| pulse | 34 | 762 | 28 |
-| offset | 30 | 606 | 22 |
-| linearity | 4 | 312 | 81 |
-| startup | 4 | 94 | 26 |
-| noise | 4 | 78 | 20 |
-| csa_loop (drawn CSA) | 12 | 24 | 3 |
-| csa_loop (channel) | 12 | 18 | 2 |
-| csa_rest_loop | 4 | 7 | 2 |
-| shaper_loop | 4 | 6 | 2 |
-| power | 1 | 4 | 4 |
+| testmode | 4 | 849 | 218 |
+| pulse | 34 | 822 | 27 |
+| trim | 30 | 766 | 28 |
+| offset | 30 | 725 | 26 |
+| linearity | 4 | 351 | 88 |
+| sort | 4 | 318 | 82 |
+| trim_sweep | 4 | 284 | 75 |
+| startup | 4 | 95 | 24 |
+| noise | 4 | 90 | 24 |
+| csa_loop (drawn CSA) | 12 | 26 | 4 |
+| csa_loop (channel) | 12 | 22 | 3 |
+| trim_load | 1 | 11 | 11 |
+| csa_rest_loop | 4 | 8 | 2 |
+| shaper_loop | 4 | 8 | 3 |
+| power | 1 | 5 | 5 |
 
 ## 3 Datasheet
 
