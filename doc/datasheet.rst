@@ -241,7 +241,7 @@ transistors, ``make crossings``), as recorded in *Design review findings*.
 
 Every row of the specification and every project row is listed below with
 its worst figure over the corners where it runs, from the .ci/run of commit
-ad46db7 on a clean clone with an empty HOME, which ended SIGNOFF PASS for
+d17d8b7 on a clean clone with an empty HOME, which ended SIGNOFF PASS for
 both configurations (``signoff run signoff/luzbin.toml`` and ``signoff run
 signoff/csa.toml``). The margin is the distance to the limit as a share of
 the limit. The transistor rows simulate the extracted CSA with the
@@ -261,7 +261,7 @@ and project rows and goals are the project's own, beyond the specification.
      - bench
    * - enc
      - at most 300 e-
-     - 180.8 e-
+     - 180.5 e-
      - 40 %
      - ss_hot
      - extracted CSA
@@ -275,21 +275,21 @@ and project rows and goals are the project's own, beyond the specification.
      - noise
    * - tail
      - at most 2 %
-     - 0.99 %
-     - 50 %
+     - 0.97 %
+     - 52 %
      - ss_hot
      - extracted CSA
      - pulse
    * - inl
      - at most 2 %
-     - 0.28 %
-     - 86 %
+     - 0.32 %
+     - 84 %
      - ff_cold
      - extracted CSA
      - linearity
    * - offset_th1 to offset_th4
      - sigma at most 0.4 fC
-     - 0.22, 0.23, 0.18, 0.18 fC
+     - 0.23, 0.22, 0.20, 0.22 fC
      - 43 %
      - tt, 30 samples
      - extracted CSA
@@ -345,8 +345,8 @@ and project rows and goals are the project's own, beyond the specification.
      - power
    * - model_peak
      - at most 3 %
-     - 0.78 %
-     - 74 %
+     - 0.67 %
+     - 78 %
      - ff_cold
      - model against the extracted CSA
      - model
@@ -366,7 +366,7 @@ and project rows and goals are the project's own, beyond the specification.
      - logic
    * - logic_checks
      - at least 16 checks
-     - 356
+     - 926
      - count row
      - no corner
      - RTL in Icarus
@@ -387,8 +387,8 @@ and project rows and goals are the project's own, beyond the specification.
      - flow
    * - flow_setup
      - at least 0 ns
-     - +1.349 ns
-     - 13 % of the 10 ns period
+     - +1.017 ns
+     - 10 % of the 10 ns period
      - ss, -40 C, 1.60 V, 5 % derate
      - routed channel logic
      - flow
@@ -408,8 +408,8 @@ and project rows and goals are the project's own, beyond the specification.
      - signoff/csa.toml
    * - tail_mismatch (project)
      - at most 2 % for every sample
-     - 1.30 %
-     - 35 %
+     - 1.29 %
+     - 36 %
      - tt, 30 samples
      - extracted CSA
      - pulse
@@ -422,11 +422,81 @@ and project rows and goals are the project's own, beyond the specification.
      - csa_rest_loop
    * - model_pileup (project)
      - at most 2 %
-     - 0.70 %
-     - 65 %
+     - 0.62 %
+     - 69 %
      - ss_hot
      - model against the extracted CSA
      - model
+   * - trim_reach (project)
+     - at least 0.83 fC each side of code 16
+     - 0.865 fC
+     - 4.2 %
+     - ff_cold
+     - extracted CSA
+     - trim_sweep
+   * - trim_dnl (project)
+     - DNL at least -0.5 LSB
+     - -0.31 LSB
+     - 38 %
+     - ss_cold
+     - extracted CSA
+     - trim_sweep
+   * - trim_lsb (stretch)
+     - no limit
+     - 0.071 fC, 0.058 to 0.089 fC over the four comparators
+     - no limit
+     - tt
+     - extracted CSA
+     - trim_sweep
+   * - trim_carry (project)
+     - step 15 to 16 at least 0 LSB
+     - +0.38 LSB
+     - 0.38 LSB
+     - tt, 30 samples
+     - extracted CSA
+     - trim
+   * - trimmed_th1 to trimmed_th4 (project)
+     - sigma at most 0.05 fC
+     - 0.024, 0.031, 0.027, 0.018 fC
+     - 39 %
+     - tt, 30 samples
+     - extracted CSA
+     - trim
+   * - trimmed_th1_miss to trimmed_th4_miss (stretch)
+     - at most 0.1 fC for every sample
+     - 0.047, 0.064, 0.061, 0.046 fC
+     - 36 %
+     - tt, 30 samples
+     - extracted CSA
+     - trim
+   * - trim_load (project)
+     - at most 0.5 LSB
+     - 0.18 LSB
+     - 64 %
+     - tt
+     - extracted CSA
+     - trim_load, with the register in d_cosim
+   * - trim_load_code (project)
+     - at most 0.1 codes
+     - 0 codes
+     - count row
+     - tt
+     - extracted CSA
+     - trim_load, with the register in d_cosim
+   * - tester_thresholds (project)
+     - at most 0.05 fC
+     - 0.0082 fC
+     - 84 %
+     - tt
+     - model
+     - scurves
+   * - trim_thresholds (project)
+     - at most 0.05 fC
+     - 0.039 fC
+     - 22 %
+     - tt
+     - model
+     - scurves
    * - csa.area_um2 (goal)
      - at most 25,000 um²
      - 23,186 um²
@@ -436,35 +506,39 @@ and project rows and goals are the project's own, beyond the specification.
      - signoff/csa.toml
    * - logic_die (goal)
      - at most 12,000 um²
-     - 6,622 um²
-     - 45 %
+     - 8,931 um²
+     - 26 %
      - 
      - routed channel logic
      - flow
    * - channel power (goal)
      - at most 1 mW
-     - 0.945 mW: 0.848 mW analog and 0.097 mW logic at 5 Mcps
-     - 5.5 %
+     - 0.957 mW: 0.848 mW analog and 0.109 mW logic at 5 Mcps
+     - 4.3 %
      - tt
      - extracted CSA and routed logic
      - power and flow
 
-The one margin under 5 % is hold. The flow repairs hold to its own 0.1 ns
+Three margins are under 5 %. The flow repairs hold to its own 0.1 ns
 margin, and the sequencer's hold paths are left 0.066 ns clear at the fast
 corner in the derated sign-off timing, on top of the 0.05 ns hold
-uncertainty of the constraints. The channel power goal keeps 5.5 %, of
-which the channel logic takes 0.097 mW at 5 Mcps (0.063 mW idle).
+uncertainty of the constraints. The trim reaches 0.865 fC at ff_cold, 4.2 %
+over its 0.83 fC row. The channel power goal keeps 4.3 %. Its cause is the
+configuration register, whose two clock gates and the clock tree that feeds
+them run on the free clock (section 10).
 
 The planted faults are caught in the same run. fault_pz_copies (C_pz of 12
 units, drawn from the patched netlist so that lvs still matches) and
 fault_ci_area (C_i drawn 18 um square) fail the tail row at every corner,
-with 2.75 to 3.37 % and 9.6 to 36.8 % of the peak, and fault_binning fails
-logic_bench with 11 failed checks. The layout fault fault_cap_array is
-refused by lvs of the drawn CSA.
+with 2.75 to 3.37 % and 9.7 to 36.8 % of the peak. fault_binning fails
+logic_bench with 13 failed checks, and fault_config_swap, which swaps
+trim2[3] and trim2[2] at the register's outputs, fails it with 12. The
+layout fault fault_cap_array is refused by lvs of the drawn CSA.
 
-The CI run took 26.6 min of wall time on 8 cores and 156 min of CPU time.
-The testmode bench remains the longest, 4360 s of CPU over four corners and
-1123 s at its longest.
+The CI run took 25.8 min (1546 s) of wall time on 8 cores and 119 min of
+CPU time. Of the deck benches, testmode took the most CPU, 849 s over four
+corners and 218 s at its longest. The scurves command, 623 s at tt, ran
+alone for its last 10 min and now sets the end of the sign-off run.
 
 
 5. Noise
@@ -475,7 +549,7 @@ the input through the gain of a 4 fC hit in the same run. It includes the
 leakage's shot noise. Its split by device group is given below from
 ``make noise-budget`` at commit 9150ee3, run on the schematic CSA so that the
 device paths are the circuits' own. The extracted CSA of the CI run of
-section 4 gives 168.4 e- at tt and 180.8 e- at ss_hot (row enc).
+section 4 gives 168.4 e- at tt and 180.5 e- at ss_hot (row enc).
 
 .. list-table::
    :header-rows: 1
@@ -1091,10 +1165,10 @@ expected of the same channel and corner, not against nominal values.
 
 ``make scurves`` runs the tester procedure of section 9.2 on eight copies of
 the chain model at each corner. Each copy carries its own comparator
-offsets, drawn with a fixed seed from the offset rows' sigma at tt (0.22,
-0.23, 0.18 and 0.18 fC, section 4), and the same charges are used at every
-corner. The copies share one deck, each with its own test_lo and its own
-noise source.
+offsets, drawn with a fixed seed from the offset rows' sigma at tt in the
+.ci/run of commit ad46db7 (0.22, 0.23, 0.18 and 0.18 fC), and the same
+charges are used at every corner. The copies share one deck, each with its
+own test_lo and its own noise source.
 
 The self-test sequencer's strobes do not depend on the hits, so its RTL runs
 in Icarus outside ngspice. A first run gives the strobe times, which the
@@ -1445,47 +1519,54 @@ figures of the flow bench in the CI run of section 4 are given below.
      - channel logic
      - sequencer
    * - worst setup slack, slow corner
-     - +1.349 ns
+     - +1.017 ns
      - +1.986 ns
    * - worst setup slack, fast corner
-     - +1.823 ns
+     - +1.691 ns
      - +1.975 ns
    * - worst hold slack, slow corner
-     - +0.500 ns
+     - +0.336 ns
      - +0.094 ns
    * - worst hold slack, fast corner
-     - +0.223 ns
+     - +0.153 ns
      - +0.066 ns
    * - routing DRC and antenna violations
      - 0
      - 0
    * - cells, without fill and taps
-     - 437
+     - 548
      - 769
    * - flip-flops, clock gates
-     - 79, 6
+     - 121, 8
      - 146, 1
    * - cell area and utilization
-     - 4,571 um², 78 %
+     - 6,216 um², 77 %
      - 8,780 um², 53 %
    * - die area (goal at most 12,000 um² for the channel logic)
-     - 6,621.9 um²
+     - 8,931.2 um²
      -
    * - power at tt, idle
-     - 63.1 uW
+     - 74.1 uW
      -
    * - power at tt, 5 Mcps
-     - 97.2 uW
+     - 108.9 uW
      -
 
 The channel's power at tt is the analog idle power of the power row plus
 the channel logic's power at 5 Mcps, held at 1 mW by a goal of the channel's
-configuration (section 4). The clock network is 61 % of the logic's power
-at 5 Mcps in the same report. The sequencer sits once at the array's edge,
-so its area and power are shared by every channel and not counted here.
+configuration (section 4). That goal keeps 4.3 % (0.957 mW), which is under
+5 %, because the configuration register raised the logic's power from
+97.2 uW to 108.9 uW at 5 Mcps and from 63.1 uW to 74.1 uW idle against the
+.ci/run of commit ad46db7. The register's two clock gates and the clock tree
+that feeds them run on the free clock even while cfg_shift and cfg_load are
+held low, as they are in both power runs. The clock network is 65 % of the
+logic's power at 5 Mcps and 78 % idle in the same report, which gives no
+split by block. The sequencer sits once at the array's edge, so its area
+and power are shared by every channel and not counted here.
 
 The worst setup path of the channel logic at the slow corner is the 2 ns
-bound on an asynchronous comparator input into its first flop. The
+bound on rst_n into the asynchronous set of a configuration register flop,
+checked as recovery. The
 sequencer's hold paths are left 0.066 ns clear at the fast corner in the
 derated timing, on top of the 0.05 ns hold uncertainty of the constraints.
 
@@ -1524,13 +1605,16 @@ a strobe and while done. The counts are compared with the bins that the
 charges give and with a scoreboard of the model's hits. The reset test
 (tests/logic/reset_tb.sv) counts the output bits that are ever x or z during
 and after three resets, the last with start, hit and the settings unknown.
-In the CI run of section 4 the bench printed failures = 0 and checks = 356,
+In the CI run of section 4 the bench printed failures = 0 and checks = 926,
 and the reset test reset_unknowns = 0.
 
 The planted fault fault_binning (tests/faults/binning.patch) drops !seen[4]
 from the bin 3 select, so every 15.0 fC event is counted in bin 3 as well.
 In the CI run of section 4 the faults check applied it to a copy and
-caught it through row logic_bench, with 11 failed checks.
+caught it through row logic_bench, with 13 failed checks. The planted fault
+fault_config_swap (tests/faults/config_swap.patch) swaps trim2[3] and
+trim2[2] at the configuration register's outputs, and logic_bench caught it
+in the same run with 12 failed checks.
 
 11. Layout
 ----------
