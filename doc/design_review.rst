@@ -315,8 +315,9 @@ extracted CSA. The review targets of sections 2.1 to 2.6 (``make
 review-op``, ``review-leakage``, ``noise-budget``, ``review-headroom`` and
 ``review-corners``) were run at commit 9150ee3, whose circuits are the final
 ones of this release, with the comparator's 5-bit trim. The CI run of section
-2.11 is that of commit ad46db7, whose CSA and shaper are those of this
-release but whose comparators predate the trim. Every other run names its
+2.11 is the .ci/run of commit d17d8b7 on a clean clone with an empty HOME,
+whose circuits and logic are those of this release, with the trim and the
+configuration register. Every other run names its
 commit. The first-cut figures quoted for comparison are from commit b09f03a.
 
 2.1 Operating point (R2, R10, R14, R16)
@@ -499,8 +500,8 @@ now are from ``make noise-budget`` at commit 9150ee3.
      - 170.9
 
 The input device is now 56% of the noise power at tt, against 32% on the
-first cut. With the CSA extracted, the noise bench gives 161.0 to 180.8 e-
-over the corners, 168.4 e- at tt and 180.8 e- at ss_hot (CI run of section
+first cut. With the CSA extracted, the noise bench gives 161.2 to 180.5 e-
+over the corners, 168.4 e- at tt and 180.5 e- at ss_hot (CI run of section
 2.11, with R_i of 540 squares). The extracted CSA adds about 9 e- at tt and
 10 e- at ss_hot to the split above, through the wiring at ``in`` and the
 feedback capacitance that the layout adds to Cf.
@@ -544,7 +545,7 @@ here. The stretch row is judged at tt.
    * - input device W = 71.44 um, L = 0.28 um by the specification's rule
        (R22), extracted CSA (CI run of section 2.11)
      - 168.4 e-
-     - 180.8 e-
+     - 180.5 e-
      - met at tt, kept
 
 The input device was first sized for white noise alone (C_gs = C_det/3,
@@ -658,7 +659,7 @@ The PMOS cascode is left only 16 mV (ss_cold) and 10 mV (ss_hot) over its
 V_DSsat at the peak, down from 29 and 25 mV in the run of commit c0f1016, so
 its margin is thin.
 
-On the extracted CSA the sort bench prints peaks of 1.275 to 1.300 V over the
+On the extracted CSA the sort bench prints peaks of 1.276 to 1.301 V over the
 corners, with at least 0.272 V across the fold source and 0.140 V across the
 cascode at the peak (CI run of section 2.11). The peaks are lower than on the
 schematic because the layout adds to the feedback capacitance.
@@ -735,31 +736,31 @@ sequencer in d_cosim, gives the distances below (CI run of section 2.11).
      - nearest 15.0 fC peak
      - misbinned
    * - tt
-     - 20.53 mV/fC
+     - 20.57 mV/fC
      - 1.18 fC
      - 1.40 fC
      - 1.65 fC
-     - 3.44 fC
+     - 3.42 fC
      - 0
    * - ss_cold
-     - 18.67 mV/fC
+     - 18.71 mV/fC
      - 1.15 fC
-     - 1.21 fC
+     - 1.22 fC
      - 1.28 fC
-     - 4.59 fC
+     - 4.58 fC
      - 0
    * - ss_hot
-     - 18.32 mV/fC
-     - 1.22 fC
+     - 18.36 mV/fC
+     - 1.21 fC
      - 1.35 fC
-     - 1.53 fC
-     - 4.22 fC
+     - 1.52 fC
+     - 4.21 fC
      - 0
    * - ff_cold
-     - 22.84 mV/fC
-     - 1.18 fC
-     - 1.49 fC
-     - 1.87 fC
+     - 22.79 mV/fC
+     - 1.19 fC
+     - 1.50 fC
+     - 1.88 fC
      - 2.54 fC
      - 0
 
@@ -830,11 +831,12 @@ the zero sits at twice the M_f pole. The layout script draws the patched
 netlist, so lvs still matches, and the tail row catches it at every corner
 with 2.75 to 3.37 %. fault_ci_area draws C_i 18 um square instead of 9, and
 the tail row catches it at every corner with 9.6 to 36.8 %. fault_binning
-drops !seen[4] from the bin 3 select, and logic_bench counts 11 failed
-checks. fault_cap_array lists C_inj in the slot of the second Cf unit, and
-lvs refuses the drawn CSA ("xcf1 is cap_mim_m3_1 area=50 in the schematic
-and area=25 in the layout"). All four are caught in the CI run of section
-2.11.
+drops !seen[4] from the bin 3 select, and logic_bench counts 13 failed
+checks. fault_config_swap swaps trim2[3] and trim2[2] at the configuration
+register's outputs, and logic_bench counts 12 failed checks.
+fault_cap_array lists C_inj in the slot of the second Cf unit, and lvs
+refuses the drawn CSA ("xcf1 is cap_mim_m3_1 area=50 in the schematic and
+area=25 in the layout"). All five are caught in the CI run of section 2.11.
 
 2.10 Pile-up in the logic (R6)
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -844,23 +846,31 @@ sequence hit1 up, hit2 up, hit2 down, hit2 up, hit2 down, hit1 down counts one
 hit in bin 2, and the testbench makes 86 checks with no failure in CI. The
 self-test bench adds two strobes 50 ns apart and a strobe with a sensor hit
 20 ns later, each counted as one event. With the sequencer at the array's
-edge and the channel's clocks gated, the bench makes 356 checks with no
+edge and the channel's clocks gated, the bench makes 926 checks with no
 failure in the CI run of section 2.11, and checks the gated counters under
 the pile-up sequence.
 
 2.11 CI time (R11, R24, R35)
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-.ci/run of commit ad46db7 on a clean clone with an empty HOME took 26.6 min
-(1593 s) of wall time on 8 cores and 156 min of CPU time, and prints each
-deck bench's time (README, section 2.1). It first runs ``make typical``, the
-README's first command, on its clean checkout, which drew the CSA, compiled
-the logic and counted two hits in each bin of the sort bench at tt. The
-testmode bench, now with the sequencer in d_cosim, took 4360 s of CPU over
-its four corners and 1123 s at ss_cold, its longest, which sets the floor of
-the wall time. The pulse bench's 30 mismatch samples of tail_mismatch add
-762 s of CPU. Both configurations ended SIGNOFF PASS, with the lock check
-passing. The earlier run of commit 5459392 took 20.5 min and 118 min of CPU.
+The .ci/run of commit d17d8b7 on a clean clone with an empty HOME took
+25.8 min (1546 s) of wall time on 8 cores and 119 min of CPU time (116.3 min
+user and 2.5 min system), 1453 s of it in the luzbin sign-off run, and
+prints each deck bench's time (README, section 2.1). It first runs ``make
+typical``, the README's first command, on its clean checkout, which drew the
+CSA, compiled the logic and counted two hits in each bin of the sort bench
+at tt. The testmode bench, with the sequencer in d_cosim and its clock made
+inside Icarus, took 849 s of CPU over its four corners and 218 s at its
+longest, against 4360 s and 1123 s in the .ci/run of commit ad46db7, so it
+no longer sets the floor of the wall time. The trim bench's 30 mismatch
+samples add 766 s of CPU and the trim_sweep bench 284 s. The times of the
+run folders show that the scurves command ran for 623 s from the end of the
+deck benches, the last 10 min of it alone, and so set the end of the
+sign-off run. Both configurations ended SIGNOFF PASS. The clone sat outside
+the folder that holds the lock, so the lock check was not applicable there,
+and ``signoff lock`` in the main checkout gave LOCK PASS (0 of 6 locked files
+missing or changed). The earlier run of commit ad46db7 took 26.6 min and
+156 min of CPU.
 
 2.12 Crossings
 ^^^^^^^^^^^^^^
@@ -1002,7 +1012,7 @@ passes drc, lvs (97 devices and 12 ports), pex and the CSA's rows, and the
 cell is 137.3 um by 168.9 um, 23,186 um², inside the 25,000 um² goal.
 
 The tail under mismatch (row tail_mismatch, 30 samples at tt) is at most
-1.30 % of the peak in the same run. The rest-level loop, opened at xfb
+1.29 % of the peak in the same run. The rest-level loop, opened at xfb
 by benches/csa_rest_loop.sp, keeps 64.1 degrees of phase margin at its
 worst corner (ss_cold), with the unity gain near 3 MHz.
 
@@ -1025,7 +1035,7 @@ The model bench drives a pile-up train into the model and the transistors:
 150, 200 and 300 ns after the larger. The first model, with two real
 shaper poles and an OTA pole, was 4.88 % of the largest peak away from the
 transistors at tt (*Design failures*, note 31). With the shaper as two pole
-pairs, each with its own Q, the largest gap is 0.70 % at ss_hot
+pairs, each with its own Q, the largest gap is 0.62 % at ss_hot
 in the CI run of section 2.11 (row model_pileup, at most 2 % at every
 corner).
 
@@ -1050,19 +1060,25 @@ train (248 hits sent, 106 counted). The figures of the CI run of section
    * - figure
      - value
    * - channel logic die area (goal at most 12,000 um²)
-     - 6,621.9 um²
+     - 8,931.2 um²
    * - channel logic power at tt, idle
-     - 63.1 uW
+     - 74.1 uW
    * - channel logic power at tt, 5 Mcps
-     - 97.2 uW
+     - 108.9 uW
    * - analog idle power at tt (row power)
      - 0.848 mW
    * - channel power, analog plus logic at 5 Mcps (goal at most 1 mW)
-     - 0.945 mW
+     - 0.957 mW
 
-The clock network is 61 % of the logic's power at 5 Mcps in the same
+The clock network is 65 % of the logic's power at 5 Mcps in the same
 report. The first synchroniser stage of the four hits and the clock gates
-themselves run on the free clock.
+themselves run on the free clock. The channel power goal keeps only 4.3 %,
+under 5 %. Its cause is the configuration register, whose two clock gates
+(eight in the channel logic, against six before) and the clock tree that
+feeds them add 11.0 uW idle and 11.7 uW at 5 Mcps against the .ci/run of
+commit ad46db7, with cfg_shift and cfg_load held low in both power runs.
+The register's 42 flip-flops also raised the die area from 6,621.9 um². The
+power report gives no split by block.
 
 2.17 Tester, threshold 4 and trim (R36, R37, R42, R43)
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -1103,11 +1119,11 @@ gates nothing and is recorded in the datasheet, section 12.3.
 ---------------
 
 Every row of the specification is met at every corner in the CI run of
-section 2.11, with the CSA extracted, and so are both stretch rows at tt,
-the project rows and the goals. At ss_hot the ENC stays over the 180 e-
-stretch figure (180.8 e-, section 2.3), where no row judges it. The first CI
-run of this release missed the sort row at ss_hot by one hit, which R_i of
-540 squares repaired (*Design failures*, note 33). The shaper, comparator,
+section 2.11, with the CSA extracted, and so are the stretch rows with a
+limit at tt, the project rows and the goals. At ss_hot the ENC stays over the
+180 e- stretch figure (180.5 e-, section 2.3), where no row judges it. The
+first CI run of this release missed the sort row at ss_hot by one hit, which
+R_i of 540 squares repaired (*Design failures*, note 33). The shaper, comparator,
 threshold string and injector are not drawn yet, and the high-rate mode
 (R32, R34, R41, R44) is not built. Each is listed in signoff/pending.
 
