@@ -843,7 +843,7 @@ area=25 in the layout"). All five are caught in the CI run of section 2.11.
 
 ``make review-logic`` runs the binning logic's testbench in Icarus. Its
 sequence hit1 up, hit2 up, hit2 down, hit2 up, hit2 down, hit1 down counts one
-hit in bin 2, and the testbench makes 86 checks with no failure in CI. The
+hit in bin 2, and the testbench makes 125 checks with no failure in CI. The
 self-test bench adds two strobes 50 ns apart and a strobe with a sensor hit
 20 ns later, each counted as one event. With the sequencer at the array's
 edge and the channel's clocks gated, the bench makes 926 checks with no
