@@ -1571,8 +1571,8 @@ sequencer's hold paths are left 0.066 ns clear at the fast corner in the
 derated timing, on top of the 0.05 ns hold uncertainty of the constraints.
 
 The logic bench (``signoff sim signoff/luzbin.toml logic``,
-tools/logic_bench.py) compiles the logic with two testbenches in Icarus. The
-self-checking bench (tests/logic/selftest_tb.sv) drives a behavioural chain
+tools/logic_bench.py) compiles the logic with three testbenches in Icarus.
+The self-checking bench (tests/logic/selftest_tb.sv) drives a behavioural chain
 model (tests/logic/chain_model.sv), in which each strobe's rising edge puts a
 test charge on a CR-RC pulse, pulses pile up by summing, and each comparator
 has hysteresis and a delay. Its figures are the typical ones of the transistor
@@ -1602,7 +1602,10 @@ of each test charge (2.9, 6.0, 10.0 and 15.0 fC), 1 and 255 strobes, two
 strobes 50 ns apart and a strobe with a sensor hit 20 ns later (each one
 event), start while busy, every setting of the table above, and reset during
 a strobe and while done. The counts are compared with the bins that the
-charges give and with a scoreboard of the model's hits. The reset test
+charges give and with a scoreboard of the model's hits. The configuration
+bench (tests/logic/config_tb.sv) checks the register's reset values, a
+load, the read-back of the loaded frame on cfg_out and a load while the
+channel counts. The reset test
 (tests/logic/reset_tb.sv) counts the output bits that are ever x or z during
 and after three resets, the last with start, hit and the settings unknown.
 In the CI run of section 4 the bench printed failures = 0 and checks = 926,
