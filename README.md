@@ -126,8 +126,9 @@ high-rate mode.
 The .ci/run of commit d17d8b7 on a clean clone with an empty HOME took
 25.8 min (1546 s) of wall time on 8 cores and 119 min of CPU time, 1453 s
 of it in the two sign-off runs. The clone sat outside the folder that holds
-the locked limits, so its lock check had nothing to compare, and `signoff
-lock` in the working checkout of the same commit gave LOCK PASS. The deck benches' times of that run are
+the locked limits, so its lock check had nothing to compare. `signoff lock`
+in the working checkout, whose signoff/ folder is that of the same commit,
+gave LOCK PASS. The deck benches' times of that run are
 listed below, as `make check` prints them. The command benches (model,
 rate, logic, flow and scurves) keep no run deck, so the table leaves them
 out. No deck bench sets the wall time any longer. The times of the run
