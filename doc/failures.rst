@@ -459,3 +459,18 @@ and with its code 15 window started 15 mV short of the trip instead of
 about 1.8 mV late. The code 15 window now starts 15 mV short of the trip
 and the trimmed window 12 mV short of its prediction. The trim sweep's
 windows still start 4 mV short of each code's line and were not run again.
+
+40. The model channels trimmed the wrong way
+--------------------------------------------
+
+The first S-curve run with the trim LSB measured on the transistors
+(``signoff sim`` of scurves at every corner, commit e9953c8) stopped at
+ss_cold: "threshold 4: the curve is at 100 % at its lowest charge, 10.8 fC".
+The model moved each trip voltage by the code less 16 times a positive
+LSB, so a higher code made the threshold shallower, while on the
+transistors a higher code raises the trip charge. The tester's probe at code
+24 then moved threshold 4 at ss_cold down by 0.57 fC, below the coarse
+span. The trim step itself still converged at the other corners, because it
+takes each channel's slope from its own two probes, which hid the sign.
+chain_model.py now hands the model the LSB with the sign of the circuit,
+and the rerun at commit 964d000 found every threshold at every corner.
