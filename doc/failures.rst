@@ -469,7 +469,7 @@ ss_cold: "threshold 4: the curve is at 100 % at its lowest charge, 10.8 fC".
 The model moved each trip voltage by the code less 16 times a positive
 LSB, so a higher code made the threshold shallower, while on the
 transistors a higher code raises the trip charge. The tester's probe at code
-24 then moved threshold 4 at ss_cold down by 0.57 fC, below the coarse
+24 then moved threshold 4 at ss_cold down by about 0.6 fC, below the coarse
 span. The trim step itself still converged at the other corners, because it
 takes each channel's slope from its own two probes, which hid the sign.
 chain_model.py now hands the model the LSB with the sign of the circuit,
