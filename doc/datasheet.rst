@@ -523,7 +523,10 @@ Three margins are under 5 %. The flow repairs hold to its own 0.1 ns
 margin, and the sequencer's hold paths are left 0.066 ns clear at the fast
 corner in the derated sign-off timing, on top of the 0.05 ns hold
 uncertainty of the constraints. The trim reaches 0.865 fC at ff_cold, 4.2 %
-over its 0.83 fC row. The channel power goal keeps 4.3 %. Its cause is the
+over its 0.83 fC row, because ff_cold has the smallest LSB in fC and the row
+asks at every corner for 3.6 sigma of the largest untrimmed sigma at tt,
+while the offsets at ff_cold ask for 0.73 fC (section 12.1). The channel
+power goal keeps 4.3 %. Its cause is the
 configuration register, whose two clock gates and the clock tree that feeds
 them run on the free clock (section 10).
 

@@ -98,12 +98,16 @@ Three margins are under 5 %. The flow repairs hold to its own 0.1 ns
 margin, and the sequencer's hold paths are left 0.066 ns clear at the fast
 corner in the derated sign-off timing, on top of the 0.05 ns hold
 uncertainty of the constraints. The trim reaches 0.865 fC at ff_cold, 4.2 %
-over its 0.83 fC row. The channel power goal keeps 4.3 %, because the
-channel logic now takes 0.109 mW at 5 Mcps (0.074 mW idle), against
-0.097 mW in the .ci/run of commit ad46db7, before the configuration register
-was added. The register's two
-clock gates and the clock tree that feeds them run on the free clock, so
-most of the rise is there even idle, with cfg_shift and cfg_load low. The
+over its 0.83 fC row, because ff_cold has the smallest LSB in fC (the
+preamplifier's g_m per current and the channel's gain are both highest
+there), and the row asks at every corner for 3.6 sigma of the largest
+untrimmed sigma at tt. The offsets at ff_cold ask for 3.6 times 0.204 fC,
+0.73 fC (datasheet, section 12.1). The channel power goal keeps 4.3 %,
+because the channel logic now takes 0.109 mW at 5 Mcps (0.074 mW idle),
+against 0.097 mW in the .ci/run of commit ad46db7, before the configuration
+register was added. The register's two clock gates and the clock tree that
+feeds them run on the free clock, so most of the rise is there even idle,
+with cfg_shift and cfg_load low. The
 clock network is 65 % of the logic's power at 5 Mcps, and the power report
 gives no split by block. The enc_stretch figure keeps 6 %.
 
