@@ -533,10 +533,14 @@ def poisson_arrivals(rate_hz, count, seed):
     return np.round(times, 12), charges
 
 
-def noise_source(params, seed):
-    """Sample-and-hold noise whose band-limited rms is the shaper's own."""
+def held_noise_sigma(params):
+    """Sigma of the held samples whose band-limited rms is the shaper's own."""
     hold = math.exp(-NOISE_SAMPLE_NS * 1e-9 / params["noise_tau"])
-    sigma = params["noise_rms"] * math.sqrt((1 + hold) / (1 - hold))
+    return params["noise_rms"] * math.sqrt((1 + hold) / (1 - hold))
+
+
+def noise_source(params, seed):
+    sigma = held_noise_sigma(params)
     return (f".options seed={seed}\n"
             f"vnoise    noise   0       dc 0 trrandom(2 {NOISE_SAMPLE_NS}n 0 {sigma:.6g} 0)")
 
@@ -651,8 +655,9 @@ SCURVE_WIDTH    = 25          # cycles a strobe is high
 SCURVE_FIRST    = 20          # cycles from reset to the first start
 SCURVE_MAX_STEP = "1n"
 SCURVE_SEED     = 20261226
-HARNESS  = ROOT / "benches" / "model" / "scurve_harness.sv"
-RTL_LIST = ROOT / "rtl" / "luzbin.f"
+HARNESS        = ROOT / "benches" / "model" / "scurve_harness.sv"
+CONFIG_HARNESS = ROOT / "benches" / "model" / "config_load.sv"
+RTL_LIST       = ROOT / "rtl" / "luzbin.f"
 
 # The harness's rising clock edges fall 5 ns after the analog run's samples.
 EDGE_NS = 5
@@ -678,7 +683,6 @@ def trim_lsb():
     if corner not in TRIM_LSB_V:
         raise ModelError(f"no trim LSB measured at corner '{corner}'")
     return -TRIM_LSB_V[corner]
-CONFIG_HARNESS = ROOT / "benches" / "model" / "config_load.sv"
 
 
 def scurve_period(pulses):
@@ -686,27 +690,38 @@ def scurve_period(pulses):
     return (pulses + 1) * SCURVE_SPACING
 
 
-def harness_image(env, name, channels, steps, pulses):
-    image = Path(env["data"]) / f"{name}.vvp"
-    settings = {"CHANNELS": channels, "STEPS": steps, "PULSES": pulses,
-                "SPACING": SCURVE_SPACING, "WIDTH": SCURVE_WIDTH,
-                "FIRST": SCURVE_FIRST, "PERIOD": scurve_period(pulses)}
-    command = ["iverilog", "-g2012", "-s", "scurve_harness", "-o", str(image)]
-    command += [f"-Pscurve_harness.{key}={value}" for key, value in settings.items()]
-    result = subprocess.run(command + ["-c", str(RTL_LIST), str(HARNESS)],
+def compile_logic(image, top, source, settings):
+    """The RTL compile list and one bench module, built by Icarus into image."""
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(image)]
+    command += [f"-P{top}.{key}={value}" for key, value in settings.items()]
+    result = subprocess.run(command + ["-c", str(RTL_LIST), str(source)],
                             capture_output=True, text=True, cwd=ROOT)
     if result.returncode != 0 or not image.is_file():
         raise ModelError("iverilog failed: " + (result.stdout + result.stderr)[-400:])
     return image
 
 
-def run_harness(image, hits=None):
-    """Strobe edges in ns, the end time and the counts the harness printed."""
-    command = ["vvp", "-n", str(image)] + ([f"+hits={hits}"] if hits else [])
-    result = subprocess.run(command, capture_output=True, text=True)
+def run_logic(image, arguments=(), folder=None):
+    """What an Icarus image printed, which must hold no error line."""
+    result = subprocess.run(["vvp", "-n", str(image), *arguments],
+                            capture_output=True, text=True, cwd=folder)
     text = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"^error", text, re.M):
         raise ModelError(f"{image.name}: " + text[-400:])
+    return text
+
+
+def harness_image(env, name, channels, steps, pulses):
+    settings = {"CHANNELS": channels, "STEPS": steps, "PULSES": pulses,
+                "SPACING": SCURVE_SPACING, "WIDTH": SCURVE_WIDTH,
+                "FIRST": SCURVE_FIRST, "PERIOD": scurve_period(pulses)}
+    return compile_logic(Path(env["data"]) / f"{name}.vvp", "scurve_harness", HARNESS,
+                         settings)
+
+
+def run_harness(image, hits=None):
+    """Strobe edges in ns, the end time and the counts the harness printed."""
+    text = run_logic(image, [f"+hits={hits}"] if hits else [])
     edges = [(int(time), int(level))
              for time, level in re.findall(r"^inject (\d+) ([01])\s*$", text, re.M)]
     while edges and edges[0][1] == 0:
@@ -792,15 +807,13 @@ def scurve_pass(env, name, channels, plans, pulses, seed, noise=True,
         "binject   inject  0       v = v(strobe) * v(window)",
     ]
     moves = [1e-3 * (first + step * period - spacing / 2) for step in range(1, steps)]
-    hold = math.exp(-NOISE_SAMPLE_NS * 1e-9 / channels[0]["noise_tau"])
     for index, (params, plan) in enumerate(zip(channels, plans)):
         levels = [TEST_HI - charge * 1e-15 / INJECTION_CAP for charge in plan]
         lines.append(f"vtstlo{index}  test_lo{index} 0 "
                      f"pwl({level_steps(moves, levels[1:], start=levels[0])})")
         if noise:
-            sigma = params["noise_rms"] * math.sqrt((1 + hold) / (1 - hold))
             lines.append(f"vnoise{index}  noise{index} 0 dc 0 "
-                         f"trrandom(2 {NOISE_SAMPLE_NS}n 0 {sigma:.6g} 0)")
+                         f"trrandom(2 {NOISE_SAMPLE_NS}n 0 {held_noise_sigma(params):.6g} 0)")
         else:
             lines.append(f"vnoise{index}  noise{index} 0 dc 0")
 
@@ -932,18 +945,9 @@ def load_codes(env, channels, codes, name="config"):
     data = Path(env["data"])
     frames = [tester.config_frame(row) for row in codes]
     (data / f"{name}_frames.hex").write_text("".join(f"{frame:06x}\n" for frame in frames))
-    image = data / f"{name}.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-s", "config_load",
-                             f"-Pconfig_load.CHANNELS={len(channels)}", "-o", str(image),
-                             "-c", str(RTL_LIST), str(CONFIG_HARNESS)],
-                            capture_output=True, text=True, cwd=ROOT)
-    if result.returncode != 0:
-        raise ModelError("iverilog failed: " + (result.stdout + result.stderr)[-400:])
-    result = subprocess.run(["vvp", "-n", str(image), f"+frames={name}_frames.hex"],
-                            capture_output=True, text=True, cwd=data)
-    text = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^error", text, re.M):
-        raise ModelError(f"{image.name}: " + text[-400:])
+    image = compile_logic(data / f"{name}.vvp", "config_load", CONFIG_HARNESS,
+                          {"CHANNELS": len(channels)})
+    text = run_logic(image, [f"+frames={name}_frames.hex"], data)
     held = {int(fields[0]): [int(field) for field in fields[1:5]] for fields in
             (line.split() for line in re.findall(r"^trims ([\d ]+)$", text, re.M))}
     read = {int(channel): int(frame, 16) for channel, frame in
@@ -1047,10 +1051,16 @@ def threshold4_study(env, params):
     return trips, off, on, phases
 
 
-def command_threshold4(args):
+def fitted_model():
+    """The model fitted at this corner, with the injection capacitor measured."""
     env = environment()
     params = extract(env)
     params["injection_cap"] = measured_injection_cap(hits_run(env))
+    return env, params
+
+
+def command_threshold4(args):
+    env, params = fitted_model()
     trips, off, on, phases = threshold4_study(env, params)
     for label, index in (("model", 0), ("lag_half", 1)):
         print(f"{label}_noiseless_trip_fc = {trips[index]:.4f}")
@@ -1076,9 +1086,7 @@ STEP_CHECK_INJECTIONS = 5
 
 
 def command_scan_step(args):
-    env = environment()
-    params = extract(env)
-    params["injection_cap"] = measured_injection_cap(hits_run(env))
+    env, params = fitted_model()
     starts = static_thresholds(params)
     plan = [charge for start in starts for charge in grid(start, *TRIP_RANGE_FC, 0.01)]
     rows = scurve_pass(env, "step_coarse", [params], [plan], 1, SCURVE_SEED, noise=False)[0]
@@ -1178,9 +1186,7 @@ def command_rate_curves(args):
 
 
 def command_scurves(args):
-    env = environment()
-    params = extract(env)
-    params["injection_cap"] = measured_injection_cap(hits_run(env))
+    env, params = fitted_model()
     channels, offsets = model_channels(params, trim_lsb())
     depths = tester.depths_mv()
     data = Path(env["data"])
