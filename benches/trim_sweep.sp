@@ -7,56 +7,11 @@
 * came out up to 0.7 mV (half an LSB) off.
 
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/quantizer.spice
+.include $ROOT/benches/trim_windows.spice
 .param q=5.8f
 .csparam q={q}
 .param from1=0 from2=0 from3=0 from4=0 span=0.3 rate=2e3 thit=1
-
-* ------------------------------------------------------------------ supply and fixture
-vdd       vdd     0       dc {vdd}
-xfix      vdd 0 in ib_csa ib_sh ib_cmp ib_fb vth_hi vth_lo test_hi hit1 hit2 hit3 hit4
-+ fixture cdet=0.5p ileak=1n
-
-* ------------------------------------------------------------------ front end
-xcsa      vdd 0 in in csa vth_hi ib_csa ib_fb plate x xfb xfb csa
-xinj      vdd 0 plate test_hi test_hi 0                   injector
-xshaper   vdd 0 x vth_hi sum sum sh ib_sh                 shaper
-xstring   vdd 0 vth_hi vth_lo th1 th2 th3 th4             thresholds
-
-* ------------------------------------------------------------------ comparators
-* Each shift source first lifts its comparator's input 60 mV above the
-* shaper output, so that a trip point moved close to the rest level cannot
-* stay latched from the operating point. It then moves to its window's
-* start, rests 3 us, and ramps down at 2 mV/us from 5 us on. After a rest
-* of 1 us a trip at code 15 at ss_hot still came out about 1.4 mV late.
-vshift1   sh1     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from1} 5u {-from1} {5u + span/rate} {-from1 - span})
-vshift2   sh2     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from2} 5u {-from2} {5u + span/rate} {-from2 - span})
-vshift3   sh3     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from3} 5u {-from3} {5u + span/rate} {-from3 - span})
-vshift4   sh4     sh      pwl(0 0 0.5u 0.06 1.5u 0.06 2u {-from4} 5u {-from4} {5u + span/rate} {-from4 - span})
-xmbias    ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcmp1     vdd 0 th1 sh1 hit1 ib_cmp trim1_0 trim1_1 trim1_2 trim1_3 trim1_4
-+ comparator
-xcmp2     vdd 0 th2 sh2 hit2 ib_cmp trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
-+ comparator
-xcmp3     vdd 0 th3 sh3 hit3 ib_cmp trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
-+ comparator
-xcmp4     vdd 0 th4 sh4 hit4 ib_cmp trim4_0 trim4_1 trim4_2 trim4_3 trim4_4
-+ comparator
-xtrim     vdd 0
-+ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
-+ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim_drive
-
-* ------------------------------------------------------------------ wire loads
-cw_in     in      0       10f
-cw_csa    csa     0       10f
-cw_x      x       0       10f
-cw_sh     sh      0       10f
-cw_sum    sum     0       2f
-cw_th1    th1     0       10f
-cw_th2    th2     0       10f
-cw_th3    th3     0       10f
-cw_th4    th4     0       10f
-cw_ib_cmp ib_cmp  0       10f
 
 * ------------------------------------------------------------------ hit
 * Held off until the gain run moves it to 10 us.
