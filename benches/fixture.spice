@@ -44,8 +44,8 @@ xload4    hit4 vss vss vdd vdd hitb4 sky130_fd_sc_hd__inv_1
 
 * ------------------------------------------------------------------ trim codes
 * Comparator k's bit i is trimk_i. Each bit follows the bench's vdd or vss
-* through 1 kOhm, as a register output would, so a supply ramp brings the
-* code up with it. Codes must be whole numbers from 0 to 31.
+* through trim_pins, so a supply ramp brings the code up with it. Codes must
+* be whole numbers from 0 to 31.
 
 .subckt trim_drive vdd vss
 + trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
@@ -58,11 +58,6 @@ e1_1      s1_1    vss     vdd vss {floor(code1/2) - 2*floor(code1/4)}
 e1_2      s1_2    vss     vdd vss {floor(code1/4) - 2*floor(code1/8)}
 e1_3      s1_3    vss     vdd vss {floor(code1/8) - 2*floor(code1/16)}
 e1_4      s1_4    vss     vdd vss {floor(code1/16) - 2*floor(code1/32)}
-r1_0      s1_0    trim1_0 1k
-r1_1      s1_1    trim1_1 1k
-r1_2      s1_2    trim1_2 1k
-r1_3      s1_3    trim1_3 1k
-r1_4      s1_4    trim1_4 1k
 
 * ------------------------------------------------------------------ comparator 2
 e2_0      s2_0    vss     vdd vss {floor(code2/1) - 2*floor(code2/2)}
@@ -70,11 +65,6 @@ e2_1      s2_1    vss     vdd vss {floor(code2/2) - 2*floor(code2/4)}
 e2_2      s2_2    vss     vdd vss {floor(code2/4) - 2*floor(code2/8)}
 e2_3      s2_3    vss     vdd vss {floor(code2/8) - 2*floor(code2/16)}
 e2_4      s2_4    vss     vdd vss {floor(code2/16) - 2*floor(code2/32)}
-r2_0      s2_0    trim2_0 1k
-r2_1      s2_1    trim2_1 1k
-r2_2      s2_2    trim2_2 1k
-r2_3      s2_3    trim2_3 1k
-r2_4      s2_4    trim2_4 1k
 
 * ------------------------------------------------------------------ comparator 3
 e3_0      s3_0    vss     vdd vss {floor(code3/1) - 2*floor(code3/2)}
@@ -82,11 +72,6 @@ e3_1      s3_1    vss     vdd vss {floor(code3/2) - 2*floor(code3/4)}
 e3_2      s3_2    vss     vdd vss {floor(code3/4) - 2*floor(code3/8)}
 e3_3      s3_3    vss     vdd vss {floor(code3/8) - 2*floor(code3/16)}
 e3_4      s3_4    vss     vdd vss {floor(code3/16) - 2*floor(code3/32)}
-r3_0      s3_0    trim3_0 1k
-r3_1      s3_1    trim3_1 1k
-r3_2      s3_2    trim3_2 1k
-r3_3      s3_3    trim3_3 1k
-r3_4      s3_4    trim3_4 1k
 
 * ------------------------------------------------------------------ comparator 4
 e4_0      s4_0    vss     vdd vss {floor(code4/1) - 2*floor(code4/2)}
@@ -94,9 +79,40 @@ e4_1      s4_1    vss     vdd vss {floor(code4/2) - 2*floor(code4/4)}
 e4_2      s4_2    vss     vdd vss {floor(code4/4) - 2*floor(code4/8)}
 e4_3      s4_3    vss     vdd vss {floor(code4/8) - 2*floor(code4/16)}
 e4_4      s4_4    vss     vdd vss {floor(code4/16) - 2*floor(code4/32)}
-r4_0      s4_0    trim4_0 1k
-r4_1      s4_1    trim4_1 1k
-r4_2      s4_2    trim4_2 1k
-r4_3      s4_3    trim4_3 1k
-r4_4      s4_4    trim4_4 1k
+xpins
++ s1_0 s1_1 s1_2 s1_3 s1_4 s2_0 s2_1 s2_2 s2_3 s2_4
++ s3_0 s3_1 s3_2 s3_3 s3_4 s4_0 s4_1 s4_2 s4_3 s4_4
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim_pins
 .ends trim_drive
+
+* ------------------------------------------------------------------ register outputs
+* Each trim bit reaches its comparator through 1 kOhm, as from a register
+* output, whatever drives it in the bench.
+
+.subckt trim_pins
++ d1_0 d1_1 d1_2 d1_3 d1_4 d2_0 d2_1 d2_2 d2_3 d2_4
++ d3_0 d3_1 d3_2 d3_3 d3_4 d4_0 d4_1 d4_2 d4_3 d4_4
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4
+r1_0      d1_0    trim1_0 1k
+r1_1      d1_1    trim1_1 1k
+r1_2      d1_2    trim1_2 1k
+r1_3      d1_3    trim1_3 1k
+r1_4      d1_4    trim1_4 1k
+r2_0      d2_0    trim2_0 1k
+r2_1      d2_1    trim2_1 1k
+r2_2      d2_2    trim2_2 1k
+r2_3      d2_3    trim2_3 1k
+r2_4      d2_4    trim2_4 1k
+r3_0      d3_0    trim3_0 1k
+r3_1      d3_1    trim3_1 1k
+r3_2      d3_2    trim3_2 1k
+r3_3      d3_3    trim3_3 1k
+r3_4      d3_4    trim3_4 1k
+r4_0      d4_0    trim4_0 1k
+r4_1      d4_1    trim4_1 1k
+r4_2      d4_2    trim4_2 1k
+r4_3      d4_3    trim4_3 1k
+r4_4      d4_4    trim4_4 1k
+.ends trim_pins

@@ -56,9 +56,14 @@ rinject   inject_d inject 100
 * ------------------------------------------------------------------ trim bits
 atrim     [dt1_4 dt1_3 dt1_2 dt1_1 dt1_0 dt2_4 dt2_3 dt2_2 dt2_1 dt2_0
 +           dt3_4 dt3_3 dt3_2 dt3_1 dt3_0 dt4_4 dt4_3 dt4_2 dt4_1 dt4_0]
-+         [trim1_4 trim1_3 trim1_2 trim1_1 trim1_0 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0
-+           trim3_4 trim3_3 trim3_2 trim3_1 trim3_0 trim4_4 trim4_3 trim4_2 trim4_1 trim4_0] trim_out
++         [q1_4 q1_3 q1_2 q1_1 q1_0 q2_4 q2_3 q2_2 q2_1 q2_0
++           q3_4 q3_3 q3_2 q3_1 q3_0 q4_4 q4_3 q4_2 q4_1 q4_0] trim_out
 .model trim_out dac_bridge out_low=0 out_high={vdd}
+xpins
++ q1_0 q1_1 q1_2 q1_3 q1_4 q2_0 q2_1 q2_2 q2_3 q2_4
++ q3_0 q3_1 q3_2 q3_3 q3_4 q4_0 q4_1 q4_2 q4_3 q4_4
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim_pins
 
 * ------------------------------------------------------------------ held counts
 acount    [c1_15 c1_14 c1_13 c1_12 c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
