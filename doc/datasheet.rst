@@ -1664,7 +1664,9 @@ comparator, and every channel bench runs about 27 % longer for them. The
 pulse bench's deck at tt without mismatch took 18.4 s of CPU at commit
 ccdd349 and 23.4 s at commit 5dcecc8 (ngspice on the run decks of ``signoff
 sim signoff/luzbin.toml pulse --corner tt --samples 0``, the mean of two
-runs each).
+runs each). Every run of this section simulates the extracted CSA
+with the schematics of the other blocks, as ``signoff sim`` does without
+``--schematic``.
 
 12.1 Range and LSB
 ^^^^^^^^^^^^^^^^^^

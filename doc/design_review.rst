@@ -1089,7 +1089,8 @@ and a fine pass of 0.01 fC steps around each coarse 50 % point, on eight
 copies of the chain model that carry offsets drawn with a fixed seed from
 the offset rows' sigma. Each threshold is held to the same channel's dense
 S-curve. In ``signoff sim signoff/luzbin.toml scurves --corner
-tt,ss_cold,ss_hot,ff_cold -j 4`` at commit 964d000 the tester found all 32
+tt,ss_cold,ss_hot,ff_cold -j 4`` at commit 964d000 (chain model fitted to
+the extracted CSA at each corner) the tester found all 32
 thresholds at every corner within 0.0094 fC of the dense S-curves, and the
 trim step put every trimmed threshold within 0.039 fC of its die mean with
 no code at either end (datasheet, sections 9.5 and 9.8).
