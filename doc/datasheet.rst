@@ -1659,8 +1659,10 @@ shares the unit's model bin. The mirror's output is 1.5 % wider than its
 diode (section 12.2). The sort and testmode benches take the codes from the
 configuration register (section 10) in Icarus, at code 16 from reset, and
 in every other bench that does not trim the fixture's trim_drive holds all
-four codes at 16. The trim adds 20 devices to each
-comparator, and every channel bench runs about 27 % longer for them. The
+four codes at 16. In every bench each bit reaches its comparator through
+1 kOhm, as from a register output (trim_pins in benches/fixture.spice). The
+trim adds 20 devices to each comparator, and every channel bench runs about
+27 % longer for them. The
 pulse bench's deck at tt without mismatch took 18.4 s of CPU at commit
 ccdd349 and 23.4 s at commit 5dcecc8 (ngspice on the run decks of ``signoff
 sim signoff/luzbin.toml pulse --corner tt --samples 0``, the mean of two
