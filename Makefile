@@ -297,8 +297,7 @@ plots: $(PLOT_PYTHON)
 review-logic: logic
 
 # time-step record of the test-mode bench at ss_cold, its slowest corner: the
-# counts, the test distances and the crossing times at the bench's 2 ns step
-# and at 1 ns (R24)
+# counts and the crossing times at the bench's 2 ns step and at 1 ns (R24)
 testmode-step: build
 	mkdir -p $(REVIEW_DIR)
 	$(SIGNOFF) sim $(CONFIG) testmode --schematic --corner ss_cold -j 2 \
@@ -306,7 +305,7 @@ testmode-step: build
 	    > $(REVIEW_DIR)/testmode_step.log
 	@for step in 2n 1n; do \
 	    echo "---- step $$step"; \
-	    grep -E '^(count[1-4]|early|misbinned|min_distance_fc|cross[1-4]_ns) =' \
+	    grep -E '^(count[1-4]|early|misbinned|cross[1-4]_ns) =' \
 	        $(REVIEW_DIR)/testmode_step/spec/testmode/ss_cold_tstep_$$step/run.log \
 	        || exit 1; \
 	done

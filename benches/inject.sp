@@ -2,9 +2,10 @@
 * inject.sp  one injection of each test charge
 * ----------------------------------------------------------------------------
 * A 10 fC sensor hit gives the sensor gain. Then the injector fires once with
-* no level step, for its switch charge alone, and once at each of 2.9, 6.0,
-* 10.0 and 15.0 fC. Each test peak's distance to its nearest threshold is
-* referred to the input through the sensor gain.
+* no level step, for its switch charge alone, and once at each of 3.2, 6.5,
+* 10.5 and 16.0 fC. Each test peak's distance to its nearest tap is referred
+* to the input through the sensor gain. The comparators fire past their
+* taps, so the test_distance bench judges the charges.
 
 .include $ROOT/benches/fixture.spice
 .include $ROOT/circuits/channel.spice
@@ -119,7 +120,7 @@ let peak[3] = base[4] - low[4]
 let test_gain_mv_fc = 1000 * mean(peak / charge)
 let test_to_sensor = mean(peak / charge) / sensor_gain
 
-* ------------------------------------------------------------------ distance to the thresholds
+* ------------------------------------------------------------------ distance to the taps
 let depth = vector(4)
 let depth[0] = sensor_base - tap1
 let depth[1] = sensor_base - tap2

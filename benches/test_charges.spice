@@ -2,11 +2,11 @@
 * test_charges.spice  test charges and their test_lo levels
 * ----------------------------------------------------------------------------
 * C_inj is one 53.05 fF MIM unit at tt. Each level sits the charge's step
-* below test_hi, which the fixture holds at 1.2 V, so the steps are 54.67,
-* 113.10, 188.50 and 282.75 mV.
+* below test_hi, which the fixture holds at 1.2 V, so the steps are 60.32,
+* 122.53, 197.93 and 301.60 mV.
 
 .param test_high=1.2 cinj_nominal=53.05f
-.param charge1=2.9f charge2=6.0f charge3=10.0f charge4=15.0f
+.param charge1=3.2f charge2=6.5f charge3=10.5f charge4=16.0f
 .param test_lo1={test_high - charge1 / cinj_nominal}
 .param test_lo2={test_high - charge2 / cinj_nominal}
 .param test_lo3={test_high - charge3 / cinj_nominal}

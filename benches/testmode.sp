@@ -2,7 +2,7 @@
 * testmode.sp  sixteen test injections through the sequencer and the channel
 * ----------------------------------------------------------------------------
 * The tester reads the counts once before the first group, then runs four
-* groups of four injections at 2.9, 6.0, 10.0 and 15.0 fC through the
+* groups of four injections at 3.2, 6.5, 10.5 and 16.0 fC through the
 * self-test sequencer and reads each group's counts through it. A 10 fC
 * sensor hit after the last read gives the sensor gain of this run.
 
@@ -17,7 +17,7 @@
 * settled from the supply ramp, which takes up to 28 us. Each injection waits
 * for the CSA's return to within 2 mV of its rest after the release edge,
 * which the inject bench measures. At ss_cold, the slowest corner, that takes
-* 4.0, 5.0, 6.0 and 7.2 us for the four charges, so with the 1 us strobe the
+* 4.2, 5.1, 6.1 and 7.3 us for the four charges, so with the 1 us strobe the
 * groups are spaced 6, 7, 8 and 9 us. A group ends one spacing after its last
 * strobe. test_lo moves 0.6 us after that, the settings 1 us later, and the
 * next start follows 1 us after the settings. The read before the first
@@ -98,7 +98,7 @@ isensor   in      0       pwl(0 0 {tsensor} 0 {tsensor + 2.5n} 4u {tsensor + 5n}
 
 .control
 set num_threads=1
-save v(xch.sh) v(xch.th1) v(xch.th2) v(xch.th3) v(xch.th4) v(hit1) v(hit2) v(hit3) v(hit4)
+save v(xch.sh) v(hit1) v(hit2) v(hit3) v(hit4)
 + v(inject) v(done) v(cnt1) v(cnt2) v(cnt3) v(cnt4)
 tran $&tstep $&tend
 
@@ -109,36 +109,21 @@ meas tran sensor_base avg v(xch.sh) from=$&from to=$&tsensor
 meas tran sensor_low  min v(xch.sh) from=$&tsensor to=$&to
 let sensor_gain = (sensor_base - sensor_low) / 10
 let sensor_gain_mv_fc = 1000 * sensor_gain
-let from = tsensor - 1u
-meas tran tap1 avg v(xch.th1) from=$&from to=$&tsensor
-meas tran tap2 avg v(xch.th2) from=$&from to=$&tsensor
-meas tran tap3 avg v(xch.th3) from=$&from to=$&tsensor
-meas tran tap4 avg v(xch.th4) from=$&from to=$&tsensor
 
-* ------------------------------------------------------------------ peaks
-* Each peak is found after its strobe's rising edge and taken from the
-* settled baseline before the sensor hit, so its distance is the gap between
-* the shaper's lowest point and a tap, as the comparator sees it. A failed
-* measure keeps its old value, so each starts from a sentinel that stops the
-* run.
+* ------------------------------------------------------------------ strobe times
+* A failed measure keeps its old value, so each starts from a sentinel that
+* stops the run.
 let half_supply = 0.5 * supply
-let peak = vector(16)
 let strobe = vector(16)
 let index = 0
 while index lt 16
   let strobe_at = 1e9
   let rising = index + 1
   meas tran strobe_at when v(inject)=$&half_supply rise=$&rising
-  let low_here = 1e9
-  if strobe_at < 1e8
-    let to = strobe_at + 0.5u
-    meas tran low_here min v(xch.sh) from=$&strobe_at to=$&to
-  end
-  if low_here > 1e8
-    echo "error: the peak measure of injection $&index failed"
+  if strobe_at > 1e8
+    echo "error: the strobe measure of injection $&index failed"
     quit 1
   end
-  let peak[index] = sensor_base - low_here
   let strobe[index] = strobe_at
   let index = index + 1
 end
@@ -170,14 +155,6 @@ while group lt 4
   let cross[group] = hit_at - strobe_at
   let group = group + 1
 end
-
-* ------------------------------------------------------------------ distance to the thresholds
-let depth = vector(4)
-let depth[0] = sensor_base - tap1
-let depth[1] = sensor_base - tap2
-let depth[2] = sensor_base - tap3
-let depth[3] = sensor_base - tap4
-source $ROOT/benches/measure/threshold_distance.ctl
 
 * ------------------------------------------------------------------ counts
 * The read before the first group must find nothing counted since reset.
@@ -225,25 +202,7 @@ let count1 = own[0]
 let count2 = own[1]
 let count3 = own[2]
 let count4 = own[3]
-let distance1_fc = distance[0]
-let distance2_fc = distance[1]
-let distance3_fc = distance[2]
-let distance4_fc = distance[3]
-let distance5_fc = distance[4]
-let distance6_fc = distance[5]
-let distance7_fc = distance[6]
-let distance8_fc = distance[7]
-let distance9_fc = distance[8]
-let distance10_fc = distance[9]
-let distance11_fc = distance[10]
-let distance12_fc = distance[11]
-let distance13_fc = distance[12]
-let distance14_fc = distance[13]
-let distance15_fc = distance[14]
-let distance16_fc = distance[15]
 print sensor_gain_mv_fc
-print distance1_fc distance2_fc distance3_fc distance4_fc distance5_fc distance6_fc distance7_fc distance8_fc
-print distance9_fc distance10_fc distance11_fc distance12_fc distance13_fc distance14_fc distance15_fc distance16_fc min_distance_fc
 let cross1_ns = 1e9 * cross[0]
 let cross2_ns = 1e9 * cross[1]
 let cross3_ns = 1e9 * cross[2]

@@ -323,7 +323,7 @@ module selftest_tb;
     // Test sequence
     // ------------------------------------------------------------------------
 
-    real charges [4] = '{2.9, 6.0, 10.0, 15.0};
+    real charges [4] = '{3.2, 6.5, 10.5, 16.0};
     int  expected [1:4];
     int  bin;
     int  strobes_before;
