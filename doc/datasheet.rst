@@ -244,9 +244,12 @@ its worst figure over the corners where it runs, from the .ci/run of commit
 d17d8b7 on a clean clone with an empty HOME, which ended SIGNOFF PASS for
 both configurations (``signoff run signoff/luzbin.toml`` and ``signoff run
 signoff/csa.toml``). The margin is the distance to the limit as a share of
-the limit. The transistor rows simulate the extracted CSA with the
-schematics of the other blocks. Stretch rows are printed and gate nothing,
-and project rows and goals are the project's own, beyond the specification.
+the limit. The test_mode, test_distance and test_distance_ff_hot rows are
+from ``signoff sim`` of the testmode and test_distance benches at commit
+ac10238, which set the test charges of section 9. The transistor rows
+simulate the extracted CSA with the schematics of the other blocks. Stretch
+rows are printed and gate nothing, and project rows and goals are the
+project's own, beyond the specification.
 
 .. list-table::
    :header-rows: 1
@@ -331,9 +334,9 @@ and project rows and goals are the project's own, beyond the specification.
      - sort
    * - test_mode
      - 0 injections
-     - 0 injections, nearest charge 1.15 fC from a threshold
-     - 15 % on the 1 fC distance
-     - ss_cold
+     - 0 injections
+     - count row
+     - every corner
      - extracted CSA
      - testmode, with the sequencer in d_cosim
    * - power
@@ -427,6 +430,20 @@ and project rows and goals are the project's own, beyond the specification.
      - ss_hot
      - model against the extracted CSA
      - model
+   * - test_distance (project)
+     - at least 1 fC
+     - 1.32 fC
+     - 32 %
+     - ss_cold
+     - extracted CSA
+     - test_distance
+   * - test_distance_ff_hot (project)
+     - at least 1 fC
+     - 1.31 fC
+     - 31 %
+     - ff, 1.7 V, 70 C, passives low
+     - extracted CSA
+     - test_distance
    * - trim_reach (project)
      - at least 0.83 fC each side of code 16
      - 0.865 fC
@@ -651,9 +668,8 @@ MIM array as Cf, so the test charge tracks the feedback capacitor.
      - 22.68
 
 The sensor gain spans 0.89 to 1.11 of typical and the test gain 0.96 to
-1.05. Each test charge is judged by its peak's distance to the taps divided
-by the sensor gain of the same run, and each stays at least 1.15 fC from
-every threshold at every corner (row test_mode, CI run of section 4).
+1.05. Section 9 gives each test charge as sensor charge at every corner,
+against the charges at which the comparators fire.
 
 7. Pulse shape and chain model
 ------------------------------
@@ -925,10 +941,85 @@ times the noise at the shaper output.
 
 The test mode puts a known charge on the CSA input through C_inj, one unit
 of the same MIM array as Cf, so that a production tester can measure each
-channel's gain, thresholds and noise. The test charges of the testmode bench
-are 2.9, 6.0, 10.0 and 15.0 fC, one in each bin, and each stays at least
-1.15 fC from every threshold at every corner (row test_mode, CI run of
-section 4).
+channel's gain, thresholds and noise. The test charges are 3.2, 6.5, 10.5
+and 16.0 fC, one in each bin. The tester sets each through test_lo =
+test_hi - Q / 53.05 fF, with test_hi at 1.2 V, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - test charge
+     - test_lo step
+     - test_lo
+     - bin
+   * - 3.2 fC
+     - 60.32 mV
+     - 1.1397 V
+     - 1
+   * - 6.5 fC
+     - 122.53 mV
+     - 1.0775 V
+     - 2
+   * - 10.5 fC
+     - 197.93 mV
+     - 1.0021 V
+     - 3
+   * - 16.0 fC
+     - 301.60 mV
+     - 0.8984 V
+     - 4
+
+Each charge sits at least 1 fC from every threshold at every corner (rows
+test_distance and test_distance_ff_hot). The test_distance bench takes each
+test charge as the sensor charge that gives the same shaper peak, and each
+threshold as the sensor charge at which its comparator fires on a 2 ns
+detector pulse, found by bisection to 0.0125 fC, which is the 50 % point of
+a noiseless S-curve in the sense of section 9.2. A comparator fires past its
+tap by its trip point on a slow input and by the overdrive that a short
+pulse needs, so the taps alone would place a charge above a threshold too
+far from it. The runs below are ``signoff sim`` of test_distance at commit
+ac10238, with the CSA extracted, at the locked corners and at ff with the
+passives low at 70 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - corner
+     - test charges as sensor charge (fC)
+     - firing thresholds (fC)
+     - nearest pair
+   * - tt
+     - 3.29, 6.68, 10.79, 16.42
+     - 1.61, 4.71, 8.29, 12.88
+     - 1.42 fC, 3.2 fC below threshold 2
+   * - ss_cold
+     - 3.79, 7.70, 12.43, 18.88
+     - 1.76, 5.12, 9.02, 14.01
+     - 1.32 fC, 6.5 fC below threshold 3
+   * - ss_hot
+     - 3.79, 7.70, 12.42, 18.76
+     - 1.79, 5.20, 9.16, 14.28
+     - 1.41 fC, 3.2 fC below threshold 2
+   * - ff_cold
+     - 2.83, 5.75, 9.29, 14.24
+     - 1.44, 4.33, 7.60, 11.74
+     - 1.39 fC, 3.2 fC above threshold 1
+   * - ff, 1.7 V, 70 C, passives low
+     - 2.83, 5.75, 9.31, 14.33
+     - 1.44, 4.44, 7.85, 12.13
+     - 1.31 fC, 6.5 fC above threshold 2
+   * - ff, 1.9 V, 70 C, passives low
+     - 2.83, 5.75, 9.30, 14.32
+     - 1.44, 4.41, 7.77, 11.99
+     - 1.34 fC, 6.5 fC above threshold 2
+
+The test charges are worth 0.88 to 1.18 of their nominal value in sensor
+charge, because C_inj follows the MIM corner and the sensor charge does
+not. Each charge sits near the middle of its bin over these corners, and
+16.0 fC, which has no threshold above it, is the top of the linear range
+in nominal charge. In the testmode runs at the four locked corners
+(``signoff sim`` at commit ac10238), every injection is counted in its bin.
 
 The test charge tracks Cf, because C_inj is a unit of the same array, so the
 tester's gain and threshold checks are relative to Cf and hold to the
@@ -1601,7 +1692,7 @@ polarity, is not modelled.
      - 15 ns
 
 The bench checks the model's pulse against its equation, then runs 16 strobes
-of each test charge (2.9, 6.0, 10.0 and 15.0 fC), 1 and 255 strobes, two
+of each test charge (3.2, 6.5, 10.5 and 16.0 fC), 1 and 255 strobes, two
 strobes 50 ns apart and a strobe with a sensor hit 20 ns later (each one
 event), start while busy, every setting of the table above, and reset during
 a strobe and while done. The counts are compared with the bins that the
@@ -1615,7 +1706,7 @@ In the CI run of section 4 the bench printed failures = 0 and checks = 926,
 and the reset test reset_unknowns = 0.
 
 The planted fault fault_binning (tests/faults/binning.patch) drops !seen[4]
-from the bin 3 select, so every 15.0 fC event is counted in bin 3 as well.
+from the bin 3 select, so every 16.0 fC event is counted in bin 3 as well.
 In the CI run of section 4 the faults check applied it to a copy and
 caught it through row logic_bench, with 13 failed checks. The planted fault
 fault_config_swap (tests/faults/config_swap.patch) swaps trim2[3] and

@@ -149,10 +149,16 @@ in section 2.
    * - R20
      - no bin-1 test charge 1 fC from both thresholds at every corner
      - serious
-     - taps 3, 9, 16, 25; test charges 2.9, 6.0, 10.0, 15.0 fC, chosen from
-       the measured peaks; distance from the sensor gain of the same run
+     - taps 3, 9, 16, 25; test charges 3.2, 6.5, 10.5, 16.0 fC, judged as
+       sensor charge against the comparators' firing points (next row)
      - testmode bench at every corner, ``make review-corners`` and ``make
        inject`` (sections 2.6 and 2.7)
+   * - R20, firing
+     - 6.0 fC sat 0.87 fC above threshold 2's firing point at ff, 1.7 V,
+       70 C with the passives low, which the tap distance missed
+     - serious
+     - charges moved to the middles of their bins
+     - rows test_distance, test_distance_ff_hot (datasheet, section 9)
    * - R21
      - a Cf slip stops moving the gain once the CSA is drawn
      - moderate

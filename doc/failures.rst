@@ -474,3 +474,22 @@ span. The trim step itself still converged at the other corners, because it
 takes each channel's slope from its own two probes, which hid the sign.
 chain_model.py now hands the model the LSB with the sign of the circuit,
 and the rerun at commit 964d000 found every threshold at every corner.
+
+41. Test charges judged against the taps
+----------------------------------------
+
+The test charges 2.9, 6.0, 10.0 and 15.0 fC were chosen, and held by the
+testmode bench, by each test peak's distance to the depth of the nearest
+tap, which gave 1.15 fC at worst. A comparator fires only past its tap, by
+its trip point on a slow input (hysteresis and offset) and by the overdrive
+that a short pulse needs, so a charge above a threshold is nearer to it than
+the tap says. At ff with the passives low C_inj is about 47 fF and the
+charges shrink, and at 70 C threshold 2 fires about 0.1 fC higher than at
+ff_cold. The test_distance bench (``signoff sim`` at commit 35dbcce, CSA
+extracted), which bisects each firing threshold on 2 ns detector pulses,
+put the 6.0 fC charge 0.873 fC above threshold 2 at ff, 1.7 V, 70 C with
+the passives low, 0.905 fC at 1.9 V and 0.985 fC at ff_cold. CI had judged
+the tap distance at the locked corners only, and the crossing run at ff,
+70 C, 1.7 V had typical passives. The charges are now 3.2, 6.5, 10.5 and
+16.0 fC, each near the middle of its window over the six corners of the
+test_distance rows, and the nearest pair is 1.31 fC apart (commit ac10238).

@@ -50,9 +50,11 @@ the .ci/run of commit d17d8b7 on a clean clone with an empty HOME, in which
 ended SIGNOFF PASS. The transistor rows simulate the CSA extracted from its
 layout and the other blocks from their schematics. The figure is the worst
 over the corners where the row runs, and the margin is its distance to the
-limit as a share of the limit. The count rows have no margin of their own,
-and the test_mode row's is given on the 1 fC distance that the
-specification asks of each test charge.
+limit as a share of the limit. The count rows have no margin of their own.
+The test_mode, test_distance and test_distance_ff_hot rows are from
+`signoff sim` of the testmode and test_distance benches at commit ac10238,
+which set the test charges at 3.2, 6.5, 10.5 and 16.0 fC (datasheet,
+section 9).
 
 | row | limit | worst figure | corner | margin | view | bench |
 |---|---|---|---|---|---|---|
@@ -66,7 +68,7 @@ specification asks of each test charge.
 | startup | at most 50 us | 26.5 us | ss_hot | 47 % | extracted CSA | startup |
 | sort_typical | 0 hits | 0 hits | tt | count row | extracted CSA | sort |
 | sort | 0 hits | 0 hits | every corner | count row | extracted CSA | sort |
-| test_mode | 0 injections | 0 injections, nearest charge 1.15 fC from a threshold | ss_cold | 15 % on the 1 fC distance | extracted CSA | testmode, with the sequencer in d_cosim |
+| test_mode | 0 injections | 0 injections | every corner | count row | extracted CSA | testmode, with the sequencer in d_cosim |
 | power | at most 1 mW | 0.848 mW | tt | 15 % | extracted CSA | power |
 | model_peak | at most 3 % | 0.67 % | ff_cold | 78 % | model against the extracted CSA | model |
 | rate_stretch (stretch) | 0 double counts at 5 Mcps | 0 of 1000 arrivals | tt | count row | model | rate |
@@ -80,6 +82,8 @@ specification asks of each test charge.
 | tail_mismatch (project) | at most 2 % for every sample | 1.29 % | tt, 30 samples | 36 % | extracted CSA | pulse |
 | csa_rest_phase_margin (project) | at least 55 deg | 64.1 deg | ss_cold | 16 % | extracted CSA | csa_rest_loop |
 | model_pileup (project) | at most 2 % | 0.62 % | ss_hot | 69 % | model against the extracted CSA | model |
+| test_distance (project) | at least 1 fC | 1.32 fC | ss_cold | 32 % | extracted CSA | test_distance |
+| test_distance_ff_hot (project) | at least 1 fC | 1.31 fC | ff, 1.7 V, 70 C, passives low | 31 % | extracted CSA | test_distance |
 | trim_reach (project) | at least 0.83 fC each side of code 16 | 0.865 fC | ff_cold | 4.2 % | extracted CSA | trim_sweep |
 | trim_dnl (project) | DNL at least -0.5 LSB | -0.31 LSB | ss_cold | 38 % | extracted CSA | trim_sweep |
 | trim_lsb (stretch) | no limit | 0.071 fC, 0.058 to 0.089 fC over the four comparators | tt | no limit | extracted CSA | trim_sweep |
