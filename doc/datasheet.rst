@@ -998,7 +998,7 @@ passives low at 70 C.
      - 1.76, 5.12, 9.02, 14.01
      - 1.32 fC, 6.5 fC below threshold 3
    * - ss_hot
-     - 3.79, 7.70, 12.42, 18.76
+     - 3.79, 7.69, 12.41, 18.76
      - 1.79, 5.20, 9.16, 14.28
      - 1.41 fC, 3.2 fC below threshold 2
    * - ff_cold
@@ -1019,7 +1019,8 @@ charge, because C_inj follows the MIM corner and the sensor charge does
 not. Each charge sits near the middle of its bin over these corners, and
 16.0 fC, which has no threshold above it, is the top of the linear range
 in nominal charge. In the testmode runs at the four locked corners
-(``signoff sim`` at commit ac10238), every injection is counted in its bin.
+(``signoff sim`` at commit ac10238, CSA extracted), every injection is
+counted in its bin.
 
 The test charge tracks Cf, because C_inj is a unit of the same array, so the
 tester's gain and threshold checks are relative to Cf and hold to the

@@ -155,10 +155,11 @@ in section 2.
        inject`` (sections 2.6 and 2.7)
    * - R20, firing
      - 6.0 fC sat 0.87 fC above threshold 2's firing point at ff, 1.7 V,
-       70 C with the passives low, which the tap distance missed
+       70 C, passives low
      - serious
      - charges moved to the middles of their bins
-     - rows test_distance, test_distance_ff_hot (datasheet, section 9)
+     - test_distance at 35dbcce (extracted CSA), rows test_distance and
+       test_distance_ff_hot
    * - R21
      - a Cf slip stops moving the gain once the CSA is drawn
      - moderate

@@ -492,4 +492,5 @@ the passives low, 0.905 fC at 1.9 V and 0.985 fC at ff_cold. CI had judged
 the tap distance at the locked corners only, and the crossing run at ff,
 70 C, 1.7 V had typical passives. The charges are now 3.2, 6.5, 10.5 and
 16.0 fC, each near the middle of its window over the six corners of the
-test_distance rows, and the nearest pair is 1.31 fC apart (commit ac10238).
+test_distance rows, and the nearest pair is 1.31 fC apart (``signoff sim``
+of test_distance at commit ac10238, CSA extracted).
