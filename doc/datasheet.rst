@@ -171,7 +171,8 @@ the bench through a real source impedance.
    * - ib_fb
      - bias
      - 10 nA
-     - M_f replica and keeper
+     - M_f replica and keeper. Start-up needs it free of capacitance
+       beyond its wiring (section 4).
    * - vth_hi, vth_lo
      - reference
      - 0.70 V, 0.38 V
@@ -317,7 +318,7 @@ project's own, beyond the specification.
      - 47 %
      - ss_hot
      - extracted CSA
-     - startup
+     - startup, under the conditions below the table
    * - sort_typical
      - 0 hits
      - 0 hits
@@ -546,6 +547,13 @@ while the offsets at ff_cold ask for 0.73 fC (section 12.1). The channel
 power goal keeps 4.3 %. Its cause is the
 configuration register, whose two clock gates and the clock tree that feeds
 them run on the free clock (section 10).
+
+The start-up time holds with no capacitance on ib_fb beyond its wiring, and
+with the bias currents on before the supply ramps, as in the startup bench,
+or rising with it. Capacitance added on ib_fb lengthens start-up when its
+current rises with the supply, because its 10 nA must charge it. The
+comparators fire while the channel settles, so the counters are cleared once
+it has settled.
 
 The planted faults are caught in the same run. fault_pz_copies (C_pz of 12
 units, drawn from the patched netlist so that lvs still matches) and
@@ -1035,12 +1043,12 @@ One sequencer sits at the edge of the pixel array and serves every channel.
 Each channel keeps only its binning logic, whose four counters the sequencer
 clears and reads. On a start command the sequencer clears the bin counters
 and fires N injection strobes, one every ``spacing`` cycles of clk, each high
-for ``width`` cycles. It leaves one more period empty, so that the event of
-the last strobe is binned, then takes the channel's four counts into its
-own count registers and raises done. done and the counts are held until the
-next command, and a command with N = 0 only reads the counts. The binning
-logic counts at all times, so sensor hits are counted outside a sequence,
-and any that arrive during a sequence add to its counts.
+for ``width`` cycles. The event of the last strobe is binned within its own
+period, then the sequencer takes the channel's four counts into its own count
+registers and raises done. done and the counts are held until the next
+command, and a command with N = 0 only reads the counts. The binning logic
+counts at all times, so sensor hits are counted outside a sequence, and any
+that arrive during a sequence add to its counts.
 
 The sequencer clears the counters through the synchronous clear input of the
 binning logic. The testmode bench runs the sequencer and the binning logic
@@ -1132,7 +1140,7 @@ given below in rising clk edges.
    * - strobe falls
      - its rise + the lesser of W and S - 1
    * - busy falls, done rises, counts taken
-     - L + (N + 1) S
+     - L + N S
 
 S must let the channel return to its baseline after each strobe, or the
 events pile up. On the transistor channel the testmode bench holds each strobe
@@ -1147,11 +1155,13 @@ The settings outside normal use behave as follows.
    * - setting
      - behaviour
    * - N = 0
-     - the counts are taken and done rises on edge L, with no strobe and no clear, and busy stays low
+     - the counts are taken on edge L, with no strobe and no clear. done is high
+       from edge L, and stays high if it already was, and busy stays low
    * - W at or above S
      - the strobe is held for S - 1 cycles, so that it falls before the next one rises
    * - W = 0
-     - no strobe is fired, and the sequence still takes (N + 1) S cycles, in which the sensor alone is counted
+     - no strobe is fired, and the sequence still takes N S cycles, in which
+       the sensor alone is counted
    * - S = 0 or 1
      - no strobe is fired, and S = 0 counts as 1
    * - start while busy

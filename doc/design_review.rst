@@ -63,6 +63,12 @@ in section 2.
      - binning counters held in reset until released after start-up
      - sort and testmode benches from the supply ramp, counts read before
        the first hit; startup row
+   * - R5, ib_fb
+     - 1 pF on ib_fb, with the bias rising with the supply, keeps the CSA
+       railed past the start-up time
+     - moderate
+     - conditions stated at the startup row and ib_fb
+     - startup bench, ramped bias, 1 pF on ib_fb, run once
    * - R6
      - integral counters give a negative bin under pile-up
      - moderate

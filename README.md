@@ -65,7 +65,7 @@ section 9).
 | offset_th1 to offset_th4 | sigma at most 0.4 fC | 0.23, 0.22, 0.20, 0.22 fC | tt, 30 samples | 43 % | extracted CSA | offset |
 | csa_phase_margin | at least 55 deg | 78.5 deg at 0.2 pF | ss_hot | 43 % | extracted CSA | csa_loop, in both configurations |
 | shaper_phase_margin | at least 55 deg | 99.2 deg | ff_cold | 80 % | extracted CSA | shaper_loop |
-| startup | at most 50 us | 26.5 us | ss_hot | 47 % | extracted CSA | startup |
+| startup | at most 50 us | 26.5 us | ss_hot | 47 % | extracted CSA | startup, with no capacitance on ib_fb beyond its wiring (datasheet, section 4) |
 | sort_typical | 0 hits | 0 hits | tt | count row | extracted CSA | sort |
 | sort | 0 hits | 0 hits | every corner | count row | extracted CSA | sort |
 | test_mode | 0 injections | 0 injections | every corner | count row | extracted CSA | testmode, with the sequencer in d_cosim |
