@@ -136,18 +136,8 @@ let group = 0
 while group lt 4
   let strobe_at = strobe[4 * group]
   let hit_at = 1e9
-  if group eq 0
-    meas tran hit_at when v(hit1)=$&half_supply rise=1 from=$&strobe_at
-  end
-  if group eq 1
-    meas tran hit_at when v(hit2)=$&half_supply rise=1 from=$&strobe_at
-  end
-  if group eq 2
-    meas tran hit_at when v(hit3)=$&half_supply rise=1 from=$&strobe_at
-  end
-  if group eq 3
-    meas tran hit_at when v(hit4)=$&half_supply rise=1 from=$&strobe_at
-  end
+  let number = group + 1
+  meas tran hit_at when v(hit$&number)=$&half_supply rise=1 from=$&strobe_at
   if hit_at > 1e8
     echo "error: the crossing measure of group $&group failed"
     quit 1
